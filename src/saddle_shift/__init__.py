@@ -1,0 +1,3 @@
+"""Level-shifter test structures for IHP SG13G2."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,252 @@
+"""ls_wm_lh33: the Wilson-mirror level shifter from VDDL to VDDH = 3.3 V.
+
+The input inverter (MN3, MP3) sits in the lv rows. MN1, MN2 and the output NMOS MN5 share
+the thick-oxide NMOS row with the ptap1; MP4, MP1 and MP2 form one PMOS string (N2, N3,
+VDDH, N1) above them, with the output PMOS MP5 beside it and the VDDH ntap1 at the right.
+Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on
+Metal1. Signals that must cross the VDDL track (A, AB and the VSS of the thick-oxide row)
+use Metal2.
+"""
+
+from saddle_shift.cells.circuit import Device
+from saddle_shift.draw import layers
+from saddle_shift.draw.canvas import Canvas, on_grid
+from saddle_shift.draw.devices import (Diffusion, Gate, gate_contact, landing_half, mos_string,
+                                       p_implant, string_length, tap, via1, via2)
+from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.template import TEMPLATE as T
+
+NAME = "ls_wm_lh33"
+FAMILY = "lh33"
+PORTS = ["A", "Y", "VDDL", "VDDH", "VSS"]
+
+DEVICES = {
+    "MN3": Device("lv_nmos", 0.42, 0.13),
+    "MP3": Device("lv_pmos", 0.48, 0.13),
+    "MN1": Device("hv_nmos", 0.50, 0.45),
+    "MN2": Device("hv_nmos", 0.66, 0.45),
+    "MP1": Device("hv_pmos", 0.75, 0.45),
+    "MP2": Device("hv_pmos", 0.30, 0.80),
+    "MP4": Device("hv_pmos", 0.75, 0.45),
+    "MN5": Device("hv_nmos", 0.66, 0.45),
+    "MP5": Device("hv_pmos", 0.75, 0.45),
+}
+
+# wells and ThickGateOx run past the sides by this much and merge with the neighbour's
+OVERHANG = rule("NW.c")
+
+
+def side_margin(layer_space: float) -> float:
+    return on_grid(layer_space / 2)
+
+
+def track_near(x: float) -> float:
+    return on_grid(round(x / T.pitch) * T.pitch)
+
+
+def metal1(canvas, x0, y0, x1, y1, width=None):
+    """Metal1 wire between two points, at least M1.a wide."""
+    half = (width or rule("M1.a")) / 2
+    if abs(x0 - x1) < 1e-9:
+        canvas.rect(layers.METAL1, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    elif abs(y0 - y1) < 1e-9:
+        canvas.rect(layers.METAL1, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    else:
+        raise ValueError("metal1 wires are straight")
+
+
+def metal2(canvas, x, y0, y1):
+    half = rule("Mn.a") / 2
+    canvas.rect(layers.METAL2, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+
+def place(canvas, x0, device_width, items, bottom=None, top=None):
+    y0 = bottom if bottom is not None else top - device_width
+    return mos_string(canvas, None, x0, y0, device_width, items)
+
+
+def first_gate_offset(items):
+    """Distance from a string's left edge to the centre of its first gate."""
+    return string_length(items[:1]) + items[1].length / 2
+
+
+def overlap_middle(first, second):
+    low, high = max(first.y0, second.y0), min(first.y1, second.y1)
+    if high - low < rule("M1.a") - 1e-9:
+        raise ValueError("diffusion strips do not overlap enough for a bridge")
+    return on_grid((low + high) / 2)
+
+
+def draw(devices=None):
+    """Return the slice as a Canvas and its width."""
+    d = devices or DEVICES
+    canvas = Canvas(NAME)
+    tap_width = rule("Cnt.a") + 2 * rule("Cnt.c")
+    landing = landing_half("V1", "M1.d")
+    if abs(d["MP4"].width - d["MP1"].width) > 1e-9:
+        raise ValueError("MP4 and MP1 share a diffusion and must have one width")
+    if abs(d["MP5"].length - d["MN5"].length) > 1e-9:
+        raise ValueError("MP5 and MN5 share one gate and must have one length")
+
+    # strings, left to right
+    out_n = [Diffusion("Y"), Gate("MN5", d["MN5"].length), Diffusion("VSS")]
+    out_p = [Diffusion("Y"), Gate("MP5", d["MP5"].length), Diffusion("VDDH")]
+    mirror_a = [Diffusion("N2"), Gate("MP4", d["MP4"].length), Diffusion("N3"),
+                Gate("MP1", d["MP1"].length), Diffusion("VDDH")]
+    mirror_b = [Diffusion("VDDH"), Gate("MP2", d["MP2"].length), Diffusion("N1")]
+    pull_a = [Diffusion("N2"), Gate("MN2", d["MN2"].length), Diffusion("VSS")]
+    pull_b = [Diffusion("VSS"), Gate("MN1", d["MN1"].length), Diffusion("N1")]
+    inverter_n = [Diffusion("VSS", extra=rule("M1.b")), Gate("MN3", d["MN3"].length),
+                  Diffusion("AB", extra=rule("M1.b"))]
+    inverter_p = [Diffusion("VDDL", extra=rule("M1.b")), Gate("MP3", d["MP3"].length),
+                  Diffusion("AB", extra=rule("M1.b"))]
+
+    # horizontal plan
+    ptap_x0 = on_grid(side_margin(rule("pSD.b")) + rule("pSD.c1"))
+    out_x0 = on_grid(ptap_x0 + tap_width + rule("pSD.c1") + rule("pSD.d"))
+    mirror_x0 = on_grid(out_x0 + string_length(out_p) + rule("Act.b") + rule("V1.c1"))
+    bridge_gap = on_grid(rule("Act.b") + rule("V1.a"))
+    mirror_b_x0 = on_grid(mirror_x0 + string_length(mirror_a) + bridge_gap)
+    mirror_end = mirror_b_x0 + string_length(mirror_b)
+    pull_b_x0 = on_grid(mirror_end - string_length(pull_b))
+    if pull_b_x0 - (mirror_x0 + string_length(pull_a)) < bridge_gap - 1e-9:
+        raise ValueError("pull-down strings overlap")
+    ntap_x0 = on_grid(mirror_end + rule("pSD.c") + rule("pSD.d1"))
+    right = ntap_x0 + tap_width + rule("NW.e1") - OVERHANG
+    width = on_grid(-(-right // T.pitch) * T.pitch)
+
+    # wells, ThickGateOx, boundary and supplies
+    canvas.rect(layers.NWELL, -OVERHANG, T.lv_nwell_bottom, width + OVERHANG, T.lv_nwell_top)
+    canvas.rect(layers.NWELL, -OVERHANG, T.hv_nwell_bottom, width + OVERHANG, T.hv_nwell_top)
+    canvas.rect(layers.THICKGATEOX, -OVERHANG, T.tgo_bottom, width + OVERHANG, T.tgo_top)
+    canvas.rect(layers.PR_BOUNDARY, 0, 0, width, T.height)
+    canvas.pin("VSS", layers.METAL1, 0, -T.rail_half, width, T.rail_half)
+    canvas.pin("VSS", layers.METAL1, 0, T.height - T.rail_half, width, T.height + T.rail_half)
+    canvas.pin("VDDL", layers.METAL1, 0, T.vddl_track_bottom, width, T.vddl_track_top)
+    canvas.pin("VDDH", layers.METAL3, 0, T.strap_bottom, width, T.strap_top)
+    strap_mid = on_grid((T.strap_bottom + T.strap_top) / 2)
+
+    # thick-oxide rows
+    out_n_at = place(canvas, out_x0, d["MN5"].width, out_n, bottom=T.hvn_bottom)
+    out_p_at = place(canvas, out_x0, d["MP5"].width, out_p, top=T.hvp_top)
+    mirror_a_at = place(canvas, mirror_x0, d["MP1"].width, mirror_a, top=T.hvp_top)
+    mirror_b_at = place(canvas, mirror_b_x0, d["MP2"].width, mirror_b, top=T.hvp_top)
+    pull_a_at = place(canvas, mirror_x0, d["MN2"].width, pull_a, bottom=T.hvn_bottom)
+    pull_b_at = place(canvas, pull_b_x0, d["MN1"].width, pull_b, bottom=T.hvn_bottom)
+    p_implant(canvas, [out_p_at.active, mirror_a_at.active, mirror_b_at.active], thick=True)
+
+    # taps
+    ptap_m1 = tap(canvas, ptap_x0, T.hvn_bottom, ptap_x0 + tap_width, T.hvn_top, p_type=True)
+    ntap_m1 = tap(canvas, ntap_x0, T.hvp_bottom, ntap_x0 + tap_width, T.hvp_top, p_type=False)
+    vddl_x0 = side_margin(rule("Act.b"))
+    tap(canvas, vddl_x0, T.vddl_tap_bottom, width - vddl_x0, T.vddl_tap_top, p_type=False)
+
+    # lv input inverter, its gate under the A track
+    a_track = track_near(pull_a_at.gates["MN2"].xc)
+    inverter_x0 = on_grid(a_track - first_gate_offset(inverter_n))
+    inverter_n_at = place(canvas, inverter_x0, d["MN3"].width, inverter_n, bottom=T.lvn_bottom)
+    inverter_p_at = place(canvas, inverter_x0, d["MP3"].width, inverter_p, top=T.lvp_top)
+    p_implant(canvas, [inverter_p_at.active], thick=False)
+    gate_n, gate_p = inverter_n_at.gates["MN3"], inverter_p_at.gates["MP3"]
+    canvas.rect(layers.GATPOLY, gate_n.x0, gate_n.y1, gate_n.x1, gate_p.y0)
+    y_a_low = on_grid(inverter_n_at.active.y1 + rule("Cnt.e") + rule("Cnt.a") / 2)
+    gate_contact(canvas, gate_n, y_a_low)
+    via1(canvas, a_track, y_a_low)
+
+    # inverter supplies and output AB
+    source_n, drain_n = inverter_n_at.strip(0), inverter_n_at.strip(1)
+    source_p, drain_p = inverter_p_at.strip(0), inverter_p_at.strip(1)
+    metal1(canvas, source_n.xc, source_n.yc, source_n.xc, 0)
+    metal1(canvas, source_p.xc, source_p.yc, source_p.xc, T.vddl_track_bottom + rule("M1.a") / 2)
+    metal1(canvas, drain_n.xc, drain_n.yc, drain_p.xc, drain_p.yc)
+    ab_track = track_near(pull_b_at.gates["MN1"].xc)
+    metal1(canvas, drain_n.xc, y_a_low, ab_track, y_a_low)
+    via1(canvas, ab_track, y_a_low)
+
+    # A and AB up to the thick-oxide gates
+    lowest_strip = min(strip.y0 for _, strip in pull_a_at.diffusions + pull_b_at.diffusions)
+    y_gate_via = on_grid(lowest_strip - rule("M1.b") - landing)
+    y_gate_contact = on_grid(T.hvn_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
+    for track, gate in ((a_track, pull_a_at.gates["MN2"]), (ab_track, pull_b_at.gates["MN1"])):
+        gate_contact(canvas, gate, y_gate_contact)
+        metal1(canvas, gate.xc, y_gate_contact, gate.xc, y_gate_via)
+        metal1(canvas, gate.xc, y_gate_via, track, y_gate_via)
+        via1(canvas, track, y_gate_via)
+        metal2(canvas, track, y_a_low, y_gate_via)
+    canvas.pin("A", layers.METAL2, a_track - rule("Mn.a") / 2, y_a_low, a_track + rule("Mn.a") / 2, y_gate_via)
+
+    # VSS of the thick-oxide row, down to the bottom rail
+    vss_out = out_n_at.strip(1)
+    via1(canvas, vss_out.xc, vss_out.yc)
+    metal2(canvas, vss_out.xc, vss_out.yc, 0)
+    via1(canvas, vss_out.xc, 0)
+    left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
+    y_bridge = overlap_middle(left, right_strip)
+    metal1(canvas, left.xc, y_bridge, right_strip.xc, y_bridge, width=2 * landing)
+    x_bridge = on_grid((left.xc + right_strip.xc) / 2)
+    via1(canvas, x_bridge, y_bridge)
+    metal2(canvas, x_bridge, y_bridge, 0)
+    via1(canvas, x_bridge, 0)
+
+    # VSS spine through the ptap1 from rail to rail
+    spine = ptap_m1.xc
+    for y in (0, on_grid((T.hvn_bottom + T.hvn_top) / 2), T.height):
+        via1(canvas, spine, y)
+    metal2(canvas, spine, 0, T.height)
+
+    # VDDH drops from the strap
+    vddh_out = out_p_at.strip(1)
+    left, right_strip = mirror_a_at.strip(2), mirror_b_at.strip(0)
+    y_bridge = overlap_middle(left, right_strip)
+    metal1(canvas, left.xc, y_bridge, right_strip.xc, y_bridge, width=2 * landing)
+    drops = [(vddh_out.xc, vddh_out.yc), (on_grid((left.xc + right_strip.xc) / 2), y_bridge),
+             (ntap_m1.xc, ntap_m1.yc)]
+    for x, y in drops:
+        via1(canvas, x, y)
+        metal2(canvas, x, y, strap_mid)
+        via2(canvas, x, strap_mid)
+
+    # Y from the output pair
+    y_low, y_high = out_n_at.strip(0), out_p_at.strip(0)
+    metal1(canvas, y_low.xc, y_low.yc, y_high.xc, y_high.yc)
+    y_track = track_near(y_low.xc)
+    y_under = on_grid(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
+    y_pin = on_grid(y_under - rule("Cnt.a") / 2 - rule("M1.b") - landing)
+    metal1(canvas, y_low.xc, y_pin, y_track, y_pin)
+    via1(canvas, y_track, y_pin)
+    pin_half = on_grid(rule("M2.d") / rule("Mn.a") / 2 + rule("Mn.a"))
+    canvas.pin("Y", layers.METAL2, y_track - rule("Mn.a") / 2, y_pin - pin_half,
+               y_track + rule("Mn.a") / 2, y_pin + pin_half)
+
+    # N2 to the output gate, N3 to the mirror gates, both under the PMOS row
+    y_under = on_grid(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
+    out_gate_n, out_gate_p = out_n_at.gates["MN5"], out_p_at.gates["MP5"]
+    canvas.rect(layers.GATPOLY, out_gate_n.x0, out_gate_n.y1, out_gate_n.x1, out_gate_p.y0)
+    gate_contact(canvas, out_gate_p, y_under)
+    n2_low, n2_high = pull_a_at.strip(0), mirror_a_at.strip(0)
+    metal1(canvas, n2_low.xc, n2_low.yc, n2_high.xc, n2_high.yc)
+    metal1(canvas, out_gate_p.xc, y_under, n2_low.xc, y_under)
+    n3 = mirror_a_at.strip(1)
+    mp1, mp2 = mirror_a_at.gates["MP1"], mirror_b_at.gates["MP2"]
+    gate_contact(canvas, mp1, y_under)
+    gate_contact(canvas, mp2, y_under)
+    metal1(canvas, n3.xc, n3.yc, n3.xc, y_under)
+    metal1(canvas, n3.xc, y_under, mp2.xc, y_under)
+
+    # N1 from the pull-down and MP2 over the row to the MP4 gate
+    n1_low, n1_high = pull_b_at.strip(1), mirror_b_at.strip(1)
+    highest_strip = max(strip.y1 for _, strip in out_p_at.diffusions + mirror_a_at.diffusions
+                        + mirror_b_at.diffusions)
+    y_over = on_grid(highest_strip + rule("M1.b") + rule("Cnt.a") / 2)
+    mp4 = mirror_a_at.gates["MP4"]
+    gate_contact(canvas, mp4, y_over)
+    metal1(canvas, n1_low.xc, n1_low.yc, n1_high.xc, y_over)
+    metal1(canvas, mp4.xc, y_over, n1_high.xc, y_over)
+    return canvas, width
+
+
+def build(out_dir):
+    canvas, _ = draw()
+    path = out_dir / f"{NAME}.gds"
+    canvas.write(path)
+    return path

@@ -1,0 +1,199 @@
+"""MOS strings, taps, gate contacts and vias, with every dimension from the rule table.
+
+A string is a row of gates over one active strip, each pair of neighbours sharing a
+diffusion. Gates run vertically, so the device width is the active height. Each
+contacted diffusion gets a column of contacts under a Metal1 strip that the cell
+generator extends to its wiring.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from saddle_shift.draw import layers
+from saddle_shift.draw.canvas import Canvas, on_grid
+from saddle_shift.rules.sg13g2 import rule
+
+MODELS = {
+    "lv_nmos": ("sg13_lv_nmos", False, False),
+    "lv_pmos": ("sg13_lv_pmos", True, False),
+    "hv_nmos": ("sg13_hv_nmos", False, True),
+    "hv_pmos": ("sg13_hv_pmos", True, True),
+}
+
+
+@dataclass
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def xc(self):
+        return on_grid((self.x0 + self.x1) / 2)
+
+    @property
+    def yc(self):
+        return on_grid((self.y0 + self.y1) / 2)
+
+
+@dataclass
+class Diffusion:
+    net: str
+    extra: float = 0.0
+
+
+@dataclass
+class Gate:
+    name: str
+    length: float
+
+
+@dataclass
+class PlacedString:
+    diffusions: list = field(default_factory=list)
+    gates: dict = field(default_factory=dict)
+    active: Rect | None = None
+
+    def strip(self, index):
+        return self.diffusions[index][1]
+
+
+def contact_pitch():
+    return rule("Cnt.a") + rule("Cnt.b")
+
+
+def contacts_along(start, stop):
+    """Centres of as many contacts as fit between start and stop, each Cnt.c inside."""
+    room = stop - start - 2 * rule("Cnt.c")
+    count = max(1, math.floor((room + rule("Cnt.b")) / contact_pitch() + 1e-9))
+    span = count * rule("Cnt.a") + (count - 1) * rule("Cnt.b")
+    first = (start + stop) / 2 - span / 2 + rule("Cnt.a") / 2
+    return [on_grid(first + index * contact_pitch()) for index in range(count)]
+
+
+def contact(canvas: Canvas, x, y):
+    half = rule("Cnt.a") / 2
+    canvas.rect(layers.CONT, x - half, y - half, x + half, y + half)
+
+
+def contact_column(canvas: Canvas, x, y0, y1):
+    """Contacts between y0 and y1 under a Metal1 strip with end caps in y."""
+    centres = contacts_along(y0, y1)
+    for y in centres:
+        contact(canvas, x, y)
+    half = rule("Cnt.a") / 2
+    strip = Rect(x - half, centres[0] - half - rule("M1.c1"), x + half, centres[-1] + half + rule("M1.c1"))
+    canvas.rect(layers.METAL1, strip.x0, strip.y0, strip.x1, strip.y1)
+    return strip
+
+
+def diffusion_width(end: bool):
+    return rule("Cnt.a") + rule("Cnt.f") + (rule("Cnt.c") if end else rule("Cnt.f"))
+
+
+def mos_string(canvas: Canvas, kind: str, x0: float, y0: float, width: float, items: list) -> PlacedString:
+    """Draw a string of gates from left to right; items alternate Diffusion and Gate."""
+    placed = PlacedString()
+    x = x0
+    for index, item in enumerate(items):
+        if isinstance(item, Diffusion):
+            end = index in (0, len(items) - 1)
+            span = diffusion_width(end) + item.extra
+            if index == 0:
+                centre = x + rule("Cnt.c") + rule("Cnt.a") / 2
+            elif index == len(items) - 1:
+                centre = x + span - rule("Cnt.c") - rule("Cnt.a") / 2
+            else:
+                centre = x + span / 2
+            strip = contact_column(canvas, on_grid(centre), y0, y0 + width)
+            placed.diffusions.append((item.net, strip))
+            x += span
+        else:
+            canvas.rect(layers.GATPOLY, x, y0 - rule("Gat.c"), x + item.length, y0 + width + rule("Gat.c"))
+            placed.gates[item.name] = Rect(x, y0 - rule("Gat.c"), x + item.length, y0 + width + rule("Gat.c"))
+            x += item.length
+    placed.active = Rect(x0, y0, x, y0 + width)
+    canvas.rect(layers.ACTIV, x0, y0, x, y0 + width)
+
+    return placed
+
+
+def p_implant(canvas: Canvas, actives: list, thick: bool):
+    """One pSD over the given PMOS actives, so that neighbouring strings share it."""
+    side = rule("pSD.c")
+    gate_cover = rule("pSD.i1") if thick else rule("pSD.i")
+    canvas.rect(layers.PSD, min(a.x0 for a in actives) - side, min(a.y0 for a in actives) - gate_cover,
+                max(a.x1 for a in actives) + side, max(a.y1 for a in actives) + gate_cover)
+
+
+def string_length(items: list) -> float:
+    length = 0.0
+    for index, item in enumerate(items):
+        if isinstance(item, Diffusion):
+            length += diffusion_width(index in (0, len(items) - 1)) + item.extra
+        else:
+            length += item.length
+    return on_grid(length)
+
+
+def gate_contact(canvas: Canvas, gate: Rect, y_contact: float) -> Rect:
+    """Extend a gate's poly to a pad with one contact centred at y_contact."""
+    pad = rule("Cnt.a") + 2 * rule("Cnt.d")
+    half = rule("Cnt.a") / 2
+    xc = gate.xc
+    canvas.rect(layers.GATPOLY, gate.x0, min(gate.y0, y_contact), gate.x1, max(gate.y1, y_contact))
+    pad_half = max(pad, gate.x1 - gate.x0) / 2
+    canvas.rect(layers.GATPOLY, xc - pad_half, y_contact - pad / 2, xc + pad_half, y_contact + pad / 2)
+    contact(canvas, xc, y_contact)
+    m1 = Rect(xc - half - rule("M1.c1"), y_contact - half, xc + half + rule("M1.c1"), y_contact + half)
+    canvas.rect(layers.METAL1, m1.x0, m1.y0, m1.x1, m1.y1)
+    return m1
+
+
+def landing_half(via: str, metal_area: str) -> float:
+    """Half side of a square landing that holds the end-cap enclosure and the area rule."""
+    side = max(rule(via + ".a") + 2 * rule("M1.c1"), math.sqrt(rule(metal_area)))
+    return on_grid(math.ceil(side / 2 / 0.005 - 1e-9) * 0.005)
+
+
+def via1(canvas: Canvas, x, y) -> Rect:
+    """Via1 with Metal1 and Metal2 landings that hold the end-cap enclosure on every side."""
+    half = rule("V1.a") / 2
+    canvas.rect(layers.VIA1, x - half, y - half, x + half, y + half)
+    m1 = landing_half("V1", "M1.d")
+    m2 = half + rule("M2.c1")
+    canvas.rect(layers.METAL1, x - m1, y - m1, x + m1, y + m1)
+    canvas.rect(layers.METAL2, x - m2, y - m2, x + m2, y + m2)
+    return Rect(x - m1, y - m1, x + m1, y + m1)
+
+
+def via2(canvas: Canvas, x, y) -> Rect:
+    half = rule("Vn.a") / 2
+    canvas.rect(layers.VIA2, x - half, y - half, x + half, y + half)
+    m2 = half + rule("M2.c1")
+    m3 = half + rule("M3.c1")
+    canvas.rect(layers.METAL2, x - m2, y - m2, x + m2, y + m2)
+    canvas.rect(layers.METAL3, x - m3, y - m3, x + m3, y + m3)
+    return Rect(x - m3, y - m3, x + m3, y + m3)
+
+
+def tap(canvas: Canvas, x0, y0, x1, y1, p_type: bool) -> Rect:
+    """ntap1 or ptap1: one active rectangle with a grid of contacts under Metal1."""
+    canvas.rect(layers.ACTIV, x0, y0, x1, y1)
+    xs, ys = contacts_along(x0, x1), contacts_along(y0, y1)
+    for x in xs:
+        for y in ys:
+            contact(canvas, x, y)
+    half = rule("Cnt.a") / 2
+    m1 = Rect(xs[0] - half, ys[0] - half - rule("M1.c1"), xs[-1] + half, ys[-1] + half + rule("M1.c1"))
+    canvas.rect(layers.METAL1, m1.x0, m1.y0, m1.x1, m1.y1)
+    if p_type:
+        grow = rule("pSD.c1")
+        px0, py0, px1, py1 = x0 - grow, y0 - grow, x1 + grow, y1 + grow
+        short = rule("pSD.k") / (py1 - py0) - (px1 - px0)
+        if short > 0:
+            px0 -= short / 2
+            px1 += short / 2
+        canvas.rect(layers.PSD, px0, py0, px1, py1)
+    return m1

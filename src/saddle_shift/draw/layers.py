@@ -1,0 +1,23 @@
+"""GDS layer numbers of the kit's layer map (SG13G2 layer table, drawing, pin and text purposes)."""
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+PR_BOUNDARY = (189, 4)
+
+PIN = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN}
+TEXT = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT}

@@ -1,0 +1,118 @@
+"""Slice template of every cell, computed from the rule table.
+
+A slice is two CoreSite rows high and a whole number of Metal2 pitches wide. From the
+bottom edge up it holds the lv NMOS row, the VDDL NWell with the lv PMOS row and the
+VDDL ntap row under its Metal1 track, the PWell gap with the thick-oxide NMOS row, and
+the VDDH NWell with the thick-oxide PMOS row. Every NWell edge stays NW.b1/2 inside the
+top and bottom edges, so that slices stack on the shared VSS rail in either orientation.
+"""
+
+from dataclasses import dataclass, fields
+
+from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.rules.site import fact
+
+GRID = 0.005
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_up(value: float) -> float:
+    steps = value / GRID
+    return round(-(-steps // 1) * GRID if abs(steps - round(steps)) > 1e-6 else round(steps) * GRID, 3)
+
+
+# share of the free height given to each device row, from the bottom up
+ROW_SHARES = {"lvn": 0.42, "lvp": 0.48, "hvn": 0.66, "hvp": 0.75}
+
+
+@dataclass(frozen=True)
+class Template:
+    height: float
+    pitch: float
+    rail_half: float
+    nwell_edge: float
+    lvn_bottom: float
+    lvn_top: float
+    lv_nwell_bottom: float
+    lvp_bottom: float
+    lvp_top: float
+    vddl_tap_bottom: float
+    vddl_tap_top: float
+    lv_nwell_top: float
+    tgo_bottom: float
+    hvn_bottom: float
+    hvn_top: float
+    hv_nwell_bottom: float
+    hvp_bottom: float
+    hvp_top: float
+    hv_nwell_top: float
+    tgo_top: float
+    vddl_track_bottom: float
+    vddl_track_top: float
+    strap_bottom: float
+    strap_top: float
+
+    def rows(self):
+        return {field.name: getattr(self, field.name) for field in fields(self)}
+
+
+def compute() -> Template:
+    height = 2 * fact("site_height")
+    pitch = fact("metal2_pitch")
+    rail_half = fact("rail_half_width")
+    nwell_edge = rule("NW.b1") / 2
+    tap_height = rule("Cnt.a") + 2 * rule("Cnt.c")
+
+    # lv NMOS row: its drain contacts keep M1.b from the VSS rail
+    lvn_bottom = snap_up(rail_half + rule("M1.b") + rule("M1.c1") - rule("Cnt.c"))
+
+    # fixed part of the stack, rows excluded
+    fixed = (lvn_bottom + rule("NW.d") + rule("NW.c")
+             + rule("pSD.i") + rule("pSD.d1") + tap_height + rule("NW.e")
+             + rule("NW.d1") + rule("NW.d1")
+             + rule("NW.c1") + rule("NW.c1") + nwell_edge)
+    free = height - fixed
+    total_share = sum(ROW_SHARES.values())
+    row = {name: snap(free * share / total_share) for name, share in ROW_SHARES.items()}
+    row["hvp"] = snap(free - row["lvn"] - row["lvp"] - row["hvn"])
+
+    lvn_top = lvn_bottom + row["lvn"]
+    lv_nwell_bottom = max(lvn_top + rule("NW.d"), nwell_edge)
+    lvp_bottom = lv_nwell_bottom + rule("NW.c")
+    lvp_top = lvp_bottom + row["lvp"]
+    vddl_tap_bottom = lvp_top + rule("pSD.i") + rule("pSD.d1")
+    vddl_tap_top = vddl_tap_bottom + tap_height
+    lv_nwell_top = vddl_tap_top + rule("NW.e")
+    tgo_bottom = vddl_tap_top + rule("TGO.b")
+    hvn_bottom = max(lv_nwell_top + rule("NW.d1"), tgo_bottom + rule("TGO.c"))
+    hvn_top = hvn_bottom + row["hvn"]
+    hv_nwell_bottom = max(hvn_top + rule("NW.d1"), lv_nwell_top + rule("NW.b1"))
+    hvp_bottom = hv_nwell_bottom + rule("NW.c1")
+    hvp_top = hvp_bottom + row["hvp"]
+    hv_nwell_top = hvp_top + rule("NW.c1")
+    tgo_top = height - rule("TGO.e") / 2
+    if hv_nwell_top > height - nwell_edge + 1e-9:
+        raise ValueError("slice template does not fit: VDDH NWell crosses the top edge margin")
+
+    # VDDH strap over the VDDH NWell, clear of the top rail
+    strap_top = snap(height - rail_half - rule("Mn.b"))
+    strap_bottom = snap(strap_top - 2 * rule("Mn.a"))
+
+    values = dict(
+        height=height, pitch=pitch, rail_half=rail_half, nwell_edge=nwell_edge,
+        lvn_bottom=lvn_bottom, lvn_top=lvn_top, lv_nwell_bottom=lv_nwell_bottom,
+        lvp_bottom=lvp_bottom, lvp_top=lvp_top,
+        vddl_tap_bottom=vddl_tap_bottom, vddl_tap_top=vddl_tap_top, lv_nwell_top=lv_nwell_top,
+        tgo_bottom=tgo_bottom, hvn_bottom=hvn_bottom, hvn_top=hvn_top,
+        hv_nwell_bottom=hv_nwell_bottom, hvp_bottom=hvp_bottom, hvp_top=hvp_top,
+        hv_nwell_top=hv_nwell_top, tgo_top=tgo_top,
+        vddl_track_bottom=vddl_tap_bottom, vddl_track_top=vddl_tap_top,
+        strap_bottom=strap_bottom, strap_top=strap_top,
+    )
+    return Template(**{name: snap(value) for name, value in values.items()})
+
+
+TEMPLATE = compute()
