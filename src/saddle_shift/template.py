@@ -7,6 +7,7 @@ the VDDH NWell with the thick-oxide PMOS row. Every NWell edge stays NW.b1/2 ins
 top and bottom edges, so that slices stack on the shared VSS rail in either orientation.
 """
 
+import math
 from dataclasses import dataclass, fields
 
 from saddle_shift.rules.sg13g2 import rule
@@ -20,12 +21,11 @@ def snap(value: float) -> float:
 
 
 def snap_up(value: float) -> float:
-    steps = value / GRID
-    return round(-(-steps // 1) * GRID if abs(steps - round(steps)) > 1e-6 else round(steps) * GRID, 3)
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
-# share of the free height given to each device row, from the bottom up
-ROW_SHARES = {"lvn": 0.42, "lvp": 0.48, "hvn": 0.66, "hvp": 0.75}
+# share of the free height given to each device row outside the PWell gap
+ROW_SHARES = {"lvn": 0.42, "lvp": 0.48, "hvp": 0.85}
 
 
 @dataclass(frozen=True)
@@ -69,15 +69,15 @@ def compute() -> Template:
     # lv NMOS row: its drain contacts keep M1.b from the VSS rail
     lvn_bottom = snap_up(rail_half + rule("M1.b") + rule("M1.c1") - rule("Cnt.c"))
 
-    # fixed part of the stack, rows excluded
+    # the PWell gap between the two NWells is exactly NW.b1, and it holds the thick-oxide NMOS row
     fixed = (lvn_bottom + rule("NW.d") + rule("NW.c")
              + rule("pSD.i") + rule("pSD.d1") + tap_height + rule("NW.e")
-             + rule("NW.d1") + rule("NW.d1")
+             + rule("NW.b1")
              + rule("NW.c1") + rule("NW.c1") + nwell_edge)
     free = height - fixed
     total_share = sum(ROW_SHARES.values())
     row = {name: snap(free * share / total_share) for name, share in ROW_SHARES.items()}
-    row["hvp"] = snap(free - row["lvn"] - row["lvp"] - row["hvn"])
+    row["hvp"] = snap(free - row["lvn"] - row["lvp"])
 
     lvn_top = lvn_bottom + row["lvn"]
     lv_nwell_bottom = max(lvn_top + rule("NW.d"), nwell_edge)
@@ -88,8 +88,8 @@ def compute() -> Template:
     lv_nwell_top = vddl_tap_top + rule("NW.e")
     tgo_bottom = vddl_tap_top + rule("TGO.b")
     hvn_bottom = max(lv_nwell_top + rule("NW.d1"), tgo_bottom + rule("TGO.c"))
-    hvn_top = hvn_bottom + row["hvn"]
-    hv_nwell_bottom = max(hvn_top + rule("NW.d1"), lv_nwell_top + rule("NW.b1"))
+    hv_nwell_bottom = lv_nwell_top + rule("NW.b1")
+    hvn_top = hv_nwell_bottom - rule("NW.d1")
     hvp_bottom = hv_nwell_bottom + rule("NW.c1")
     hvp_top = hvp_bottom + row["hvp"]
     hv_nwell_top = hvp_top + rule("NW.c1")
@@ -116,3 +116,40 @@ def compute() -> Template:
 
 
 TEMPLATE = compute()
+
+
+# what each template number is bounded by, for the specification's table
+ORIGINS = {
+    "height": "two CoreSite rows",
+    "pitch": "Metal2 pitch",
+    "rail_half": "VSS rail, half inside the slice",
+    "nwell_edge": "NW.b1/2, least NWell distance to the top and bottom edges",
+    "lvn_bottom": "lv NMOS active, drain Metal1 M1.b clear of the rail",
+    "lvn_top": "lv NMOS active, top",
+    "lv_nwell_bottom": "VDDL NWell, NW.d above the lv NMOS",
+    "lvp_bottom": "lv PMOS active, NW.c inside the NWell",
+    "lvp_top": "lv PMOS active, top",
+    "vddl_tap_bottom": "VDDL ntap1, pSD.i and pSD.d1 above the lv PMOS",
+    "vddl_tap_top": "VDDL ntap1, top",
+    "lv_nwell_top": "VDDL NWell, NW.e above the ntap1",
+    "tgo_bottom": "ThickGateOx, TGO.b above the ntap1",
+    "hvn_bottom": "thick-oxide NMOS active, NW.d1 above the VDDL NWell",
+    "hvn_top": "thick-oxide NMOS active, NW.d1 below the VDDH NWell",
+    "hv_nwell_bottom": "VDDH NWell, NW.b1 above the VDDL NWell",
+    "hvp_bottom": "thick-oxide PMOS active, NW.c1 inside the NWell",
+    "hvp_top": "thick-oxide PMOS active, NW.c1 inside the NWell",
+    "hv_nwell_top": "VDDH NWell, top",
+    "tgo_top": "ThickGateOx, TGO.e/2 inside the top edge",
+    "vddl_track_bottom": "VDDL Metal1 track over the ntap1",
+    "vddl_track_top": "VDDL Metal1 track, top",
+    "strap_bottom": "VDDH Metal3 strap",
+    "strap_top": "VDDH Metal3 strap, Mn.b below the top rail",
+}
+
+
+def markdown_table(template: Template = None) -> str:
+    template = template or compute()
+    lines = ["| item | value (um) | set by |", "|---|---|---|"]
+    for name, value in template.rows().items():
+        lines.append(f"| {name} | {value:.3f} | {ORIGINS[name]} |")
+    return "\n".join(lines) + "\n"

@@ -12,7 +12,7 @@ from saddle_shift.cells.circuit import Device
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas, on_grid
 from saddle_shift.draw.devices import (Diffusion, Gate, gate_contact, landing_half, mos_string,
-                                       p_implant, string_length, tap, via1, via2)
+                                       p_implant, ptap_implant, string_length, tap, via1, via2)
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import TEMPLATE as T
 
@@ -21,15 +21,15 @@ FAMILY = "lh33"
 PORTS = ["A", "Y", "VDDL", "VDDH", "VSS"]
 
 DEVICES = {
-    "MN3": Device("lv_nmos", 0.42, 0.13),
-    "MP3": Device("lv_pmos", 0.48, 0.13),
-    "MN1": Device("hv_nmos", 0.50, 0.45),
-    "MN2": Device("hv_nmos", 0.66, 0.45),
-    "MP1": Device("hv_pmos", 0.75, 0.45),
-    "MP2": Device("hv_pmos", 0.30, 0.80),
-    "MP4": Device("hv_pmos", 0.75, 0.45),
-    "MN5": Device("hv_nmos", 0.66, 0.45),
-    "MP5": Device("hv_pmos", 0.75, 0.45),
+    "MN3": Device("lv_nmos", 0.30, 0.13),
+    "MP3": Device("lv_pmos", 0.30, 0.13),
+    "MN1": Device("hv_nmos", 0.56, 0.45),
+    "MN2": Device("hv_nmos", 0.56, 0.45),
+    "MP1": Device("hv_pmos", 0.75, 0.40),
+    "MP2": Device("hv_pmos", 0.30, 0.40),
+    "MP4": Device("hv_pmos", 0.75, 0.40),
+    "MN5": Device("hv_nmos", 0.30, 0.45),
+    "MP5": Device("hv_pmos", 0.75, 0.40),
 }
 
 # wells and ThickGateOx run past the sides by this much and merge with the neighbour's
@@ -62,7 +62,7 @@ def metal2(canvas, x, y0, y1):
 
 def place(canvas, x0, device_width, items, bottom=None, top=None):
     y0 = bottom if bottom is not None else top - device_width
-    return mos_string(canvas, None, x0, y0, device_width, items)
+    return mos_string(canvas, x0, y0, device_width, items)
 
 
 def first_gate_offset(items):
@@ -85,8 +85,6 @@ def draw(devices=None):
     landing = landing_half("V1", "M1.d")
     if abs(d["MP4"].width - d["MP1"].width) > 1e-9:
         raise ValueError("MP4 and MP1 share a diffusion and must have one width")
-    if abs(d["MP5"].length - d["MN5"].length) > 1e-9:
-        raise ValueError("MP5 and MN5 share one gate and must have one length")
 
     # strings, left to right
     out_n = [Diffusion("Y"), Gate("MN5", d["MN5"].length), Diffusion("VSS")]
@@ -103,7 +101,11 @@ def draw(devices=None):
 
     # horizontal plan
     ptap_x0 = on_grid(side_margin(rule("pSD.b")) + rule("pSD.c1"))
-    out_x0 = on_grid(ptap_x0 + tap_width + rule("pSD.c1") + rule("pSD.d"))
+    ptap_box = ptap_implant(ptap_x0, T.hvn_bottom, ptap_x0 + tap_width, T.hvn_top)
+    if ptap_box.x0 < side_margin(rule("pSD.b")):
+        ptap_x0 = on_grid(ptap_x0 + side_margin(rule("pSD.b")) - ptap_box.x0)
+        ptap_box = ptap_implant(ptap_x0, T.hvn_bottom, ptap_x0 + tap_width, T.hvn_top)
+    out_x0 = on_grid(ptap_box.x1 + rule("pSD.d"))
     mirror_x0 = on_grid(out_x0 + string_length(out_p) + rule("Act.b") + rule("V1.c1"))
     bridge_gap = on_grid(rule("Act.b") + rule("V1.a"))
     mirror_b_x0 = on_grid(mirror_x0 + string_length(mirror_a) + bridge_gap)
@@ -163,9 +165,23 @@ def draw(devices=None):
     metal1(canvas, drain_n.xc, y_a_low, ab_track, y_a_low)
     via1(canvas, ab_track, y_a_low)
 
+    # VSS of the thick-oxide row, down to the bottom rail
+    vss_out = out_n_at.strip(1)
+    via1(canvas, vss_out.xc, vss_out.yc)
+    metal2(canvas, vss_out.xc, vss_out.yc, 0)
+    via1(canvas, vss_out.xc, 0)
+    left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
+    y_vss_bridge = overlap_middle(left, right_strip)
+    metal1(canvas, left.xc, y_vss_bridge, right_strip.xc, y_vss_bridge, width=2 * landing)
+    x_bridge = on_grid((left.xc + right_strip.xc) / 2)
+    via1(canvas, x_bridge, y_vss_bridge)
+    metal2(canvas, x_bridge, y_vss_bridge, 0)
+    via1(canvas, x_bridge, 0)
+
     # A and AB up to the thick-oxide gates
-    lowest_strip = min(strip.y0 for _, strip in pull_a_at.diffusions + pull_b_at.diffusions)
-    y_gate_via = on_grid(lowest_strip - rule("M1.b") - landing)
+    lowest = min([strip.y0 for _, strip in pull_a_at.diffusions + pull_b_at.diffusions]
+                 + [y_vss_bridge - landing])
+    y_gate_via = on_grid(lowest - rule("M1.b") - landing)
     y_gate_contact = on_grid(T.hvn_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
     for track, gate in ((a_track, pull_a_at.gates["MN2"]), (ab_track, pull_b_at.gates["MN1"])):
         gate_contact(canvas, gate, y_gate_contact)
@@ -174,19 +190,6 @@ def draw(devices=None):
         via1(canvas, track, y_gate_via)
         metal2(canvas, track, y_a_low, y_gate_via)
     canvas.pin("A", layers.METAL2, a_track - rule("Mn.a") / 2, y_a_low, a_track + rule("Mn.a") / 2, y_gate_via)
-
-    # VSS of the thick-oxide row, down to the bottom rail
-    vss_out = out_n_at.strip(1)
-    via1(canvas, vss_out.xc, vss_out.yc)
-    metal2(canvas, vss_out.xc, vss_out.yc, 0)
-    via1(canvas, vss_out.xc, 0)
-    left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
-    y_bridge = overlap_middle(left, right_strip)
-    metal1(canvas, left.xc, y_bridge, right_strip.xc, y_bridge, width=2 * landing)
-    x_bridge = on_grid((left.xc + right_strip.xc) / 2)
-    via1(canvas, x_bridge, y_bridge)
-    metal2(canvas, x_bridge, y_bridge, 0)
-    via1(canvas, x_bridge, 0)
 
     # VSS spine through the ptap1 from rail to rail
     spine = ptap_m1.xc
@@ -221,7 +224,8 @@ def draw(devices=None):
     # N2 to the output gate, N3 to the mirror gates, both under the PMOS row
     y_under = on_grid(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
     out_gate_n, out_gate_p = out_n_at.gates["MN5"], out_p_at.gates["MP5"]
-    canvas.rect(layers.GATPOLY, out_gate_n.x0, out_gate_n.y1, out_gate_n.x1, out_gate_p.y0)
+    canvas.rect(layers.GATPOLY, max(out_gate_n.x0, out_gate_p.x0), out_gate_n.y1,
+                min(out_gate_n.x1, out_gate_p.x1), out_gate_p.y0)
     gate_contact(canvas, out_gate_p, y_under)
     n2_low, n2_high = pull_a_at.strip(0), mirror_a_at.strip(0)
     metal1(canvas, n2_low.xc, n2_low.yc, n2_high.xc, n2_high.yc)

@@ -92,7 +92,7 @@ def diffusion_width(end: bool):
     return rule("Cnt.a") + rule("Cnt.f") + (rule("Cnt.c") if end else rule("Cnt.f"))
 
 
-def mos_string(canvas: Canvas, kind: str, x0: float, y0: float, width: float, items: list) -> PlacedString:
+def mos_string(canvas: Canvas, x0: float, y0: float, width: float, items: list) -> PlacedString:
     """Draw a string of gates from left to right; items alternate Diffusion and Gate."""
     placed = PlacedString()
     x = x0
@@ -125,6 +125,37 @@ def p_implant(canvas: Canvas, actives: list, thick: bool):
     gate_cover = rule("pSD.i1") if thick else rule("pSD.i")
     canvas.rect(layers.PSD, min(a.x0 for a in actives) - side, min(a.y0 for a in actives) - gate_cover,
                 max(a.x1 for a in actives) + side, max(a.y1 for a in actives) + gate_cover)
+
+
+def fingers(name: str, count: int, length: float, source: str, drain: str) -> list:
+    """Items of one device drawn as count fingers, sources outside: S G D G S ..."""
+    if count < 1:
+        raise ValueError(f"{name}: a device needs at least one finger")
+    items = [Diffusion(source)]
+    for index in range(count):
+        items += [Gate(f"{name}.{index}" if count > 1 else name, length),
+                  Diffusion(drain if index % 2 == 0 else source)]
+    return items
+
+
+def join_gates(canvas: Canvas, gates: list, y: float) -> Rect:
+    """Poly bar across the given gates at y, beyond their end caps."""
+    half = max(rule("Gat.a"), rule("Cnt.a") + 2 * rule("Cnt.d")) / 2
+    x0, x1 = min(g.x0 for g in gates), max(g.x1 for g in gates)
+    for gate in gates:
+        canvas.rect(layers.GATPOLY, gate.x0, min(gate.y0, y), gate.x1, max(gate.y1, y))
+    canvas.rect(layers.GATPOLY, x0, y - half, x1, y + half)
+    return Rect(x0, y - half, x1, y + half)
+
+
+def strap(canvas: Canvas, strips: list, y: float) -> Rect:
+    """Metal1 bar at y joining contact strips of one net, each extended to it."""
+    half = rule("M1.a") / 2
+    for strip in strips:
+        canvas.rect(layers.METAL1, strip.x0, min(strip.y0, y - half), strip.x1, max(strip.y1, y + half))
+    x0, x1 = min(s.x0 for s in strips), max(s.x1 for s in strips)
+    canvas.rect(layers.METAL1, x0, y - half, x1, y + half)
+    return Rect(x0, y - half, x1, y + half)
 
 
 def string_length(items: list) -> float:
@@ -189,11 +220,16 @@ def tap(canvas: Canvas, x0, y0, x1, y1, p_type: bool) -> Rect:
     m1 = Rect(xs[0] - half, ys[0] - half - rule("M1.c1"), xs[-1] + half, ys[-1] + half + rule("M1.c1"))
     canvas.rect(layers.METAL1, m1.x0, m1.y0, m1.x1, m1.y1)
     if p_type:
-        grow = rule("pSD.c1")
-        px0, py0, px1, py1 = x0 - grow, y0 - grow, x1 + grow, y1 + grow
-        short = rule("pSD.k") / (py1 - py0) - (px1 - px0)
-        if short > 0:
-            px0 -= short / 2
-            px1 += short / 2
-        canvas.rect(layers.PSD, px0, py0, px1, py1)
+        implant = ptap_implant(x0, y0, x1, y1)
+        canvas.rect(layers.PSD, implant.x0, implant.y0, implant.x1, implant.y1)
     return m1
+
+
+def ptap_implant(x0, y0, x1, y1) -> Rect:
+    """pSD over a ptap1, widened in x until it holds pSD.k."""
+    grow = rule("pSD.c1")
+    height = y1 - y0 + 2 * grow
+    width = max(x1 - x0 + 2 * grow, rule("pSD.a"), rule("pSD.k") / height)
+    width = math.ceil(width / 0.01 - 1e-6) * 0.01
+    xc = (x0 + x1) / 2
+    return Rect(on_grid(xc - width / 2), on_grid(y0 - grow), on_grid(xc + width / 2), on_grid(y1 + grow))

@@ -1,0 +1,89 @@
+import gdstk
+import pytest
+
+from saddle_shift.draw import layers
+from saddle_shift.draw.canvas import Canvas
+from saddle_shift.draw.devices import (Diffusion, Gate, contacts_along, fingers, join_gates, mos_string,
+                                       ptap_implant, strap, string_length, tap, via1, via2)
+from saddle_shift.rules.sg13g2 import rule
+
+
+def shapes(canvas, layer):
+    return [p for p in canvas.cell.polygons if (p.layer, p.datatype) == layer]
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4])
+def test_fingers_alternate_source_and_drain(count):
+    items = fingers("MN1", count, 0.45, "VSS", "N1")
+    nets = [item.net for item in items if isinstance(item, Diffusion)]
+    assert len(nets) == count + 1
+    assert nets[0] == "VSS"
+    assert nets[1::2] == ["N1"] * len(nets[1::2])
+    assert len([item for item in items if isinstance(item, Gate)]) == count
+
+
+def test_zero_fingers_fail():
+    with pytest.raises(ValueError, match="at least one finger"):
+        fingers("MN1", 0, 0.45, "VSS", "N1")
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_string_draws_one_gate_and_one_contact_column_each(count):
+    canvas = Canvas("test")
+    items = fingers("MP1", count, 0.45, "VDDH", "N3")
+    placed = mos_string(canvas, 0.0, 0.0, 0.75, items)
+    assert len(shapes(canvas, layers.GATPOLY)) == count
+    assert len(placed.diffusions) == count + 1
+    (x0, _), (x1, _) = shapes(canvas, layers.ACTIV)[0].bounding_box()
+    assert x1 - x0 == pytest.approx(string_length(items))
+    pitch = [b[1].xc - a[1].xc for a, b in zip(placed.diffusions, placed.diffusions[1:])]
+    assert min(pitch) >= 0.45 + rule("Cnt.a") + 2 * rule("Cnt.f") - 1e-9
+
+
+def test_contacts_fit_inside_the_active():
+    for height in (0.30, 0.56, 0.85):
+        centres = contacts_along(0.0, height)
+        half = rule("Cnt.a") / 2
+        assert centres[0] - half >= rule("Cnt.c") - 1e-9
+        assert centres[-1] + half <= height - rule("Cnt.c") + 1e-9
+        gaps = [b - a - rule("Cnt.a") for a, b in zip(centres, centres[1:])]
+        assert all(gap >= rule("Cnt.b") - 1e-9 for gap in gaps)
+
+
+def test_contacts_just_too_short_still_get_one():
+    assert len(contacts_along(0.0, rule("Cnt.a") + 2 * rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.b") - 0.005)) == 1
+    assert len(contacts_along(0.0, rule("Cnt.a") + 2 * rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.b"))) == 2
+
+
+def test_ptap_implant_holds_the_area_rule():
+    for height in (0.30, 0.56):
+        box = ptap_implant(0.0, 0.0, 0.30, height)
+        assert (box.x1 - box.x0) * (box.y1 - box.y0) >= rule("pSD.k") - 1e-9
+        assert box.x0 <= -rule("pSD.c1") + 1e-9
+
+
+def test_vias_land_on_both_metals():
+    canvas = Canvas("test")
+    via1(canvas, 1.0, 1.0)
+    via2(canvas, 2.0, 1.0)
+    assert len(shapes(canvas, layers.VIA1)) == 1
+    assert len(shapes(canvas, layers.VIA2)) == 1
+    (x0, y0), (x1, y1) = shapes(canvas, layers.METAL1)[0].bounding_box()
+    assert (x1 - x0) * (y1 - y0) >= rule("M1.d") - 1e-9
+
+
+def test_tap_and_straps(tmp_path):
+    canvas = Canvas("test")
+    m1 = tap(canvas, 0.0, 0.0, 1.0, 0.30, p_type=False)
+    assert m1.x1 - m1.x0 > rule("Cnt.a")
+    assert shapes(canvas, layers.PSD) == []
+    placed = mos_string(canvas, 2.0, 0.0, 0.5, fingers("MN2", 2, 0.45, "VSS", "N2"))
+    join_gates(canvas, list(placed.gates.values()), 0.9)
+    strap(canvas, [placed.strip(0), placed.strip(2)], -0.4)
+    canvas.write(tmp_path / "test.gds")
+    assert gdstk.read_gds(str(tmp_path / "test.gds")).top_level()[0].name == "test"
+
+
+def test_empty_rectangle_fails():
+    with pytest.raises(ValueError, match="empty rectangle"):
+        Canvas("test").rect(layers.METAL1, 0, 0, 0, 1)

@@ -1,0 +1,235 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from saddle_shift.kit import SetupError
+from saddle_shift.views.schematic import netlist, subcircuit
+
+CELL = "ls_wm_lh33"
+CASES = Path(__file__).parent / "cases" / "schematic"
+
+# drain, gate, source, bulk of every device of the cell
+TOPOLOGY = {
+    "MN3": ("sg13_lv_nmos", ["AB", "A", "VSS", "VSS"]),
+    "MP3": ("sg13_lv_pmos", ["AB", "A", "VDDL", "VDDL"]),
+    "MN1": ("sg13_hv_nmos", ["N1", "AB", "VSS", "VSS"]),
+    "MN2": ("sg13_hv_nmos", ["N2", "A", "VSS", "VSS"]),
+    "MP1": ("sg13_hv_pmos", ["N3", "N3", "VDDH", "VDDH"]),
+    "MP2": ("sg13_hv_pmos", ["N1", "N3", "VDDH", "VDDH"]),
+    "MP4": ("sg13_hv_pmos", ["N2", "N1", "N3", "VDDH"]),
+    "MN5": ("sg13_hv_nmos", ["Y", "N2", "VSS", "VSS"]),
+    "MP5": ("sg13_hv_pmos", ["Y", "N2", "VDDH", "VDDH"]),
+}
+
+# per-finger width range and least length of the slice template, um
+LIMITS = {
+    "sg13_lv_nmos": (0.30, 0.42, 0.13),
+    "sg13_lv_pmos": (0.30, 0.48, 0.13),
+    "sg13_hv_nmos": (0.30, 0.66, 0.45),
+    "sg13_hv_pmos": (0.30, 0.75, 0.40),
+}
+
+
+@pytest.fixture(autouse=True)
+def empty_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    return home
+
+
+def fake_xschem(folder: Path, action: str) -> Path:
+    """A stand-in for xschem that reads -o and -N and then does the given shell action."""
+    folder.mkdir()
+    script = folder / "xschem"
+    script.write_text(
+        "#!/bin/sh\n"
+        "while [ $# -gt 0 ]; do\n"
+        '  case "$1" in -o) dir=$2; shift;; -N) name=$2; shift;; esac\n'
+        "  shift\n"
+        "done\n"
+        f"{action}\n")
+    script.chmod(0o755)
+    return folder
+
+
+def one_line(error: pytest.ExceptionInfo) -> str:
+    message = str(error.value)
+    assert message and "\n" not in message
+    return message
+
+
+# the real schematic
+
+def test_real_schematic_netlists(tmp_path):
+    paths = netlist(CELL, tmp_path / "build")
+    assert paths == {"spice": tmp_path / "build" / "schematic" / f"{CELL}.spice",
+                     "cdl": tmp_path / "build" / "cdl" / f"{CELL}.cdl"}
+
+    spice = paths["spice"].read_text()
+    assert f".subckt {CELL} A Y VDDL VDDH VSS" in spice.splitlines()
+    assert not re.search(r"^\.(end|include|lib)\b", spice, re.MULTILINE | re.IGNORECASE)
+    view = subcircuit(paths["spice"], CELL)
+    assert view["ports"] == ["A", "Y", "VDDL", "VDDH", "VSS"]
+    assert {name: (device["model"], device["nets"]) for name, device in view["devices"].items()} \
+        == TOPOLOGY
+
+
+def test_real_cdl_is_written_as_the_kit_writes_it(tmp_path):
+    cdl = netlist(CELL, tmp_path)["cdl"].read_text().splitlines()
+    assert "*.PININFO A:I Y:O VDDL:B VDDH:B VSS:B" in cdl
+    line = next(line for line in cdl if line.startswith("MN1 "))
+    assert re.fullmatch(r"MN1 N1 AB VSS VSS sg13_hv_nmos w=[0-9.]+u l=[0-9.]+u ng=[1-4] m=1", line)
+    assert subcircuit(tmp_path / "cdl" / f"{CELL}.cdl", CELL) \
+        == subcircuit(tmp_path / "schematic" / f"{CELL}.spice", CELL)
+
+
+def test_real_sizes_fit_the_slice(tmp_path):
+    devices = subcircuit(netlist(CELL, tmp_path)["spice"], CELL)["devices"]
+    for name, device in devices.items():
+        least, most, length = LIMITS[device["model"]]
+        finger = device["w"] / device["ng"]
+        assert least - 1e-9 <= finger <= most + 1e-9, name
+        assert abs(finger / 0.005 - round(finger / 0.005)) < 1e-6, name
+        assert device["l"] >= length - 1e-9, name
+        assert 1 <= device["ng"] <= 4 and device["m"] == 1, name
+
+
+def test_home_without_xschem_folder_gets_one(tmp_path, empty_home):
+    netlist(CELL, tmp_path / "build")
+    assert (empty_home / ".xschem").is_dir()
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("case", ["ls_truncated", "ls_garbage", "ls_missing_symbol"])
+def test_garbled_schematic_fails(tmp_path, case):
+    with pytest.raises(SetupError) as error:
+        netlist(case, tmp_path, schematic_dir=CASES)
+    assert case in one_line(error)
+    assert not (tmp_path / "schematic" / f"{case}.spice").exists()
+    assert not (tmp_path / "cdl" / f"{case}.cdl").exists()
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(SetupError) as error:
+        netlist("ls_absent", tmp_path, schematic_dir=CASES)
+    assert "no schematic for ls_absent" in one_line(error)
+
+
+def test_xschem_missing_from_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SetupError) as error:
+        netlist(CELL, tmp_path)
+    assert "xschem is not on PATH" in one_line(error)
+
+
+def test_home_that_cannot_hold_xschem_fails(tmp_path, monkeypatch):
+    home = tmp_path / "home_file"
+    home.write_text("a file, not a folder\n")
+    monkeypatch.setenv("HOME", str(home))
+    with pytest.raises(SetupError) as error:
+        netlist(CELL, tmp_path)
+    assert ".xschem" in one_line(error)
+
+
+def test_unset_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SetupError) as error:
+        netlist(CELL, tmp_path)
+    assert "PDK_ROOT" in one_line(error)
+
+
+@pytest.mark.parametrize("action, says", [
+    ("exit 3", "exited 3"),
+    ('echo "Error: cannot load symbol" >&2; echo x > "$dir/$name"', "reported an error"),
+    ("exit 0", "left no netlist"),
+    (': > "$dir/$name"', "left no netlist"),
+    ('echo "XMN1 a b c d sg13_lv_nmos w=1u l=1u ng=1 m=1" > "$dir/$name"', "0 .subckt lines"),
+])
+def test_failed_xschem_run_fails(tmp_path, monkeypatch, action, says):
+    tools = fake_xschem(tmp_path / "bin", action)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    with pytest.raises(SetupError) as error:
+        netlist(CELL, tmp_path / "build")
+    assert says in one_line(error)
+
+
+def small_xschem(folder: Path, pininfo: str) -> Path:
+    """A stand-in for xschem that writes one inverter NMOS with the given *.PININFO line."""
+    return fake_xschem(folder, (
+        f'case "$name" in *.cdl) lead=; info="{pininfo}";; *) lead=X; info=;; esac\n'
+        f'echo ".subckt {CELL} A Y VDDL VDDH VSS" > "$dir/$name"\n'
+        'echo "$info" >> "$dir/$name"\n'
+        'echo "${lead}MN3 AB A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1" >> "$dir/$name"\n'
+        'echo ".ends" >> "$dir/$name"'))
+
+
+def test_cdl_with_pininfo_passes(tmp_path, monkeypatch):
+    tools = small_xschem(tmp_path / "bin", "*.PININFO Y:O A:I VSS:B VDDH:B VDDL:B")
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    assert netlist(CELL, tmp_path / "build")["cdl"].is_file()
+
+
+@pytest.mark.parametrize("pininfo", ["", "*.PININFO A:I Y:O VDDL:B VDDH:B", "*.PININFO A Y VDDL VDDH VSS",
+                                     "*.PININFO A:I Y:B VDDL:B VDDH:B VSS:B"])
+def test_cdl_without_pininfo_fails(tmp_path, monkeypatch, pininfo):
+    monkeypatch.setenv("PATH", f"{small_xschem(tmp_path / 'bin', pininfo)}:/usr/bin:/bin")
+    with pytest.raises(SetupError) as error:
+        netlist(CELL, tmp_path / "build")
+    assert "lacks the *.PININFO line" in one_line(error)
+
+
+def test_failed_run_removes_an_old_netlist(tmp_path, monkeypatch):
+    stale = tmp_path / "build" / "schematic" / f"{CELL}.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("old netlist\n")
+    monkeypatch.setenv("PATH", f"{fake_xschem(tmp_path / 'bin', 'exit 1')}:/usr/bin:/bin")
+    with pytest.raises(SetupError):
+        netlist(CELL, tmp_path / "build")
+    assert not stale.exists()
+
+
+# netlists read back
+
+def good_netlist(tmp_path: Path, ports: str = "A Y VDDL VDDH VSS", device: str = "") -> Path:
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(f".subckt {CELL} {ports}\n"
+                    f"{device or 'XMN3 AB A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1'}\n"
+                    ".ends\n")
+    return path
+
+
+def test_subcircuit_reads_sizes_in_microns(tmp_path):
+    device = "XMP1 N3 N3 VDDH VDDH sg13_hv_pmos w=1.5u l=400n ng=2 m=1"
+    view = subcircuit(good_netlist(tmp_path, device=device), CELL)
+    assert view["devices"]["MP1"] == dict(model="sg13_hv_pmos", nets=["N3", "N3", "VDDH", "VDDH"],
+                                          w=1.5, l=0.4, ng=2, m=1)
+
+
+@pytest.mark.parametrize("ports", ["Y A VDDL VDDH VSS", "A Y VDDL VDDH", "A Y VDDL VDDH VSS VSS"])
+def test_subcircuit_with_other_ports_fails(tmp_path, ports):
+    with pytest.raises(SetupError) as error:
+        subcircuit(good_netlist(tmp_path, ports=ports), CELL)
+    assert "expected A Y VDDL VDDH VSS" in one_line(error)
+
+
+@pytest.mark.parametrize("device", [
+    "XMN3 AB A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=0 m=1",
+    "XMN3 AB A VSS VSS sg13_lv_nmos w=wide l=0.13u ng=1 m=1",
+    "XMN3 AB A VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
+    "+ w=0.3u",
+    "*  MN3 -  sg13_lv_nmos_missing  IS MISSING !!!!",
+    "XMN3 AB A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1\nXMN3 AB A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
+])
+def test_subcircuit_with_unreadable_device_fails(tmp_path, device):
+    with pytest.raises(SetupError) as error:
+        subcircuit(good_netlist(tmp_path, device=device), CELL)
+    one_line(error)
+
+
+def test_subcircuit_of_missing_file_fails(tmp_path):
+    with pytest.raises(SetupError) as error:
+        subcircuit(tmp_path / f"{CELL}.spice", CELL)
+    assert "no netlist" in one_line(error)
