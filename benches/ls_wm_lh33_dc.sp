@@ -1,13 +1,7 @@
 * ls_wm_lh33 static supply currents with A low (X0) and A high (X1)
-* Run as `ngspice DECK` in a folder of its own that holds the kit's .spiceinit and
-* build/schematic/ls_wm_lh33.spice, with PDK=ihp-sg13g2 because .spiceinit reads it.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.include build/schematic/ls_wm_lh33.spice
-
-* corner, tt as written (ss: mos_ss on both .lib lines, vddl=1.08 vddh=3.0, .temp 125)
-.param vddl=1.2 vddh=3.3
-.temp 25
+* benches/run.sh runs it with corner.spice (models, supplies, temperature) and dut.spice.
+.include corner.spice
+.include dut.spice
 
 * one cell and its own supplies per input state
 VH0 vddh0 0 {vddh}

@@ -1,14 +1,7 @@
 * ls_wm_lh33 transient testbench, 10 fF on Y, 50 ps input edges
-* Run as `ngspice DECK` in a folder of its own that holds the kit's .spiceinit and
-* build/schematic/ls_wm_lh33.spice, with PDK=ihp-sg13g2 because .spiceinit reads it.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.include build/schematic/ls_wm_lh33.spice
-
-* corner and stimulus, tt as written (ss: mos_ss on both .lib lines, vddl=1.08 vddh=3.0, .temp 125)
-.param vddl=1.2 vddh=3.3
-.param period=100n edge=50p
-.temp 25
+* benches/run.sh runs it with corner.spice (models, supplies, temperature, period) and dut.spice.
+.include corner.spice
+.include dut.spice
 
 VH vddh 0 {vddh}
 VL vddl 0 {vddl}
@@ -25,7 +18,8 @@ CL y vss 10f
 .meas tran y_min min v(y) from={period} to={3*period}
 .meas tran y_max max v(y) from={period} to={3*period}
 
-.tran 10p {3*period}
+* maximum step a fixed share of the period, so that every rate costs the same points
+.tran {period/2000} {3*period} 0 {period/500}
 
 .control
 set num_threads=1

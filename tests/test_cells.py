@@ -55,3 +55,19 @@ def test_unknown_cell_is_refused_by_make():
     result = subprocess.run(["make", "-s", "gds", "CELL=nosuch_cell"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "unknown cell nosuch_cell" in result.stderr
+
+
+def test_missing_tool_is_reported_by_the_command(tmp_path):
+    env = {"PATH": str(tmp_path), "PDK_ROOT": "/opt/pdk", "HOME": str(tmp_path),
+           "PYTHONPATH": str(ROOT / "src")}
+    result = subprocess.run([sys.executable, "-m", "saddle_shift.cli", "schematic", "ls_wm_lh33",
+                             "--out", str(tmp_path)], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert result.returncode == 2
+    assert "xschem is not on PATH" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_missing_gds_for_lef_is_reported(tmp_path):
+    result = run_cli("lef", "ls_wm_lh33", "--out", str(tmp_path))
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr

@@ -5,6 +5,8 @@ import pytest
 
 from saddle_shift.kit import SetupError
 from saddle_shift.views.schematic import netlist, subcircuit
+from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.template import TEMPLATE
 
 CELL = "ls_wm_lh33"
 CASES = Path(__file__).parent / "cases" / "schematic"
@@ -23,11 +25,13 @@ TOPOLOGY = {
 }
 
 # per-finger width range and least length of the slice template, um
+# least finger width that holds a contact, widest finger that fits its row, least length
+CONTACTED = rule("Cnt.a") + 2 * rule("Cnt.c")
 LIMITS = {
-    "sg13_lv_nmos": (0.30, 0.42, 0.13),
-    "sg13_lv_pmos": (0.30, 0.48, 0.13),
-    "sg13_hv_nmos": (0.30, 0.66, 0.45),
-    "sg13_hv_pmos": (0.30, 0.75, 0.40),
+    "sg13_lv_nmos": (CONTACTED, TEMPLATE.lvn_top - TEMPLATE.lvn_bottom, rule("Gat.a")),
+    "sg13_lv_pmos": (CONTACTED, TEMPLATE.lvp_top - TEMPLATE.lvp_bottom, rule("Gat.a")),
+    "sg13_hv_nmos": (CONTACTED, TEMPLATE.hvn_top - TEMPLATE.hvn_bottom, rule("Gat.a3")),
+    "sg13_hv_pmos": (CONTACTED, TEMPLATE.hvp_top - TEMPLATE.hvp_bottom, rule("Gat.a4")),
 }
 
 

@@ -19,6 +19,7 @@ from saddle_shift.template import TEMPLATE as T
 NAME = "ls_wm_lh33"
 FAMILY = "lh33"
 PORTS = ["A", "Y", "VDDL", "VDDH", "VSS"]
+DOMAINS = {"A": "VDDL", "Y": "VDDH"}
 
 DEVICES = {
     "MN3": Device("lv_nmos", 0.30, 0.13),
