@@ -1,8 +1,9 @@
 """ls_wm_lh33: the Wilson-mirror level shifter from VDDL to VDDH = 3.3 V.
 
 The input inverter (MN3, MP3) sits in the lv rows. MN1, MN2 and the output NMOS MN5 share
-the thick-oxide NMOS row with the ptap1; MP4, MP1 and MP2 form one PMOS string (N2, N3,
-VDDH, N1) above them, with the output PMOS MP5 beside it and the VDDH ntap1 at the right.
+the thick-oxide NMOS row; MP4, MP1 and MP2 form the PMOS strings (N2, N3, VDDH and VDDH,
+N1) above them, with the output PMOS MP5 beside them and the VDDH ntap1 at the right. The
+ptap1 sits on the bottom rail.
 Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on
 Metal1. Signals that must cross the VDDL track (A, AB and the VSS of the thick-oxide row)
 use Metal2.
@@ -15,6 +16,7 @@ from saddle_shift.draw.devices import (Diffusion, Gate, gate_contact, landing_ha
                                        p_implant, ptap_implant, string_length, tap, via1, via2)
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import TEMPLATE as T
+from saddle_shift.template import snap_up
 
 NAME = "ls_wm_lh33"
 FAMILY = "lh33"
@@ -101,14 +103,9 @@ def draw(devices=None):
                   Diffusion("AB", extra=rule("M1.b"))]
 
     # horizontal plan
-    ptap_x0 = on_grid(side_margin(rule("pSD.b")) + rule("pSD.c1"))
-    ptap_box = ptap_implant(ptap_x0, T.hvn_bottom, ptap_x0 + tap_width, T.hvn_top)
-    if ptap_box.x0 < side_margin(rule("pSD.b")):
-        ptap_x0 = on_grid(ptap_x0 + side_margin(rule("pSD.b")) - ptap_box.x0)
-        ptap_box = ptap_implant(ptap_x0, T.hvn_bottom, ptap_x0 + tap_width, T.hvn_top)
-    out_x0 = on_grid(ptap_box.x1 + rule("pSD.d"))
-    mirror_x0 = on_grid(out_x0 + string_length(out_p) + rule("Act.b") + rule("V1.c1"))
-    bridge_gap = on_grid(rule("Act.b") + rule("V1.a"))
+    out_x0 = on_grid(max(side_margin(rule("pSD.b")) + rule("pSD.c"), rule("NW.c1") - OVERHANG))
+    mirror_x0 = on_grid(out_x0 + max(string_length(out_p), string_length(out_n)) + rule("Act.b"))
+    bridge_gap = rule("Act.b")
     mirror_b_x0 = on_grid(mirror_x0 + string_length(mirror_a) + bridge_gap)
     mirror_end = mirror_b_x0 + string_length(mirror_b)
     pull_b_x0 = on_grid(mirror_end - string_length(pull_b))
@@ -139,7 +136,11 @@ def draw(devices=None):
     p_implant(canvas, [out_p_at.active, mirror_a_at.active, mirror_b_at.active], thick=True)
 
     # taps
-    ptap_m1 = tap(canvas, ptap_x0, T.hvn_bottom, ptap_x0 + tap_width, T.hvn_top, p_type=True)
+    ptap_y0 = on_grid(side_margin(rule("pSD.b")) + rule("pSD.c1"))
+    ptap_length = snap_up(rule("Act.d") / tap_width)
+    ptap_box = ptap_implant(0, ptap_y0, ptap_length, ptap_y0 + tap_width)
+    ptap_x0 = on_grid(side_margin(rule("pSD.b")) - ptap_box.x0)
+    tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + tap_width, p_type=True)
     ntap_m1 = tap(canvas, ntap_x0, T.hvp_bottom, ntap_x0 + tap_width, T.hvp_top, p_type=False)
     vddl_x0 = side_margin(rule("Act.b"))
     tap(canvas, vddl_x0, T.vddl_tap_bottom, width - vddl_x0, T.vddl_tap_top, p_type=False)
@@ -171,13 +172,20 @@ def draw(devices=None):
     via1(canvas, vss_out.xc, vss_out.yc)
     metal2(canvas, vss_out.xc, vss_out.yc, 0)
     via1(canvas, vss_out.xc, 0)
+
+    # VSS spine from rail to rail through the pull-down bridge, clear of the VDDH drop above it
     left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
     y_vss_bridge = overlap_middle(left, right_strip)
     metal1(canvas, left.xc, y_vss_bridge, right_strip.xc, y_vss_bridge, width=2 * landing)
-    x_bridge = on_grid((left.xc + right_strip.xc) / 2)
-    via1(canvas, x_bridge, y_vss_bridge)
-    metal2(canvas, x_bridge, y_vss_bridge, 0)
-    via1(canvas, x_bridge, 0)
+    vddh_left, vddh_right = mirror_a_at.strip(2), mirror_b_at.strip(0)
+    x_vddh_drop = on_grid((vddh_left.xc + vddh_right.xc) / 2)
+    m2_pitch = 2 * landing + rule("Mn.b")
+    spine = on_grid(min((left.xc + right_strip.xc) / 2, x_vddh_drop - m2_pitch))
+    if spine < left.xc - 1e-9:
+        raise ValueError("no room for the VSS spine on the pull-down bridge")
+    for y in (0, y_vss_bridge, T.height):
+        via1(canvas, spine, y)
+    metal2(canvas, spine, 0, T.height)
 
     # A and AB up to the thick-oxide gates
     lowest = min([strip.y0 for _, strip in pull_a_at.diffusions + pull_b_at.diffusions]
@@ -190,21 +198,16 @@ def draw(devices=None):
         metal1(canvas, gate.xc, y_gate_via, track, y_gate_via)
         via1(canvas, track, y_gate_via)
         metal2(canvas, track, y_a_low, y_gate_via)
+    lower_lines = sorted([vss_out.xc, spine, a_track, ab_track])
+    if min(b - a for a, b in zip(lower_lines, lower_lines[1:])) < m2_pitch - 1e-9:
+        raise ValueError(f"Metal2 lines of the lower half are too close: {lower_lines}")
     canvas.pin("A", layers.METAL2, a_track - rule("Mn.a") / 2, y_a_low, a_track + rule("Mn.a") / 2, y_gate_via)
-
-    # VSS spine through the ptap1 from rail to rail
-    spine = ptap_m1.xc
-    for y in (0, on_grid((T.hvn_bottom + T.hvn_top) / 2), T.height):
-        via1(canvas, spine, y)
-    metal2(canvas, spine, 0, T.height)
 
     # VDDH drops from the strap
     vddh_out = out_p_at.strip(1)
-    left, right_strip = mirror_a_at.strip(2), mirror_b_at.strip(0)
-    y_bridge = overlap_middle(left, right_strip)
-    metal1(canvas, left.xc, y_bridge, right_strip.xc, y_bridge, width=2 * landing)
-    drops = [(vddh_out.xc, vddh_out.yc), (on_grid((left.xc + right_strip.xc) / 2), y_bridge),
-             (ntap_m1.xc, ntap_m1.yc)]
+    y_bridge = overlap_middle(vddh_left, vddh_right)
+    metal1(canvas, vddh_left.xc, y_bridge, vddh_right.xc, y_bridge, width=2 * landing)
+    drops = [(vddh_out.xc, vddh_out.yc), (x_vddh_drop, y_bridge), (ntap_m1.xc, ntap_m1.yc)]
     for x, y in drops:
         via1(canvas, x, y)
         metal2(canvas, x, y, strap_mid)

@@ -16,3 +16,13 @@ This table follows each finding of the design review of the plan to the test or 
 | R10 | The abutment arrays were too large | Not built yet | `plan:structure:abut_lh33`, `plan:structure:abut_lh12` |
 | R11 | Sub-threshold transients blow up at the cold corner | Not built yet; it belongs to the characterisation harness | `plan:view:lh33/liberty` |
 | R12 | The first step was several issues | The work is cut into issues of one part each | covered by the issue list |
+
+## Second review of the plan
+
+A second reading of the plan and the specification raised three cases. Each held for the plan as written. The rules they lead to are in the specification (rules added by the second review), and each case stands in `signoff/pending` until its part is built and judged.
+
+| case | what held | shortest run | state |
+|---|---|---|---|
+| contention corner | The ss corner lowers VDDL and VDDH together, which eases the fight between an NMOS driven at VDDL and a PMOS driven at VDDH, and no row tried slow NMOS with fast PMOS at the highest VDDH. | ls_wm_lh33, extracted, `mos_sf` at 1.08 V and 3.60 V: it switches at -40 C and 125 C, but its lowest VDDL at 1 MHz is 0.60 V at -40 C against 0.50 V at tt, so a lowest-VDDL figure from tt alone would be optimistic. | still open: `plan:case:contention-corner` |
+| ring tap | The ring's tap inverter runs on VDDL, so at a low VDDL it cannot drive the pad's 1.2 V input. | none, the ring is not built | not built yet: `plan:case:ring-tap` |
+| domain check | `chain` and `ro` would wire a 3.3 V output to a thin-oxide input, which drc, lvs and ngspice all pass. | none, chain and ro are not built; ls_wm_lh33 records its domains (A on VDDL, Y on VDDH) | not built yet: `plan:case:domain-check` |
