@@ -46,26 +46,26 @@ The sizes were chosen for the lh33 corners with one-device-at-a-time variants on
 
 ### Figures
 
-The figures below come from `benches/run.sh DECK CORNER build/extracted/ls_wm_lh33.spice`, on the netlist that `signoff extract signoff/lh33.toml` wrote from the layout of commit f25217f. The delays run from A at VDDL/2 to Y at VDDH/2 with 10 fF on Y, 50 ps input edges and a 10 MHz input (`ls_wm_lh33_tran.sp`, second edge of each sense). The static currents are DC operating points (`ls_wm_lh33_dc.sp`). Y settled within 0.1 mV of its rails at every corner. The sf corners are the contention corners of the second review: slow NMOS with fast PMOS, VDDL 1.08 V and VDDH 3.60 V.
+The figures below come from `benches/run.sh DECK CORNER build/extracted/ls_wm_lh33.spice`, on the netlist that `signoff extract signoff/lh33.toml` wrote from the layout of commit 45e0d55. The delays run from A at VDDL/2 to Y at VDDH/2 with 10 fF on Y, 50 ps input edges and a 10 MHz input (`ls_wm_lh33_tran.sp`, second edge of each sense). The static currents are DC operating points (`ls_wm_lh33_dc.sp`). Y settled within 0.1 mV of its rails at every corner. The sf corners are the contention corners of the second review: slow NMOS with fast PMOS, VDDL 1.08 V and VDDH 3.60 V.
 
 | corner | models | VDDL | VDDH | temperature | Y rise delay | Y fall delay | VDDH current, A low / A high | VDDL current, A low / A high |
 |---|---|---|---|---|---|---|---|---|
-| tt | mos_tt | 1.20 V | 3.30 V | 25 C | 0.53 ns | 0.73 ns | 0.56 pA / 0.22 pA | 7.9 pA / 13 pA |
-| ss | mos_ss | 1.08 V | 3.00 V | 125 C | 1.19 ns | 1.24 ns | 44 pA / 24 pA | 35 pA / 98 pA |
-| sf_cold | mos_sf | 1.08 V | 3.60 V | -40 C | 0.83 ns | 0.70 ns | 0.14 pA / 0.07 pA | 2.3 pA / 1.7 pA |
-| sf_hot | mos_sf | 1.08 V | 3.60 V | 125 C | 1.36 ns | 0.93 ns | 0.30 nA / 0.09 nA | 0.12 nA / 1.8 nA |
+| tt | mos_tt | 1.20 V | 3.30 V | 25 C | 0.53 ns | 0.72 ns | 0.56 pA / 0.22 pA | 7.9 pA / 13 pA |
+| ss | mos_ss | 1.08 V | 3.00 V | 125 C | 1.18 ns | 1.23 ns | 44 pA / 24 pA | 35 pA / 98 pA |
+| sf_cold | mos_sf | 1.08 V | 3.60 V | -40 C | 0.82 ns | 0.69 ns | 0.14 pA / 0.07 pA | 2.3 pA / 1.7 pA |
+| sf_hot | mos_sf | 1.08 V | 3.60 V | 125 C | 1.35 ns | 0.92 ns | 0.30 nA / 0.09 nA | 0.12 nA / 1.8 nA |
 
 The lowest VDDL at which Y still reaches its rails at 1 MHz was found in steps of 0.05 V (`ls_wm_lh33_tran.sp` with `vddl=V period=1u`). Below it, Y never rises.
 
 | corner | VDDH | lowest VDDL | rise / fall delay there |
 |---|---|---|---|
-| tt, 25 C | 3.30 V | 0.50 V | 285 ns / 135 ns |
-| sf_cold, -40 C | 3.60 V | 0.60 V | 185 ns / 163 ns |
-| sf_hot, 125 C | 3.60 V | 0.45 V | 220 ns / 106 ns |
+| tt, 25 C | 3.30 V | 0.50 V | 283 ns / 135 ns |
+| sf_cold, -40 C | 3.60 V | 0.60 V | 184 ns / 162 ns |
+| sf_hot, 125 C | 3.60 V | 0.45 V | 218 ns / 105 ns |
 
 So the cell still switches at the contention corner, but the cold one costs 0.1 V of low-VDDL range against tt. The sub-threshold sizing study will be judged at that corner.
 
-Two figures were compared with a second source at tt. The delays from `ls_wm_lh33_step.sp`, which holds each input level for 10 us and measures single edges, are 0.62 ns rising and 0.74 ns falling, against 0.59 ns and 0.75 ns from `ls_wm_lh33_tran.sp` with `period=20u`, so that both start from settled states (at 10 MHz the rising edge is faster because the mirror nodes have not settled in 50 ns). The VDDH current with A low is the off current of MN2 with N2 at VDDH plus that of MP2 and MP5 with almost no gate drive, which `ls_wm_lh33_leak.sp` simulates device by device as 0.07 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge: 10 us after a rising edge of A the VDDH current is still 20 pA, and 10 us after a falling one 109 pA.
+Two figures were compared with a second source at tt. The delays from `ls_wm_lh33_step.sp`, which holds each input level for 10 us and measures single edges, are 0.62 ns rising and 0.73 ns falling, against 0.59 ns and 0.74 ns from `ls_wm_lh33_tran.sp` with `period=20u`, so that both start from settled states (at 10 MHz the rising edge is faster because the mirror nodes have not settled in 50 ns). The VDDH current with A low is the off current of MN2 with N2 at VDDH plus that of MP2 and MP5 with almost no gate drive, which `ls_wm_lh33_leak.sp` simulates device by device as 0.07 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge: 10 us after a rising edge of A the VDDH current is still 20 pA, and 10 us after a falling one 109 pA.
 
 ## Slice template
 
@@ -102,7 +102,7 @@ The VSS rails are Metal1 at the bottom and top edges. VDDL is the Metal1 track o
 
 ### Layout of ls_wm_lh33
 
-The input inverter sits in the lv rows under the A track. MN1, MN2 and MN5 share the thick-oxide NMOS row with the ptap1, and MP4, MP1, MP2 and MP5 share the PMOS row above, with the VDDH ntap1 at its right end. Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the thick-oxide row cross the VDDL track on Metal2, and a Metal2 spine through the ptap1 joins the two VSS rails. The slice is 6.72 um wide (14 Metal2 pitches), 50.8 um2 inside its boundary and 58.7 um2 with the wells and rails that reach past it, against 95.2 um2 for the kit's sg13g2_LevelUp measured the same way (4.75 by 20.04 um).
+The input inverter sits in the lv rows under the A track, and the ptap1 sits on the bottom VSS rail at the left. MN1, MN2 and MN5 share the thick-oxide NMOS row, and MP4, MP1, MP2 and MP5 share the PMOS row above, with the VDDH ntap1 at its right end. Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the thick-oxide row cross the VDDL track on Metal2, and a Metal2 spine from the bridge between the MN2 and MN1 sources joins the two VSS rails. The slice is 5.76 um wide (12 Metal2 pitches) and 43.5 um2 inside its boundary. With the wells and rails that reach past the boundary it covers 51.0 um2 (the area figure of `signoff run signoff/lh33.toml`), against 95.2 um2 for the kit's sg13g2_LevelUp measured the same way (4.75 by 20.04 um).
 
 ## Corners
 
