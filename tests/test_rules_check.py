@@ -221,7 +221,7 @@ def test_changed_lef_line_fails(fake_kit):
 @pytest.mark.parametrize("value", [1.795, 1.805])
 def test_tech_json_override_fails(drc, value):
     set_json_key(drc / TECH_MOD_JSON, "NW_b1", value)
-    assert check() == [f"NW.b1: {TECH_MOD_JSON} overrides NW_b1 with {value:g}, table says 1.8"]
+    assert check() == [f"NW.b1: {TECH_MOD_JSON} sets NW_b1 to {value:g} for the pycells, table says 1.8"]
 
 
 def test_tech_json_without_key_passes(drc):

@@ -122,7 +122,7 @@ def check_rule(rule: Rule, deck: Source, default: dict | None, default_error: st
         if not is_number(tech[key]):
             failures.append(f"{rule.name}: {TECH_MOD_JSON} sets {key} to {tech[key]!r}, not a number")
         elif abs(tech[key] - rule.value) > TOLERANCE:
-            failures.append(f"{rule.name}: {TECH_MOD_JSON} overrides {key} with {tech[key]:g}, table says {rule.value:g}")
+            failures.append(f"{rule.name}: {TECH_MOD_JSON} sets {key} to {tech[key]:g} for the pycells, table says {rule.value:g}")
 
     return failures
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from saddle_shift.draw import layers
 from saddle_shift.kit import SetupError
 
 DBU = 0.001
@@ -24,13 +25,12 @@ class Metal:
     text: tuple[int, int]
 
 
-METALS = (
-    Metal("Metal1", (8, 0), (8, 2), (8, 25)),
-    Metal("Metal2", (10, 0), (10, 2), (10, 25)),
-    Metal("Metal3", (30, 0), (30, 2), (30, 25)),
+METALS = tuple(
+    Metal(name, drawing, layers.PIN[drawing], layers.TEXT[drawing])
+    for name, drawing in (("Metal1", layers.METAL1), ("Metal2", layers.METAL2), ("Metal3", layers.METAL3))
 )
 
-BOUNDARY = (189, 4)
+BOUNDARY = layers.PR_BOUNDARY
 
 
 @dataclass(frozen=True)

@@ -11,6 +11,7 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
+| `benches/run.sh DECK CORNER NETLIST` | runs one ngspice bench of benches/ on a netlist at one corner (tt, ss, sf_cold, sf_hot) in a folder of its own and prints its measures |
 
 Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, numpy and pytest from PyPI), so a clean clone needs no other step. The command line is `saddle-shift` (`saddle-shift --help`); the Makefile calls it with the clone's own sources.
 
