@@ -1,7 +1,4 @@
-# saddle-shift: cells, views and the CI gate
-#   make cells            every stage for every cell
-#   make check            tests, rebuild, signoff run on every configuration
-#   make gds CELL=NAME    one stage, narrowed to one cell
+# saddle-shift cells, views and the CI gate
 
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
