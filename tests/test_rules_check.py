@@ -184,7 +184,9 @@ def test_missing_deck_file_fails(drc):
 def test_missing_default_json_fails(drc):
     (drc / DEFAULT_JSON).unlink()
     keyed = [rule.name for rule in sg13g2.RULES if rule.json_key]
-    assert check() == [f"{name}: {DEFAULT_JSON} is missing" for name in keyed]
+    failures = check()
+    assert failures[:len(keyed)] == [f"{name}: {DEFAULT_JSON} is missing" for name in keyed]
+    assert failures[len(keyed):] == [f"grid: {site.DECK_JSON} is missing"]
 
 
 def test_missing_tech_json_fails(drc):
@@ -199,8 +201,10 @@ def test_garbled_json_fails(drc, json_file, content):
     (drc / json_file).write_text(content, encoding="utf-8")
     failures = check()
     keyed = [rule.name for rule in sg13g2.RULES if rule.json_key]
-    assert [failure.split(":")[0] for failure in failures] == keyed
-    assert all(json_file in failure for failure in failures)
+    # the grid fact is read from the default JSON as a line of text
+    grid = ["grid"] if json_file == DEFAULT_JSON else []
+    assert [failure.split(":")[0] for failure in failures] == keyed + grid
+    assert all(json_file in failure or site.DECK_JSON in failure for failure in failures)
 
 
 def test_missing_lef_fails(fake_kit):

@@ -13,7 +13,7 @@ from dataclasses import dataclass, fields
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.rules.site import fact
 
-GRID = 0.005
+GRID = fact("grid")
 
 
 def snap(value: float) -> float:
@@ -24,8 +24,8 @@ def snap_up(value: float) -> float:
     return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
-# share of the free height given to each device row outside the PWell gap
-ROW_SHARES = {"lvn": 0.42, "lvp": 0.48, "hvp": 0.85}
+# weights by which the free height is shared among the device rows outside the PWell gap
+ROW_SHARES = {"lvn": 42, "lvp": 48, "hvp": 85}
 
 
 @dataclass(frozen=True)

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas, on_grid
 from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.template import GRID
 
 MODELS = {
     "lv_nmos": ("sg13_lv_nmos", False, False),
@@ -185,7 +186,7 @@ def gate_contact(canvas: Canvas, gate: Rect, y_contact: float) -> Rect:
 def landing_half(via: str, metal_area: str) -> float:
     """Half side of a square landing that holds the end-cap enclosure and the area rule."""
     side = max(rule(via + ".a") + 2 * rule("M1.c1"), math.sqrt(rule(metal_area)))
-    return on_grid(math.ceil(side / 2 / 0.005 - 1e-9) * 0.005)
+    return on_grid(math.ceil(side / 2 / GRID - 1e-9) * GRID)
 
 
 def via1(canvas: Canvas, x, y) -> Rect:
@@ -230,6 +231,7 @@ def ptap_implant(x0, y0, x1, y1) -> Rect:
     grow = rule("pSD.c1")
     height = y1 - y0 + 2 * grow
     width = max(x1 - x0 + 2 * grow, rule("pSD.a"), rule("pSD.k") / height)
-    width = math.ceil(width / 0.01 - 1e-6) * 0.01
+    # even number of grid steps, so that the implant stays centred on the tap
+    width = math.ceil(width / (2 * GRID) - 1e-6) * 2 * GRID
     xc = (x0 + x1) / 2
     return Rect(on_grid(xc - width / 2), on_grid(y0 - grow), on_grid(xc + width / 2), on_grid(y1 + grow))

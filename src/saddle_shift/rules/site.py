@@ -14,8 +14,10 @@ class Fact:
 
 STDCELL_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+DECK_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 FACTS = [
+    Fact("grid", 0.005, DECK_JSON, 3, '"grid": 0.005'),
     Fact("site_height", 3.78, STDCELL_LEF, 30, "SIZE        0.48 BY 3.78"),
     Fact("metal2_pitch", 0.48, TECH_LEF, 116, "PITCH		0.48"),
     Fact("metal1_pitch", 0.42, TECH_LEF, 73, "PITCH		0.42"),
