@@ -1,12 +1,11 @@
 """ls_wm_lh33: the Wilson-mirror level shifter from VDDL to VDDH = 3.3 V.
 
-The input inverter (MN3, MP3) sits in the lv rows. MN1, MN2 and the output NMOS MN5 share
-the thick-oxide NMOS row; MP4, MP1 and MP2 form the PMOS strings (N2, N3, VDDH and VDDH,
-N1) above them, with the output PMOS MP5 beside them and the VDDH ntap1 at the right. The
-ptap1 sits on the bottom rail.
-Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on
-Metal1. Signals that must cross the VDDL track (A, AB and the VSS of the thick-oxide row)
-use Metal2.
+The input inverter (MN3, MP3) sits in the lv rows and the ptap1 on the bottom rail. MN2,
+MN1 and the output NMOS MN5 share the thick-oxide NMOS row. Above them MP4 and MP1 share
+the diffusion N3, MP2 stands beside them on its own VDDH diffusion, and the output PMOS MP5
+and the VDDH ntap1 close the row. Each NMOS drain sits under the PMOS drain of its net, so
+N1, N2 and Y run straight up on Metal1, and the signals that cross the VDDL track (A, AB
+and the VSS of the thick-oxide row) use Metal2.
 """
 
 from saddle_shift.cells.circuit import Device
@@ -14,6 +13,7 @@ from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas, on_grid
 from saddle_shift.draw.devices import (Diffusion, Gate, gate_contact, landing_half, mos_string,
                                        p_implant, ptap_implant, string_length, tap, via1, via2)
+from saddle_shift.draw.slice import OVERHANG, frame, metal1, metal2, side_margin, track_near, width_for
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import TEMPLATE as T
 from saddle_shift.template import snap_up
@@ -34,34 +34,6 @@ DEVICES = {
     "MN5": Device("hv_nmos", 0.30, 0.45),
     "MP5": Device("hv_pmos", 0.75, 0.40),
 }
-
-# wells and ThickGateOx run past the sides by this much and merge with the neighbour's
-OVERHANG = rule("NW.c")
-
-
-def side_margin(layer_space: float) -> float:
-    return on_grid(layer_space / 2)
-
-
-def track_near(x: float) -> float:
-    return on_grid(round(x / T.pitch) * T.pitch)
-
-
-def metal1(canvas, x0, y0, x1, y1, width=None):
-    """Metal1 wire between two points, at least M1.a wide."""
-    half = (width or rule("M1.a")) / 2
-    if abs(x0 - x1) < 1e-9:
-        canvas.rect(layers.METAL1, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-    elif abs(y0 - y1) < 1e-9:
-        canvas.rect(layers.METAL1, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-    else:
-        raise ValueError("metal1 wires are straight")
-
-
-def metal2(canvas, x, y0, y1):
-    half = rule("Mn.a") / 2
-    canvas.rect(layers.METAL2, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
-
 
 def place(canvas, x0, device_width, items, bottom=None, top=None):
     y0 = bottom if bottom is not None else top - device_width
@@ -112,19 +84,8 @@ def draw(devices=None):
     if pull_b_x0 - (mirror_x0 + string_length(pull_a)) < bridge_gap - 1e-9:
         raise ValueError("pull-down strings overlap")
     ntap_x0 = on_grid(mirror_end + rule("pSD.c") + rule("pSD.d1"))
-    right = ntap_x0 + tap_width + rule("NW.e1") - OVERHANG
-    width = on_grid(-(-right // T.pitch) * T.pitch)
-
-    # wells, ThickGateOx, boundary and supplies
-    canvas.rect(layers.NWELL, -OVERHANG, T.lv_nwell_bottom, width + OVERHANG, T.lv_nwell_top)
-    canvas.rect(layers.NWELL, -OVERHANG, T.hv_nwell_bottom, width + OVERHANG, T.hv_nwell_top)
-    canvas.rect(layers.THICKGATEOX, -OVERHANG, T.tgo_bottom, width + OVERHANG, T.tgo_top)
-    canvas.rect(layers.PR_BOUNDARY, 0, 0, width, T.height)
-    canvas.pin("VSS", layers.METAL1, 0, -T.rail_half, width, T.rail_half)
-    canvas.pin("VSS", layers.METAL1, 0, T.height - T.rail_half, width, T.height + T.rail_half)
-    canvas.pin("VDDL", layers.METAL1, 0, T.vddl_track_bottom, width, T.vddl_track_top)
-    canvas.pin("VDDH", layers.METAL3, 0, T.strap_bottom, width, T.strap_top)
-    strap_mid = on_grid((T.strap_bottom + T.strap_top) / 2)
+    width = width_for(ntap_x0 + tap_width + rule("NW.e1") - OVERHANG)
+    strap_mid = frame(canvas, width)
 
     # thick-oxide rows
     out_n_at = place(canvas, out_x0, d["MN5"].width, out_n, bottom=T.hvn_bottom)
@@ -142,8 +103,6 @@ def draw(devices=None):
     ptap_x0 = on_grid(side_margin(rule("pSD.b")) - ptap_box.x0)
     tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + tap_width, p_type=True)
     ntap_m1 = tap(canvas, ntap_x0, T.hvp_bottom, ntap_x0 + tap_width, T.hvp_top, p_type=False)
-    vddl_x0 = side_margin(rule("Act.b"))
-    tap(canvas, vddl_x0, T.vddl_tap_bottom, width - vddl_x0, T.vddl_tap_top, p_type=False)
 
     # lv input inverter, its gate under the A track
     a_track = track_near(pull_a_at.gates["MN2"].xc)

@@ -1,0 +1,59 @@
+"""What every slice carries: wells, ThickGateOx, boundary, VSS rails, the VDDL track and the VDDH strap."""
+
+from saddle_shift.draw import layers
+from saddle_shift.draw.canvas import Canvas, on_grid
+from saddle_shift.draw.devices import tap
+from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.template import TEMPLATE as T
+
+# wells and ThickGateOx run past the sides by this much and merge with the neighbour's
+OVERHANG = rule("NW.c")
+
+
+def side_margin(layer_space: float) -> float:
+    """Least distance of a shape from the slice's side, half its spacing rule."""
+    return on_grid(layer_space / 2)
+
+
+def track_near(x: float) -> float:
+    """Nearest vertical Metal2 track of the kit's routing grid."""
+    return on_grid(round(x / T.pitch) * T.pitch)
+
+
+def width_for(right: float) -> float:
+    """Slice width: the next whole number of Metal2 pitches."""
+    return on_grid(-(-right // T.pitch) * T.pitch)
+
+
+def metal1(canvas: Canvas, x0, y0, x1, y1, width=None):
+    """Straight Metal1 wire between two points, at least M1.a wide."""
+    half = (width or rule("M1.a")) / 2
+    if abs(x0 - x1) < 1e-9:
+        canvas.rect(layers.METAL1, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    elif abs(y0 - y1) < 1e-9:
+        canvas.rect(layers.METAL1, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    else:
+        raise ValueError("metal1 wires are straight")
+
+
+def metal2(canvas: Canvas, x, y0, y1):
+    """Vertical Metal2 wire, Mn.a wide."""
+    half = rule("Mn.a") / 2
+    canvas.rect(layers.METAL2, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+
+def frame(canvas: Canvas, width: float) -> float:
+    """Draw the parts of the template that run across the slice; return the strap's centre line."""
+    canvas.rect(layers.NWELL, -OVERHANG, T.lv_nwell_bottom, width + OVERHANG, T.lv_nwell_top)
+    canvas.rect(layers.NWELL, -OVERHANG, T.hv_nwell_bottom, width + OVERHANG, T.hv_nwell_top)
+    canvas.rect(layers.THICKGATEOX, -OVERHANG, T.tgo_bottom, width + OVERHANG, T.tgo_top)
+    canvas.rect(layers.PR_BOUNDARY, 0, 0, width, T.height)
+
+    # supplies
+    canvas.pin("VSS", layers.METAL1, 0, -T.rail_half, width, T.rail_half)
+    canvas.pin("VSS", layers.METAL1, 0, T.height - T.rail_half, width, T.height + T.rail_half)
+    canvas.pin("VDDL", layers.METAL1, 0, T.vddl_track_bottom, width, T.vddl_track_top)
+    tap(canvas, side_margin(rule("Act.b")), T.vddl_tap_bottom, width - side_margin(rule("Act.b")),
+        T.vddl_tap_top, p_type=False)
+    canvas.pin("VDDH", layers.METAL3, 0, T.strap_bottom, width, T.strap_top)
+    return on_grid((T.strap_bottom + T.strap_top) / 2)
