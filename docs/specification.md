@@ -16,7 +16,7 @@ ls_wm_lh33 shifts a logic signal from a low supply VDDL (0.3 V to 1.2 V) up to V
 
 The input inverter (MP3, MN3) runs on VDDL and gives AB. With A low, MN1 pulls N1 low, so MP4 conducts and the diode MP1 charges N2 through MP4. Once N2 is up, MN2 is off and no current flows, so the mirror MP1 and MP2 carries only leakage. With A high, MN2 pulls N2 down through MP4 and the diode, and MP2 mirrors that current into N1. MN1 is off, so N1 rises and turns MP4 off. That is the Wilson feedback, and it cuts the current once the output has switched. The output inverter (MP5, MN5) on VDDH restores N2 to full swing at Y.
 
-Neither input state leaves a static path from VDDH to VSS: with A low the only path is MN2, which is off, and with A high MP4 is off. The rising edge of N2 is MN1's current times the MP1 to MP2 mirror ratio, because MP2's mirrored current fights MN1 while N2 rises. The falling edge is MN2 against the diode MP1, and it ends as soon as MP2 has lifted N1.
+Neither input state leaves a static path from VDDH to VSS: with A low the only path is MN2, which is off, and with A high MP4 is off. The current that charges N2 is at most MN1's current divided by the mirror ratio of MP2 to MP1 (0.4), because MP2 mirrors it back into N1, where MN1 must sink it while N2 rises. The falling edge is MN2 against the diode MP1, and it ends as soon as MP2 has lifted N1.
 
 We place MP4 in the output branch, between the diode node N3 and N2, with its gate on N1. Two other places were rejected on the circuit's two static states alone, without simulation. Between VDDH and MP1, with its gate on N2, MP4 leaves N3 at 0 V with MP2 fully on after A falls, so MN2 must then beat a PMOS driven at VDDH, which is the contention that the design exists to avoid. Between N3 and MN1, with its gate on N2, it leaves N2 held only by leakage, so N2 settles about two thresholds below VDDH and the output inverter draws crowbar current.
 
@@ -36,7 +36,7 @@ MN1 and MN2 are thick-oxide because their drains see VDDH while their gates see 
 | MN5 | sg13_hv_nmos | 0.30 | 0.45 | Y | N2 | VSS |
 | MP5 | sg13_hv_pmos | 0.75 | 0.40 | Y | N2 | VDDH |
 
-The sizes were chosen for the lh33 corners with one-device-at-a-time variants on the schematic netlist. The sub-threshold sizing study comes later.
+The sizes were chosen for the lh33 corners with one-device-at-a-time variants on the schematic netlist, with MN1 and MN2 at 0.66 um. The template then limited the thick-oxide NMOS row to 0.56 um, and the figures below were measured with MN1 and MN2 at that width. The sub-threshold sizing study comes later.
 
 - MN3 and MP3 are at the least width that holds a contact. They only drive MN1's gate, and a narrower MP3 halves the VDDL leakage with A high.
 - MN1 and MN2 fill the thick-oxide NMOS row (0.56 um, the PWell gap less NW.d1 on each side). MN2 sets the falling edge of N2 and MN1 the rising one, and both set how low VDDL can go.
@@ -65,7 +65,7 @@ The lowest VDDL at which Y still reaches its rails at 1 MHz was found in steps o
 
 So the cell still switches at the contention corner, but the cold one costs 0.1 V of low-VDDL range against tt. The sub-threshold sizing study will be judged at that corner.
 
-Two figures were compared with a second source at tt. The delays from `ls_wm_lh33_step.sp`, which holds each input level for 10 us and measures single edges, are 0.62 ns rising and 0.73 ns falling, against 0.59 ns and 0.74 ns from `ls_wm_lh33_tran.sp` with `period=20u`, so that both start from settled states (at 10 MHz the rising edge is faster because the mirror nodes have not settled in 50 ns). The VDDH current with A low is the off current of MN2 with N2 at VDDH plus that of MP2 and MP5 with almost no gate drive, which `ls_wm_lh33_leak.sp` simulates device by device as 0.07 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge: 10 us after a rising edge of A the VDDH current is still 20 pA, and 10 us after a falling one 109 pA.
+Two figures were compared with a second source at tt. The delays from `ls_wm_lh33_step.sp`, which holds each input level for 10 us and measures single edges, are 0.62 ns rising and 0.73 ns falling, against 0.59 ns and 0.74 ns from `ls_wm_lh33_tran.sp` with `period=20u`, so that both start from settled states (at 10 MHz the rising edge is 10% faster, which we put down to the mirror nodes not having settled in 50 ns). The VDDH current with A low is the off current of MN2 with N2 at VDDH plus that of MP2 and MP5 with almost no gate drive, which `ls_wm_lh33_leak.sp` simulates device by device as 0.07 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge: 10 us after a rising edge of A the VDDH current is still 20 pA, and 10 us after a falling one 109 pA.
 
 ## Slice template
 
