@@ -7,7 +7,7 @@ SS := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m saddle_shift.cli
 CONFIGS := signoff/lh33.toml
 CELL ?=
 
-.PHONY: cells check rules-check gds schematics extract views lef-update test signoff venv
+.PHONY: cells check rules-check gds schematics extract views lef-update test venv
 
 venv: $(VENV)/stamp
 
@@ -39,12 +39,6 @@ cells: gds schematics views extract
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
-
-signoff: cells
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "--- signoff/pending"; cat signoff/pending; \
-	exit $$status
 
 # pending is printed even when a step before it failed
 check: venv

@@ -6,6 +6,18 @@ from saddle_shift.draw.devices import MODELS
 
 
 @dataclass(frozen=True)
+class Port:
+    name: str
+    role: str
+
+
+# every slice has these ports, in this order, in every view
+PORTS = (Port("A", "input"), Port("Y", "output"), Port("VDDL", "power"), Port("VDDH", "power"),
+         Port("VSS", "ground"))
+PORT_NAMES = tuple(port.name for port in PORTS)
+
+
+@dataclass(frozen=True)
 class Device:
     kind: str
     width: float
@@ -14,4 +26,4 @@ class Device:
 
     @property
     def model(self) -> str:
-        return MODELS[self.kind][0]
+        return MODELS[self.kind]

@@ -8,7 +8,7 @@ N1, N2 and Y run straight up on Metal1, and the signals that cross the VDDL trac
 and the VSS of the thick-oxide row) use Metal2.
 """
 
-from saddle_shift.cells.circuit import Device
+from saddle_shift.cells.circuit import PORT_NAMES, Device
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas, on_grid
 from saddle_shift.draw.devices import (Diffusion, Gate, gate_contact, landing_half, mos_string,
@@ -20,7 +20,7 @@ from saddle_shift.template import snap_up
 
 NAME = "ls_wm_lh33"
 FAMILY = "lh33"
-PORTS = ["A", "Y", "VDDL", "VDDH", "VSS"]
+PORTS = PORT_NAMES
 DOMAINS = {"A": "VDDL", "Y": "VDDH"}
 
 DEVICES = {
@@ -45,11 +45,14 @@ def first_gate_offset(items):
     return string_length(items[:1]) + items[1].length / 2
 
 
-def overlap_middle(first, second):
-    low, high = max(first.y0, second.y0), min(first.y1, second.y1)
+def bridge(canvas, left, right, landing):
+    """Metal1 bar as tall as a via landing between two strips of one net; return its height."""
+    low, high = max(left.y0, right.y0), min(left.y1, right.y1)
     if high - low < rule("M1.a") - 1e-9:
         raise ValueError("diffusion strips do not overlap enough for a bridge")
-    return on_grid((low + high) / 2)
+    y = on_grid((low + high) / 2)
+    metal1(canvas, left.xc, y, right.xc, y, width=2 * landing)
+    return y
 
 
 def draw(devices=None):
@@ -134,8 +137,7 @@ def draw(devices=None):
 
     # VSS spine from rail to rail through the pull-down bridge, clear of the VDDH drop above it
     left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
-    y_vss_bridge = overlap_middle(left, right_strip)
-    metal1(canvas, left.xc, y_vss_bridge, right_strip.xc, y_vss_bridge, width=2 * landing)
+    y_vss_bridge = bridge(canvas, left, right_strip, landing)
     vddh_left, vddh_right = mirror_a_at.strip(2), mirror_b_at.strip(0)
     x_vddh_drop = on_grid((vddh_left.xc + vddh_right.xc) / 2)
     m2_pitch = 2 * landing + rule("Mn.b")
@@ -164,8 +166,7 @@ def draw(devices=None):
 
     # VDDH drops from the strap
     vddh_out = out_p_at.strip(1)
-    y_bridge = overlap_middle(vddh_left, vddh_right)
-    metal1(canvas, vddh_left.xc, y_bridge, vddh_right.xc, y_bridge, width=2 * landing)
+    y_bridge = bridge(canvas, vddh_left, vddh_right, landing)
     drops = [(vddh_out.xc, vddh_out.yc), (x_vddh_drop, y_bridge), (ntap_m1.xc, ntap_m1.yc)]
     for x, y in drops:
         via1(canvas, x, y)
@@ -185,7 +186,6 @@ def draw(devices=None):
                y_track + rule("Mn.a") / 2, y_pin + pin_half)
 
     # N2 to the output gate, N3 to the mirror gates, both under the PMOS row
-    y_under = on_grid(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
     out_gate_n, out_gate_p = out_n_at.gates["MN5"], out_p_at.gates["MP5"]
     canvas.rect(layers.GATPOLY, max(out_gate_n.x0, out_gate_p.x0), out_gate_n.y1,
                 min(out_gate_n.x1, out_gate_p.x1), out_gate_p.y0)

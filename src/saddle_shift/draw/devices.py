@@ -15,10 +15,10 @@ from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import GRID
 
 MODELS = {
-    "lv_nmos": ("sg13_lv_nmos", False, False),
-    "lv_pmos": ("sg13_lv_pmos", True, False),
-    "hv_nmos": ("sg13_hv_nmos", False, True),
-    "hv_pmos": ("sg13_hv_pmos", True, True),
+    "lv_nmos": "sg13_lv_nmos",
+    "lv_pmos": "sg13_lv_pmos",
+    "hv_nmos": "sg13_hv_nmos",
+    "hv_pmos": "sg13_hv_pmos",
 }
 
 

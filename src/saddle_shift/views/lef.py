@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from saddle_shift.cells import circuit
 from saddle_shift.draw import layers
 from saddle_shift.kit import SetupError
 
@@ -40,13 +41,10 @@ class Port:
     use: str
 
 
-PORTS = (
-    Port("A", "INPUT", "SIGNAL"),
-    Port("Y", "OUTPUT", "SIGNAL"),
-    Port("VDDL", "INOUT", "POWER"),
-    Port("VDDH", "INOUT", "POWER"),
-    Port("VSS", "INOUT", "GROUND"),
-)
+# LEF direction and use of each port role
+ROLES = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
+         "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
+PORTS = tuple(Port(port.name, *ROLES[port.role]) for port in circuit.PORTS)
 
 
 def microns(value: int) -> str:

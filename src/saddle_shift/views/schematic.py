@@ -12,11 +12,13 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from saddle_shift.cells.circuit import PORT_NAMES
+from saddle_shift.cells.circuit import PORTS as CELL_PORTS
 from saddle_shift.kit import KIT, SetupError, kit_root, pdk_root, tool
 
 SCHEMATICS = Path(__file__).resolve().parents[3] / "schematics"
-PORTS = ("A", "Y", "VDDL", "VDDH", "VSS")
-DIRECTIONS = {"A": "I", "Y": "O", "VDDL": "B", "VDDH": "B", "VSS": "B"}
+PORTS = PORT_NAMES
+DIRECTIONS = {port.name: {"input": "I", "output": "O"}.get(port.role, "B") for port in CELL_PORTS}
 TIMEOUT = 120
 
 # xschem settings of the two runs

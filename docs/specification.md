@@ -90,8 +90,8 @@ Every cell is a slice on one template, so that any slice abuts any other of its 
 | hvn_top | 3.950 | thick-oxide NMOS active, NW.d1 below the VDDH NWell |
 | hv_nwell_bottom | 4.570 | VDDH NWell, NW.b1 above the VDDL NWell |
 | hvp_bottom | 5.190 | thick-oxide PMOS active, NW.c1 inside the NWell |
-| hvp_top | 6.040 | thick-oxide PMOS active, NW.c1 inside the NWell |
-| hv_nwell_top | 6.660 | VDDH NWell, top |
+| hvp_top | 6.040 | thick-oxide PMOS active, top |
+| hv_nwell_top | 6.660 | VDDH NWell, NW.c1 above the PMOS |
 | tgo_top | 7.130 | ThickGateOx, TGO.e/2 inside the top edge |
 | vddl_track_bottom | 2.230 | VDDL Metal1 track over the ntap1 |
 | vddl_track_top | 2.530 | VDDL Metal1 track, top |
