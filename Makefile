@@ -1,13 +1,13 @@
 # saddle-shift cells, views and the CI gate
 
 PYTHON ?= python3
-export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 SS := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m saddle_shift.cli
 CONFIGS := signoff/lh33.toml
 CELL ?=
+STAGES := gds schematics views extract
 
-.PHONY: cells check rules-check gds schematics extract views lef-update test venv
+.PHONY: setup cells check rules-check gds schematics extract views lef-update test venv
 
 venv: $(VENV)/stamp
 
@@ -15,6 +15,10 @@ $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# PDK_ROOT comes from the caller only, and setup stops on a missing kit or tool
+setup: venv
+	@$(SS) setup
 
 rules-check: venv
 	$(SS) rules check
@@ -35,16 +39,18 @@ lef-update: views
 extract: gds schematics
 	for config in $(CONFIGS); do signoff extract $$config $(CELL) || exit 1; done
 
-cells: gds schematics views extract
+# the stages run in a second make, so that setup has passed before the first of them
+cells: setup
+	@$(MAKE) --no-print-directory $(STAGES)
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
 
-# pending is printed even when a step before it failed
-check: venv
+# pending is printed even when a step after setup failed
+check: setup
 	@status=0; \
 	$(VENV)/bin/python -m pytest -q || status=1; \
-	$(MAKE) --no-print-directory cells || status=1; \
+	$(MAKE) --no-print-directory $(STAGES) || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from saddle_shift import cli
+from saddle_shift.draw import layers
 from saddle_shift.kit import SetupError
 from saddle_shift.rules import sg13g2, site
 from saddle_shift.rules.check import check
@@ -53,9 +54,9 @@ def fake_kit(tmp_path, monkeypatch) -> Path:
     tech_json = Path(os.path.normpath(Path(DECK_FOLDER) / TECH_MOD_JSON))
     (root / tech_json).parent.mkdir(parents=True)
     shutil.copy2(real / tech_json, root / tech_json)
-    for lef in (site.STDCELL_LEF, site.TECH_LEF):
-        (root / lef).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(real / lef, root / lef)
+    for kit_file in (site.STDCELL_LEF, site.TECH_LEF, layers.LAYER_MAP):
+        (root / kit_file).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(real / kit_file, root / kit_file)
     monkeypatch.setenv("PDK_ROOT", str(root))
     return root
 
@@ -80,7 +81,7 @@ def test_cli_real_kit_exit_0(monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(real_pdk_root()))
     assert cli.main(["rules", "check"]) == 0
     out = capsys.readouterr().out
-    assert out == f"rules check: {len(sg13g2.RULES)} rules, {len(site.FACTS)} facts, all match\n"
+    assert out == f"rules check: {len(sg13g2.RULES)} rules, {len(site.FACTS)} facts, {len(layers.KIT_NAMES)} layers, all match\n"
 
 
 # table values against the deck
@@ -209,7 +210,7 @@ def test_garbled_json_fails(drc, json_file, content):
 
 def test_missing_lef_fails(fake_kit):
     (fake_kit / site.TECH_LEF).unlink()
-    assert check() == [f"metal2_pitch: {site.TECH_LEF} is missing", f"metal1_pitch: {site.TECH_LEF} is missing"]
+    assert check() == [f"{name}: {site.TECH_LEF} is missing" for name in ("metal2_pitch", "metal1_pitch", "metal3_pitch")]
 
 
 def test_changed_lef_line_fails(fake_kit):
@@ -298,3 +299,44 @@ def test_cli_mismatch_exit_1(monkeypatch, capsys):
     assert lines
     assert all(line.startswith("NW.b1: ") for line in lines)
     assert "all match" not in "".join(lines)
+
+
+# layer map
+def edit_layer_map(root: Path, old: str, new: str) -> None:
+    path = root / layers.LAYER_MAP
+    text = path.read_text(encoding="utf-8")
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new), encoding="utf-8")
+
+
+def test_every_drawn_layer_has_a_kit_name():
+    drawn = {value for name, value in vars(layers).items() if name.isupper() and isinstance(value, tuple)}
+    assert drawn == set(layers.KIT_NAMES)
+
+
+def test_layer_number_one_datatype_off_fails(fake_kit):
+    edit_layer_map(fake_kit, "<name>prBoundary.boundary</name>\n    <source>189/4</source>",
+                   "<name>prBoundary.boundary</name>\n    <source>189/5</source>")
+    assert check() == ["layer prBoundary.boundary: " + layers.LAYER_MAP + " says 189/5, we draw 189/4"]
+
+
+def test_layer_missing_from_map_fails(fake_kit):
+    edit_layer_map(fake_kit, "<name>ThickGateOx.drawing</name>", "<name>ThickGateOx.nokit</name>")
+    assert check() == ["layer ThickGateOx.drawing: " + layers.LAYER_MAP + " has no such layer"]
+
+
+def test_unreadable_layer_source_fails(fake_kit):
+    edit_layer_map(fake_kit, "<source>8/2</source>", "<source>eight</source>")
+    failures = check()
+    assert len(failures) == 1 and "source we can't read: eight" in failures[0]
+
+
+def test_garbled_layer_map_fails(fake_kit):
+    (fake_kit / layers.LAYER_MAP).write_text("<layer-properties><properties>", encoding="utf-8")
+    failures = check()
+    assert len(failures) == 1 and failures[0].startswith("layers: " + layers.LAYER_MAP + " can't be read")
+
+
+def test_missing_layer_map_fails(fake_kit):
+    (fake_kit / layers.LAYER_MAP).unlink()
+    assert check() == ["layers: " + layers.LAYER_MAP + " is missing"]

@@ -48,7 +48,7 @@ def test_template_that_does_not_fit_fails(monkeypatch):
 
 
 def test_specification_table_is_the_generated_one():
-    text = (ROOT / "docs" / "specification.md").read_text()
+    text = (ROOT / "doc" / "specification.md").read_text()
     block = re.search(r"\| item \| value \(um\) \| set by \|\n(\|.*\|\n)+", text)
-    assert block, "docs/specification.md has no template table"
+    assert block, "doc/specification.md has no template table"
     assert block.group(0) == template.markdown_table()

@@ -1,11 +1,18 @@
-"""Command line of saddle-shift."""
+"""Command line of saddle-shift.
+
+Every command first checks that PDK_ROOT holds the kit, then whatever else it needs (tools
+on PATH, a HOME for xschem, the GDS it reads) and makes its output folders before it
+writes a file, so a command that stops on a missing part leaves nothing behind. A setup
+error or a file-system error ends the command with one line on stderr and exit 2.
+"""
 
 import argparse
 import sys
 from pathlib import Path
 
 from saddle_shift import cells
-from saddle_shift.kit import KIT, SetupError
+from saddle_shift.draw import layers
+from saddle_shift.kit import KIT, TOOLS, SetupError, kit_root, tool, tools, xschem_home
 from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
 
@@ -32,43 +39,93 @@ def build_parser() -> argparse.ArgumentParser:
         view.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
         view.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
 
+    commands.add_parser("setup", help="check the kit, the tools and HOME, and print where they are")
     commands.add_parser("cells", help="list the cells")
     commands.add_parser("template", help="print the slice template's numbers as a Markdown table")
     return parser
 
 
+def make_folders(out: Path, *names: str) -> None:
+    for name in names:
+        (out / name).mkdir(parents=True, exist_ok=True)
+
+
+def need_xschem() -> None:
+    tool("xschem")
+    xschem_home()
+
+
+def need_layouts(modules: list, out: Path) -> None:
+    for module in modules:
+        path = out / "gds" / f"{module.NAME}.gds"
+        if not path.is_file():
+            raise SetupError(f"no GDS of {module.NAME} at {path}; draw it first with saddle-shift gds")
+
+
+def write_layouts(modules: list, out: Path) -> None:
+    for module in modules:
+        print(cells.build(module, out / "gds"))
+
+
+def write_netlists(modules: list, out: Path) -> None:
+    from saddle_shift.views.schematic import netlist
+
+    for module in modules:
+        for path in netlist(module.NAME, out).values():
+            print(path)
+
+
+def write_abstracts(modules: list, out: Path) -> None:
+    from saddle_shift.views.lef import write_lef
+
+    for module in modules:
+        path = out / "lef" / f"{module.NAME}.lef"
+        write_lef(out / "gds" / f"{module.NAME}.gds", module.NAME, path)
+        print(path)
+
+
 def run_gds(args: argparse.Namespace) -> int:
-    folder = args.out / "gds"
-    folder.mkdir(parents=True, exist_ok=True)
-    for module in cells.selected(args.cells):
-        print(module.build(folder))
+    modules = cells.selected(args.cells)
+    make_folders(args.out, "gds")
+    write_layouts(modules, args.out)
     return 0
 
 
 def run_schematic(args: argparse.Namespace) -> int:
-    from saddle_shift.views.schematic import netlist
-
-    for module in cells.selected(args.cells):
-        for path in netlist(module.NAME, args.out).values():
-            print(path)
+    modules = cells.selected(args.cells)
+    need_xschem()
+    make_folders(args.out, "schematic", "cdl")
+    write_netlists(modules, args.out)
     return 0
 
 
 def run_lef(args: argparse.Namespace) -> int:
-    from saddle_shift.views.lef import write_lef
-
-    folder = args.out / "lef"
-    folder.mkdir(parents=True, exist_ok=True)
-    for module in cells.selected(args.cells):
-        path = folder / f"{module.NAME}.lef"
-        write_lef(args.out / "gds" / f"{module.NAME}.gds", module.NAME, path)
-        print(path)
+    modules = cells.selected(args.cells)
+    need_layouts(modules, args.out)
+    make_folders(args.out, "lef")
+    write_abstracts(modules, args.out)
     return 0
 
 
 def run_build(args: argparse.Namespace) -> int:
-    for step in (run_gds, run_schematic, run_lef):
-        step(args)
+    modules = cells.selected(args.cells)
+    need_xschem()
+    make_folders(args.out, "gds", "schematic", "cdl", "lef")
+
+    # We netlist before we draw because xschem is the step most likely to fail, and its
+    # failure then leaves no fresh GDS beside the old netlists.
+    write_netlists(modules, args.out)
+    write_layouts(modules, args.out)
+    write_abstracts(modules, args.out)
+    return 0
+
+
+def run_setup(args: argparse.Namespace) -> int:
+    kit = kit_root()
+    found = tools(*TOOLS)
+    home = xschem_home()
+    places = ", ".join(f"{name} {path}" for name, path in found.items())
+    print(f"setup: kit {kit}, {places}, xschem home {home}")
     return 0
 
 
@@ -91,7 +148,7 @@ def run_rules_check(args: argparse.Namespace) -> int:
         for failure in failures:
             print(failure)
         return 1
-    print(f"rules check: {len(sg13g2.RULES)} rules, {len(site.FACTS)} facts, all match")
+    print(f"rules check: {len(sg13g2.RULES)} rules, {len(site.FACTS)} facts, {len(layers.KIT_NAMES)} layers, all match")
     return 0
 
 
@@ -105,6 +162,7 @@ DISPATCH = {
     "schematic": run_schematic,
     "lef": run_lef,
     "build": run_build,
+    "setup": run_setup,
     "cells": run_cells,
     "template": run_template,
 }
@@ -113,10 +171,18 @@ DISPATCH = {
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
+        kit_root()
         return DISPATCH[args.command](args)
     except SetupError as error:
-        print(f"saddle-shift: {error}", file=sys.stderr)
-        return 2
+        message = str(error)
+    except OSError as error:
+        # output folders and files of every command end here when they cannot be made
+        if error.filename is None:
+            message = f"cannot make or write the output ({error.strerror or error})"
+        else:
+            message = f"cannot make or write {error.filename} ({error.strerror})"
+    print(f"saddle-shift: {message}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

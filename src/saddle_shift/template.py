@@ -7,24 +7,17 @@ the VDDH NWell with the thick-oxide PMOS row. Every NWell edge stays NW.b1/2 ins
 top and bottom edges, so that slices stack on the shared VSS rail in either orientation.
 """
 
-import math
 from dataclasses import dataclass, fields
 
+from saddle_shift.grid import TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.rules.site import fact
 
-GRID = fact("grid")
-
-
-def snap(value: float) -> float:
-    return round(round(value / GRID) * GRID, 3)
-
-
-def snap_up(value: float) -> float:
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
-
-
-# weights by which the free height is shared among the device rows outside the PWell gap
+# The height that the well rules leave free (1.75 um at today's rules) goes to the three rows
+# whose height no rule fixes, in these proportions. The thick-oxide PMOS row takes about half,
+# because the mirror and output PMOS are the widest devices of an up shifter and every extra
+# finger costs about 0.8 um of slice width. The lv rows split the rest, the PMOS row a little
+# wider for the lower hole mobility. Today this gives rows of 0.42, 0.48 and 0.85 um.
 ROW_SHARES = {"lvn": 42, "lvp": 48, "hvp": 85}
 
 
@@ -94,10 +87,12 @@ def compute() -> Template:
     hvp_top = hvp_bottom + row["hvp"]
     hv_nwell_top = hvp_top + rule("NW.c1")
     tgo_top = height - rule("TGO.e") / 2
-    if hv_nwell_top > height - nwell_edge + 1e-9:
+    if hv_nwell_top > height - nwell_edge + TOLERANCE:
         raise ValueError("slice template does not fit: VDDH NWell crosses the top edge margin")
 
-    # VDDH strap over the VDDH NWell, clear of the top rail
+    # The strap stays Mn.b below the rail's edge, which keeps the Metal3 track on the slice edge
+    # free for wires that drop onto the VSS rail. Two Metal3 widths carry 0.8 mA at the process
+    # specification's 2 mA/um, over twice what 100 slices draw switching 10 fF at 3.3 V and 100 MHz.
     strap_top = snap(height - rail_half - rule("Mn.b"))
     strap_bottom = snap(strap_top - 2 * rule("Mn.a"))
 

@@ -1,9 +1,47 @@
-"""The cells that saddle-shift draws, by name."""
+"""The cells that saddle-shift draws, and the contract that every cell module keeps.
 
-from saddle_shift.cells import ls_wm_lh33
+A cell module gives its cell's NAME, its FAMILY, its PORTS in the order of every view,
+the supply DOMAINS of its signal ports and its DEVICES, and a draw() that returns the
+slice as a Canvas with its width. Everything else, such as writing the GDS, is shared
+here, so a new cell module holds only its circuit and its placement.
+"""
+
+from pathlib import Path
+
+from saddle_shift.cells import circuit, ls_wm_lh33
 from saddle_shift.kit import SetupError
 
-CELLS = {module.NAME: module for module in (ls_wm_lh33,)}
+CONTRACT = ("NAME", "FAMILY", "PORTS", "DOMAINS", "DEVICES", "draw")
+FAMILIES = ("lh12", "lh33")
+
+
+def check_contract(module) -> None:
+    name = getattr(module, "NAME", getattr(module, "__name__", "cell module"))
+    missing = [item for item in CONTRACT if not hasattr(module, item)]
+    if missing:
+        raise ValueError(f"{name} lacks {', '.join(missing)}")
+    if module.FAMILY not in FAMILIES:
+        raise ValueError(f"{name}: family {module.FAMILY} is none of {', '.join(FAMILIES)}")
+    if tuple(module.PORTS) != circuit.PORT_NAMES:
+        raise ValueError(f"{name}: ports {' '.join(module.PORTS)}, expected {' '.join(circuit.PORT_NAMES)}")
+    if set(module.DOMAINS) != set(circuit.SIGNALS):
+        raise ValueError(f"{name}: DOMAINS must name the domain of {' and '.join(circuit.SIGNALS)}")
+    for port, domain in module.DOMAINS.items():
+        if domain not in circuit.SUPPLIES:
+            raise ValueError(f"{name}: {port} is in domain {domain}, none of {', '.join(circuit.SUPPLIES)}")
+    if not module.DEVICES or not all(isinstance(device, circuit.Device) for device in module.DEVICES.values()):
+        raise ValueError(f"{name}: DEVICES must map every device name to a Device")
+    if not callable(module.draw):
+        raise ValueError(f"{name}: draw is not callable")
+
+
+def register(*modules) -> dict:
+    for module in modules:
+        check_contract(module)
+    return {module.NAME: module for module in modules}
+
+
+CELLS = register(ls_wm_lh33)
 
 
 def cell(name: str):
@@ -14,3 +52,11 @@ def cell(name: str):
 
 def selected(names: list[str]) -> list:
     return [cell(name) for name in names] if names else list(CELLS.values())
+
+
+def build(module, out_dir) -> Path:
+    """Draw the module's slice and write out_dir/NAME.gds."""
+    canvas, _ = module.draw()
+    path = Path(out_dir) / f"{module.NAME}.gds"
+    canvas.write(path)
+    return path

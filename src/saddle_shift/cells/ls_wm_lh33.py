@@ -10,13 +10,15 @@ and the VSS of the thick-oxide row) use Metal2.
 
 from saddle_shift.cells.circuit import PORT_NAMES, Device
 from saddle_shift.draw import layers
-from saddle_shift.draw.canvas import Canvas, on_grid
-from saddle_shift.draw.devices import (Diffusion, Gate, gate_contact, landing_half, mos_string,
-                                       p_implant, ptap_implant, string_length, tap, via1, via2)
-from saddle_shift.draw.slice import OVERHANG, frame, metal1, metal2, side_margin, track_near, width_for
+from saddle_shift.draw.canvas import Canvas
+from saddle_shift.draw.devices import (Diffusion, Gate, first_gate_offset, gate_contact, landing_half,
+                                       p_implant, place, ptap_implant, string_length, tap, via1, via2)
+from saddle_shift.draw.slice import (OVERHANG, bridge, frame, metal1, metal2, side_margin, track_near,
+                                     width_for)
+from saddle_shift.grid import TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.rules.site import fact
 from saddle_shift.template import TEMPLATE as T
-from saddle_shift.template import snap_up
 
 NAME = "ls_wm_lh33"
 FAMILY = "lh33"
@@ -35,33 +37,13 @@ DEVICES = {
     "MP5": Device("hv_pmos", 0.75, 0.40),
 }
 
-def place(canvas, x0, device_width, items, bottom=None, top=None):
-    y0 = bottom if bottom is not None else top - device_width
-    return mos_string(canvas, x0, y0, device_width, items)
-
-
-def first_gate_offset(items):
-    """Distance from a string's left edge to the centre of its first gate."""
-    return string_length(items[:1]) + items[1].length / 2
-
-
-def bridge(canvas, left, right, landing):
-    """Metal1 bar as tall as a via landing between two strips of one net; return its height."""
-    low, high = max(left.y0, right.y0), min(left.y1, right.y1)
-    if high - low < rule("M1.a") - 1e-9:
-        raise ValueError("diffusion strips do not overlap enough for a bridge")
-    y = on_grid((low + high) / 2)
-    metal1(canvas, left.xc, y, right.xc, y, width=2 * landing)
-    return y
-
-
 def draw(devices=None):
     """Return the slice as a Canvas and its width."""
     d = devices or DEVICES
     canvas = Canvas(NAME)
     tap_width = rule("Cnt.a") + 2 * rule("Cnt.c")
     landing = landing_half("V1", "M1.d")
-    if abs(d["MP4"].width - d["MP1"].width) > 1e-9:
+    if abs(d["MP4"].width - d["MP1"].width) > TOLERANCE:
         raise ValueError("MP4 and MP1 share a diffusion and must have one width")
 
     # strings, left to right
@@ -78,15 +60,15 @@ def draw(devices=None):
                   Diffusion("AB", extra=rule("M1.b"))]
 
     # horizontal plan
-    out_x0 = on_grid(max(side_margin(rule("pSD.b")) + rule("pSD.c"), rule("NW.c1") - OVERHANG))
-    mirror_x0 = on_grid(out_x0 + max(string_length(out_p), string_length(out_n)) + rule("Act.b"))
+    out_x0 = snap(max(side_margin(rule("pSD.b")) + rule("pSD.c"), rule("NW.c1") - OVERHANG))
+    mirror_x0 = snap(out_x0 + max(string_length(out_p), string_length(out_n)) + rule("Act.b"))
     bridge_gap = rule("Act.b")
-    mirror_b_x0 = on_grid(mirror_x0 + string_length(mirror_a) + bridge_gap)
+    mirror_b_x0 = snap(mirror_x0 + string_length(mirror_a) + bridge_gap)
     mirror_end = mirror_b_x0 + string_length(mirror_b)
-    pull_b_x0 = on_grid(mirror_end - string_length(pull_b))
-    if pull_b_x0 - (mirror_x0 + string_length(pull_a)) < bridge_gap - 1e-9:
+    pull_b_x0 = snap(mirror_end - string_length(pull_b))
+    if pull_b_x0 - (mirror_x0 + string_length(pull_a)) < bridge_gap - TOLERANCE:
         raise ValueError("pull-down strings overlap")
-    ntap_x0 = on_grid(mirror_end + rule("pSD.c") + rule("pSD.d1"))
+    ntap_x0 = snap(mirror_end + rule("pSD.c") + rule("pSD.d1"))
     width = width_for(ntap_x0 + tap_width + rule("NW.e1") - OVERHANG)
     strap_mid = frame(canvas, width)
 
@@ -100,22 +82,22 @@ def draw(devices=None):
     p_implant(canvas, [out_p_at.active, mirror_a_at.active, mirror_b_at.active], thick=True)
 
     # taps
-    ptap_y0 = on_grid(side_margin(rule("pSD.b")) + rule("pSD.c1"))
+    ptap_y0 = snap(side_margin(rule("pSD.b")) + rule("pSD.c1"))
     ptap_length = snap_up(rule("Act.d") / tap_width)
     ptap_box = ptap_implant(0, ptap_y0, ptap_length, ptap_y0 + tap_width)
-    ptap_x0 = on_grid(side_margin(rule("pSD.b")) - ptap_box.x0)
+    ptap_x0 = snap(side_margin(rule("pSD.b")) - ptap_box.x0)
     tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + tap_width, p_type=True)
     ntap_m1 = tap(canvas, ntap_x0, T.hvp_bottom, ntap_x0 + tap_width, T.hvp_top, p_type=False)
 
     # lv input inverter, its gate under the A track
     a_track = track_near(pull_a_at.gates["MN2"].xc)
-    inverter_x0 = on_grid(a_track - first_gate_offset(inverter_n))
+    inverter_x0 = snap(a_track - first_gate_offset(inverter_n))
     inverter_n_at = place(canvas, inverter_x0, d["MN3"].width, inverter_n, bottom=T.lvn_bottom)
     inverter_p_at = place(canvas, inverter_x0, d["MP3"].width, inverter_p, top=T.lvp_top)
     p_implant(canvas, [inverter_p_at.active], thick=False)
     gate_n, gate_p = inverter_n_at.gates["MN3"], inverter_p_at.gates["MP3"]
     canvas.rect(layers.GATPOLY, gate_n.x0, gate_n.y1, gate_n.x1, gate_p.y0)
-    y_a_low = on_grid(inverter_n_at.active.y1 + rule("Cnt.e") + rule("Cnt.a") / 2)
+    y_a_low = snap(inverter_n_at.active.y1 + rule("Cnt.e") + rule("Cnt.a") / 2)
     gate_contact(canvas, gate_n, y_a_low)
     via1(canvas, a_track, y_a_low)
 
@@ -139,10 +121,10 @@ def draw(devices=None):
     left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
     y_vss_bridge = bridge(canvas, left, right_strip, landing)
     vddh_left, vddh_right = mirror_a_at.strip(2), mirror_b_at.strip(0)
-    x_vddh_drop = on_grid((vddh_left.xc + vddh_right.xc) / 2)
+    x_vddh_drop = snap((vddh_left.xc + vddh_right.xc) / 2)
     m2_pitch = 2 * landing + rule("Mn.b")
-    spine = on_grid(min((left.xc + right_strip.xc) / 2, x_vddh_drop - m2_pitch))
-    if spine < left.xc - 1e-9:
+    spine = snap(min((left.xc + right_strip.xc) / 2, x_vddh_drop - m2_pitch))
+    if spine < left.xc - TOLERANCE:
         raise ValueError("no room for the VSS spine on the pull-down bridge")
     for y in (0, y_vss_bridge, T.height):
         via1(canvas, spine, y)
@@ -151,8 +133,8 @@ def draw(devices=None):
     # A and AB up to the thick-oxide gates
     lowest = min([strip.y0 for _, strip in pull_a_at.diffusions + pull_b_at.diffusions]
                  + [y_vss_bridge - landing])
-    y_gate_via = on_grid(lowest - rule("M1.b") - landing)
-    y_gate_contact = on_grid(T.hvn_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
+    y_gate_via = snap(lowest - rule("M1.b") - landing)
+    y_gate_contact = snap(T.hvn_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
     for track, gate in ((a_track, pull_a_at.gates["MN2"]), (ab_track, pull_b_at.gates["MN1"])):
         gate_contact(canvas, gate, y_gate_contact)
         metal1(canvas, gate.xc, y_gate_contact, gate.xc, y_gate_via)
@@ -160,7 +142,7 @@ def draw(devices=None):
         via1(canvas, track, y_gate_via)
         metal2(canvas, track, y_a_low, y_gate_via)
     lower_lines = sorted([vss_out.xc, spine, a_track, ab_track])
-    if min(b - a for a, b in zip(lower_lines, lower_lines[1:])) < m2_pitch - 1e-9:
+    if min(b - a for a, b in zip(lower_lines, lower_lines[1:])) < m2_pitch - TOLERANCE:
         raise ValueError(f"Metal2 lines of the lower half are too close: {lower_lines}")
     canvas.pin("A", layers.METAL2, a_track - rule("Mn.a") / 2, y_a_low, a_track + rule("Mn.a") / 2, y_gate_via)
 
@@ -177,11 +159,13 @@ def draw(devices=None):
     y_low, y_high = out_n_at.strip(0), out_p_at.strip(0)
     metal1(canvas, y_low.xc, y_low.yc, y_high.xc, y_high.yc)
     y_track = track_near(y_low.xc)
-    y_under = on_grid(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
-    y_pin = on_grid(y_under - rule("Cnt.a") / 2 - rule("M1.b") - landing)
+    y_under = snap(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
+    y_pin = snap(y_under - rule("Cnt.a") / 2 - rule("M1.b") - landing)
     metal1(canvas, y_low.xc, y_pin, y_track, y_pin)
     via1(canvas, y_track, y_pin)
-    pin_half = on_grid(rule("M2.d") / rule("Mn.a") / 2 + rule("Mn.a"))
+    # long enough for two horizontal Metal3 tracks to land a Via2 on it wherever the row sits
+    pin_length = max(2 * fact("metal3_pitch") + rule("Vn.a") + 2 * rule("M2.c1"), rule("M2.d") / rule("Mn.a"))
+    pin_half = snap_up(pin_length / 2)
     canvas.pin("Y", layers.METAL2, y_track - rule("Mn.a") / 2, y_pin - pin_half,
                y_track + rule("Mn.a") / 2, y_pin + pin_half)
 
@@ -204,16 +188,9 @@ def draw(devices=None):
     n1_low, n1_high = pull_b_at.strip(1), mirror_b_at.strip(1)
     highest_strip = max(strip.y1 for _, strip in out_p_at.diffusions + mirror_a_at.diffusions
                         + mirror_b_at.diffusions)
-    y_over = on_grid(highest_strip + rule("M1.b") + rule("Cnt.a") / 2)
+    y_over = snap(highest_strip + rule("M1.b") + rule("Cnt.a") / 2)
     mp4 = mirror_a_at.gates["MP4"]
     gate_contact(canvas, mp4, y_over)
     metal1(canvas, n1_low.xc, n1_low.yc, n1_high.xc, y_over)
     metal1(canvas, mp4.xc, y_over, n1_high.xc, y_over)
     return canvas, width
-
-
-def build(out_dir):
-    canvas, _ = draw()
-    path = out_dir / f"{NAME}.gds"
-    canvas.write(path)
-    return path

@@ -10,16 +10,9 @@ import math
 from dataclasses import dataclass, field
 
 from saddle_shift.draw import layers
-from saddle_shift.draw.canvas import Canvas, on_grid
+from saddle_shift.draw.canvas import Canvas
+from saddle_shift.grid import GRID, TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
-from saddle_shift.template import GRID
-
-MODELS = {
-    "lv_nmos": "sg13_lv_nmos",
-    "lv_pmos": "sg13_lv_pmos",
-    "hv_nmos": "sg13_hv_nmos",
-    "hv_pmos": "sg13_hv_pmos",
-}
 
 
 @dataclass
@@ -31,11 +24,11 @@ class Rect:
 
     @property
     def xc(self):
-        return on_grid((self.x0 + self.x1) / 2)
+        return snap((self.x0 + self.x1) / 2)
 
     @property
     def yc(self):
-        return on_grid((self.y0 + self.y1) / 2)
+        return snap((self.y0 + self.y1) / 2)
 
 
 @dataclass
@@ -67,10 +60,10 @@ def contact_pitch():
 def contacts_along(start, stop):
     """Centres of as many contacts as fit between start and stop, each Cnt.c inside."""
     room = stop - start - 2 * rule("Cnt.c")
-    count = max(1, math.floor((room + rule("Cnt.b")) / contact_pitch() + 1e-9))
+    count = max(1, math.floor((room + rule("Cnt.b") + TOLERANCE) / contact_pitch()))
     span = count * rule("Cnt.a") + (count - 1) * rule("Cnt.b")
     first = (start + stop) / 2 - span / 2 + rule("Cnt.a") / 2
-    return [on_grid(first + index * contact_pitch()) for index in range(count)]
+    return [snap(first + index * contact_pitch()) for index in range(count)]
 
 
 def contact(canvas: Canvas, x, y):
@@ -107,7 +100,7 @@ def mos_string(canvas: Canvas, x0: float, y0: float, width: float, items: list) 
                 centre = x + span - rule("Cnt.c") - rule("Cnt.a") / 2
             else:
                 centre = x + span / 2
-            strip = contact_column(canvas, on_grid(centre), y0, y0 + width)
+            strip = contact_column(canvas, snap(centre), y0, y0 + width)
             placed.diffusions.append((item.net, strip))
             x += span
         else:
@@ -118,6 +111,17 @@ def mos_string(canvas: Canvas, x0: float, y0: float, width: float, items: list) 
     canvas.rect(layers.ACTIV, x0, y0, x, y0 + width)
 
     return placed
+
+
+def place(canvas: Canvas, x0: float, width: float, items: list, bottom=None, top=None) -> PlacedString:
+    """Draw a string with its active's bottom edge at bottom, or its top edge at top."""
+    y0 = bottom if bottom is not None else top - width
+    return mos_string(canvas, x0, y0, width, items)
+
+
+def first_gate_offset(items: list) -> float:
+    """Distance from a string's left edge to the centre of its first gate."""
+    return string_length(items[:1]) + items[1].length / 2
 
 
 def p_implant(canvas: Canvas, actives: list, thick: bool):
@@ -166,7 +170,7 @@ def string_length(items: list) -> float:
             length += diffusion_width(index in (0, len(items) - 1)) + item.extra
         else:
             length += item.length
-    return on_grid(length)
+    return snap(length)
 
 
 def gate_contact(canvas: Canvas, gate: Rect, y_contact: float) -> Rect:
@@ -186,7 +190,7 @@ def gate_contact(canvas: Canvas, gate: Rect, y_contact: float) -> Rect:
 def landing_half(via: str, metal_area: str) -> float:
     """Half side of a square landing that holds the end-cap enclosure and the area rule."""
     side = max(rule(via + ".a") + 2 * rule("M1.c1"), math.sqrt(rule(metal_area)))
-    return on_grid(math.ceil(side / 2 / GRID - 1e-9) * GRID)
+    return snap_up(side / 2)
 
 
 def via1(canvas: Canvas, x, y) -> Rect:
@@ -232,6 +236,6 @@ def ptap_implant(x0, y0, x1, y1) -> Rect:
     height = y1 - y0 + 2 * grow
     width = max(x1 - x0 + 2 * grow, rule("pSD.a"), rule("pSD.k") / height)
     # even number of grid steps, so that the implant stays centred on the tap
-    width = math.ceil(width / (2 * GRID) - 1e-6) * 2 * GRID
+    width = math.ceil((width - TOLERANCE) / (2 * GRID)) * 2 * GRID
     xc = (x0 + x1) / 2
-    return Rect(on_grid(xc - width / 2), on_grid(y0 - grow), on_grid(xc + width / 2), on_grid(y1 + grow))
+    return Rect(snap(xc - width / 2), snap(y0 - grow), snap(xc + width / 2), snap(y1 + grow))

@@ -1,8 +1,9 @@
 """What every slice carries: wells, ThickGateOx, boundary, VSS rails, the VDDL track and the VDDH strap."""
 
 from saddle_shift.draw import layers
-from saddle_shift.draw.canvas import Canvas, on_grid
-from saddle_shift.draw.devices import tap
+from saddle_shift.draw.canvas import Canvas
+from saddle_shift.draw.devices import Rect, tap
+from saddle_shift.grid import TOLERANCE, snap
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import TEMPLATE as T
 
@@ -12,25 +13,25 @@ OVERHANG = rule("NW.c")
 
 def side_margin(layer_space: float) -> float:
     """Least distance of a shape from the slice's side, half its spacing rule."""
-    return on_grid(layer_space / 2)
+    return snap(layer_space / 2)
 
 
 def track_near(x: float) -> float:
     """Nearest vertical Metal2 track of the kit's routing grid."""
-    return on_grid(round(x / T.pitch) * T.pitch)
+    return snap(round(x / T.pitch) * T.pitch)
 
 
 def width_for(right: float) -> float:
     """Slice width: the next whole number of Metal2 pitches."""
-    return on_grid(-(-right // T.pitch) * T.pitch)
+    return snap(-(-right // T.pitch) * T.pitch)
 
 
 def metal1(canvas: Canvas, x0, y0, x1, y1, width=None):
     """Straight Metal1 wire between two points, at least M1.a wide."""
     half = (width or rule("M1.a")) / 2
-    if abs(x0 - x1) < 1e-9:
+    if abs(x0 - x1) < TOLERANCE:
         canvas.rect(layers.METAL1, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-    elif abs(y0 - y1) < 1e-9:
+    elif abs(y0 - y1) < TOLERANCE:
         canvas.rect(layers.METAL1, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
     else:
         raise ValueError("metal1 wires are straight")
@@ -40,6 +41,16 @@ def metal2(canvas: Canvas, x, y0, y1):
     """Vertical Metal2 wire, Mn.a wide."""
     half = rule("Mn.a") / 2
     canvas.rect(layers.METAL2, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+
+def bridge(canvas: Canvas, left: Rect, right: Rect, landing: float) -> float:
+    """Metal1 bar as tall as a via landing between two strips of one net; return its height."""
+    low, high = max(left.y0, right.y0), min(left.y1, right.y1)
+    if high - low < rule("M1.a") - TOLERANCE:
+        raise ValueError("diffusion strips do not overlap enough for a bridge")
+    y = snap((low + high) / 2)
+    metal1(canvas, left.xc, y, right.xc, y, width=2 * landing)
+    return y
 
 
 def frame(canvas: Canvas, width: float) -> float:
@@ -56,4 +67,4 @@ def frame(canvas: Canvas, width: float) -> float:
     tap(canvas, side_margin(rule("Act.b")), T.vddl_tap_bottom, width - side_margin(rule("Act.b")),
         T.vddl_tap_top, p_type=False)
     canvas.pin("VDDH", layers.METAL3, 0, T.strap_bottom, width, T.strap_top)
-    return on_grid((T.strap_bottom + T.strap_top) / 2)
+    return snap((T.strap_bottom + T.strap_top) / 2)

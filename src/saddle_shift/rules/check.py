@@ -3,19 +3,21 @@
 Every Rule is looked up on its cited deck line, which must name the rule in one of the
 deck's two forms and carry the same value, and in the deck's default JSON. The tech JSON
 of the pycell library must not hold a different value for the same key. Every Fact must
-sit on its cited LEF line. Anything that can't be read or parsed is a failure.
+sit on its cited LEF line, and every layer we draw must carry the same GDS number under
+its name in the kit's layer properties. Anything that can't be read or parsed is a failure.
 """
 
 import json
 import re
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from saddle_shift.draw import layers
+from saddle_shift.grid import TOLERANCE
 from saddle_shift.kit import KIT, kit_root, pdk_root
 from saddle_shift.rules import sg13g2, site
 from saddle_shift.rules.sg13g2 import DECK_FOLDER, DEFAULT_JSON, TECH_MOD_JSON, Rule
 from saddle_shift.rules.site import Fact
-
-TOLERANCE = 1e-9
 
 # deck line forms
 COMMENT_FORM = re.compile(r"^\s*#\s*Rule\s+(?P<name>[^\s:]+)\s*:(?P<text>.*)$")
@@ -134,9 +136,47 @@ def check_fact(fact: Fact, kit_files: Source) -> list[str]:
     if fact.text not in text:
         return [f"{fact.name}: {fact.file}:{fact.line} does not hold {fact.text!r}: {text.strip()}"]
     numbers = [float(number) for number in re.findall(r"-?\d+(?:\.\d+)?", fact.text)]
-    if not any(abs(abs(number) - fact.value) < 1e-9 for number in numbers):
+    if not any(abs(abs(number) - fact.value) < TOLERANCE for number in numbers):
         return [f"{fact.name}: {fact.file}:{fact.line} does not give the table's {fact.value}"]
     return []
+
+
+SOURCE = re.compile(r"(?P<layer>\d+)/(?P<datatype>\d+)")
+
+
+def load_layer_map(path: Path, shown: str) -> tuple[dict | None, str | None]:
+    """Map each layer name of the kit's layer properties to its (layer, datatype)."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except FileNotFoundError:
+        return None, f"{shown} is missing"
+    except (OSError, ElementTree.ParseError) as error:
+        return None, f"{shown} can't be read ({error})"
+    found = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source:
+            continue
+        match = SOURCE.match(source.strip())
+        if match is None:
+            return None, f"{shown} gives {name} a source we can't read: {source.strip()}"
+        found[name.strip()] = (int(match["layer"]), int(match["datatype"]))
+    if not found:
+        return None, f"{shown} names no layers"
+    return found, None
+
+
+def check_layers(kit_map: dict | None, error: str | None) -> list[str]:
+    if error:
+        return [f"layers: {error}"]
+    failures = []
+    for layer, name in layers.KIT_NAMES.items():
+        if name not in kit_map:
+            failures.append(f"layer {name}: {layers.LAYER_MAP} has no such layer")
+        elif kit_map[name] != layer:
+            failures.append(f"layer {name}: {layers.LAYER_MAP} says {layers.gds(kit_map[name])}, "
+                            f"we draw {layers.gds(layer)}")
+    return failures
 
 
 def check(kit: str = KIT) -> list[str]:
@@ -154,4 +194,5 @@ def check(kit: str = KIT) -> list[str]:
     kit_files = Source(root)
     for fact in site.FACTS:
         failures.extend(check_fact(fact, kit_files))
+    failures.extend(check_layers(*load_layer_map(root / layers.LAYER_MAP, layers.LAYER_MAP)))
     return failures

@@ -21,6 +21,7 @@ FACTS = [
     Fact("site_height", 3.78, STDCELL_LEF, 30, "SIZE        0.48 BY 3.78"),
     Fact("metal2_pitch", 0.48, TECH_LEF, 116, "PITCH		0.48"),
     Fact("metal1_pitch", 0.42, TECH_LEF, 73, "PITCH		0.42"),
+    Fact("metal3_pitch", 0.42, TECH_LEF, 158, "PITCH		0.42"),
     # the kit's rails run 0.22 um to each side of the cell edge (sg13g2_inv_1, pin VSS)
     Fact("rail_half_width", 0.22, STDCELL_LEF, 3853, "RECT 0 -0.22 1.44 0.22"),
 ]

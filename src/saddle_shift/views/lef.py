@@ -13,6 +13,7 @@ import klayout.db as db
 
 from saddle_shift.cells import circuit
 from saddle_shift.draw import layers
+from saddle_shift.grid import TOLERANCE
 from saddle_shift.kit import SetupError
 
 DBU = 0.001
@@ -32,6 +33,7 @@ METALS = tuple(
 )
 
 BOUNDARY = layers.PR_BOUNDARY
+BOUNDARY_NAME = f"{layers.KIT_NAMES[BOUNDARY]} ({layers.gds(BOUNDARY)})"
 
 
 @dataclass(frozen=True)
@@ -69,7 +71,7 @@ def load(gds_path: Path, cell_name: str) -> tuple[db.Layout, db.Cell]:
     except RuntimeError as error:
         reason = str(error).splitlines()[0] if str(error) else "unknown reason"
         raise SetupError(f"GDS {gds_path} cannot be read ({reason})") from None
-    if abs(layout.dbu - DBU) > 1e-12:
+    if abs(layout.dbu - DBU) > TOLERANCE:
         raise SetupError(f"GDS {gds_path} has a database unit of {layout.dbu} um, the LEF needs 0.001 um")
     cell = layout.cell(cell_name)
     if cell is None:
@@ -100,13 +102,13 @@ def labels(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> list[db.
 def boundary_box(layout: db.Layout, cell: db.Cell, cell_name: str) -> db.Box:
     shapes = region(layout, cell, BOUNDARY)
     if shapes.is_empty():
-        raise SetupError(f"cell {cell_name} has no prBoundary (189/4) shape")
+        raise SetupError(f"cell {cell_name} has no {BOUNDARY_NAME} shape")
     if not shapes.is_box():
-        raise SetupError(f"prBoundary (189/4) of cell {cell_name} is not a single rectangle")
+        raise SetupError(f"{BOUNDARY_NAME} of cell {cell_name} is not a single rectangle")
     box = shapes.bbox()
     if box.left != 0 or box.bottom != 0:
         corner = point_text(box.p1)
-        raise SetupError(f"prBoundary (189/4) of cell {cell_name} starts at {corner}, not at the origin")
+        raise SetupError(f"{BOUNDARY_NAME} of cell {cell_name} starts at {corner}, not at the origin")
     return box
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from saddle_shift.cells.circuit import PORT_NAMES
 from saddle_shift.cells.circuit import PORTS as CELL_PORTS
-from saddle_shift.kit import KIT, SetupError, kit_root, pdk_root, tool
+from saddle_shift.kit import KIT, SetupError, kit_root, pdk_root, tool, xschem_home
 
 SCHEMATICS = Path(__file__).resolve().parents[3] / "schematics"
 PORTS = PORT_NAMES
@@ -29,11 +29,7 @@ ERROR_TEXT = re.compile(r"\berror\b|can ?not open|IS MISSING", re.IGNORECASE)
 
 
 def _xschem_home() -> None:
-    # xschem can exit 1 without a netlist when $HOME/.xschem is missing, so we make it first.
-    home = os.environ.get("HOME", "")
-    if not home:
-        raise SetupError("HOME is not set; xschem needs a HOME with a .xschem folder")
-    folder = Path(home) / ".xschem"
+    folder = xschem_home()
     try:
         folder.mkdir(exist_ok=True)
     except OSError as error:

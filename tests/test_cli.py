@@ -1,0 +1,261 @@
+import errno
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from saddle_shift import cells, cli
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "ls_wm_lh33"
+
+
+def real_pdk_root() -> str:
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        pytest.fail("PDK_ROOT must name the folder that holds ihp-sg13g2 for these tests")
+    return value
+
+
+def environment(**changes) -> dict:
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    for name, value in changes.items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = str(value)
+    return env
+
+
+def run_cli(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True,
+                          text=True, env=env, cwd=ROOT)
+
+
+def one_error_line(result) -> str:
+    assert result.returncode == 2, result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("saddle-shift: ")
+    return lines[0]
+
+
+def files_under(folder: Path) -> list:
+    return sorted(path for path in folder.rglob("*") if path.is_file())
+
+
+def tool_folder(folder: Path, *names: str) -> Path:
+    folder.mkdir()
+    for name in names:
+        (folder / name).symlink_to(shutil.which(name))
+    return folder
+
+
+# unknown cells and missing inputs
+
+def test_unknown_cell_is_refused(tmp_path):
+    result = run_cli("gds", "nosuch_cell", "--out", str(tmp_path))
+    assert result.returncode == 2
+    assert "unknown cell nosuch_cell" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_unknown_cell_is_refused_by_make():
+    result = subprocess.run(["make", "-s", "gds", "CELL=nosuch_cell"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "unknown cell nosuch_cell" in result.stderr
+
+
+def test_missing_tool_is_reported_by_the_command(tmp_path):
+    env = {"PATH": str(tmp_path), "PDK_ROOT": real_pdk_root(), "HOME": str(tmp_path),
+           "PYTHONPATH": str(ROOT / "src")}
+    result = subprocess.run([sys.executable, "-m", "saddle_shift.cli", "schematic", "ls_wm_lh33",
+                             "--out", str(tmp_path)], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert result.returncode == 2
+    assert "xschem is not on PATH" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_missing_gds_for_lef_is_reported(tmp_path):
+    result = run_cli("lef", "ls_wm_lh33", "--out", str(tmp_path))
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+
+
+def test_lef_without_gds_makes_no_folder(tmp_path):
+    line = one_error_line(run_cli("lef", CELL, "--out", str(tmp_path / "out")))
+    assert f"no GDS of {CELL}" in line
+    assert not (tmp_path / "out").exists()
+
+
+# output folders
+
+@pytest.mark.parametrize("command", ["gds", "schematic", "build"])
+def test_output_into_a_file_fails_in_one_line(tmp_path, command):
+    target = tmp_path / "file"
+    target.write_text("a file, not a folder\n")
+    line = one_error_line(run_cli(command, CELL, "--out", str(target)))
+    assert f"cannot make or write {target}/" in line
+    assert target.read_text() == "a file, not a folder\n"
+
+
+def test_output_under_proc_fails_in_one_line():
+    line = one_error_line(run_cli("build", CELL, "--out", "/proc/x"))
+    assert "cannot make or write /proc/x" in line
+
+
+def test_output_file_that_cannot_be_written_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    def full_disk(module, folder):
+        raise OSError(errno.ENOSPC, "No space left on device", str(folder / f"{module.NAME}.gds"))
+
+    monkeypatch.setattr(cells, "build", full_disk)
+    assert cli.main(["gds", CELL, "--out", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert error == f"saddle-shift: cannot make or write {tmp_path}/gds/{CELL}.gds (No space left on device)\n"
+
+
+def test_os_error_without_a_path_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    def broken(module, folder):
+        raise OSError("stream closed")
+
+    monkeypatch.setattr(cells, "build", broken)
+    assert cli.main(["gds", CELL, "--out", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == "saddle-shift: cannot make or write the output (stream closed)\n"
+
+
+# build checks before it writes
+
+BROKEN_SETUPS = {
+    "unset PDK_ROOT": (lambda tmp: {"PDK_ROOT": None}, "PDK_ROOT is not set"),
+    "PDK_ROOT not a folder": (lambda tmp: {"PDK_ROOT": "/nonexistent"}, "PDK_ROOT=/nonexistent is not a folder"),
+    "only nokit under PDK_ROOT": (lambda tmp: {"PDK_ROOT": tmp / "pdk"}, "no ihp-sg13g2 kit under PDK_ROOT"),
+    "no xschem": (lambda tmp: {"PATH": tmp / "bin"}, "xschem is not on PATH"),
+    "unset HOME": (lambda tmp: {"HOME": None}, "HOME is not set"),
+    "HOME is a file": (lambda tmp: {"HOME": tmp / "home_file"}, ".xschem folder"),
+    "HOME is missing": (lambda tmp: {"HOME": tmp / "no_home"}, ".xschem folder"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_SETUPS))
+def test_failing_build_leaves_no_file(tmp_path, case):
+    changes, says = BROKEN_SETUPS[case]
+    (tmp_path / "pdk" / "nokit").mkdir(parents=True)
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "home_file").write_text("a file, not a folder\n")
+    out = tmp_path / "out"
+    line = one_error_line(run_cli("build", "--out", str(out), env=environment(**changes(tmp_path))))
+    assert says in line
+    assert not out.exists()
+    assert files_under(tmp_path) == [tmp_path / "home_file"]
+
+
+def test_build_with_a_fresh_home_writes_every_view(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir()
+    out = tmp_path / "out"
+    result = run_cli("build", CELL, "--out", str(out), env=environment(HOME=home))
+    assert result.returncode == 0, result.stderr
+    assert files_under(out) == sorted([out / "cdl" / f"{CELL}.cdl", out / "gds" / f"{CELL}.gds",
+                                       out / "lef" / f"{CELL}.lef", out / "schematic" / f"{CELL}.spice"])
+
+
+# every command needs the kit
+
+def every_command(out: Path) -> list:
+    views = [[name, "--out", str(out)] for name in ("gds", "schematic", "lef", "build")]
+    return [["rules", "check"], *views, ["setup"], ["cells"], ["template"]]
+
+
+def test_every_command_refuses_an_unset_pdk_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    for command in every_command(tmp_path / "out"):
+        assert cli.main(command) == 2, command
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert captured.err == "saddle-shift: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2\n"
+    assert not (tmp_path / "out").exists()
+
+
+def test_every_command_refuses_a_pdk_root_without_the_kit(tmp_path, monkeypatch, capsys):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    for command in every_command(tmp_path / "out"):
+        assert cli.main(command) == 2, command
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert captured.err.startswith("saddle-shift: no ihp-sg13g2 kit under PDK_ROOT")
+    assert not (tmp_path / "out").exists()
+
+
+# setup
+
+def test_setup_prints_one_line_of_what_it_found():
+    result = run_cli("setup", env=environment())
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"setup: kit {Path(real_pdk_root()) / 'ihp-sg13g2'}, ")
+    for name in ("xschem", "ngspice", "signoff"):
+        assert f" {name} /" in lines[0]
+
+
+def test_setup_names_one_missing_tool(tmp_path):
+    tools = tool_folder(tmp_path / "bin", "xschem", "ngspice")
+    line = one_error_line(run_cli("setup", env=environment(PATH=tools)))
+    assert line == "saddle-shift: signoff is not on PATH"
+
+
+def test_setup_names_every_missing_tool(tmp_path):
+    tools = tool_folder(tmp_path / "bin", "xschem")
+    line = one_error_line(run_cli("setup", env=environment(PATH=tools)))
+    assert line == "saddle-shift: ngspice and signoff are not on PATH"
+
+
+def test_setup_refuses_a_home_without_xschem_folder(tmp_path):
+    home = tmp_path / "home_file"
+    home.write_text("a file, not a folder\n")
+    line = one_error_line(run_cli("setup", env=environment(HOME=home)))
+    assert ".xschem" in line
+
+
+# make
+
+def make_environment(**changes) -> dict:
+    env = environment(**changes)
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        env.pop(name, None)
+    return env
+
+
+def test_make_has_no_default_pdk_root():
+    result = subprocess.run(["make", "setup"], capture_output=True, text=True, cwd=ROOT,
+                            env=make_environment(PDK_ROOT=None), timeout=60)
+    assert result.returncode != 0
+    assert "saddle-shift: PDK_ROOT is not set" in result.stderr
+
+
+def test_make_check_with_a_wrong_pdk_root_stops_at_setup():
+    start = time.monotonic()
+    result = subprocess.run(["make", "check", "PDK_ROOT=/nonexistent"], capture_output=True, text=True,
+                            cwd=ROOT, env=make_environment(), timeout=60)
+    assert time.monotonic() - start < 20
+    assert result.returncode != 0
+    messages = [line for line in result.stderr.splitlines() if line.startswith("saddle-shift: ")]
+    assert messages == ["saddle-shift: PDK_ROOT=/nonexistent is not a folder; "
+                        "it must name the folder that holds ihp-sg13g2"]
+    assert "Traceback" not in result.stderr
+    assert "passed" not in result.stdout and "failed" not in result.stdout
+    assert "signoff/pending" not in result.stdout
+
+
+def test_make_cells_runs_setup_first():
+    result = subprocess.run(["make", "-n", "cells"], capture_output=True, text=True, cwd=ROOT,
+                            env=make_environment(), timeout=60)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if "saddle_shift.cli" in line]
+    assert commands[0].endswith("saddle_shift.cli setup")

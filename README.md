@@ -6,14 +6,38 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 
 | command | what it does |
 |---|---|
-| `make cells` | draws every cell, netlists the schematics, writes the LEF abstracts into build/ and extracts each layout with `signoff extract` |
-| `make check` | runs the tests, rebuilds every cell, runs `signoff run` on every configuration and prints `signoff/pending`; it fails when any of these fails |
+| `make setup` | checks PDK_ROOT and the kit, that xschem, ngspice and signoff are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
+| `make cells` | runs setup, then draws every cell, netlists the schematics, writes the LEF abstracts into build/ and extracts each layout with `signoff extract` |
+| `make check` | runs setup, then the tests, rebuilds every cell, runs `signoff run` on every configuration and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
 | `benches/run.sh DECK CORNER NETLIST` | runs one ngspice bench of benches/ on a netlist at one corner (tt, ss, sf_cold, sf_hot) in a folder of its own and prints its measures |
 
-Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, numpy and pytest from PyPI), so a clean clone needs no other step. The command line is `saddle-shift` (`saddle-shift --help`); the Makefile calls it with the clone's own sources.
+Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
+
+Every `saddle-shift` command checks what it needs before it writes a file, so a command that stops leaves no partial output. A missing tool or kit, or an output folder that cannot be made or written, ends the command with exit 2 and one line on stderr, for example:
+
+```
+$ PDK_ROOT=/nonexistent saddle-shift setup
+saddle-shift: PDK_ROOT=/nonexistent is not a folder; it must name the folder that holds ihp-sg13g2
+```
+
+### PDK_ROOT
+
+PDK_ROOT must be set to the folder that holds the `ihp-sg13g2` kit, and there is no default anywhere. Every `saddle-shift` command, the Makefile targets that call it and `benches/run.sh` stop with exit 2 and one clear line when PDK_ROOT is unset or does not hold the kit. Only `.ci/run` sets it (to /opt/pdk) when the CI environment leaves it unset.
+
+### Not built yet
+
+These commands are planned and not built yet. What each waits for stands in its row of `signoff/pending`.
+
+| command | row in signoff/pending |
+|---|---|
+| `saddle-shift sweep` | `plan:command:sweep` |
+| `saddle-shift ro` | `plan:command:ro` |
+| `saddle-shift chain` | `plan:command:chain` |
+| `saddle-shift die` | `plan:command:die` |
+| `make corners` | `plan:command:corners` |
 
 ## Tools
 
@@ -22,7 +46,7 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, original and the faults group, and `signoff extract` for the extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. What is not met yet stands in `signoff/pending` |
-| the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | rule decks, layer map, device symbols and models |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rule decks, layer map, device symbols and models |
 | xschem | netlists the schematics in schematics/ with the kit's xschemrc |
 | ngspice | simulation benches in benches/ |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
@@ -36,5 +60,5 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 | benches/ | ngspice decks |
 | signoff/ | one configuration and limits file for each family, and the pending list |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones by `signoff` |
-| docs/ | specification, review table and CI budget |
+| doc/ | specification, review table and CI budget |
 | tests/ | pytest tests, tests/cases/ (inputs we wrote), tests/faults/ (deliberate test bugs) |
