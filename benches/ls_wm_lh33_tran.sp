@@ -1,5 +1,6 @@
 * ls_wm_lh33 transient testbench, 10 fF on Y, 50 ps input edges
 * benches/run.sh runs it with corner.spice (models, supplies, temperature, period) and dut.spice.
+.param period=100n
 .include corner.spice
 .include dut.spice
 
