@@ -1,0 +1,271 @@
+Design review
+=============
+
+Each row is a failing case found in the plan or in the project, with its severity, the fix or the reason
+there is none, and the test or run that covers it. A case whose part is not built yet says so and names its
+row in ``signoff/pending``. Severity is high for a wrong figure, a circuit or layout fault or a red CI,
+medium for a guard or an error path that is missing, and low for a clarity or tidiness fault.
+
+The ids R1 to R17 are those of the design review of the plan, P1 to P3 the cases of its second reading,
+and F1 to F19 the findings on the first cell and its commands.
+
+Plan
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - Rows for unbuilt parts under a configuration's name make ``signoff run`` exit 1 on every landing.
+     - high
+     - Rows for unbuilt parts use the key prefix ``plan:``.
+     - ``tests/test_plan.py`` fails on a part of the plan that is neither built nor listed, on a ``plan:``
+       row for a built part and on a row that names no part. ``make check`` prints ``signoff/pending``.
+   * - R2
+     - Two slices stacked on the shared VSS rail put NWells of different nets closer than NW.b1.
+     - high
+     - Every NWell edge stays NW.b1/2 inside the top and bottom edges.
+     - ``tests/test_template.py``. The two-high stack arrays through the kit's DRC are not built yet
+       (``plan:structure:stack_lh33``, ``plan:structure:stack_lh12``).
+   * - R3
+     - The hot slow corner is the fast case below threshold, so a lowest-VDDL row passes hot and is never
+       tried cold.
+     - high
+     - The locked lh33 corners hold ss at 125 C for Liberty and ss_cold at -40 C.
+     - ``benches/ls_wm_lh33_settled.sp`` at both: 0.50 V at ss and 0.65 V at ss_cold
+       (``reports/ls_wm_lh33_settled.md``). The spec rows with ``at = {temp = [-40, 125]}`` are not
+       written yet (``plan:spec:targets``).
+   * - R4
+     - The second rate estimate was biased by edge asymmetry.
+     - medium
+     - Not built yet.
+     - ``plan:command:sweep``
+   * - R5
+     - iso_lo33's clamp fought its floating input.
+     - high
+     - Not built yet.
+     - ``plan:cell:iso_lo33``
+   * - R6
+     - Bisection brackets were reported as measured values.
+     - medium
+     - Not built yet.
+     - ``plan:command:sweep``
+   * - R7
+     - The ring needed inverters from a later step.
+     - low
+     - inv_lv_x1 and inv_lv_x4 are listed with the ring.
+     - ``plan:cell:inv_lv_x1``, ``plan:cell:inv_lv_x4``
+   * - R8
+     - The CI budget did not hold on 2 cores with every part.
+     - medium
+     - ``doc/budget.md`` keeps each CI part with its measured time, on 8 cores and on 2.
+     - ``doc/budget.md``. The parts not built yet have no time.
+   * - R9
+     - Each fault rebuilt and re-characterised the whole library.
+     - medium
+     - The NW.b1 fault is two entries, and the drc one redraws only ls_wm_lh33 and names
+       ``drc:ls_wm_lh33``.
+     - The faults group of ``signoff run signoff/lh33.toml``. The other faults of the plan are not written
+       yet (``plan:fault:*``).
+   * - R10
+     - The abutment arrays were too large.
+     - medium
+     - Not built yet.
+     - ``plan:structure:abut_lh33``, ``plan:structure:abut_lh12``
+   * - R11
+     - Sub-threshold transients blow up at the cold corner.
+     - medium
+     - Every bench sets its maximum step as a fixed share of its period, and the settled bench saves only
+       its probed nodes. The harness and its test of the point count are not built yet.
+     - ``plan:view:lh33/liberty``
+   * - R12
+     - The first step was several steps of work.
+     - low
+     - The work is cut into steps of one part each.
+     - The plan's order of work.
+   * - R13
+     - iso_lo33 releases its clamp once VDDH passes about 0.6 V.
+     - high
+     - Not built yet.
+     - ``plan:cell:iso_lo33``
+   * - R14
+     - The domain-off bench could not fail where it matters.
+     - high
+     - Not built yet.
+     - ``plan:cell:iso_lo33``
+   * - R15
+     - The rivals' table compared unlike measurements.
+     - medium
+     - ls_wm_lh33 now has settled-state figures at every lh33 corner. The rivals are not built yet.
+     - ``reports/ls_wm_lh33_settled.md``, ``plan:cell:ls_dcvs_lh33``
+   * - R16
+     - A separate ThickGateOx island does not fit the lv NWell band.
+     - high
+     - Not built yet.
+     - ``plan:cell:ls_hl33``, ``plan:cell:iso_lo33``, ``plan:check:template``
+   * - R17
+     - ls_hl33's rise delay goes negative with slow input edges.
+     - medium
+     - Not built yet.
+     - ``plan:cell:ls_hl33``
+   * - P1
+     - No row tried slow NMOS with fast PMOS at the highest VDDH, where an up shifter must win a fight.
+     - high
+     - The locked corners hold sf_cold and sf_hot. ls_wm_lh33 switches at both, with a lowest VDDL of
+       0.60 V and 0.45 V. The function, lowest-VDDL and rate rows are not written yet.
+     - ``reports/ls_wm_lh33_settled.md``, ``plan:case:contention-corner``
+   * - P2
+     - The ring's tap inverter on VDDL cannot drive the pad's 1.2 V input at low VDDL.
+     - high
+     - Not built yet.
+     - ``plan:case:ring-tap``
+   * - P3
+     - ``chain`` and ``ro`` would wire a 3.3 V output to a thin-oxide input, which drc, lvs and ngspice
+       all pass.
+     - high
+     - Every cell records the domain of A and Y, and the cell contract refuses a cell without them.
+       ``chain`` and ``ro`` are not built yet.
+     - ``tests/test_contract.py``, ``plan:case:domain-check``
+
+First cell and commands
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - F1
+     - The specification gave VDDL as 0.3 V to 1.2 V. At 0.3 V, Y never leaves VSS at tt, ss and
+       sf_cold, and the 283 ns at tt and 0.50 V was a second edge, where the first edge after a hold
+       takes 409 ns.
+     - high
+     - The specification gives the measured range, 0.65 V to 1.20 V at every lh33 corner and 0.50 V at
+       tt, judged on the first edge after a ten-period hold. At sf_hot, Y does rise at 0.30 V, but 4.7 us
+       into the hold.
+     - ``benches/ls_wm_lh33_settled.sp`` at seven corners (``reports/ls_wm_lh33_settled.md``),
+       ``tests/test_benches.py::test_settled_bench_passes_at_the_lowest_supply``,
+       ``test_settled_bench_fails_just_below_the_lowest_supply`` and
+       ``test_settled_bench_fails_when_the_period_is_too_short_for_the_first_edge``
+   * - F2
+     - The worst corner for the lowest VDDL is ss at -40 C (0.65 V), not sf at -40 C, and the
+       specification said the contention corner costs 0.1 V and is the corner to judge sizing at.
+     - high
+     - The lowest-VDDL table holds ss_cold and tt at -40 C, and the contention row of
+       ``signoff/pending`` covers ss_cold too. The verdicts reproduced (0.60 V fails, 0.65 V passes at
+       VDDH 3.0 V and 3.6 V). The 0.29 V peak did not: with ten-period holds Y switches 1.17 us after
+       the edge, too late for its half period.
+     - ``reports/ls_wm_lh33_settled.md``, ``plan:case:contention-corner``
+   * - F3
+     - The circuit departs from the paper's text and the specification did not say so.
+     - medium
+     - The specification states the departure and its measured reason. The prose reading draws 12.5 uA
+       from VDDH with A low at tt and VDDL 1.2 V, against 0.67 pA for ours. The 31 uA of an earlier
+       run did not reproduce with the sizes we used.
+     - ``benches/study_paper_reading.sp`` (``reports/paper_reading.md``)
+   * - F4
+     - MN1 and MP1 are not narrow, as the paper's are, and the specification did not say why.
+     - medium
+     - Narrow variants were simulated. A narrow MN1 costs 0.05 V of low-VDDL range, and a narrow MP1
+       slows the 1.2 V falling edge by 36%, so the sizes stay and the specification says why.
+     - ``reports/paper_reading.md``
+   * - F5
+     - ``saddle-shift gds --out FILE`` and ``schematic --out FILE`` end in a traceback, and ``build --out
+       /proc/x`` prints a 32-line chained one.
+     - medium
+     - Every command ends a file-system error with exit 2 and one line.
+     - ``tests/test_cli.py::test_output_into_a_file_fails_in_one_line``,
+       ``test_output_under_proc_fails_in_one_line``,
+       ``test_output_file_that_cannot_be_written_fails_in_one_line``
+   * - F6
+     - ``build`` wrote the GDS and then failed on an unset PDK_ROOT or a missing xschem.
+     - medium
+     - Every command checks the kit, its tools and HOME before it writes a file.
+     - ``tests/test_cli.py::test_failing_build_leaves_no_file``
+   * - F7
+     - The README said PDK_ROOT defaults to /opt/pdk, which only the Makefile did.
+     - low
+     - PDK_ROOT must be set everywhere, with no default, and the README states that once.
+     - ``tests/test_cli.py::test_make_has_no_default_pdk_root``,
+       ``test_every_command_refuses_an_unset_pdk_root``,
+       ``tests/test_benches.py::test_unset_pdk_root_fails``
+   * - F8
+     - ``make check`` with a wrong PDK_ROOT printed about 2,900 lines of tracebacks and then ran
+       ``signoff`` on a stale build/.
+     - medium
+     - ``make check`` and ``make cells`` run ``saddle-shift setup`` first, which stops with one line.
+     - ``tests/test_cli.py::test_make_check_with_a_wrong_pdk_root_stops_at_setup``
+   * - F9
+     - ``benches/run.sh benches/DECK`` looked for ``benches/benches/DECK``.
+     - low
+     - A deck may be given as a path or as a name in benches/.
+     - ``tests/test_benches.py::test_deck_given_as_relative_and_absolute_path_runs``
+   * - F10
+     - ``benches/run.sh`` left its run folders in /tmp.
+     - low
+     - Run folders are made under build/bench/.
+     - ``tests/test_benches.py::test_run_folder_is_under_build_bench``
+   * - F11
+     - Two builds of the same GDS differed in their timestamp bytes.
+     - low
+     - Every GDS is written with a fixed timestamp.
+     - ``tests/test_contract.py::test_two_builds_are_byte_identical``,
+       ``test_library_carries_the_fixed_write_time``
+   * - F12
+     - ``make corners`` had neither a target nor a row.
+     - low
+     - ``plan:command:corners`` in ``signoff/pending``, and the README lists the user's commands that are
+       not built yet.
+     - ``tests/test_plan.py``
+   * - F13
+     - The review record lived in docs/review.md without a severity column.
+     - low
+     - This table, with doc/ as the one documents folder.
+     - None needed.
+   * - F14
+     - A new cell had to copy helpers out of ls_wm_lh33 and learn the module's shape from it.
+     - medium
+     - One cell contract and one shared ``build`` in ``saddle_shift.cells``. The placement helpers are in
+       draw/, the device models beside ``Device``, and the empty check/ package is gone.
+     - ``tests/test_contract.py``
+   * - F15
+     - Two snap functions and several tolerances.
+     - low
+     - One ``snap``, one ``snap_up`` and one ``TOLERANCE`` in ``saddle_shift.grid``. The layout of
+       ls_wm_lh33 drew the same shapes before and after.
+     - ``tests/test_devices.py``, ``tests/test_template.py``, the lvs and drc groups of ``signoff run``
+   * - F16
+     - The layer numbers were not checked against the kit, and the LEF writer spelled its own.
+     - medium
+     - ``saddle-shift rules check`` compares every layer we draw with the kit's layer properties, and the
+       LEF writer names prBoundary from the layer table.
+     - ``tests/test_rules_check.py::test_layer_number_one_datatype_off_fails`` and the other layer-map
+       tests
+   * - F17
+     - The leak bench biased its devices at a fixed 3.2675 V while VDDH moved from 3.0 V to 3.6 V, which
+       put the gates above VDDH at the 3.0 V corners.
+     - medium
+     - The bench solves the whole cell first and copies its N2 and N3 levels onto the devices.
+     - ``tests/test_benches.py::test_leak_bench_biases_the_devices_at_the_cell_levels``
+   * - F18
+     - The row shares of the template, the Y pin length and the strap height had no reason.
+     - low
+     - The specification gives each reason. The Y pin is now derived from the Metal3 pitch (1.13 um,
+       10 nm longer).
+     - The lvs, drc and rebuilt groups of ``signoff run signoff/lh33.toml``
+   * - F19
+     - The specification put the cell ahead of the template and corners, repeated numbers and did not
+       say on which layout each figure was measured.
+     - low
+     - Template and corners come first, each number is given once, and each figure names its layout.
+     - ``tests/test_template.py::test_specification_table_is_the_generated_one``

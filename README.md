@@ -12,7 +12,7 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
-| `benches/run.sh DECK CORNER NETLIST` | runs one ngspice bench of benches/ on a netlist at one corner (tt, ss, sf_cold, sf_hot) in a folder of its own and prints its measures |
+| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of `signoff/lh33.limits.toml`, in a folder of its own under build/bench/, and prints its measures |
 
 Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
 
@@ -57,8 +57,9 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 |---|---|
 | src/saddle_shift/ | rule table, slice template, device generators, cells, views and the command line |
 | schematics/ | xschem schematics and symbols, written apart from the layout |
-| benches/ | ngspice decks |
+| benches/ | ngspice testbenches and study decks |
 | signoff/ | one configuration and limits file for each family, and the pending list |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones by `signoff` |
-| doc/ | specification, review table and CI budget |
+| doc/ | specification, design review table and CI budget |
+| reports/ | short reports of bench runs, each naming the command and the layout that made it |
 | tests/ | pytest tests, tests/cases/ (inputs we wrote), tests/faults/ (deliberate test bugs) |

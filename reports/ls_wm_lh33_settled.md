@@ -46,4 +46,4 @@ Some of these figures come from a copy of `ls_wm_lh33_settled.sp` whose two hold
 
 ## Not run
 
-Only the extracted netlist of commit f4d934f was run, at 1 MHz with 5 fF on Y. VDDL below 0.30 V, the ff models, other rates and other loads were not run. VDDH 3.6 V with mos_ss at -40 C was run only at 0.55 V, 0.60 V and 0.65 V for the review finding. The bench does not check the levels of the internal nodes or the supply currents.
+The sweeps ran on the extracted netlist of commit f4d934f, and the lowest points on that of commit 77e0e2a, at 1 MHz with 5 fF on Y. VDDL below 0.30 V, the ff models, other rates and other loads were not run. VDDH 3.6 V with mos_ss at -40 C was run only at 0.55 V, 0.60 V and 0.65 V for the review finding. The bench does not check the levels of the internal nodes or the supply currents.

@@ -36,7 +36,7 @@ VDDH is 3.30 V. Static currents are DC operating points, the lowest VDDL and its
 
 With A low the prose reading keeps a path from VDDH through MP1 and MN1, because MP4 takes a gate that swings only to VDDL and never turns off. At VDDL 1.2 V, N3 settles at 0.38 V, so MN1 is in its linear region and the diode MP1 sets the current. The prose reading also loses 0.05 V of low-VDDL range. At 0.50 V its first rising edge of Y takes 1.35 us, because MN2 must pull N2 down against the mirrored current of MP2 while N3 recovers through the narrow diode.
 
-An independent run found about 31 uA from VDDH with A low at tt for the prose reading. We did not reproduce it and find 12.5 uA at VDDL 1.2 V. Changing only MN1 in the study netlist (to 0.30/0.45, 0.56/0.45 or 0.90/0.45) or only MP1 (to 1.00/2.40, 0.30/1.80 or 0.40/0.96) kept it between 12.6 uA and 15.5 uA. The sizes of that run are not known to us.
+An earlier run of the prose reading gave about 31 uA from VDDH with A low at tt. We did not reproduce it and find 12.5 uA at VDDL 1.2 V. Changing only MN1 in the study netlist (to 0.30/0.45, 0.56/0.45 or 0.90/0.45) or only MP1 (to 1.00/2.40, 0.30/1.80 or 0.40/0.96) kept it between 12.6 uA and 15.5 uA. The sizes of the earlier run are not known to us.
 
 ## Narrow MN1 and MP1 in our cell
 
