@@ -161,28 +161,17 @@ def test_unknown_corner_lists_the_known_ones(schematic_netlist, tmp_path):
         assert corner["name"] in result.stderr
 
 
-def test_garbled_limits_file_fails(schematic_netlist, tmp_path):
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text("[[corner]\nname = tt\n")
-    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, BENCH_LIMITS=str(garbled))
+@pytest.mark.parametrize("content, message", [
+    ("[[corner]\nname = tt\n", "cannot read"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n', "params.vddl"),
+    ('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 3.3\ntemp = 25\nparams = {vddl = 1.2}\n', "mos_nokit"),
+], ids=["garbled", "without_vddl", "process_the_kit_lacks"])
+def test_broken_limits_file_fails(schematic_netlist, tmp_path, content, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(content)
+    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, BENCH_LIMITS=str(limits))
     assert result.returncode == 2
-    assert "cannot read" in result.stderr
-
-
-def test_corner_without_vddl_fails(schematic_netlist, tmp_path):
-    partial = tmp_path / "partial.toml"
-    partial.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n')
-    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, BENCH_LIMITS=str(partial))
-    assert result.returncode == 2
-    assert "params.vddl" in result.stderr
-
-
-def test_corner_with_a_process_the_kit_lacks_fails(schematic_netlist, tmp_path):
-    wrong = tmp_path / "wrong.toml"
-    wrong.write_text('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 3.3\ntemp = 25\nparams = {vddl = 1.2}\n')
-    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, BENCH_LIMITS=str(wrong))
-    assert result.returncode == 2
-    assert "mos_nokit" in result.stderr
+    assert message in result.stderr
 
 
 # temperature setting

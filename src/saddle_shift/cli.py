@@ -50,7 +50,7 @@ def make_folders(out: Path, *names: str) -> None:
         (out / name).mkdir(parents=True, exist_ok=True)
 
 
-def need_xschem() -> None:
+def need_xschem(modules: list, out: Path) -> None:
     tool("xschem")
     xschem_home()
 
@@ -84,39 +84,25 @@ def write_abstracts(modules: list, out: Path) -> None:
         print(path)
 
 
-def run_gds(args: argparse.Namespace) -> int:
+# each view command: what it checks first, the folders it makes, and what it writes
+VIEWS = {
+    "gds": ((), ("gds",), (write_layouts,)),
+    "schematic": ((need_xschem,), ("schematic", "cdl"), (write_netlists,)),
+    "lef": ((need_layouts,), ("lef",), (write_abstracts,)),
+    # build netlists before it draws, because xschem is the step most likely to fail, and its
+    # failure then leaves no fresh GDS beside the old netlists
+    "build": ((need_xschem,), ("gds", "schematic", "cdl", "lef"), (write_netlists, write_layouts, write_abstracts)),
+}
+
+
+def run_view(args: argparse.Namespace) -> int:
     modules = cells.selected(args.cells)
-    make_folders(args.out, "gds")
-    write_layouts(modules, args.out)
-    return 0
-
-
-def run_schematic(args: argparse.Namespace) -> int:
-    modules = cells.selected(args.cells)
-    need_xschem()
-    make_folders(args.out, "schematic", "cdl")
-    write_netlists(modules, args.out)
-    return 0
-
-
-def run_lef(args: argparse.Namespace) -> int:
-    modules = cells.selected(args.cells)
-    need_layouts(modules, args.out)
-    make_folders(args.out, "lef")
-    write_abstracts(modules, args.out)
-    return 0
-
-
-def run_build(args: argparse.Namespace) -> int:
-    modules = cells.selected(args.cells)
-    need_xschem()
-    make_folders(args.out, "gds", "schematic", "cdl", "lef")
-
-    # We netlist before we draw because xschem is the step most likely to fail, and its
-    # failure then leaves no fresh GDS beside the old netlists.
-    write_netlists(modules, args.out)
-    write_layouts(modules, args.out)
-    write_abstracts(modules, args.out)
+    checks, folders, writers = VIEWS[args.command]
+    for check in checks:
+        check(modules, args.out)
+    make_folders(args.out, *folders)
+    for write in writers:
+        write(modules, args.out)
     return 0
 
 
@@ -158,10 +144,7 @@ def run_rules(args: argparse.Namespace) -> int:
 
 DISPATCH = {
     "rules": run_rules,
-    "gds": run_gds,
-    "schematic": run_schematic,
-    "lef": run_lef,
-    "build": run_build,
+    **{name: run_view for name in VIEWS},
     "setup": run_setup,
     "cells": run_cells,
     "template": run_template,
