@@ -7,8 +7,9 @@
 * In this reading MN1 draws the reference current from N3, the drain of the narrow diode MP1, and MP2
 * drives N1, the source of MP4. MP4 takes A, the gate of MN2. The paper calls MP4 and MN2 a current
 * output inverter with their drains shorted at N2, and an inverter shares its gate as well, so MP2's
-* mirrored current is switched onto N2 by A. Note that A swings only to VDDL, so MP4 never turns off
-* and the path from VDDH through MP1 and MN1 stays open while A is low.
+* mirrored current is switched onto N2 by A. Note that MN1 and the diode MP1 conduct for as long as
+* A stays low, which is the static path from VDDH of this reading. A swings only to VDDL, so MP4 never
+* turns fully off, and with A high MN2 holds N2 low only because MP2 has no reference current then.
 *
 * Sizes keep the W/L of Table 1. Each length and width is scaled by our least length over 0.18 um
 * (2.5 for thick NMOS, 2.22 for thick PMOS, 0.72 for thin-oxide), which gives MP2 to MP1 a W/L ratio

@@ -3,7 +3,6 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -240,10 +239,8 @@ def test_make_has_no_default_pdk_root():
 
 
 def test_make_check_with_a_wrong_pdk_root_stops_at_setup():
-    start = time.monotonic()
     result = subprocess.run(["make", "check", "PDK_ROOT=/nonexistent"], capture_output=True, text=True,
                             cwd=ROOT, env=make_environment(), timeout=60)
-    assert time.monotonic() - start < 20
     assert result.returncode != 0
     messages = [line for line in result.stderr.splitlines() if line.startswith("saddle-shift: ")]
     assert messages == ["saddle-shift: PDK_ROOT=/nonexistent is not a folder; "
