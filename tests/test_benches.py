@@ -216,9 +216,10 @@ def test_settled_bench_fails_when_the_period_is_too_short_for_the_first_edge(sch
 # leakage bench
 
 def test_leak_bench_biases_the_devices_at_the_cell_levels(schematic_netlist, tmp_path):
+    vddh = {corner["name"]: corner["vdd"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
     for corner in ("tt", "ss_cold"):
         result = run("ls_wm_lh33_leak.sp", corner, schematic_netlist, tmp_path=tmp_path)
         assert result.returncode == 0, result.stderr
         figures = measures(result.stdout)
-        assert figures["n2_level"] < {"tt": 3.3, "ss_cold": 3.0}[corner]
+        assert figures["n2_level"] < vddh[corner]
         assert 0.5 < (figures["mn2_off"] + figures["pmos_off"]) / figures["cell_off"] < 3

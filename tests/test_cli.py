@@ -9,15 +9,10 @@ import pytest
 
 from saddle_shift import cells, cli
 
+from conftest import real_pdk_root
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ls_wm_lh33"
-
-
-def real_pdk_root() -> str:
-    value = os.environ.get("PDK_ROOT", "")
-    if not value:
-        pytest.fail("PDK_ROOT must name the folder that holds ihp-sg13g2 for these tests")
-    return value
 
 
 def environment(**changes) -> dict:
@@ -71,7 +66,7 @@ def test_unknown_cell_is_refused_by_make():
 
 
 def test_missing_tool_is_reported_by_the_command(tmp_path):
-    env = {"PATH": str(tmp_path), "PDK_ROOT": real_pdk_root(), "HOME": str(tmp_path),
+    env = {"PATH": str(tmp_path), "PDK_ROOT": str(real_pdk_root()), "HOME": str(tmp_path),
            "PYTHONPATH": str(ROOT / "src")}
     result = subprocess.run([sys.executable, "-m", "saddle_shift.cli", "schematic", "ls_wm_lh33",
                              "--out", str(tmp_path)], capture_output=True, text=True, env=env, cwd=ROOT)
@@ -198,7 +193,7 @@ def test_setup_prints_one_line_of_what_it_found():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == 1
-    assert lines[0].startswith(f"setup: kit {Path(real_pdk_root()) / 'ihp-sg13g2'}, ")
+    assert lines[0].startswith(f"setup: kit {real_pdk_root() / 'ihp-sg13g2'}, ")
     for name in ("xschem", "ngspice", "signoff"):
         assert f" {name} /" in lines[0]
 

@@ -15,12 +15,7 @@ from saddle_shift.rules import sg13g2, site
 from saddle_shift.rules.check import check
 from saddle_shift.rules.sg13g2 import DECK_FOLDER, DEFAULT_JSON, NWELL, TECH_MOD_JSON, Rule
 
-
-def real_pdk_root() -> Path:
-    value = os.environ.get("PDK_ROOT", "")
-    if not value:
-        pytest.fail("PDK_ROOT must name the folder that holds ihp-sg13g2 for these tests")
-    return Path(value)
+from conftest import real_pdk_root
 
 
 def with_value(name: str, value: float) -> list[Rule]:
