@@ -7,7 +7,8 @@ row in ``signoff/pending``. Severity is high for a wrong figure, a circuit or la
 medium for a guard or an error path that is missing, and low for a clarity or tidiness fault.
 
 The ids R1 to R17 are those of the design review of the plan, P1 to P3 the cases of its second reading,
-and F1 to F19 the findings on the first cell and its commands.
+F1 to F19 the findings on the first cell and its commands, and T1 to T9 the findings on the second cell,
+the template check and the layout faults.
 
 Plan
 ----
@@ -31,16 +32,20 @@ Plan
      - Two slices stacked on the shared VSS rail put NWells of different nets closer than NW.b1.
      - high
      - Every NWell edge stays NW.b1/2 inside the top and bottom edges.
-     - ``tests/test_template.py``. The two-high stack arrays through the kit's DRC are not built yet
-       (``plan:structure:stack_lh33``, ``plan:structure:stack_lh12``).
+     - ``tests/test_template.py``; the nwell edge and nwell spacing items of ``saddle-shift check
+       template`` on every slice, with cases just past each limit in ``tests/test_check_template.py``;
+       drc of ``stack_lh12`` and ``stack_lh33`` in ``signoff run``, which hold every slice in all three
+       junctions across a shared rail.
    * - R3
      - The hot slow corner is the fast case below threshold, so a lowest-VDDL row passes hot and is never
        tried cold.
      - high
-     - The locked lh33 corners hold ss at 125 C for Liberty and ss_cold at -40 C.
+     - The locked lh33 corners hold ss at 125 C for Liberty and ss_cold at -40 C. The lh12 ss corner is
+       at -40 C, the slower of the two on the schematic of ls_wm_lh12 (fall 5.98 ns against 2.24 ns).
      - ``benches/ls_wm_lh33_settled.sp`` at both: 0.50 V at ss and 0.65 V at ss_cold
-       (``reports/ls_wm_lh33_settled.md``). The spec rows with ``at = {temp = [-40, 125]}`` are not
-       written yet (``plan:spec:targets``).
+       (``reports/ls_wm_lh33_settled.md``). ``tests/test_benches_lh12.py::test_ss_is_slower_cold_than_hot``
+       measures both temperatures and checks the limits file's choice. The spec rows with
+       ``at = {temp = [-40, 125]}`` are not written yet (``plan:spec:targets``).
    * - R4
      - The second rate estimate was biased by edge asymmetry.
      - medium
@@ -69,10 +74,11 @@ Plan
    * - R9
      - Each fault rebuilt and re-characterised the whole library.
      - medium
-     - The NW.b1 fault is two entries, and the drc one redraws only ls_wm_lh33 and names
-       ``drc:ls_wm_lh33``.
-     - The faults group of ``signoff run signoff/lh33.toml``. The other faults of the plan are not written
-       yet (``plan:fault:*``).
+     - Every fault's build redraws only ls_wm_lh33 (``make gds CELL=ls_wm_lh33``) and its ``fails`` names
+       the item. The NW.b1 and strap faults are two entries each, one for the kit's check and one for our
+       own command.
+     - The faults group of ``signoff run signoff/lh33.toml`` (six entries). The function fault is not
+       written yet (``plan:fault:mn_gates_swapped_both``).
    * - R10
      - The abutment arrays were too large.
      - medium
@@ -107,8 +113,10 @@ Plan
    * - R16
      - A separate ThickGateOx island does not fit the lv NWell band.
      - high
-     - Not built yet.
-     - ``plan:cell:ls_hl33``, ``plan:cell:iso_lo33``, ``plan:check:template``
+     - Not built yet. The template check is built, and its taps item takes an ntap1 as any Activ in the
+       NWell outside pSD, so the broken ntap1 row is accepted, but no case of the merged oxide is written
+       yet.
+     - ``plan:cell:ls_hl33``, ``plan:cell:iso_lo33``
    * - R17
      - ls_hl33's rise delay goes negative with slow input edges.
      - medium
@@ -269,3 +277,79 @@ First cell and commands
      - low
      - Template and corners come first, each number is given once, and each figure names its layout.
      - ``tests/test_template.py::test_specification_table_is_the_generated_one``
+
+Second cell, template check and layout faults
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - On the 0.13 um lv gates of ls_wm_lh12 the gate contacts of MP5 and MP2 came 0.045 um from the Y
+       and N1 lines beside them (M1.b is 0.18 um).
+     - high
+     - Each of those contacts moves along its pad until its Metal1 keeps M1.b from the line. On the longer
+       thick-oxide gates the contact stays centred, and ls_wm_lh33 is drawn byte for byte as before.
+     - drc of ``ls_wm_lh12`` in ``signoff run signoff/lh12.toml``,
+       ``tests/test_devices.py::test_gate_contact_moves_clear_of_a_strip_on_either_side``
+   * - T2
+     - With short gates the VSS spine found no Metal2 track a pitch away from A, AB and the VDDH drop, and
+       the generator stopped.
+     - medium
+     - The gap between the two mirror strings grows in 0.01 um steps, at most 100 of them, until the spine
+       fits (0.26 um for ls_wm_lh12).
+     - ``tests/test_cells.py::test_short_gates_widen_the_mirror_gap_until_the_spine_fits``,
+       ``test_spine_position_keeps_a_pitch_from_every_line``
+   * - T3
+     - The generator could not draw MN3 and MP3 of unequal lengths, nor MP1 at 0.85 um beside MP2 at
+       0.30 um, which the sizing of ls_wm_lh12 needs.
+     - high
+     - The inverter strings end together, so their drains line up, and a bridge only needs to overlap each
+       strip by M1.a.
+     - drc and lvs of ``ls_wm_lh12``
+   * - T4
+     - A generator guard that refused a device wider than its row turned the NW.b1 drc fault into a build
+       failure, which the faults group counts as no catch.
+     - medium
+     - The guard was dropped before it was committed. Every drawn device is held to its row's height by a
+       test, and the generator draws what it is given, so that the kit's DRC sees a bad rule value.
+     - ``tests/test_cells.py::test_devices_fit_their_rows``, ``nw_b1_relaxed_drc`` in the faults group
+   * - T5
+     - ``make extract CELL=ls_wm_lh12`` ran ``signoff extract`` on every configuration, and the one that
+       does not list the cell failed.
+     - low
+     - Only the configuration that lists the cell extracts it.
+     - ``tests/test_cli.py::test_make_extract_of_one_cell_asks_only_its_configuration``
+   * - T6
+     - The template check takes a tap from a merged Activ polygon, so a tap butted against a MOS diffusion
+       is not found and an active island without contacts counts as a tap.
+     - low
+     - No fix. No slice butts a tap today, and a well whose only tap has no contact leaves its PMOS bulks
+       apart from their supply, which the kit's LVS shows as a bulk on the wrong net.
+     - Named in the specification's template check section. No case is written.
+   * - T7
+     - The template check follows VDDH only through Metal3 and below, and looks for no short of VDDL or VSS.
+     - medium
+     - No fix. No slice draws Metal4, and the kit's LVS refuses a short of any two supplies (the
+       ``strap_on_vddl`` fault shows it).
+     - Named in the specification. No case is written.
+   * - T8
+     - The template check reads labels only from the text layers (Metal1.text and so on), and splits the
+       NWells at the middle of the PWell gap by their bounding boxes, so a VDDL well that reaches past the
+       middle is reported as joining the wells.
+     - low
+     - No fix. Every slice labels its pins on the text layers, and the misleading case still fails.
+     - ``tests/test_check_template.py`` covers the joined wells.
+   * - T9
+     - The MN1 and MN2 exchange could not be drawn as a plain swap of the two gate routes, which cross on
+       Metal1.
+     - low
+     - The fault patch also turns the input inverter round and places it under MN1, so that the exchange is
+       clean in DRC and only LVS sees it (n1 and n2 wired differently).
+     - ``mn_gates_swapped`` in the faults group of ``signoff run signoff/lh33.toml``

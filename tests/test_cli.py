@@ -251,3 +251,17 @@ def test_make_cells_runs_setup_first():
     assert result.returncode == 0, result.stderr
     commands = [line for line in result.stdout.splitlines() if "saddle_shift.cli" in line]
     assert commands[0].endswith("saddle_shift.cli setup")
+
+
+@pytest.mark.parametrize("cell, config", [("ls_wm_lh12", "signoff/lh12.toml"), ("stack_lh33", "signoff/lh33.toml")])
+def test_make_extract_of_one_cell_asks_only_its_configuration(tmp_path, cell, config):
+    # a stand-in signoff on PATH records its arguments; gds and schematics are taken as made
+    calls = tmp_path / "calls"
+    stand_in = tmp_path / "signoff"
+    stand_in.write_text(f'#!/bin/sh\necho "$@" >> {calls}\n')
+    stand_in.chmod(0o755)
+    env = make_environment(PATH=f"{tmp_path}:{os.environ['PATH']}")
+    result = subprocess.run(["make", "-s", "-o", "gds", "-o", "schematics", "extract", f"CELL={cell}"],
+                            capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert calls.read_text().splitlines() == [f"extract {config} {cell}"]

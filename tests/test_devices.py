@@ -3,8 +3,9 @@ import pytest
 
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
-from saddle_shift.draw.devices import (Diffusion, Gate, contacts_along, fingers, join_gates, mos_string,
-                                       ptap_implant, strap, string_length, tap, via1, via2)
+from saddle_shift.draw.devices import (Diffusion, Gate, Rect, contact_clear_of, contacts_along, fingers,
+                                       gate_contact, join_gates, mos_string, ptap_implant, strap, string_length,
+                                       tap, via1, via2)
 from saddle_shift.rules.sg13g2 import rule
 
 
@@ -87,3 +88,34 @@ def test_tap_and_straps(tmp_path):
 def test_empty_rectangle_fails():
     with pytest.raises(ValueError, match="empty rectangle"):
         Canvas("test").rect(layers.METAL1, 0, 0, 0, 1)
+
+
+def test_gate_contact_moves_clear_of_a_strip_on_either_side():
+    gate = Rect(1.0, 0.0, 1.13, 1.0)
+    half = rule("Cnt.a") / 2 + rule("M1.c1")
+    strip_width = rule("Cnt.a")
+    right = Rect(1.2, 0.0, 1.2 + strip_width, 1.0)
+    left = Rect(0.9 - strip_width, 0.0, 0.9, 1.0)
+    x_right = contact_clear_of(gate, right)
+    x_left = contact_clear_of(gate, left)
+    assert right.x0 - (x_right + half) == pytest.approx(rule("M1.b"))
+    assert (x_left - half) - left.x1 == pytest.approx(rule("M1.b"))
+    assert x_left > gate.xc > x_right
+
+
+def test_gate_contact_stays_on_a_long_gate():
+    gate = Rect(1.0, 0.0, 1.45, 1.0)
+    far = Rect(2.0, 0.0, 2.16, 1.0)
+    assert contact_clear_of(gate, far) == pytest.approx(gate.xc)
+    assert contact_clear_of(gate, Rect(0.0, 0.0, 0.16, 1.0)) == pytest.approx(gate.xc)
+
+
+def test_moved_gate_contact_keeps_its_pad_over_the_gate():
+    canvas = Canvas("pad")
+    gate = Rect(1.0, 0.0, 1.13, 1.0)
+    gate_contact(canvas, gate, -0.3, 0.9)
+    poly = [p.bounding_box() for p in shapes(canvas, layers.GATPOLY)]
+    pad = min(poly, key=lambda box: box[0][1])
+    (x0, _), (x1, _) = pad
+    assert x0 <= 0.9 - rule("Cnt.a") / 2 - rule("Cnt.d") + 1e-9
+    assert x1 >= gate.x1 - 1e-9

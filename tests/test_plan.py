@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import tomllib
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from saddle_shift import cells
+from saddle_shift.structures.stack import STACKS
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,6 +30,9 @@ def pending_keys(path=ROOT / "signoff" / "pending"):
 
 def built_parts(root=ROOT):
     built = {f"cell:{name}" for name in cells.CELLS}
+    built.update(f"structure:{name}" for name in STACKS)
+    if importlib.util.find_spec("saddle_shift.check.template"):
+        built.add("check:template")
     for config in sorted((root / "signoff").glob("*.toml")):
         if config.name.endswith(".limits.toml"):
             continue

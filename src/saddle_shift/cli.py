@@ -36,13 +36,39 @@ def build_parser() -> argparse.ArgumentParser:
                        ("lef", "write the LEF abstracts of OUT/gds into OUT/lef"),
                        ("build", "draw, netlist and abstract the cells")):
         view = commands.add_parser(name, help=text)
-        view.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
+        view.add_argument("cells", nargs="*", metavar="CELL", help="cell or stack names (default: all of them)")
         view.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
 
+    # checks of the drawn slices
+    checks = commands.add_parser("check", help="checks of the drawn slices")
+    check_actions = checks.add_subparsers(dest="action", required=True, metavar="ACTION")
+    template_check = check_actions.add_parser("template", help="check that the slices in OUT/gds hold the template")
+    template_check.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
+    template_check.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+
     commands.add_parser("setup", help="check the kit, the tools and HOME, and print where they are")
-    commands.add_parser("cells", help="list the cells")
+    commands.add_parser("cells", help="list the cells and the stack arrays")
     commands.add_parser("template", help="print the slice template's numbers as a Markdown table")
     return parser
+
+
+def chosen(names: list[str]) -> list:
+    """The named cells and stack arrays, or every one of them."""
+    from saddle_shift.structures.stack import STACKS
+
+    if not names:
+        return list(cells.CELLS.values()) + list(STACKS.values())
+    unknown = [name for name in names if name not in cells.CELLS and name not in STACKS]
+    if unknown:
+        known = ", ".join(sorted(cells.CELLS) + sorted(STACKS))
+        raise SetupError(f"unknown cell {unknown[0]}; the cells and stacks are {known}")
+    return [cells.CELLS.get(name) or STACKS[name] for name in names]
+
+
+def is_stack(item) -> bool:
+    from saddle_shift.structures.stack import Stack
+
+    return isinstance(item, Stack)
 
 
 def make_folders(out: Path, *names: str) -> None:
@@ -71,6 +97,12 @@ def write_netlists(modules: list, out: Path) -> None:
     from saddle_shift.views.schematic import netlist
 
     for module in modules:
+        if is_stack(module):
+            # a stack's netlist is written from its description, so it has no schematic
+            path = out / "schematic" / f"{module.NAME}.spice"
+            path.write_text(module.netlist())
+            print(path)
+            continue
         for path in netlist(module.NAME, out).values():
             print(path)
 
@@ -80,7 +112,8 @@ def write_abstracts(modules: list, out: Path) -> None:
 
     for module in modules:
         path = out / "lef" / f"{module.NAME}.lef"
-        write_lef(out / "gds" / f"{module.NAME}.gds", module.NAME, path)
+        ports = module.PORTS if is_stack(module) else None
+        write_lef(out / "gds" / f"{module.NAME}.gds", module.NAME, path, ports)
         print(path)
 
 
@@ -96,7 +129,7 @@ VIEWS = {
 
 
 def run_view(args: argparse.Namespace) -> int:
-    modules = cells.selected(args.cells)
+    modules = chosen(args.cells)
     checks, folders, writers = VIEWS[args.command]
     for check in checks:
         check(modules, args.out)
@@ -116,8 +149,12 @@ def run_setup(args: argparse.Namespace) -> int:
 
 
 def run_cells(args: argparse.Namespace) -> int:
+    from saddle_shift.structures.stack import STACKS
+
     for name in sorted(cells.CELLS):
         print(name)
+    for name in sorted(STACKS):
+        print(f"{name} (stack array)")
     return 0
 
 
@@ -138,6 +175,22 @@ def run_rules_check(args: argparse.Namespace) -> int:
     return 0
 
 
+def run_check_template(args: argparse.Namespace) -> int:
+    from saddle_shift.check.template import check_slice
+
+    modules = cells.selected(args.cells)
+    failures = []
+    for module in modules:
+        failures += check_slice(args.out / "gds" / f"{module.NAME}.gds", module.NAME)
+    if failures:
+        for failure in failures:
+            print(failure)
+        return 1
+    count = f"{len(modules)} slice" if len(modules) == 1 else f"{len(modules)} slices"
+    print(f"template check: {count}, all hold the template")
+    return 0
+
+
 def run_rules(args: argparse.Namespace) -> int:
     return {"check": run_rules_check}[args.action](args)
 
@@ -148,6 +201,7 @@ DISPATCH = {
     "setup": run_setup,
     "cells": run_cells,
     "template": run_template,
+    "check": run_check_template,
 }
 
 

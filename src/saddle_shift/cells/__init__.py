@@ -8,7 +8,7 @@ here, so a new cell module holds only its circuit and its placement.
 
 from pathlib import Path
 
-from saddle_shift.cells import circuit, ls_wm_lh33
+from saddle_shift.cells import circuit, ls_wm_lh12, ls_wm_lh33
 from saddle_shift.kit import SetupError
 
 CONTRACT = ("NAME", "FAMILY", "PORTS", "DOMAINS", "DEVICES", "draw")
@@ -41,7 +41,7 @@ def register(*modules) -> dict:
     return {module.NAME: module for module in modules}
 
 
-CELLS = register(ls_wm_lh33)
+CELLS = register(ls_wm_lh12, ls_wm_lh33)
 
 
 def cell(name: str):
@@ -55,7 +55,7 @@ def selected(names: list[str]) -> list:
 
 
 def build(module, out_dir) -> Path:
-    """Draw the module's slice and write out_dir/NAME.gds."""
+    """Draw the module's layout (a slice or a stack array) and write out_dir/NAME.gds."""
     canvas, _ = module.draw()
     path = Path(out_dir) / f"{module.NAME}.gds"
     canvas.write(path)

@@ -32,5 +32,5 @@ class Canvas:
 
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell)
+        library.add(self.cell, *self.cell.dependencies(True))
         library.write_gds(str(path), timestamp=TIMESTAMP)

@@ -173,18 +173,30 @@ def string_length(items: list) -> float:
     return snap(length)
 
 
-def gate_contact(canvas: Canvas, gate: Rect, y_contact: float) -> Rect:
-    """Extend a gate's poly to a pad with one contact centred at y_contact."""
+def gate_contact(canvas: Canvas, gate: Rect, y_contact: float, x_contact: float | None = None) -> Rect:
+    """Extend a gate's poly to a pad with one contact centred at y_contact.
+
+    The contact sits over the gate's centre unless x_contact moves it along the pad.
+    """
     pad = rule("Cnt.a") + 2 * rule("Cnt.d")
     half = rule("Cnt.a") / 2
-    xc = gate.xc
+    xc = gate.xc if x_contact is None else x_contact
     canvas.rect(layers.GATPOLY, gate.x0, min(gate.y0, y_contact), gate.x1, max(gate.y1, y_contact))
     pad_half = max(pad, gate.x1 - gate.x0) / 2
-    canvas.rect(layers.GATPOLY, xc - pad_half, y_contact - pad / 2, xc + pad_half, y_contact + pad / 2)
+    canvas.rect(layers.GATPOLY, min(gate.x0, xc - pad_half), y_contact - pad / 2,
+                max(gate.x1, xc + pad_half), y_contact + pad / 2)
     contact(canvas, xc, y_contact)
     m1 = Rect(xc - half - rule("M1.c1"), y_contact - half, xc + half + rule("M1.c1"), y_contact + half)
     canvas.rect(layers.METAL1, m1.x0, m1.y0, m1.x1, m1.y1)
     return m1
+
+
+def contact_clear_of(gate: Rect, strip: Rect) -> float:
+    """Contact centre on a gate's pad that keeps the pad's Metal1 M1.b from a Metal1 strip beside the gate."""
+    half = rule("Cnt.a") / 2 + rule("M1.c1")
+    if strip.xc > gate.xc:
+        return snap(min(gate.xc, strip.x0 - rule("M1.b") - half))
+    return snap(max(gate.xc, strip.x1 + rule("M1.b") + half))
 
 
 def landing_half(via: str, metal_area: str) -> float:

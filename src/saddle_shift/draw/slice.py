@@ -44,20 +44,28 @@ def metal2(canvas: Canvas, x, y0, y1):
 
 
 def bridge(canvas: Canvas, left: Rect, right: Rect, landing: float) -> float:
-    """Metal1 bar as tall as a via landing between two strips of one net; return its height."""
+    """Metal1 bar as tall as a via landing between two strips of one net; return its height.
+
+    The bar sits midway between the strips' common ends, and must overlap each strip by M1.a.
+    """
     low, high = max(left.y0, right.y0), min(left.y1, right.y1)
-    if high - low < rule("M1.a") - TOLERANCE:
-        raise ValueError("diffusion strips do not overlap enough for a bridge")
     y = snap((low + high) / 2)
+    for strip in (left, right):
+        if min(strip.y1, y + landing) - max(strip.y0, y - landing) < rule("M1.a") - TOLERANCE:
+            raise ValueError("diffusion strips are too far apart in y for a bridge")
     metal1(canvas, left.xc, y, right.xc, y, width=2 * landing)
     return y
 
 
-def frame(canvas: Canvas, width: float) -> float:
-    """Draw the parts of the template that run across the slice; return the strap's centre line."""
+def frame(canvas: Canvas, width: float, thick: bool) -> float:
+    """Draw the parts of the template that run across the slice; return the strap's centre line.
+
+    thick puts the upper half under ThickGateOx, for the 3.3 V family.
+    """
     canvas.rect(layers.NWELL, -OVERHANG, T.lv_nwell_bottom, width + OVERHANG, T.lv_nwell_top)
     canvas.rect(layers.NWELL, -OVERHANG, T.hv_nwell_bottom, width + OVERHANG, T.hv_nwell_top)
-    canvas.rect(layers.THICKGATEOX, -OVERHANG, T.tgo_bottom, width + OVERHANG, T.tgo_top)
+    if thick:
+        canvas.rect(layers.THICKGATEOX, -OVERHANG, T.tgo_bottom, width + OVERHANG, T.tgo_top)
     canvas.rect(layers.PR_BOUNDARY, 0, 0, width, T.height)
 
     # supplies

@@ -46,7 +46,13 @@ class Port:
 # LEF direction and use of each port role
 ROLES = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
          "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
-PORTS = tuple(Port(port.name, *ROLES[port.role]) for port in circuit.PORTS)
+
+
+def lef_ports(ports) -> tuple[Port, ...]:
+    return tuple(Port(port.name, *ROLES[port.role]) for port in ports)
+
+
+PORTS = lef_ports(circuit.PORTS)
 
 
 def microns(value: int) -> str:
@@ -113,9 +119,10 @@ def boundary_box(layout: db.Layout, cell: db.Cell, cell_name: str) -> db.Box:
 
 
 # pins and obstructions
-def pin_regions(layout: db.Layout, cell: db.Cell, cell_name: str) -> dict[tuple[str, str], db.Region]:
+def pin_regions(layout: db.Layout, cell: db.Cell, cell_name: str,
+                ports: tuple[Port, ...] = PORTS) -> dict[tuple[str, str], db.Region]:
     """Map (port, metal) to the merged pin-layer shapes under the port's labels."""
-    port_names = {port.name for port in PORTS}
+    port_names = {port.name for port in ports}
     found: dict[tuple[str, str], db.Region] = {}
     unlabeled: list[str] = []
     for metal in METALS:
@@ -150,7 +157,7 @@ def pin_regions(layout: db.Layout, cell: db.Cell, cell_name: str) -> dict[tuple[
                 unlabeled.append(f"{metal.name} pin shape at {point_text(polygon.bbox().p1)}")
 
     # missing ports before stray pin shapes
-    for port in PORTS:
+    for port in ports:
         if not any(name == port.name for name, _ in found):
             raise SetupError(f"cell {cell_name} has no label {port.name} on a Metal1, Metal2 or Metal3 pin shape")
     if unlabeled:
@@ -195,11 +202,13 @@ def geometry_lines(shapes: db.Region, indent: str) -> list[str]:
 
 
 # writing
-def write_lef(gds_path: Path, cell: str, lef_path: Path) -> None:
+def write_lef(gds_path: Path, cell: str, lef_path: Path, ports=None) -> None:
+    """Write the macro of cell; ports are circuit.Port entries, by default a slice's."""
     gds_path = Path(gds_path)
+    ports = PORTS if ports is None else lef_ports(ports)
     layout, top = load(gds_path, cell)
     box = boundary_box(layout, top, cell)
-    pins = pin_regions(layout, top, cell)
+    pins = pin_regions(layout, top, cell, ports)
     blocked = obstructions(layout, top, pins)
 
     lines = [
@@ -216,7 +225,7 @@ def write_lef(gds_path: Path, cell: str, lef_path: Path) -> None:
         "  SYMMETRY X Y ;",
     ]
 
-    for port in PORTS:
+    for port in ports:
         lines += [
             f"  PIN {port.name}",
             f"    DIRECTION {port.direction} ;",

@@ -1,0 +1,158 @@
+"""Stack arrays: every slice of a family two high on the shared VSS rail, in each vertical orientation.
+
+Each column holds one slice in four rows, from the bottom: unflipped, unflipped, mirrored about
+the horizontal axis, unflipped. So each slice meets itself across a rail in the three ways that
+rows can meet, the VDDH NWell under the VDDL NWell, two VDDH NWells face to face, and two VDDL
+NWells face to face. The columns abut left to right, and three Metal2 lines at the right join
+every row's VSS rails, VDDL track and VDDH strap, as the block above would. The netlist is written
+from this description, never from the layout.
+"""
+
+from dataclasses import dataclass
+
+import gdstk
+
+from saddle_shift import cells
+from saddle_shift.cells.circuit import PORTS as SLICE_PORTS
+from saddle_shift.cells.circuit import Port
+from saddle_shift.draw import layers
+from saddle_shift.draw.canvas import Canvas
+from saddle_shift.draw.devices import via1, via2
+from saddle_shift.draw.slice import metal1
+from saddle_shift.grid import snap
+from saddle_shift.rules.sg13g2 import rule
+from saddle_shift.template import TEMPLATE as T
+
+# row orientations from the bottom; True is mirrored about the horizontal axis
+ROWS = (False, False, True, False)
+
+# the joiners' tracks, counted in Metal2 pitches right of the last column
+JOINERS = {"VSS": 1, "VDDL": 2, "VDDH": 3}
+
+
+@dataclass(frozen=True)
+class Placement:
+    cell: str
+    row: int
+    x: float
+    mirrored: bool
+
+
+class Stack:
+    def __init__(self, family: str):
+        self.FAMILY = family
+        self.NAME = f"stack_{family}"
+        self.slices = [module for module in cells.CELLS.values() if module.FAMILY == family]
+        if not self.slices:
+            raise ValueError(f"{self.NAME}: family {family} has no slices")
+
+    # description
+    def placements(self, widths: dict) -> list[Placement]:
+        placed = []
+        x = 0.0
+        for module in self.slices:
+            for row, mirrored in enumerate(ROWS):
+                placed.append(Placement(module.NAME, row, x, mirrored))
+            x = snap(x + widths[module.NAME])
+        return placed
+
+    def instances(self) -> list[tuple[str, str, str]]:
+        """(instance, slice, suffix of its A and Y ports) in port order."""
+        found = []
+        for column, module in enumerate(self.slices):
+            for row in range(len(ROWS)):
+                number = column * len(ROWS) + row
+                found.append((f"X{number}", module.NAME, str(number)))
+        return found
+
+    @property
+    def PORTS(self) -> tuple[Port, ...]:
+        signals = []
+        for _, _, suffix in self.instances():
+            signals += [Port(f"{port.name}_{suffix}", port.role) for port in SLICE_PORTS if port.role in ("input", "output")]
+        supplies = [port for port in SLICE_PORTS if port.role not in ("input", "output")]
+        return tuple(signals + supplies)
+
+    def netlist(self) -> str:
+        names = [port.name for port in self.PORTS]
+        lines = [f"* {self.NAME}: written by saddle-shift structures.stack from the stack's description",
+                 f"* rows from the bottom: {', '.join('mirrored' if mirrored else 'unflipped' for mirrored in ROWS)}"]
+        lines.append(f".subckt {self.NAME} {' '.join(names)}")
+        for instance, slice_name, suffix in self.instances():
+            nets = [f"{port.name}_{suffix}" if port.role in ("input", "output") else port.name for port in SLICE_PORTS]
+            lines.append(f"{instance} {' '.join(nets)} {slice_name}")
+        lines += [".ends", ""]
+        return "\n".join(lines)
+
+    # layout
+    def draw(self):
+        """Return the stack as a Canvas, with the slices as references, and its width."""
+        drawn = {module.NAME: module.draw() for module in self.slices}
+        widths = {name: width for name, (_, width) in drawn.items()}
+        canvas = Canvas(self.NAME)
+        placements = self.placements(widths)
+        columns_width = snap(sum(widths.values()))
+        pitch = T.pitch
+
+        for placed, (_, _, suffix) in zip(placements, self.instances()):
+            slice_canvas, _ = drawn[placed.cell]
+            y = (placed.row + 1) * T.height if placed.mirrored else placed.row * T.height
+            canvas.cell.add(gdstk.Reference(slice_canvas.cell, (placed.x, y), x_reflection=placed.mirrored))
+            for name, layer, box in signal_pins(slice_canvas.cell):
+                x0, y0, x1, y1 = box
+                if placed.mirrored:
+                    y0, y1 = y - y1, y - y0
+                else:
+                    y0, y1 = y + y0, y + y1
+                canvas.pin(f"{name}_{suffix}", layer, placed.x + x0, y0, placed.x + x1, y1)
+
+        # joiners
+        height = len(ROWS) * T.height
+        right = columns_width + (max(JOINERS.values()) + 1) * pitch
+        joiner_x = {net: snap(columns_width + track * pitch) for net, track in JOINERS.items()}
+        for row, mirrored in enumerate(ROWS):
+            base = row * T.height
+
+            def level(y):
+                return snap(base + T.height - y) if mirrored else snap(base + y)
+
+            track_y = level((T.vddl_track_bottom + T.vddl_track_top) / 2)
+            strap_y = level((T.strap_bottom + T.strap_top) / 2)
+            metal1(canvas, columns_width, track_y, joiner_x["VDDL"], track_y, width=T.vddl_track_top - T.vddl_track_bottom)
+            via1(canvas, joiner_x["VDDL"], track_y)
+            canvas.rect(layers.METAL3, columns_width, strap_y - (T.strap_top - T.strap_bottom) / 2,
+                        joiner_x["VDDH"], strap_y + (T.strap_top - T.strap_bottom) / 2)
+            via2(canvas, joiner_x["VDDH"], strap_y)
+        for row in range(len(ROWS) + 1):
+            y = row * T.height
+            metal1(canvas, columns_width, y, joiner_x["VSS"], y, width=2 * T.rail_half)
+            via1(canvas, joiner_x["VSS"], y)
+        for net, x in joiner_x.items():
+            canvas.pin(net, layers.METAL2, x - rule("Mn.a") / 2, 0, x + rule("Mn.a") / 2, height)
+        canvas.rect(layers.PR_BOUNDARY, 0, 0, right, height)
+        return canvas, right
+
+
+def signal_pins(cell: gdstk.Cell) -> list[tuple[str, tuple, tuple]]:
+    """(port, drawing layer, box) of every signal pin of a slice, from its labels and pin shapes."""
+    signals = {port.name for port in SLICE_PORTS if port.role in ("input", "output")}
+    found = []
+    for drawing, pin in layers.PIN.items():
+        text = layers.TEXT[drawing]
+        boxes = [polygon.bounding_box() for polygon in cell.polygons
+                 if (polygon.layer, polygon.datatype) == pin]
+        for label in cell.labels:
+            if (label.layer, label.texttype) != text or label.text not in signals:
+                continue
+            x, y = label.origin
+            hits = [box for box in boxes if box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1]]
+            if len(hits) != 1:
+                raise ValueError(f"{cell.name}: label {label.text} sits on {len(hits)} pin shapes")
+            (x0, y0), (x1, y1) = hits[0]
+            found.append((label.text, drawing, (x0, y0, x1, y1)))
+    if sorted(name for name, _, _ in found) != sorted(signals):
+        raise ValueError(f"{cell.name}: signal pins {sorted(name for name, _, _ in found)}, expected {sorted(signals)}")
+    return sorted(found)
+
+
+STACKS = {stack.NAME: stack for stack in (Stack(family) for family in cells.FAMILIES)}

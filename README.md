@@ -1,6 +1,6 @@
 # saddle-shift
 
-saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 process. Every cell is a full-custom slice on one template, two CoreSite rows high and a whole number of Metal2 pitches wide, generated with gdstk from a table of the kit's rule values. For each cell it writes GDS, a CDL netlist from its xschem schematic, and a LEF abstract; Liberty per corner and Verilog come with characterisation. The first cell is ls_wm_lh33, a nine-transistor level shifter from a low supply VDDL to VDDH = 3.3 V built on a modified Wilson current mirror.
+saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 process. Every cell is a full-custom slice on one template, two CoreSite rows high and a whole number of Metal2 pitches wide, generated with gdstk from a table of the kit's rule values. For each cell it writes GDS, a CDL netlist from its xschem schematic, and a LEF abstract; Liberty per corner and Verilog come with characterisation. The first cells are ls_wm_lh33 and ls_wm_lh12, nine-transistor level shifters from a low supply VDDL to VDDH = 3.3 V and 1.2 V, built on a modified Wilson current mirror. Each family also has a stack array (stack_lh33, stack_lh12) that puts every slice two high in both vertical orientations, so that the kit's DRC judges the junctions across the shared VSS rail.
 
 ## Commands
 
@@ -8,11 +8,12 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 |---|---|
 | `make setup` | checks PDK_ROOT and the kit, that xschem, ngspice and signoff are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
 | `make cells` | runs setup, then draws every cell, netlists the schematics, writes the LEF abstracts into build/ and extracts each layout with `signoff extract` |
-| `make check` | runs setup, then the tests, rebuilds every cell, runs `signoff run` on every configuration and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
-| `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell |
+| `make check` | runs setup, then the tests, rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
+| `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell or stack array |
+| `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
-| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of `signoff/lh33.limits.toml`, in a folder of its own under build/bench/, and prints its measures |
+| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of `signoff/lh33.limits.toml` (or of the limits file that `BENCH_LIMITS` names, such as `signoff/lh12.limits.toml`), in a folder of its own under build/bench/, and prints its measures |
 
 Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
 
@@ -55,10 +56,10 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 
 | path | holds |
 |---|---|
-| src/saddle_shift/ | rule table, slice template, device generators, cells, views and the command line |
+| src/saddle_shift/ | rule table, slice template, device generators, cells, stack arrays (structures/), the template check (check/), views and the command line |
 | schematics/ | xschem schematics and symbols, written apart from the layout |
 | benches/ | ngspice testbenches and study decks |
-| signoff/ | one configuration and limits file for each family, and the pending list |
+| signoff/ | one configuration and limits file for each family (lh12, lh33), and the pending list |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones by `signoff` |
 | doc/ | specification, design review table and CI budget |
 | reports/ | short reports of bench runs, each naming the command and the layout that made it |
