@@ -12,8 +12,9 @@ lv well rules, on the same band edges.
 
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
-from saddle_shift.draw.devices import (Diffusion, Gate, contact_clear_of, first_gate_offset, gate_contact, landing_half,
-                                       p_implant, place, ptap_implant, string_length, tap, via1, via2)
+from saddle_shift.draw.devices import (Diffusion, Gate, contact_clear_of, first_gate_offset, gate_contact,
+                                       landing_half, p_implant, place, ptap_implant, string_length, tap, via1,
+                                       via2)
 from saddle_shift.draw.slice import (OVERHANG, bridge, frame, metal1, metal2, side_margin, track_near,
                                      width_for)
 from saddle_shift.grid import GRID, TOLERANCE, snap, snap_up
@@ -64,7 +65,8 @@ def draw(name: str, devices: dict, thick: bool):
             return draw_with_gap(name, devices, thick, step * GAP_STEP)
         except NoRoom:
             continue
-    raise ValueError(f"{name}: no room for the VSS spine with the mirror gap widened by {GAP_TRIES * GAP_STEP:.2f} um")
+    raise ValueError(f"{name}: no room for the VSS spine with the mirror gap widened by "
+                     f"{GAP_TRIES * GAP_STEP:.2f} um")
 
 
 def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):

@@ -14,7 +14,7 @@ import gdstk
 
 from saddle_shift import cells
 from saddle_shift.cells.circuit import PORTS as SLICE_PORTS
-from saddle_shift.cells.circuit import Port
+from saddle_shift.cells.circuit import SIGNALS, Port
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
 from saddle_shift.draw.devices import via1, via2
@@ -69,17 +69,18 @@ class Stack:
     def PORTS(self) -> tuple[Port, ...]:
         signals = []
         for _, _, suffix in self.instances():
-            signals += [Port(f"{port.name}_{suffix}", port.role) for port in SLICE_PORTS if port.role in ("input", "output")]
-        supplies = [port for port in SLICE_PORTS if port.role not in ("input", "output")]
+            signals += [Port(f"{port.name}_{suffix}", port.role) for port in SLICE_PORTS if port.name in SIGNALS]
+        supplies = [port for port in SLICE_PORTS if port.name not in SIGNALS]
         return tuple(signals + supplies)
 
     def netlist(self) -> str:
         names = [port.name for port in self.PORTS]
+        orientations = ", ".join("mirrored" if mirrored else "unflipped" for mirrored in ROWS)
         lines = [f"* {self.NAME}: written by saddle-shift structures.stack from the stack's description",
-                 f"* rows from the bottom: {', '.join('mirrored' if mirrored else 'unflipped' for mirrored in ROWS)}"]
+                 f"* rows from the bottom: {orientations}"]
         lines.append(f".subckt {self.NAME} {' '.join(names)}")
         for instance, slice_name, suffix in self.instances():
-            nets = [f"{port.name}_{suffix}" if port.role in ("input", "output") else port.name for port in SLICE_PORTS]
+            nets = [f"{port.name}_{suffix}" if port.name in SIGNALS else port.name for port in SLICE_PORTS]
             lines.append(f"{instance} {' '.join(nets)} {slice_name}")
         lines += [".ends", ""]
         return "\n".join(lines)
@@ -135,7 +136,7 @@ class Stack:
 
 def signal_pins(cell: gdstk.Cell) -> list[tuple[str, tuple, tuple]]:
     """(port, drawing layer, box) of every signal pin of a slice, from its labels and pin shapes."""
-    signals = {port.name for port in SLICE_PORTS if port.role in ("input", "output")}
+    signals = set(SIGNALS)
     found = []
     for drawing, pin in layers.PIN.items():
         text = layers.TEXT[drawing]

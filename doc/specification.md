@@ -4,7 +4,7 @@ saddle-shift draws level shifters for IHP SG13G2 as slices on one template, so t
 
 ## Slice template
 
-A slice is two CoreSite rows high and a whole number of Metal2 pitches wide. The numbers below are computed by `template.py` from the rule table. The table is the output of `saddle-shift template`, and `tests/test_template.py` fails when it differs from the code. The PWell gap between the two NWells is exactly NW.b1, and every NWell edge stays NW.b1/2 inside the top and bottom edges, so two slices stacked on the shared VSS rail never put NWells of different nets closer than NW.b1. Wells and ThickGateOx run 0.31 um (NW.c) past the sides and merge with the neighbour's.
+A slice is two CoreSite rows high and a whole number of Metal2 pitches wide. The numbers below are computed by `template.py` from the rule table. The table is the output of `saddle-shift template`, and `tests/test_template.py` fails when it differs from the code. The PWell gap between the two NWells is exactly NW.b1, and every NWell edge stays NW.b1/2 inside the top and bottom edges, so two slices stacked on the shared VSS rail never put NWells of different nets closer than NW.b1. Wells and ThickGateOx run 0.31 um (NW.c) past the sides and merge with the neighbour's. The lh12 family uses the same band edges with lv devices in every row and draws no ThickGateOx, so one abutment model holds for both families. The lv well rules (NW.c, NW.d and NW.e) are smaller than the thick-oxide ones, so the lh33 band edges hold for lv devices too, and the VDDH NWell of an lh12 slice is an lv well on another net than the VDDL NWell, NW.b1 apart.
 
 | item | value (um) | set by |
 |---|---|---|
@@ -39,10 +39,31 @@ The VSS rails are Metal1 at the bottom and top edges. VDDL is the Metal1 track o
 
 Signal pins are Metal2 on the kit's vertical Metal2 tracks (x a multiple of 0.48 um). A pin that is not a whole wire is two Metal3 pitches plus a Via2 landing long (1.13 um), so that two horizontal Metal3 tracks can land a Via2 on it wherever the row sits.
 
+### Template check and stack arrays
+
+`saddle-shift check template` reads every slice's GDS with klayout.db and fails, naming the cell and the item, when the slice leaves the template. Every value below comes from the template and the rule table.
+
+| item | the slice fails when |
+|---|---|
+| height, width | its prBoundary does not start at the origin, is not 7.56 um high, or is not a whole number of 0.48 um pitches wide |
+| vss | Metal1 leaves part of either rail box open, or a rail carries no VSS label over a Metal1 pin shape |
+| vddl track | Metal1 leaves part of the VDDL track open, or the track carries no VDDL label |
+| vddh strap | Metal3 leaves part of the strap open, or the strap carries no VDDH label |
+| vddh on metal1 | the VDDH net, traced from its labels through Metal3, Via2, Metal2, Via1 and Metal1, touches a rail or the VDDL track on Metal1 |
+| nwell edge | an NWell comes closer than NW.b1/2 to the top or bottom edge |
+| nwell spacing | the VDDL and VDDH NWells are joined or closer than NW.b1 |
+| taps | either NWell band holds no ntap1, or the slice holds no ptap1 |
+
+`make check` runs it on every slice. The check does not follow VDDH through Metal4 and above, looks for no short of VDDL or VSS, and takes a tap for any active island of the right implant, with or without contacts, so the kit's DRC and LVS remain the judges of those.
+
+The edge rule makes any vertical stack legal, and the stack arrays show it in the kit's DRC. `stack_lh12` and `stack_lh33` each place every slice of their family in a column of four rows, from the bottom unflipped, unflipped, mirrored about the horizontal axis and unflipped. Across the three shared rails each slice then meets itself in every way that two rows can meet, with the VDDH NWell under the VDDL NWell, with two VDDH NWells face to face, and with two VDDL NWells face to face. Three Metal2 lines right of the columns join the rows' VSS rails, VDDL tracks and VDDH straps, as the block above would, and carry the supply pins. Each instance keeps its own A and Y, named by its place (A_0 to A_3 for the first column, from the bottom). Both arrays are cells of their family's `signoff` configuration, and their netlists are written from this description by `saddle-shift schematic`, never from the layout.
+
 ## Corners
 
 | family | corner | models | VDDL | VDDH | temperature | role |
 |---|---|---|---|---|---|---|
+| lh12 | tt | mos_tt | 0.60 V | 1.20 V | 25 C | Liberty |
+| lh12 | ss | mos_ss | 0.54 V | 1.08 V | -40 C | Liberty |
 | lh33 | tt | mos_tt | 1.20 V | 3.30 V | 25 C | Liberty |
 | lh33 | ss | mos_ss | 1.08 V | 3.00 V | 125 C | Liberty |
 | lh33 | ss_cold | mos_ss | 1.08 V | 3.00 V | -40 C | worst corner for the lowest VDDL |
@@ -50,7 +71,16 @@ Signal pins are Metal2 on the kit's vertical Metal2 tracks (x a multiple of 0.48
 | lh33 | sf_hot | mos_sf | 1.08 V | 3.60 V | 125 C | contention, up shifters |
 | lh33 | fs_cold | mos_fs | 1.08 V | 3.00 V | -40 C | adverse skew, down shifters |
 
-These are the kit's IO corners, so that our cells compare directly with the kit's sg13g2_LevelUp, and `signoff/lh33.limits.toml` holds them. At 1.08 V the hot case is the slower one for the thick-oxide pull-downs, so the Liberty ss corner is at 125 C. Below threshold the order reverses, and ss at -40 C sets the lowest VDDL (see the figures of ls_wm_lh33). The lh12 corners come with ls_wm_lh12.
+The lh33 corners are the kit's IO corners, so that our cells compare directly with the kit's sg13g2_LevelUp, and `signoff/lh33.limits.toml` holds them. At 1.08 V the hot case is the slower one for the thick-oxide pull-downs, so the Liberty ss corner is at 125 C. Below threshold the order reverses, and ss at -40 C sets the lowest VDDL (see the figures of ls_wm_lh33).
+
+The lh12 corners are in `signoff/lh12.limits.toml`. At ss the supplies are 10% low, and the temperature is the slower of -40 C and 125 C at that point, measured with `ls_wm_lh12_step.sp` on the schematic netlist of ls_wm_lh12 (10 fF on Y, 50 ps input edges). Near threshold the cold case is the slow one, so ss is at -40 C.
+
+| temperature | Y rise delay | Y fall delay |
+|---|---|---|
+| -40 C | 1.16 ns | 5.98 ns |
+| 125 C | 1.04 ns | 2.24 ns |
+
+The extracted netlist of commit 3e2869c keeps the order (1.12 ns and 6.75 ns at -40 C, 1.00 ns and 2.52 ns at 125 C).
 
 ## ls_wm_lh33
 
@@ -108,7 +138,7 @@ The paper keeps MN1 and MP1 narrow, and ours are not. In the paper's circuit MN1
 
 ### Layout
 
-The input inverter sits in the lv rows under the A track, and the ptap1 sits on the bottom VSS rail at the left. MN1, MN2 and MN5 share the thick-oxide NMOS row, and MP4, MP1, MP2 and MP5 share the PMOS row above, with the VDDH ntap1 at its right end. Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the thick-oxide row cross the VDDL track on Metal2, and a Metal2 spine from the bridge between the MN2 and MN1 sources joins the two VSS rails. The slice is 5.76 um wide (12 Metal2 pitches) and 43.5 um2 inside its boundary. With the wells and rails that reach past the boundary it covers 51.0 um2 (the area figure of `signoff run signoff/lh33.toml`), against 95.2 um2 for the kit's sg13g2_LevelUp measured the same way (4.75 by 20.04 um).
+The input inverter sits in the lv rows under the A track, and the ptap1 sits on the bottom VSS rail at the left. MN1, MN2 and MN5 share the thick-oxide NMOS row, and MP4, MP1, MP2 and MP5 share the PMOS row above, with the VDDH ntap1 at its right end. Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the thick-oxide row cross the VDDL track on Metal2, and a Metal2 spine from the bridge between the MN2 and MN1 sources joins the two VSS rails. Since commit 3e2869c the generator is shared with ls_wm_lh12, and it still writes the GDS of ls_wm_lh33 byte for byte as at commit bc22cd4. The slice is 5.76 um wide (12 Metal2 pitches) and 43.5 um2 inside its boundary. With the wells and rails that reach past the boundary it covers 51.0 um2 (the area figure of `signoff run signoff/lh33.toml`), against 95.2 um2 for the kit's sg13g2_LevelUp measured the same way (4.75 by 20.04 um).
 
 ### Figures
 
@@ -140,6 +170,50 @@ The lowest VDDL is judged on the first edge after a settled state, because a rea
 ss at -40 C is the worst corner for the lowest VDDL, 0.15 V above tt, and the contention corner sf_cold costs 0.10 V. One step below each lowest point, Y misses its band on the first rising edge. At 0.30 V, Y never leaves VSS at tt, ss and sf_cold. At sf_hot it stays at VSS for the first half period but rises 4.7 us into the high hold, which shows that 0.30 V at sf_hot is too slow rather than dead. The first edges are the slow ones. At tt and 0.50 V, Y enters its high band 474 ns after the first rising edge but 304 ns to 331 ns after the later ones, and the 283 ns rise delay that a second-edge bench once gave at this point belongs to such a later edge. At tt and -40 C with 0.55 V, only the first rising edge misses its band. The sweeps from 0.30 V ran on the layout of commit f4d934f (`reports/ls_wm_lh33_settled.md`), and the lowest point and the step below it were run again at every corner on the layout of commit 77e0e2a, whose Y pin is 10 nm longer, with the same verdicts and first-edge delays.
 
 Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with `period=20u`, a pulse train whose second edges start from settled states, gives 0.59 ns rising and 0.74 ns falling against 0.62 ns and 0.73 ns from the step bench. `ls_wm_lh33_leak.sp` solves the cell with A low, copies its N2 and N3 levels onto MN2, MP2 and MP5 biased alone, and sums their off currents to 0.067 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge: 10 us after a rising edge of A the VDDH current is still 20 pA, and 10 us after a falling one 109 pA.
+
+## ls_wm_lh12
+
+ls_wm_lh12 shifts a logic signal from VDDL up to VDDH = 1.2 V, with Y = A. It is the circuit of ls_wm_lh33 with sg13_lv devices throughout, on the same nets and with the same ports, and it works as the Operation section of ls_wm_lh33 describes. Its schematic is `schematics/ls_wm_lh12.sch`, written apart from the layout. VDDH = 1.2 V is the supply of the pads' core side, so this is the cell that lifts a low-VDDL signal to the IO ring.
+
+VDDL may run from 0.25 V to 1.20 V at tt, measured on the extracted netlist at 1 MHz with 5 fF on Y and judged on the first edge after a long hold. The ss corner (0.54 V and 1.08 V) passes the same test at -40 C. The lowest VDDL at ss was not searched.
+
+### Devices
+
+| device | model | w (um) | l (um) | drain | gate | source |
+|---|---|---|---|---|---|---|
+| MN3 | sg13_lv_nmos | 0.30 | 0.20 | AB | A | VSS |
+| MP3 | sg13_lv_pmos | 0.48 | 0.25 | AB | A | VDDL |
+| MN1 | sg13_lv_nmos | 0.42 | 0.40 | N1 | AB | VSS |
+| MN2 | sg13_lv_nmos | 0.56 | 0.40 | N2 | A | VSS |
+| MP1 | sg13_lv_pmos | 0.85 | 0.25 | N3 | N3 | VDDH |
+| MP2 | sg13_lv_pmos | 0.30 | 0.25 | N1 | N3 | VDDH |
+| MP4 | sg13_lv_pmos | 0.85 | 0.25 | N2 | N1 | N3 |
+| MN5 | sg13_lv_nmos | 0.56 | 0.40 | Y | N2 | VSS |
+| MP5 | sg13_lv_pmos | 0.30 | 0.13 | Y | N2 | VDDH |
+
+The sizes were chosen with eight variants on the schematic netlist (`reports/ls_wm_lh12_sizing.md`). They differ from ls_wm_lh33 in three ways.
+
+- The devices whose gates see only VDDL or a diode voltage are longer than the least length. The lv models carry more current per um at low gate drive when the channel is longer (at tt and 0.30 V, a 0.40 um NMOS carries 21 times what a 0.13 um one does). Lengthening MN1 and MN2 to 0.40 um made the rising edge at ss and -40 C about seven times faster.
+- The output inverter trips low (MN5 wide, MP5 narrow). N2 rises quickly only to about VDDH less one PMOS threshold (about 0.58 V at ss and -40 C), so Y falling is the slow edge.
+- MN1 is 0.42 um rather than the row's 0.56 um, which lightens AB and speeds the falling edge of Y at low VDDL.
+
+The longer NMOS leak more. The static VDDH current at tt is 0.49 nA with A low and 0.30 nA with A high, against 0.12 nA and 0.057 nA at the least lengths, and it is leakage, not a path (with A low, MN2 is off and N2 sits 0.12 V below VDDH, and MP5 carries half of it).
+
+### Layout
+
+The placement is that of ls_wm_lh33, drawn by the same generator with lv devices and without ThickGateOx. Three things follow from the short lv gates. The gap between the mirror strings is widened by 0.26 um, because at the least gap the VSS spine finds no Metal2 track a pitch away from A, AB and the VDDH drop. The gate contacts of MP5 and MP2 move along their pads, clear of the Y and N1 lines beside the gates, because on a short gate the contact's Metal1 would come within M1.b of them. MN3 and MP3 differ in length, so their strings end together and the AB drains line up. The slice is 5.28 um wide (11 Metal2 pitches) and 39.9 um2 inside its boundary, and the area figure of `signoff run signoff/lh12.toml` is 47.2 um2.
+
+### Figures
+
+Every figure below was measured with `BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh DECK CORNER build/extracted/ls_wm_lh12.spice` on the netlist that `signoff extract signoff/lh12.toml` wrote from the layout of commit 3e2869c, with 50 ps input edges. Delays are from `ls_wm_lh12_step.sp` (10 us holds, 10 fF on Y), and the tt currents are operating points of `ls_wm_lh12_dc.sp`.
+
+| corner | Y rise delay | Y fall delay | VDDH current, A low / A high |
+|---|---|---|---|
+| tt | 0.54 ns | 1.52 ns | 0.49 nA / 0.30 nA |
+| ss (-40 C) | 1.12 ns | 6.75 ns | 0.009 nA / 0.044 nA |
+| ss at 125 C | 1.00 ns | 2.52 ns | 2.3 nA / 4.3 nA |
+
+`ls_wm_lh12_settled.sp` passed at tt at 0.25, 0.30, 0.35, 0.60 and 1.20 V and failed at 0.15 and 0.20 V, and it passed at ss at 0.54 V. At 0.25 V the first edges take 71 ns rising and 175 ns falling. The schematic netlist still passes at 0.20 V, with the first falling edge inside its band only 35 ns before its half period ends, so the parasitics of the layout cost that step. The settled bench was not run at the other 0.05 V steps between 0.35 V and 1.20 V on the extracted netlist, and no contention corner was run, because the lh12 family has none in its limits file.
 
 ## Rules added by the second review of the plan
 
