@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.mark.parametrize("family", cells.FAMILIES)
 def test_every_slice_of_the_family_stands_in_every_row(family):
     found = STACKS[f"stack_{family}"]
-    slices = [name for _, name, _ in found.instances()]
+    slices = [instance.cell for instance in found.instances()]
     for module in cells.CELLS.values():
         expected = len(ROWS) if module.FAMILY == family else 0
         assert slices.count(module.NAME) == expected

@@ -150,11 +150,16 @@ def trace(piece: Slice, net: str) -> tuple[dict[tuple[int, int], db.Region], int
 
 
 # items
-def check_height(piece: Slice, right: int | None) -> list[str]:
+def placed_outline(piece: Slice) -> tuple[db.Box | None, list[str]]:
+    """The single boundary box, or the problem that leaves none."""
     problems = outline_problem(piece)
-    if problems:
+    return (None, problems) if problems else (piece.outline(), [])
+
+
+def check_height(piece: Slice, right: int | None) -> list[str]:
+    box, problems = placed_outline(piece)
+    if box is None:
         return problems
-    box = piece.outline()
     if box.bottom != 0:
         problems.append(f"{name(layers.PR_BOUNDARY)} starts at y {um(box.bottom)} um, the template needs 0.000")
     if box.height() != units(T.height):
@@ -163,10 +168,9 @@ def check_height(piece: Slice, right: int | None) -> list[str]:
 
 
 def check_width(piece: Slice, right: int | None) -> list[str]:
-    problems = outline_problem(piece)
-    if problems:
+    box, problems = placed_outline(piece)
+    if box is None:
         return problems
-    box = piece.outline()
     if box.left != 0:
         problems.append(f"{name(layers.PR_BOUNDARY)} starts at x {um(box.left)} um, the template needs 0.000")
     if box.width() % units(T.pitch) != 0:

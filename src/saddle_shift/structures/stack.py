@@ -31,11 +31,16 @@ JOINERS = {"VSS": 1, "VDDL": 2, "VDDH": 3}
 
 
 @dataclass(frozen=True)
-class Placement:
+class Instance:
+    number: int
     cell: str
+    column: int
     row: int
-    x: float
     mirrored: bool
+
+    @property
+    def name(self) -> str:
+        return f"X{self.number}"
 
 
 class Stack:
@@ -47,29 +52,17 @@ class Stack:
             raise ValueError(f"{self.NAME}: family {family} has no slices")
 
     # description
-    def placements(self, widths: dict) -> list[Placement]:
-        placed = []
-        x = 0.0
-        for module in self.slices:
-            for row, mirrored in enumerate(ROWS):
-                placed.append(Placement(module.NAME, row, x, mirrored))
-            x = snap(x + widths[module.NAME])
-        return placed
-
-    def instances(self) -> list[tuple[str, str, str]]:
-        """(instance, slice, suffix of its A and Y ports) in port order."""
-        found = []
-        for column, module in enumerate(self.slices):
-            for row in range(len(ROWS)):
-                number = column * len(ROWS) + row
-                found.append((f"X{number}", module.NAME, str(number)))
-        return found
+    def instances(self) -> list[Instance]:
+        """Every slice in every row, column by column from the left, in port order."""
+        return [Instance(column * len(ROWS) + row, module.NAME, column, row, mirrored)
+                for column, module in enumerate(self.slices) for row, mirrored in enumerate(ROWS)]
 
     @property
     def PORTS(self) -> tuple[Port, ...]:
         signals = []
-        for _, _, suffix in self.instances():
-            signals += [Port(f"{port.name}_{suffix}", port.role) for port in SLICE_PORTS if port.name in SIGNALS]
+        for instance in self.instances():
+            signals += [Port(f"{port.name}_{instance.number}", port.role)
+                        for port in SLICE_PORTS if port.name in SIGNALS]
         supplies = [port for port in SLICE_PORTS if port.name not in SIGNALS]
         return tuple(signals + supplies)
 
@@ -79,9 +72,9 @@ class Stack:
         lines = [f"* {self.NAME}: written by saddle-shift structures.stack from the stack's description",
                  f"* rows from the bottom: {orientations}"]
         lines.append(f".subckt {self.NAME} {' '.join(names)}")
-        for instance, slice_name, suffix in self.instances():
-            nets = [f"{port.name}_{suffix}" if port.name in SIGNALS else port.name for port in SLICE_PORTS]
-            lines.append(f"{instance} {' '.join(nets)} {slice_name}")
+        for instance in self.instances():
+            nets = [f"{port.name}_{instance.number}" if port.name in SIGNALS else port.name for port in SLICE_PORTS]
+            lines.append(f"{instance.name} {' '.join(nets)} {instance.cell}")
         lines += [".ends", ""]
         return "\n".join(lines)
 
@@ -89,23 +82,24 @@ class Stack:
     def draw(self):
         """Return the stack as a Canvas, with the slices as references, and its width."""
         drawn = {module.NAME: module.draw() for module in self.slices}
-        widths = {name: width for name, (_, width) in drawn.items()}
+        widths = [drawn[module.NAME][1] for module in self.slices]
+        lefts = [snap(sum(widths[:column])) for column in range(len(widths))]
         canvas = Canvas(self.NAME)
-        placements = self.placements(widths)
-        columns_width = snap(sum(widths.values()))
+        columns_width = snap(sum(widths))
         pitch = T.pitch
 
-        for placed, (_, _, suffix) in zip(placements, self.instances()):
-            slice_canvas, _ = drawn[placed.cell]
-            y = (placed.row + 1) * T.height if placed.mirrored else placed.row * T.height
-            canvas.cell.add(gdstk.Reference(slice_canvas.cell, (placed.x, y), x_reflection=placed.mirrored))
+        for instance in self.instances():
+            slice_canvas, _ = drawn[instance.cell]
+            x = lefts[instance.column]
+            y = (instance.row + 1) * T.height if instance.mirrored else instance.row * T.height
+            canvas.cell.add(gdstk.Reference(slice_canvas.cell, (x, y), x_reflection=instance.mirrored))
             for name, layer, box in signal_pins(slice_canvas.cell):
                 x0, y0, x1, y1 = box
-                if placed.mirrored:
+                if instance.mirrored:
                     y0, y1 = y - y1, y - y0
                 else:
                     y0, y1 = y + y0, y + y1
-                canvas.pin(f"{name}_{suffix}", layer, placed.x + x0, y0, placed.x + x1, y1)
+                canvas.pin(f"{name}_{instance.number}", layer, x + x0, y0, x + x1, y1)
 
         # joiners
         height = len(ROWS) * T.height
