@@ -5,9 +5,9 @@ VENV := .venv
 SS := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m saddle_shift.cli
 CONFIGS := signoff/lh12.toml signoff/lh33.toml
 CELL ?=
-STAGES := gds schematics views extract
+STAGES := gds schematics views extract lib
 
-.PHONY: setup cells check rules-check template-check gds schematics extract views lef-update test venv
+.PHONY: setup cells check rules-check template-check gds schematics extract views lib lef-update lib-update kit-extract test venv
 
 venv: $(VENV)/stamp
 
@@ -45,6 +45,21 @@ extract: gds schematics
 	for config in $(CONFIGS); do \
 		if [ -z "$(CELL)" ] || grep -q '"$(CELL)"' $$config; then signoff extract $$config $(CELL) || exit 1; fi; \
 	done
+
+# characterisation of the extracted netlists, then Liberty per family and corner and the Verilog models;
+# with CELL, only that cell is characterised, and its family's Liberty takes the other cells' last results
+lib: extract
+	$(SS) characterise $(CELL)
+	$(SS) liberty
+	$(SS) verilog $(CELL)
+
+lib-update: lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# the kit's own level shifter, extracted for comparison with ours (saddle-shift characterise sg13g2_LevelUp)
+kit-extract: venv
+	signoff extract signoff/kit_levelup.toml sg13g2_LevelUp
 
 # the stages run in a second make, so that setup has passed before the first of them
 cells: setup

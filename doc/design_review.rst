@@ -7,8 +7,9 @@ row in ``signoff/pending``. Severity is high for a wrong figure, a circuit or la
 medium for a guard or an error path that is missing, and low for a clarity or tidiness fault.
 
 The ids R1 to R17 are those of the design review of the plan, P1 to P3 the cases of its second reading,
-F1 to F19 the findings on the first cell and its commands, and T1 to T9 the findings on the second cell,
-the template check and the layout faults.
+F1 to F19 the findings on the first cell and its commands, T1 to T9 the findings on the second cell,
+the template check and the layout faults, and C1 to C9 the findings on the characterisation, the Liberty
+and Verilog views and the function fault.
 
 Plan
 ----
@@ -353,3 +354,69 @@ Second cell, template check and layout faults
      - The fault patch also turns the input inverter round and places it under MN1, so that the exchange is
        clean in DRC and only LVS sees it (n1 and n2 wired differently).
      - ``mn_gates_swapped`` in the faults group of ``signoff run signoff/lh33.toml``
+   * - C1
+     - Liberty's area was first taken from the area figure of ``signoff run`` (51.04 um2 for ls_wm_lh33),
+       which counts the wells and rails past the boundary, and the liberty group refused it against the
+       LEF's 43.546 um2.
+     - high
+     - The Liberty writer reads each cell's area from the SIZE of its LEF abstract.
+     - ``tests/test_liberty.py`` (a LEF with no SIZE fails), the area items of the liberty group
+   * - C2
+     - An output that has not finished its edge by the end of the window gives no crossing, or an energy that
+       leaves out the end of the edge. At ss the lh12 cell needs more than 10 ns after the input ramp.
+     - high
+     - Each slew deck runs again with twice the window until every edge has Y within 2% of its rail and the
+       last tenth of the window adds at most 2% of the edge's energy, five times at most (320 ns), and then
+       the cell fails with the slew and the last window named.
+     - ``tests/test_harness.py`` (the rounds are counted, an unsettled edge, the message)
+   * - C3
+     - signoff's arcs check also times an edge that follows the opposite edge 3.5 ns earlier, before the
+       mirror's inner nodes have settled. For the Wilson cells that edge is the fast one (522 ps against
+       639 ps for ls_wm_lh33 rising at tt, 50 ps slew and 10 fF, in a run of the arcs group with a first
+       Liberty of constant tables on the layout of commit 00d6de2).
+     - medium
+     - The harness starts every edge from the operating point of the state before, which is the slower side
+       state that Liberty must carry.
+     - The arcs group of ``signoff run`` on both configurations
+   * - C4
+     - ``measure.crossing`` skipped only the samples before its start time, so a crossing inside the step
+       that holds the start time was taken even when it lay before it.
+     - medium
+     - The search starts at the start time itself, with the wave interpolated there.
+     - ``tests/test_measure.py::test_crossing_after_inside_interval``
+   * - C5
+     - The message of a slew deck that never settled named twice the last window that was run.
+     - low
+     - The message names the last window run.
+     - ``tests/test_harness.py::test_window_never_settles_names_last_window``
+   * - C6
+     - The stack arrays have no Verilog model, and the library's ``verilog`` key made the logic, liberty and
+       arcs groups look for one.
+     - medium
+     - Each stack array sets ``verilog = []`` and names a bench that stands in for its logic. The bench
+       drives the four inputs through a 4-bit count (A_i toggles every 2^i vectors) and judges every output
+       at the end of every vector against 10% of each rail.
+     - The spec rows ``stack_lh12_*`` and ``stack_lh33_*``. Exchanging two outputs in a copy of the
+       extracted netlist failed both level rows at every corner tried (a trial run, not in CI).
+   * - C7
+     - The stack bench reads its outputs only while a strobe is open, so a strobe that never opened would
+       read as a pass.
+     - medium
+     - The bench prints the share of the run with the strobe open, and a row needs at least 0.1.
+     - The spec rows ``stack_lh12_strobe`` and ``stack_lh33_strobe``
+   * - C8
+     - The function fault edits the shared Wilson generator, so a patched copy would also draw ls_wm_lh12
+       with its gates exchanged, against its own unchanged schematic.
+     - low
+     - The fault's build redraws and extracts only ls_wm_lh33 (``make extract CELL=ls_wm_lh33``), and its
+       ``fails`` names ``logic:ls_wm_lh33``. The patched copy's own pytest would fail in
+       ``tests/test_schematic.py``, which the faults group does not run.
+     - ``mn_gates_swapped_both`` in the faults group of ``signoff run signoff/lh33.toml``
+   * - C9
+     - The rise plus fall energy of the Liberty tables lies 10% above signoff's own simulation of the same
+       point for ls_wm_lh33 (212 fJ against 193 fJ at tt, 20 ps and 1 fF, in the arcs group of
+       ``signoff run`` on the layout of commit 00d6de2), and 4% to 11% above it for the other three cell
+       and corner pairs of those runs.
+     - low
+     - No fix. The arcs group allows a factor of 1.35, and the cause of the difference was not looked into.
+     - The energy items of the arcs group

@@ -39,6 +39,10 @@ def built_parts(root=ROOT):
         built.add(f"config:{config.stem}")
         data = tomllib.loads(config.read_text())
         built.update(f"fault:{fault['name']}" for fault in data.get("fault", []))
+        if any(corner.get("lib") for corner in data.get("corner", [])):
+            built.add(f"view:{config.stem}/liberty")
+        if data.get("library", {}).get("verilog"):
+            built.add(f"view:{config.stem}/verilog")
     return built
 
 

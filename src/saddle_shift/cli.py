@@ -11,10 +11,19 @@ import sys
 from pathlib import Path
 
 from saddle_shift import cells
+from saddle_shift.characterise.harness import CharacteriseError
+from saddle_shift.characterise.measure import MeasureError
 from saddle_shift.draw import layers
 from saddle_shift.kit import KIT, TOOLS, SetupError, kit_root, tool, tools, xschem_home
 from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
+from saddle_shift.spice.runner import SpiceError
+from saddle_shift.views.liberty import LibertyError
+from saddle_shift.views.verilog import VerilogError
+
+
+# a characterisation or view that ran and failed, as against a missing input
+FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -45,6 +54,22 @@ def build_parser() -> argparse.ArgumentParser:
     template_check = check_actions.add_parser("template", help="check that the slices in OUT/gds hold the template")
     template_check.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
     template_check.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+
+    # characterisation and the views made from it
+    characterise = commands.add_parser("characterise", help="characterise the cells' extracted netlists in OUT/extracted")
+    characterise.add_argument("cells", nargs="*", metavar="CELL",
+                              help="cell names, or the kit's sg13g2_LevelUp (default: every cell)")
+    liberty = commands.add_parser("liberty", help="write OUT/lib/FAMILY_CORNER.lib from the characterisation")
+    liberty.add_argument("families", nargs="*", metavar="FAMILY", help="families (default: every family)")
+    verilog = commands.add_parser("verilog", help="write OUT/verilog/CELL.v from the typical Liberty")
+    verilog.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
+    figures = commands.add_parser("figures", help="print delay, energy and leakage of characterised cells")
+    figures.add_argument("cells", nargs="+", metavar="CELL", help="cell names, or the kit's sg13g2_LevelUp")
+    figures.add_argument("--corner", default="tt", help="Liberty corner (default tt)")
+    figures.add_argument("--slew", type=float, default=0.06, help="input slew in ns, a grid value (default 0.06)")
+    figures.add_argument("--load", type=float, default=0.01, help="load in pF, a grid value (default 0.01)")
+    for command in (characterise, liberty, verilog, figures):
+        command.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
 
     commands.add_parser("setup", help="check the kit, the tools and HOME, and print where they are")
     commands.add_parser("cells", help="list the cells and the stack arrays")
@@ -191,6 +216,47 @@ def run_check_template(args: argparse.Namespace) -> int:
     return 0
 
 
+def characterised(names: list[str]) -> list[str]:
+    from saddle_shift.characterise.library import KIT_CELLS
+
+    return [name if name in KIT_CELLS else cells.cell(name).NAME for name in names] or sorted(cells.CELLS)
+
+
+def run_characterise(args: argparse.Namespace) -> int:
+    from saddle_shift.characterise import library
+
+    tool("ngspice")
+    for path in library.characterise(characterised(args.cells), args.out):
+        print(path)
+    return 0
+
+
+def run_liberty(args: argparse.Namespace) -> int:
+    from saddle_shift.characterise import library
+
+    unknown = [name for name in args.families if name not in cells.FAMILIES]
+    if unknown:
+        raise SetupError(f"unknown family {unknown[0]}; the families are {', '.join(cells.FAMILIES)}")
+    for path in library.write_libraries(args.families or list(cells.FAMILIES), args.out):
+        print(path)
+    return 0
+
+
+def run_verilog(args: argparse.Namespace) -> int:
+    from saddle_shift.characterise import library
+
+    for path in library.write_models([module.NAME for module in cells.selected(args.cells)], args.out):
+        print(path)
+    return 0
+
+
+def run_figures(args: argparse.Namespace) -> int:
+    from saddle_shift.characterise import library
+
+    print(library.figures(characterised(args.cells), args.out, args.corner, args.slew, args.load), end="")
+    return 0
+
+
 def run_rules(args: argparse.Namespace) -> int:
     return {"check": run_rules_check}[args.action](args)
 
@@ -202,6 +268,10 @@ DISPATCH = {
     "cells": run_cells,
     "template": run_template,
     "check": run_check_template,
+    "characterise": run_characterise,
+    "liberty": run_liberty,
+    "verilog": run_verilog,
+    "figures": run_figures,
 }
 
 
@@ -212,6 +282,9 @@ def main(argv: list[str] | None = None) -> int:
         return DISPATCH[args.command](args)
     except SetupError as error:
         message = str(error)
+    except FAILURES as error:
+        print(f"saddle-shift: {error}", file=sys.stderr)
+        return 1
     except OSError as error:
         # output folders and files of every command end here when they cannot be made
         if error.filename is None:

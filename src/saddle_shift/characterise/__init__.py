@@ -1,0 +1,1 @@
+"""Characterisation of the cells with ngspice, for their Liberty and Verilog views."""

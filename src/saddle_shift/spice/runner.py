@@ -1,0 +1,85 @@
+"""ngspice runs in folders of their own, spread over the machine's cores.
+
+Every run gets a fresh folder with its deck and a .spiceinit that loads the kit's compiled
+models and holds ngspice to one thread, so that a pool of nproc runs uses nproc cores. A run
+fails loudly: a non-zero exit, an error line in the log or a missing output file raises
+SpiceError with the folder named, so nothing downstream reads a half-written result.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from saddle_shift.kit import kit_root, tool
+
+MODELS = ("cornerMOSlv.lib", "cornerMOShv.lib")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# ngspice prints these when a run or a measure went wrong, and may still exit 0
+TROUBLE = re.compile(r"^\s*(error.*|.*\bfatal\b|.*\bfailed\b|.*timestep too small|.*singular matrix|"
+                     r".*no such (vector|node)|.*could not find|.*doAnalyses:)", re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not give a usable result."""
+
+
+@dataclass(frozen=True)
+class Run:
+    """One deck, run in folder/NAME, whose outputs must exist afterwards."""
+
+    folder: Path
+    deck: str
+    outputs: tuple[str, ...] = ()
+
+
+def spiceinit() -> str:
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{osdi / name}'" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def model_lines(process: str) -> list[str]:
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner {process}; the kit's are {', '.join(PROCESSES)}")
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models / library} mos_{process}" for library in MODELS]
+
+
+def run(job: Run) -> str:
+    """Run one deck and return its log."""
+    ngspice = tool("ngspice")
+    if job.folder.exists():
+        shutil.rmtree(job.folder)
+    job.folder.mkdir(parents=True)
+    (job.folder / ".spiceinit").write_text(spiceinit())
+    (job.folder / "deck.sp").write_text(job.deck)
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=job.folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (job.folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} in {job.folder}")
+    trouble = TROUBLE.search(log)
+    if trouble:
+        raise SpiceError(f"ngspice reported '{trouble.group(0).strip()}' in {job.folder}")
+    missing = [name for name in job.outputs if not (job.folder / name).is_file()]
+    if missing:
+        raise SpiceError(f"ngspice wrote no {missing[0]} in {job.folder}")
+    return log
+
+
+def workers() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_all(jobs: list[Run], count: int | None = None) -> list[str]:
+    """Run every job, nproc at a time, and return their logs in order; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=count or workers()) as pool:
+        return list(pool.map(run, jobs))

@@ -1,0 +1,275 @@
+"""Tests of the characterisation harness and the ngspice runner, with no ngspice run."""
+
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from saddle_shift.characterise import harness, measure
+from saddle_shift.characterise.harness import (LOADS_PF, SLEWS_NS, STEPS_PER_WINDOW, WINDOW_DOUBLINGS, WINDOW_NS,
+                                               CharacteriseError, Corner, Target)
+from saddle_shift.spice import runner
+from saddle_shift.spice.runner import Run, SpiceError
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+LIMITS = CASES / "lh33.limits.toml"
+NETLIST = CASES / "ports.spice"
+RUN = CASES / "ls_wm_lh33_tt"
+RESULT = json.loads((CASES / "ls_wm_lh33_tt.json").read_text())
+
+TARGET = Target("ls_wm_lh33", NETLIST, "A", "Y", "VDDL", "VDDH", "VSS")
+CORNER = Corner("tt", "tt", 3.3, 1.2, 25.0)
+NO_LEAKAGE = {state: {"low": 0.0, "high": 0.0, "input": 0.0, "total": 0.0} for state in ("low", "high")}
+VECTORS = ["v(a)", "v(y)", "i(vlow)", "i(vhigh)", "i(va)"]
+
+
+def synthetic_edge(rising: bool, settles: bool = True, load_pf: float = 0.01, internal: float = 1e-14,
+                   input_charge: float = 3.6e-15) -> dict:
+    """An edge of 0.6 ns delay and 0.3 ns slew whose VDDH draws the given charge, plus the load's on a rise."""
+    time = np.linspace(0.0, 10e-9, 401)
+    a = 1.2 * np.interp(time, [0.1e-9, 0.2e-9], [0, 1])
+    y = 3.3 * np.interp(time, [0.5e-9, 1.0e-9], [0, 1.0 if settles else 0.5])
+    if not rising:
+        a, y = 1.2 - a, 3.3 - y
+    triangle = np.interp(time, [1e-9, 2e-9, 3e-9], [0, 1, 0]) / 1e-9
+    drawn = internal + (load_pf * 1e-12 * 3.3 if rising else 0.0)
+    return {"time": time, "a": a, "y": y, "low": np.zeros_like(time), "high": -drawn * triangle,
+            "input": -input_charge * triangle}
+
+
+def write_edge(path: Path, waves: dict) -> None:
+    np.savetxt(path, np.column_stack([waves["time"], *(waves[name] for name in harness.COLUMNS)]), fmt="%.10e")
+
+
+# corners
+def test_corners_in_the_order_asked():
+    tt, ss = harness.corners(LIMITS)
+    assert tt == Corner("tt", "tt", 3.3, 1.2, 25.0)
+    assert ss == Corner("ss", "ss", 3.0, 1.08, 125.0)
+    assert [corner.name for corner in harness.corners(LIMITS, ("sf_cold", "tt"))] == ["sf_cold", "tt"]
+
+
+@pytest.mark.parametrize("limits, names, message", [
+    ("lh33.limits.toml", ("tt", "ff"), "has no corner ff"),
+    ("no_vddl.limits.toml", ("tt",), "corner ss of .* needs process, vdd, temp and params.vddl"),
+    ("garbled.limits.toml", ("tt",), "cannot read the corners"),
+    ("nosuch.limits.toml", ("tt",), "cannot read the corners"),
+])
+def test_bad_corners(limits, names, message):
+    with pytest.raises(CharacteriseError, match=message):
+        harness.corners(CASES / limits, names)
+
+
+# ports and deck header
+def test_subckt_ports():
+    assert harness.subckt_ports(NETLIST, "ls_wm_lh33") == ["A", "Y", "VDDL", "VDDH", "VSS"]
+    with pytest.raises(CharacteriseError, match="has no .subckt ls_wm_lh12"):
+        harness.subckt_ports(NETLIST, "ls_wm_lh12")
+
+
+def test_header_maps_ports_in_subckt_order():
+    kit = Target("sg13g2_LevelUp", NETLIST, "i", "o", "vdd", "iovdd", "vss")
+    assert "xdut a high y low 0 sg13g2_LevelUp" in harness.header(kit, CORNER)
+    assert "xdut a y low high 0 ls_wm_lh33" in harness.header(TARGET, CORNER)
+
+
+def test_header_refuses_other_pins():
+    wrong = Target("ls_wm_lh33", NETLIST, "i", "o", "vdd", "iovdd", "vss")
+    with pytest.raises(CharacteriseError, match="ports A Y VDDL VDDH VSS do not match"):
+        harness.header(wrong, CORNER)
+
+
+# transient decks
+def test_steps_per_window_do_not_depend_on_window():
+    shares = {}
+    for window_ns in (1e8, 1e3):
+        lines = [line.split() for line in harness.table_deck(TARGET, CORNER, 0.06, window_ns).splitlines()]
+        transients = [line for line in lines if line[0] == "tran"]
+        assert len(transients) == 2 * len(LOADS_PF)
+        for _, step, stop, start, maximum in transients:
+            assert float(stop) >= window_ns * 1e-9
+            shares.setdefault(window_ns, set()).add(round(float(stop) / float(maximum), 3))
+    assert shares == {1e8: {STEPS_PER_WINDOW}, 1e3: {STEPS_PER_WINDOW}}
+
+
+def test_deck_saves_only_probed_vectors():
+    lines = harness.table_deck(TARGET, CORNER, 0.06, WINDOW_NS).splitlines()
+    saves = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[1:] for line in lines if line.startswith("wrdata ")]
+    assert saves == [VECTORS]
+    assert written == [[harness.edge_name(load, rising), *VECTORS]
+                       for load in range(len(LOADS_PF)) for rising in (True, False)]
+    assert lines.index("save " + " ".join(VECTORS)) < min(i for i, line in enumerate(lines) if line.startswith("tran"))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("slew_ns", SLEWS_NS)
+def test_ramp_slew(slew_ns, rising):
+    points = np.array(harness.ramp(1.2, slew_ns, rising).strip("[ ]").split(), dtype=float).reshape(-1, 2)
+    time, volts = points[:, 0], points[:, 1]
+    assert (volts[0], volts[-1]) == ((0.0, 1.2) if rising else (1.2, 0.0))
+    assert time[1] == pytest.approx(harness.EDGE_START_NS * 1e-9)
+    assert measure.transition(time, volts, 0.24, 0.96, rising) == pytest.approx(slew_ns * 1e-9, rel=1e-5)
+
+
+# leakage from print files
+def edited_leakage(tmp_path, state: str, old: str, new: str) -> Path:
+    folder = tmp_path / "leakage"
+    shutil.copytree(RUN / "leakage", folder)
+    path = folder / f"leakage-{state}.txt"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return folder
+
+
+def test_leakage_of_real_run():
+    found = harness.leakage(TARGET, CORNER, RUN / "leakage")
+    for state in ("low", "high"):
+        assert found[state] == pytest.approx(RESULT["leakage_pw"][state], rel=1e-9)
+    assert found["low"]["low"] == pytest.approx(1.2 * 7.936428180)
+
+
+def test_leakage_missing_line(tmp_path):
+    folder = edited_leakage(tmp_path, "high", "v(y) = 3.2999999997e+00\n", "")
+    with pytest.raises(measure.MeasureError, match=r"leakage-high.txt lacks v\(y\)"):
+        harness.leakage(TARGET, CORNER, folder)
+
+
+def test_leakage_garbled_number(tmp_path):
+    folder = edited_leakage(tmp_path, "low", "-7.936428180e-12", "-7.93642818O-12")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        harness.leakage(TARGET, CORNER, folder)
+
+
+# Y must sit within 330 mV of its rail in both states
+@pytest.mark.parametrize("state, old, level, fails", [
+    ("high", "3.2999999997e+00", "2.969", True),
+    ("high", "3.2999999997e+00", "2.971", False),
+    ("low", "1.1307735562e-09", "0.331", True),
+    ("low", "1.1307735562e-09", "0.329", False),
+])
+def test_leakage_output_level(tmp_path, state, old, level, fails):
+    folder = edited_leakage(tmp_path, state, old, level)
+    if fails:
+        with pytest.raises(CharacteriseError, match=f"input {state}, not within 10%"):
+            harness.leakage(TARGET, CORNER, folder)
+    else:
+        assert harness.leakage(TARGET, CORNER, folder)[state]["total"] > 0
+
+
+# edges
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_not_settled(rising):
+    waves = synthetic_edge(rising, settles=False)
+    assert harness.edge(TARGET, CORNER, waves, LOADS_PF[2], rising, NO_LEAKAGE) == {"settled": False}
+
+
+# a rise draws the load's CV^2 from VDDH beside the internal energy, a fall does not
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_energy_less_load(rising):
+    found = harness.edge(TARGET, CORNER, synthetic_edge(rising), 0.01, rising, NO_LEAKAGE)
+    assert found["settled"]
+    assert found["delay"] == pytest.approx(0.6)
+    assert found["transition"] == pytest.approx(0.3)
+    assert found["energy"]["high"] == pytest.approx(3.3 * 1e-14 * 1e12, rel=1e-6)
+    assert found["energy"]["low"] == 0.0
+    assert found["capacitance"] == pytest.approx(0.003, rel=1e-6)
+
+
+def test_tables_unsettled_edge(tmp_path):
+    for load in range(len(LOADS_PF)):
+        for rising in (True, False):
+            settles = (load, rising) != (3, False)
+            write_edge(tmp_path / harness.edge_name(load, rising), synthetic_edge(rising, settles, LOADS_PF[load]))
+    assert harness.tables(TARGET, CORNER, tmp_path, NO_LEAKAGE) is None
+
+    write_edge(tmp_path / harness.edge_name(3, False), synthetic_edge(False, True, LOADS_PF[3]))
+    edges = harness.tables(TARGET, CORNER, tmp_path, NO_LEAKAGE)
+    assert len(edges) == 2 * len(LOADS_PF)
+    assert all(item["settled"] for item in edges)
+
+
+# window doubling, with the decks and runs replaced
+def fake_runs(monkeypatch, settles_at_ns: float) -> list:
+    windows = []
+
+    def run_all(jobs, count=None):
+        windows.append(None)
+        for job in jobs:
+            job.folder.mkdir(parents=True, exist_ok=True)
+            if job.deck == "leakage":
+                for name in job.outputs:
+                    shutil.copy(RUN / "leakage" / name, job.folder / name)
+                continue
+            window = float(job.deck.split()[1])
+            windows[-1] = window
+            for name in job.outputs:
+                rising = name.startswith("rise")
+                write_edge(job.folder / name, synthetic_edge(rising, window >= settles_at_ns))
+        return []
+
+    monkeypatch.setattr(harness, "leakage_deck", lambda target, corner: "leakage")
+    monkeypatch.setattr(harness, "table_deck", lambda target, corner, slew, window: f"window {window:g}")
+    monkeypatch.setattr(runner, "run_all", run_all)
+    return windows
+
+
+def test_window_doubled_until_settled(tmp_path, monkeypatch):
+    windows = fake_runs(monkeypatch, 2 * WINDOW_NS)
+    (result,) = harness.characterise([(TARGET, CORNER, tmp_path)])
+    assert windows == [None, WINDOW_NS, 2 * WINDOW_NS]
+    assert result.windows_ns == [2 * WINDOW_NS] * len(SLEWS_NS)
+    assert np.allclose(result.delay_ns["rise"], 0.6)
+
+
+def test_window_never_settles(tmp_path, monkeypatch):
+    windows = fake_runs(monkeypatch, np.inf)
+    with pytest.raises(CharacteriseError, match="ls_wm_lh33 at tt: slew 0.02 ns has not settled"):
+        harness.characterise([(TARGET, CORNER, tmp_path)])
+    assert len(windows) - 1 == WINDOW_DOUBLINGS + 1
+    assert windows[1:] == [WINDOW_NS * 2 ** doubling for doubling in range(WINDOW_DOUBLINGS + 1)]
+
+
+def test_window_never_settles_names_last_window(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, np.inf)
+    with pytest.raises(CharacteriseError, match=f"within {WINDOW_NS * 2 ** WINDOW_DOUBLINGS:g} ns"):
+        harness.characterise([(TARGET, CORNER, tmp_path)])
+
+
+# runner, with a stand-in ngspice that runs the deck as a shell script
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text('#!/bin/sh\nexec /bin/sh "$2"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path / "run"
+
+
+def test_run_in_fresh_folder(fake_ngspice):
+    fake_ngspice.mkdir()
+    (fake_ngspice / "stale.txt").write_text("old\n")
+    log = runner.run(Run(fake_ngspice, "echo all done\ntouch out.txt\n", ("out.txt",)))
+    assert log == "all done\n"
+    assert sorted(path.name for path in fake_ngspice.iterdir()) == [".spiceinit", "deck.sp", "out.txt", "run.log"]
+    assert "set num_threads=1" in (fake_ngspice / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("touch out.txt\nexit 3\n", "ngspice exited 3 in"),
+    ("echo 'Error: no such vector v(q)'\ntouch out.txt\n", "reported 'Error: no such vector v(q)' in"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small' >&2\ntouch out.txt\n", "reported 'doAnalyses"),
+    ("echo 'Warning: singular matrix:  check node y'\ntouch out.txt\n", "singular matrix"),
+    ("echo all done\n", "wrote no out.txt in"),
+])
+def test_run_failures(fake_ngspice, deck, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        runner.run(Run(fake_ngspice, deck, ("out.txt",)))
+    assert (fake_ngspice / "run.log").is_file()

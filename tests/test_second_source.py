@@ -1,0 +1,78 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from saddle_shift.characterise import harness
+from saddle_shift.spice import runner
+from saddle_shift.views.schematic import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "benches" / "run.sh"
+DECK = "ls_wm_lh33_delay_check.sp"
+FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
+
+# the deck's point on the harness's grid: 0.06 ns slew, 10 fF
+SLEW, LOAD = 1, 2
+# tight enough to catch a factor of 2 or a swapped edge, since the two edges differ by 17% at tt
+AGREE = 0.03
+
+
+@pytest.fixture(scope="module")
+def schematic_netlist(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
+        return netlist("ls_wm_lh33", tmp_path_factory.mktemp("build"))["spice"]
+
+
+@pytest.fixture(scope="module")
+def deck_figures(schematic_netlist, tmp_path_factory):
+    environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                   "TMPDIR": str(tmp_path_factory.mktemp("tmp"))}
+    result = subprocess.run([str(RUN), DECK, "tt", str(schematic_netlist)], capture_output=True, text=True,
+                            cwd=ROOT, env=environment)
+    match = FOLDER.search(result.stderr)
+    if match:
+        shutil.rmtree(match.group(1), ignore_errors=True)
+    assert result.returncode == 0, result.stderr
+    return {line.split()[0]: float(line.split()[2]) for line in result.stdout.splitlines()}
+
+
+@pytest.fixture(scope="module")
+def harness_edges(schematic_netlist, tmp_path_factory):
+    work = tmp_path_factory.mktemp("harness")
+    corner = harness.corners(ROOT / "signoff" / "lh33.limits.toml", ("tt",))[0]
+    target = harness.Target("ls_wm_lh33", Path(schematic_netlist), "A", "Y", "VDDL", "VDDH", "VSS")
+    outputs = tuple(harness.edge_name(load, rising) for load in range(len(harness.LOADS_PF)) for rising in (True, False))
+    leak_run = runner.Run(work / "leakage", harness.leakage_deck(target, corner), ("leakage-low.txt", "leakage-high.txt"))
+    slew_run = runner.Run(work / "slew", harness.table_deck(target, corner, harness.SLEWS_NS[SLEW], harness.WINDOW_NS),
+                          outputs)
+    runner.run_all([leak_run, slew_run])
+    edges = harness.tables(target, corner, slew_run.folder, harness.leakage(target, corner, leak_run.folder))
+    assert edges is not None
+    return {("rise" if item["rising"] else "fall"): item for item in edges if item["load"] == LOAD}
+
+
+def test_the_point_is_on_the_grid():
+    assert harness.SLEWS_NS[SLEW] == 0.06
+    assert harness.LOADS_PF[LOAD] == 0.01
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_delay_agrees_with_the_deck(deck_figures, harness_edges, sense):
+    deck = deck_figures[f"delay_{sense}"] * 1e9
+    assert harness_edges[sense]["delay"] == pytest.approx(deck, rel=AGREE)
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_transition_agrees_with_the_deck(deck_figures, harness_edges, sense):
+    deck = deck_figures[f"transition_{sense}"] * 1e9
+    assert harness_edges[sense]["transition"] == pytest.approx(deck, rel=AGREE)
+
+
+def test_the_edges_differ_by_more_than_the_tolerance(deck_figures):
+    rise, fall = deck_figures["delay_rise"], deck_figures["delay_fall"]
+    assert abs(rise - fall) / min(rise, fall) > 2 * AGREE

@@ -1,21 +1,25 @@
 # saddle-shift
 
-saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 process. Every cell is a full-custom slice on one template, two CoreSite rows high and a whole number of Metal2 pitches wide, generated with gdstk from a table of the kit's rule values. For each cell it writes GDS, a CDL netlist from its xschem schematic, and a LEF abstract; Liberty per corner and Verilog come with characterisation. The first cells are ls_wm_lh33 and ls_wm_lh12, nine-transistor level shifters from a low supply VDDL to VDDH = 3.3 V and 1.2 V, built on a modified Wilson current mirror. Each family also has a stack array (stack_lh33, stack_lh12) that puts every slice two high in both vertical orientations, so that the kit's DRC judges the junctions across the shared VSS rail.
+saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 process. Every cell is a full-custom slice on one template, two CoreSite rows high and a whole number of Metal2 pitches wide, generated with gdstk from a table of the kit's rule values. For each cell it writes GDS, a CDL netlist from its xschem schematic and a LEF abstract, and from its own ngspice characterisation of the extracted netlist a Liberty file per family and corner and a Verilog model. The first cells are ls_wm_lh33 and ls_wm_lh12, nine-transistor level shifters from a low supply VDDL to VDDH = 3.3 V and 1.2 V, built on a modified Wilson current mirror. Each family also has a stack array (stack_lh33, stack_lh12) that puts every slice two high in both vertical orientations, so that the kit's DRC judges the junctions across the shared VSS rail.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make setup` | checks PDK_ROOT and the kit, that xschem, ngspice and signoff are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
-| `make cells` | runs setup, then draws every cell, netlists the schematics, writes the LEF abstracts into build/ and extracts each layout with `signoff extract` |
+| `make cells` | runs setup, then draws every cell, netlists the schematics, writes the LEF abstracts into build/, extracts each layout with `signoff extract` and characterises the extracted netlists into build/lib and build/verilog |
 | `make check` | runs setup, then the tests, rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell or stack array |
+| `make lib` | characterises the extracted netlists at the Liberty corners (`saddle-shift characterise`), then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`); `CELL=` narrows the characterisation to one cell |
+| `make lib-update` | copies the rebuilt Liberty files and Verilog models over the committed ones in lib/ and verilog/ |
+| `make kit-extract` | extracts the kit's sg13g2_LevelUp with `signoff extract signoff/kit_levelup.toml`, so that `saddle-shift characterise sg13g2_LevelUp` can measure it beside our cells |
+| `saddle-shift figures CELL ... [--corner tt] [--slew 0.06] [--load 0.01]` | prints delay, energy per transition and leakage of characterised cells at one grid point as a Markdown table |
 | `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
 | `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of `signoff/lh33.limits.toml` (or of the limits file that `BENCH_LIMITS` names, such as `signoff/lh12.limits.toml`), in a folder of its own under build/bench/, and prints its measures |
 
-Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
+Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, liberty-parser, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
 
 Every `saddle-shift` command checks what it needs before it writes a file, so a command that stops leaves no partial output. A missing tool or kit, or an output folder that cannot be made or written, ends the command with exit 2 and one line on stderr, for example:
 
@@ -46,21 +50,21 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: drc, lvs, pex, lef, original and the faults group, and `signoff extract` for the extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. What is not met yet stands in `signoff/pending` |
+| `signoff` | the project's sign-off: drc, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and the faults group, and `signoff extract` for the extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. What is not met yet stands in `signoff/pending` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule decks, layer map, device symbols and models |
 | xschem | netlists the schematics in schematics/ with the kit's xschemrc |
-| ngspice | simulation benches in benches/ |
+| ngspice | the characterisation harness and the simulation benches in benches/ |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| src/saddle_shift/ | rule table, slice template, device generators, cells, stack arrays (structures/), the template check (check/), views and the command line |
+| src/saddle_shift/ | rule table, slice template, device generators, cells, stack arrays (structures/), the template check (check/), the ngspice runner (spice/) and characterisation harness (characterise/), views and the command line |
 | schematics/ | xschem schematics and symbols, written apart from the layout |
 | benches/ | ngspice testbenches and study decks |
 | signoff/ | one configuration and limits file for each family (lh12, lh33), and the pending list |
-| lef/ | committed LEF abstracts, compared with the rebuilt ones by `signoff` |
+| lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models, compared with the rebuilt ones by `signoff` |
 | doc/ | specification, design review table and CI budget |
 | reports/ | short reports of bench runs, each naming the command and the layout that made it |
 | tests/ | pytest tests, tests/cases/ (inputs we wrote), tests/faults/ (deliberate test bugs) |

@@ -82,6 +82,66 @@ The lh12 corners are in `signoff/lh12.limits.toml`. At ss the supplies are 10% l
 
 The extracted netlist of commit 3e2869c keeps the order (1.12 ns and 6.75 ns at -40 C, 1.00 ns and 2.52 ns at 125 C).
 
+## Characterisation, Liberty and Verilog
+
+Every cell is characterised by our own ngspice harness (`saddle-shift characterise`, run by `make lib`) on the netlist that `signoff extract` writes from its layout, with the kit's mos_tt or mos_ss models, at the two Liberty corners of its family. We use the same drive and thresholds that `signoff` uses when it simulates again, so that its arcs group compares like with like.
+
+| item | value |
+|---|---|
+| input drive | a straight ramp between VSS and the input pin's own supply (VDDL for the up shifters) |
+| input slew | the ramp's 20% to 80% time: 0.02, 0.06, 0.2, 0.6 and 1.5 ns |
+| output load | a capacitor from Y to VSS: 1, 3, 10, 30 and 60 fF |
+| delay | from A at 50% of its supply to Y at 50% of its own, rise and fall apart |
+| output slew | Y's 20% to 80% time |
+| start of each edge | the DC operating point of the state before the edge |
+| internal energy | charge from each supply over the edge's window times its voltage, less the leakage power of the states before and after the input's midpoint, less C V2 of the load on a rising edge, written per supply (`related_pg_pin`) |
+| leakage | power of every source, the input's too, at the operating point of each input state |
+| pin capacitance | charge from the input's source over the whole edge divided by its swing, the mean over the grid for each edge |
+
+One ngspice run holds every load and both edges of one slew, and one more solves the two input states. Each run has its own folder and one thread, and the runs of every cell and corner are spread over all cores. An edge's window is 10 ns after the input ramp, and the maximum time step is a two-thousandth of the run, so a long window costs no more points than a short one. A slew's run is repeated with twice the window until every edge has Y within 2% of its rail and the last tenth of the window adds at most 2% of the edge's energy, five times at most. ls_wm_lh12 at ss takes one doubling (20 ns). A run that fails, a crossing that is never reached, a window that never settles and an operating point whose Y is more than 10% from its rail each stop the characterisation with an error, so a table never holds a zero in place of a figure.
+
+Each edge starts from a settled state. The inner nodes of the Wilson mirror settle over microseconds, and an edge that follows the opposite edge by a few nanoseconds is faster, so the settled edge is the slower side state that Liberty must carry.
+
+`saddle-shift liberty` writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.20 V in and 3.0 V to 3.6 V out for lh33, 0.54 V to 0.60 V in and 1.08 V to 1.20 V out for lh12). The area is that of the LEF abstract.
+
+`saddle-shift verilog` writes `verilog/CELL.v` with the function and a specify block whose rise and fall delays are the cell_rise and cell_fall of the family's tt Liberty at 0.06 ns and 10 fF. The Verilog has no power ports. The committed files in lib/ and verilog/ are compared with rebuilt ones by the rebuilt group of `signoff run`.
+
+The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_logic.sp`, `benches/stack_lh12_logic.sp`) stands in for their logic. It drives the four inputs through a 4-bit count, in which A_i toggles every 2^i vectors, with 10 fF on each output, and judges every output at the end of every vector against 10% of each rail.
+
+### Static current
+
+Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh33_static.sp` and `benches/ls_wm_lh12_static.sp` solve the operating point in both input states, and `signoff run` judges their spec rows at every corner of the family on the extracted netlist. A path through the mirror would carry microamps, while the leakage of the nine devices stays below a nanoamp at every corner, so the limit is 10 nA. The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` on the layout of commit 00d6de2, in nA.
+
+| cell | corner | VDDH, A low | VDDH, A high | VDDL, A low | VDDL, A high |
+|---|---|---|---|---|---|
+| ls_wm_lh33 | tt | 0.00056 | 0.00023 | 0.0079 | 0.013 |
+| ls_wm_lh33 | ss | 0.045 | 0.024 | 0.036 | 0.098 |
+| ls_wm_lh33 | ss_cold | 0.000021 | 0.000010 | 0.00045 | 0.0000070 |
+| ls_wm_lh33 | sf_cold | 0.00014 | 0.000072 | 0.0023 | 0.0017 |
+| ls_wm_lh33 | sf_hot | 0.30 | 0.090 | 0.12 | 1.8 |
+| ls_wm_lh33 | fs_cold | 0.000024 | 0.000011 | 0.0012 | 0.000047 |
+| ls_wm_lh12 | tt | 0.49 | 0.30 | 0.013 | 0.0042 |
+| ls_wm_lh12 | ss | 0.0089 | 0.00087 | 0.00029 | 0.0000047 |
+
+These agree with the harness's leakage at tt, a separate operating point of its own deck. For ls_wm_lh33 with A low it gives 1.84 pW from VDDH, which is 0.56 pA at 3.3 V, and the operating point of `ls_wm_lh33_leak.sp` below (0.067 pA plus 0.60 pA from the devices biased alone) is a hand-built second source.
+
+### Figures at the Verilog point
+
+The figures below are from `saddle-shift figures CELL --corner CORNER` on the results of `make lib` for the layout of commit 00d6de2, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point, with its core supply as VDDL and its IO supply as VDDH.
+
+| cell | corner | rise delay | fall delay | energy per transition | internal energy per transition | leakage, A low / A high |
+|---|---|---|---|---|---|---|
+| ls_wm_lh33 | tt | 0.645 ns | 0.753 ns | 150 fJ | 96 fJ | 11 pW / 23 pW |
+| sg13g2_LevelUp | tt | 0.540 ns | 0.621 ns | 388 fJ | 334 fJ | 192 pW / 298 pW |
+| ls_wm_lh33 | ss | 1.390 ns | 1.311 ns | 127 fJ | 82 fJ | 172 pW / 179 pW |
+| sg13g2_LevelUp | ss | 1.359 ns | 1.283 ns | 370 fJ | 325 fJ | 1040 pW / 2050 pW |
+| ls_wm_lh12 | tt | 0.558 ns | 1.517 ns | 21 fJ | 14 fJ | 595 pW / 366 pW |
+| ls_wm_lh12 | ss | 1.135 ns | 6.893 ns | 13 fJ | 7 fJ | 9.8 pW / 1.1 pW |
+
+At tt, ls_wm_lh33 is 19% slower than the kit's cell rising and 21% slower falling, and it draws 39% of its energy per transition and less than a tenth of its leakage. The delays agree with the step bench's settled edges in the figures of each cell (0.62 ns and 0.73 ns at tt with 50 ps edges).
+
+`benches/ls_wm_lh33_delay_check.sp` is a second source for the harness's delays, written apart from it. At tt on the extracted netlist it gives 0.645 ns rising and 0.752 ns falling at this point, and `tests/test_second_source.py` compares both delays and both output slews with the harness within 3% on the schematic netlist, where the two edges differ by 17%.
+
 ## ls_wm_lh33
 
 ls_wm_lh33 shifts a logic signal from a low supply VDDL up to VDDH = 3.3 V, with Y = A. It is the nine-transistor level shifter built on a modified Wilson current mirror from "An Area Efficient Sub-threshold Voltage Level Shifter using a Modified Wilson Current Mirror for Low Power Applications" (sections 3 and 3.1), re-sized for SG13G2. The schematic is `schematics/ls_wm_lh33.sch`, written apart from the layout with the kit's device symbols.
