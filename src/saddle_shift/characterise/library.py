@@ -9,6 +9,9 @@ from saddle_shift.kit import SetupError
 
 LIMITS = Path("signoff")
 
+# the harness's name for the supply of each domain
+DOMAIN = {"VDDL": "low", "VDDH": "high"}
+
 # the kit's own level shifter, characterised on its extracted netlist beside ours
 KIT_CELLS = {
     "sg13g2_LevelUp": ("lh33", {"input": "i", "output": "o", "low": "vdd", "high": "iovdd", "ground": "vss"}),
@@ -41,9 +44,8 @@ def target(name: str, out: Path) -> harness.Target:
         pins = KIT_CELLS[name][1]
         return harness.Target(name, netlist, pins["input"], pins["output"], pins["low"], pins["high"], pins["ground"])
     module = cells.cell(name)
-    domains = {supply: domain for domain, supply in (("low", "VDDL"), ("high", "VDDH"))}
     return harness.Target(name, netlist, "A", "Y", "VDDL", "VDDH", "VSS",
-                          input_domain=domains[module.DOMAINS["A"]], output_domain=domains[module.DOMAINS["Y"]])
+                          input_domain=DOMAIN[module.DOMAINS["A"]], output_domain=DOMAIN[module.DOMAINS["Y"]])
 
 
 def result_path(out: Path, family_name: str, corner: str, name: str) -> Path:
@@ -134,4 +136,4 @@ def figures(names: list[str], out: Path, corner: str, slew_ns: float, load_pf: f
 def target_domain(name: str) -> str:
     if name in KIT_CELLS:
         return "high"
-    return {"VDDL": "low", "VDDH": "high"}[cells.cell(name).DOMAINS["Y"]]
+    return DOMAIN[cells.cell(name).DOMAINS["Y"]]

@@ -15,8 +15,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import ParserError, parse_liberty
 from liberty.types import EscapedString, Group
+from sympy import Symbol
+from sympy.logic import boolalg
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
@@ -24,6 +27,7 @@ DELAY_TABLES = ("cell_rise", "cell_fall")
 INDEX_TOLERANCE = 1e-9
 DIRECTIONS = ("input", "output", "inout")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+OPERATORS = {boolalg.And: "&", boolalg.Or: "|", boolalg.Xor: "^"}
 
 # capacitive_load_unit scale to pF
 LOAD_UNITS = {"pf": 1.0, "ff": 1e-3}
@@ -60,142 +64,43 @@ def single(group: Group, key: str, where: str):
 
 
 # function translation
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])(?![A-Za-z0-9_])|(?P<symbol>[!'&*+|^()]))")
-OPERATORS = {"&": "&", "*": "&", "+": "|", "|": "|", "^": "^"}
-
-
-def tokenize(function: str) -> list[tuple[str, str]]:
-    tokens = []
-    position = 0
-    while function[position:].strip():
-        match = TOKEN.match(function, position)
-        if match is None:
-            raise VerilogError(f"cannot translate function \"{function}\" (unexpected {function[position:].lstrip()[0]!r})")
-        tokens.append((match.lastgroup, match.group(match.lastgroup)))
-        position = match.end()
-    if not tokens:
-        raise VerilogError("function is empty")
-    return tokens
-
-
-class FunctionReader:
-    """Recursive descent over a Liberty function, binding not, then xor, then and, then or."""
-
-    def __init__(self, function: str, pins: Collection[str]):
-        self.function = function
-        self.pins = pins
-        self.tokens = tokenize(function)
-        self.position = 0
-
-    def fail(self, reason: str) -> VerilogError:
-        return VerilogError(f"cannot translate function \"{self.function}\" ({reason})")
-
-    def peek(self) -> tuple[str, str] | None:
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def take(self) -> tuple[str, str]:
-        token = self.peek()
-        if token is None:
-            raise self.fail("it ends early")
-        self.position += 1
-        return token
-
-    def is_symbol(self, *symbols: str) -> bool:
-        token = self.peek()
-        return token is not None and token[0] == "symbol" and token[1] in symbols
-
-    def starts_operand(self) -> bool:
-        token = self.peek()
-        return token is not None and (token[0] != "symbol" or token[1] in "(!")
-
-    def read(self):
-        tree = self.disjunction()
-        if self.peek() is not None:
-            raise self.fail(f"unexpected {self.peek()[1]!r}")
-        return tree
-
-    def disjunction(self):
-        terms = [self.conjunction()]
-        while self.is_symbol("+", "|"):
-            self.take()
-            terms.append(self.conjunction())
-        return ("|", terms) if len(terms) > 1 else terms[0]
-
-    def conjunction(self):
-        factors = [self.exclusive()]
-        while self.is_symbol("&", "*") or self.starts_operand():
-            if self.is_symbol("&", "*"):
-                self.take()
-            factors.append(self.exclusive())
-        return ("&", factors) if len(factors) > 1 else factors[0]
-
-    def exclusive(self):
-        operands = [self.inversion()]
-        while self.is_symbol("^"):
-            self.take()
-            operands.append(self.inversion())
-        return ("^", operands) if len(operands) > 1 else operands[0]
-
-    def inversion(self):
-        if self.is_symbol("!"):
-            self.take()
-            tree = ("~", self.inversion())
-        else:
-            tree = self.primary()
-        while self.is_symbol("'"):
-            self.take()
-            tree = ("~", tree)
-        return tree
-
-    def primary(self):
-        kind, value = self.take()
-        if kind == "constant":
-            return ("constant", value)
-        if kind == "name":
-            if value not in self.pins:
-                raise self.fail(f"{value} is not an input of the cell")
-            return ("pin", value)
-        if value == "(":
-            tree = self.disjunction()
-            if not self.is_symbol(")"):
-                raise self.fail("a parenthesis is not closed")
-            self.take()
-            return tree
-        raise self.fail(f"unexpected {value!r}")
+def read_function(function: str, pins: Collection[str]):
+    """The function as a sympy expression of the cell's inputs, as liberty-parser reads it."""
+    # liberty-parser would read "10" as 1 and 0
+    if re.search(r"(?<![A-Za-z0-9_])[01]{2,}", function):
+        raise VerilogError(f"cannot translate function \"{function}\" (a constant of more than one digit)")
+    try:
+        tree = parse_boolean_function(function)
+    except Exception as error:
+        raise VerilogError(f"cannot translate function \"{function}\" ({first_line(error)})") from None
+    if not isinstance(tree, boolalg.Boolean):
+        raise VerilogError(f"cannot translate function \"{function}\" (it is no Boolean expression)")
+    unknown = sorted(str(symbol) for symbol in tree.free_symbols if str(symbol) not in pins)
+    if unknown:
+        raise VerilogError(f"cannot translate function \"{function}\" ({unknown[0]} is not an input of the cell)")
+    return tree
 
 
 def expression(tree) -> str:
-    kind = tree[0]
-    if kind == "pin":
-        return tree[1]
-    if kind == "constant":
-        return f"1'b{tree[1]}"
-    if kind == "~":
-        inner = expression(tree[1])
-        return f"~({inner})" if tree[1][0] in OPERATORS.values() else f"~{inner}"
+    if isinstance(tree, Symbol):
+        return tree.name
+    if tree in (boolalg.true, boolalg.false):
+        return "1'b1" if tree == boolalg.true else "1'b0"
+    if isinstance(tree, boolalg.Not):
+        inner = expression(tree.args[0])
+        return f"~{inner}" if isinstance(tree.args[0], Symbol) else f"~({inner})"
+    operator = OPERATORS.get(type(tree))
+    if operator is None:
+        raise VerilogError(f"cannot translate {tree} into Verilog")
 
-    # Verilog ranks xor below and, unlike Liberty, so a mixed operand is always parenthesized.
-    parts = []
-    for operand in tree[1]:
-        part = expression(operand)
-        if operand[0] in OPERATORS.values() and operand[0] != kind:
-            part = f"({part})"
-        parts.append(part)
-    return f" {kind} ".join(parts)
-
-
-def names_in(tree) -> set[str]:
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "constant":
-        return set()
-    if tree[0] == "~":
-        return names_in(tree[1])
-    return set().union(*(names_in(operand) for operand in tree[1]))
+    # Verilog ranks xor below and, unlike Liberty, so every compound operand is parenthesized
+    parts = [expression(operand) if isinstance(operand, (Symbol, boolalg.Not)) else f"({expression(operand)})"
+             for operand in tree.args]
+    return f" {operator} ".join(parts)
 
 
 def verilog_function(function: str, pins: Collection[str]) -> str:
-    return expression(FunctionReader(function, pins).read())
+    return expression(read_function(function, pins))
 
 
 # reading the library
@@ -378,12 +283,12 @@ def assignments(cell: str, ports: dict[str, tuple[str, Group]], arcs: list[Arc])
                 raise VerilogError(f"output {where} has no function")
             continue
         try:
-            tree = FunctionReader(text(function), inputs).read()
+            tree = read_function(text(function), inputs)
         except VerilogError as error:
             raise VerilogError(f"{where} {error}") from None
 
         # an input without an arc would switch the output with zero delay
-        for source in sorted(names_in(tree)):
+        for source in sorted(str(symbol) for symbol in tree.free_symbols):
             if (source, name) not in timed:
                 raise VerilogError(f"{cell} has no timing arc from {source} to {name}")
         result.append((name, expression(tree)))
