@@ -396,8 +396,9 @@ Second cell, template check and layout faults
      - Each stack array sets ``verilog = []`` and names a bench that stands in for its logic. The bench
        drives the four inputs through a 4-bit count (A_i toggles every 2^i vectors) and judges every output
        at the end of every vector against 10% of each rail.
-     - The spec rows ``stack_lh12_*`` and ``stack_lh33_*``. Exchanging two outputs in a copy of the
-       extracted netlist failed both level rows at every corner tried (a trial run, not in CI).
+     - The spec rows ``stack_lh12_*`` and ``stack_lh33_*``, and the faults ``stack_lh12_bits_swapped`` and
+       ``stack_lh33_bits_swapped``, which exchange the first two outputs in the bench and must fail
+       ``spec:stack_lh12_low`` and ``spec:stack_lh33_low``.
    * - C7
      - The stack bench reads its outputs only while a strobe is open, so a strobe that never opened would
        read as a pass.

@@ -277,6 +277,10 @@ def characterise(items: list[tuple[Target, Corner, Path]]) -> list[Result]:
         for (item, slew), job in zip(list(pending), jobs):
             target, corner, _ = items[item]
             edges = tables(target, corner, job.folder, leaks[item])
+
+            # the waveforms are read once, and every fault copy of the project would copy them again
+            for name in job.outputs:
+                (job.folder / name).unlink()
             if edges is not None:
                 found[item][slew] = (edges, window)
                 pending.remove((item, slew))

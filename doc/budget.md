@@ -16,4 +16,4 @@ CI must end within 60 minutes, and a later machine may have 2 cores instead of 8
 | `signoff run`, faults | 7 faults | 54 s | |
 | `.ci/run`, whole, with `apt-get` and the virtual environment from PyPI | 1 | 6 min 1 s | |
 
-Blank cells were not measured. The groups of one `signoff run` overlap, so its whole time is less than the sum of its rows. pytest grew from 1 min 30 s to 2 min 34 s, most of it the harness, Liberty and Verilog tests and the second-source comparison, which runs the harness and the delay deck on the schematic netlist. The whole of CI uses about 6 of its 15 minutes on 8 cores. At commit 3e2869c, `taskset -c 0,1 make check` took 2 min 58 s, and the characterisation adds about 66 s on two cores, so CI stays far inside 60 minutes there too, although it was not run on two cores again.
+Blank cells were not measured. The groups of one `signoff run` overlap, so its whole time is less than the sum of its rows. pytest grew from 1 min 30 s to 2 min 34 s with the tests of the harness, the views and the second-source comparison, which were not timed apart. The whole of CI uses about 6 of its 15 minutes on 8 cores. At commit 3e2869c, `taskset -c 0,1 make check` took 2 min 58 s, and the characterisation adds about 66 s on two cores, so CI stays far inside 60 minutes there too, although it was not run on two cores again.

@@ -106,7 +106,7 @@ Each edge starts from a settled state. The inner nodes of the Wilson mirror sett
 
 `saddle-shift verilog` writes `verilog/CELL.v` with the function and a specify block whose rise and fall delays are the cell_rise and cell_fall of the family's tt Liberty at 0.06 ns and 10 fF. The Verilog has no power ports. The committed files in lib/ and verilog/ are compared with rebuilt ones by the rebuilt group of `signoff run`.
 
-The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_logic.sp`, `benches/stack_lh12_logic.sp`) stands in for their logic. It drives the four inputs through a 4-bit count, in which A_i toggles every 2^i vectors, with 10 fF on each output, and judges every output at the end of every vector against 10% of each rail.
+The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_logic.sp`, `benches/stack_lh12_logic.sp`) stands in for their logic. It drives the four inputs through a 4-bit count, in which A_i toggles every 2^i vectors, with 10 fF on each output, and judges every output at the end of every vector against 10% of each rail. A planted fault in each family exchanges the first two outputs in the bench, and the bench's low-level row must then fail.
 
 ### Static current
 
