@@ -80,7 +80,7 @@ class Result:
 
 
 def corners(limits: Path, names=LIBERTY_CORNERS) -> list[Corner]:
-    """The named corners of a limits file, in the order asked for."""
+    """The named corners of a limits file, in the order asked for, or all of them for names None."""
     try:
         entries = tomllib.loads(Path(limits).read_text())["corner"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
@@ -93,6 +93,8 @@ def corners(limits: Path, names=LIBERTY_CORNERS) -> list[Corner]:
         except (KeyError, TypeError, ValueError):
             raise CharacteriseError(f"corner {entry.get('name', '?')} of {limits} needs process, vdd, "
                                     "temp and params.vddl") from None
+    if names is None:
+        return list(found.values())
     missing = [name for name in names if name not in found]
     if missing:
         raise CharacteriseError(f"{limits} has no corner {missing[0]}")

@@ -8,13 +8,12 @@ cannot read is never written.
 """
 
 import re
-import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from saddle_shift.characterise.harness import SLEW_HIGH, SLEW_LOW, THRESHOLD
+from saddle_shift.characterise.harness import SLEW_HIGH, SLEW_LOW, THRESHOLD, CharacteriseError, corners
 
 GROUND = "VSS"
 SUPPLY = {"low": "VDDL", "high": "VDDH"}
@@ -48,11 +47,13 @@ def lef_area(lef: Path, cell: str) -> float:
 def voltage_ranges(limits: Path) -> dict[str, tuple[float, float]]:
     """The lowest and highest VDDL and VDDH over every corner of the family."""
     try:
-        entries = tomllib.loads(Path(limits).read_text())["corner"]
-        low = [float(entry["params"]["vddl"]) for entry in entries]
-        high = [float(entry["vdd"]) for entry in entries]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        found = corners(limits, names=None)
+    except CharacteriseError as error:
         raise LibertyError(f"cannot read the corners' supplies from {limits} ({error})") from None
+    if not found:
+        raise LibertyError(f"{limits} lists no corner")
+    low = [corner.vddl for corner in found]
+    high = [corner.vddh for corner in found]
     return {"VDDL": (min(low), max(low)), "VDDH": (min(high), max(high))}
 
 
