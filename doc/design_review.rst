@@ -6,7 +6,7 @@ there is none, and the test or run that covers it. A case whose part is not buil
 row in ``signoff/pending``. Severity is high for a wrong figure, a circuit or layout fault or a red CI,
 medium for a guard or an error path that is missing, and low for a clarity or tidiness fault.
 
-The ids R1 to R17 are those of the design review of the plan, P1 to P3 the cases of its second reading,
+The ids R1 to R24 are those of the design review of the plan, P1 to P3 the cases of its second reading,
 F1 to F19 the findings on the first cell and its commands, T1 to T9 the findings on the second cell,
 the template check and the layout faults, and C1 to C9 the findings on the characterisation, the Liberty
 and Verilog views and the function fault.
@@ -78,8 +78,9 @@ Plan
      - Every fault's build redraws only ls_wm_lh33 (``make gds CELL=ls_wm_lh33``) and its ``fails`` names
        the item. The NW.b1 and strap faults are two entries each, one for the kit's check and one for our
        own command.
-     - The faults group of ``signoff run signoff/lh33.toml`` (six entries). The function fault is not
-       written yet (``plan:fault:mn_gates_swapped_both``).
+     - The faults group of ``signoff run signoff/lh33.toml`` (eight entries, among them the function
+       fault ``mn_gates_swapped_both``, whose build extracts only ls_wm_lh33) and of
+       ``signoff run signoff/lh12.toml`` (one entry).
    * - R10
      - The abutment arrays were too large.
      - medium
@@ -89,8 +90,11 @@ Plan
      - Sub-threshold transients blow up at the cold corner.
      - medium
      - Every bench sets its maximum step as a fixed share of its period, and the settled bench saves only
-       its probed nodes. The harness and its test of the point count are not built yet.
-     - ``plan:view:lh33/liberty``
+       its probed nodes. The harness sets its maximum step to a two-thousandth of each run and saves only
+       the probed vectors. The sweep, whose 100 ms and 1 us trials the finding names, is not built yet.
+     - ``tests/test_harness.py::test_steps_per_window_do_not_depend_on_window`` (a 100 ms and a 1 us
+       window give the same number of steps) and ``test_deck_saves_only_probed_vectors``;
+       ``plan:command:sweep``
    * - R12
      - The first step was several steps of work.
      - low
@@ -123,6 +127,51 @@ Plan
      - medium
      - Not built yet.
      - ``plan:cell:ls_hl33``
+   * - R18
+     - The sweep would refuse its own lh12 example, whose range reaches above the 1.08 V VDDH of lh12's
+       slow corners.
+     - medium
+     - Not built yet.
+     - ``plan:command:sweep``
+   * - R19
+     - An operating point cannot find the power-up state below the lowest VDDL, where a VDDL ramp leaves
+       microamps flowing from VDDH for milliseconds.
+     - medium
+     - Not built yet.
+     - ``plan:command:sweep``
+   * - R20
+     - A sweep at ``--corner ss`` would run lh33's ss at 125 C only and miss the slower -40 C.
+     - high
+     - Not built yet.
+     - ``plan:command:sweep``
+   * - R21
+     - An unset bisection count misreads the lowest VDDL by a step.
+     - medium
+     - Not built yet.
+     - ``plan:command:sweep``
+   * - R22
+     - Where a cell has no Liberty, ``signoff`` judges Y against the corner's ``vdd``, so a down shifter's
+       VDDL output would fail logic at every corner but tt and ss.
+     - high
+     - The corner section of the specification gives ls_hl33 and iso_lo33 the levels
+       ``A = [0, "vdd"]`` and ``Y = ["0.1*vddl", "0.9*vddl"]``. Both cells are not built yet.
+     - ``plan:cell:ls_hl33``, ``plan:cell:iso_lo33``
+   * - R23
+     - Where a cell has no Liberty, ``signoff`` drove A of the up shifters to the corner's ``vdd`` (3.6 V
+       at sf_cold, 3.0 V at ss_cold), so function at VDDL was never judged at the corners without
+       Liberty.
+     - high
+     - Both Wilson cells set ``levels = {A = [0, "vddl"]}`` in their configuration.
+     - The logic group of ``signoff run`` on both configurations. Its deck for ls_wm_lh33 at ss_cold
+       swings A from 0 V to 1.08 V.
+   * - R24
+     - lh12 was judged at tt and ss only, and neither family at the leakage corner, so the static-current
+       limit was never tried where lv leakage is highest.
+     - high
+     - The locked limits hold seven lh12 corners and lh33's ff_hot. The limit stays at 10 nA. The misses
+       of ls_wm_lh12 stand in ``signoff/pending`` with their measured figures and cause, given in the
+       static-current section of the specification.
+     - The spec rows ``ls_wm_lh12_ivddh_*`` and ``ls_wm_lh33_ivddh_*`` of ``signoff run`` at every corner
    * - P1
      - No row tried slow NMOS with fast PMOS at the highest VDDH, where an up shifter must win a fight.
      - high

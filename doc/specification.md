@@ -64,23 +64,38 @@ The edge rule makes any vertical stack legal, and the stack arrays show it in th
 |---|---|---|---|---|---|---|
 | lh12 | tt | mos_tt | 0.60 V | 1.20 V | 25 C | Liberty |
 | lh12 | ss | mos_ss | 0.54 V | 1.08 V | -40 C | Liberty |
+| lh12 | ss_hot | mos_ss | 0.54 V | 1.08 V | 125 C | the other ss temperature |
+| lh12 | sf_cold | mos_sf | 0.54 V | 1.32 V | -40 C | contention |
+| lh12 | sf_hot | mos_sf | 0.54 V | 1.32 V | 125 C | contention |
+| lh12 | fs_cold | mos_fs | 0.54 V | 1.08 V | -40 C | adverse skew |
+| lh12 | ff_hot | mos_ff | 0.66 V | 1.32 V | 125 C | leakage |
 | lh33 | tt | mos_tt | 1.20 V | 3.30 V | 25 C | Liberty |
 | lh33 | ss | mos_ss | 1.08 V | 3.00 V | 125 C | Liberty |
 | lh33 | ss_cold | mos_ss | 1.08 V | 3.00 V | -40 C | worst corner for the lowest VDDL |
 | lh33 | sf_cold | mos_sf | 1.08 V | 3.60 V | -40 C | contention, up shifters |
 | lh33 | sf_hot | mos_sf | 1.08 V | 3.60 V | 125 C | contention, up shifters |
 | lh33 | fs_cold | mos_fs | 1.08 V | 3.00 V | -40 C | adverse skew, down shifters |
+| lh33 | ff_hot | mos_ff | 1.32 V | 3.60 V | 125 C | leakage |
 
-The lh33 corners are the kit's IO corners, so that our cells compare directly with the kit's sg13g2_LevelUp, and `signoff/lh33.limits.toml` holds them. At 1.08 V the hot case is the slower one for the thick-oxide pull-downs, so the Liberty ss corner is at 125 C. Below threshold the order reverses, and ss at -40 C sets the lowest VDDL (see the figures of ls_wm_lh33).
+Both families are locked in `signoff/lh12.limits.toml` and `signoff/lh33.limits.toml`. The lh33 corners are the kit's IO corners, so that our cells compare directly with the kit's sg13g2_LevelUp. At 1.08 V the hot case is the slower one for the thick-oxide pull-downs, so the Liberty ss corner of lh33 is at 125 C. Below threshold the order reverses, and ss at -40 C sets the lowest VDDL (see the figures of ls_wm_lh33). The contention corners pair slow NMOS driven at the lowest VDDL with fast PMOS at the highest VDDH, which is the fight that an up shifter must win. ff_hot, with both supplies 10% high, is where lv leakage is highest, so the static-current rows are judged there too.
 
-The lh12 corners are in `signoff/lh12.limits.toml`. At ss the supplies are 10% low, and the temperature is the slower of -40 C and 125 C at that point, measured with `ls_wm_lh12_step.sp` on the schematic netlist of ls_wm_lh12 (10 fF on Y, 50 ps input edges). Near threshold the cold case is the slow one, so ss is at -40 C.
+For lh12 the ss temperature of the Liberty corner is the slower of -40 C and 125 C at that corner's supplies. Near threshold the cold case is the slow one, so ss is at -40 C. The delays below are from `BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_step.sp CORNER NETLIST` at ss and ss_hot (10 fF on Y, 50 ps input edges), on the schematic netlist and on the extracted netlist of commit f53050e.
 
-| temperature | Y rise delay | Y fall delay |
-|---|---|---|
-| -40 C | 1.16 ns | 5.98 ns |
-| 125 C | 1.04 ns | 2.24 ns |
+| netlist | corner | Y rise delay | Y fall delay |
+|---|---|---|---|
+| schematic | ss (-40 C) | 1.16 ns | 5.98 ns |
+| schematic | ss_hot (125 C) | 1.04 ns | 2.24 ns |
+| extracted | ss (-40 C) | 1.12 ns | 6.75 ns |
+| extracted | ss_hot (125 C) | 1.00 ns | 2.52 ns |
 
-The extracted netlist of commit 3e2869c keeps the order (1.12 ns and 6.75 ns at -40 C, 1.00 ns and 2.52 ns at 125 C).
+Liberty is written at tt and ss, and every other corner is judged by `signoff`'s logic group and by the spec rows. Where a cell has no Liberty, `signoff` drives an input and judges an output against the corner's `vdd`, which is VDDH. Every cell therefore states its levels in its `[[cell]]` entry of the configuration:
+
+| cells | levels |
+|---|---|
+| ls_wm_lh33, ls_wm_lh12 | `levels = {A = [0, "vddl"]}` |
+| ls_hl33, iso_lo33 | `levels = {A = [0, "vdd"], Y = ["0.1*vddl", "0.9*vddl"]}` |
+
+With these levels the up shifters are fed a VDDL input at every corner (1.08 V at ss_cold for lh33, not 3.0 V), and the down shifters' Y is judged against VDDL, whose 1.08 V would be only 36% of a 3.0 V VDDH.
 
 ## Characterisation, Liberty and Verilog
 
@@ -98,11 +113,13 @@ Every cell is characterised by our own ngspice harness (`saddle-shift characteri
 | leakage | power of every source, the input's too, at the operating point of each input state |
 | pin capacitance | charge from the input's source over the whole edge divided by its swing, the mean over the grid for each edge |
 
-One ngspice run holds every load and both edges of one slew, and one more solves the two input states. Each run has its own folder and one thread, and the runs of every cell and corner are spread over all cores. An edge's window is 10 ns after the input ramp, and the maximum time step is a two-thousandth of the run, so a long window costs no more points than a short one. A slew's run is repeated with twice the window until every edge has Y within 2% of its rail and the last tenth of the window adds at most 2% of the edge's energy, five times at most. ls_wm_lh12 at ss takes one doubling (20 ns). A run that fails, a crossing that is never reached, a window that never settles and an operating point whose Y is more than 10% from its rail each stop the characterisation with an error, so a table never holds a zero in place of a figure.
+One ngspice run holds every load and both edges of one slew, and one more solves the two input states. Each run has its own folder and one thread, and the runs of every cell and corner are spread over all cores. An edge's window is 10 ns after the input ramp, and the maximum time step is a two-thousandth of the run, so a long window costs no more points than a short one. A slew's run is repeated with twice the window until every edge has Y within 2% of its rail and the last tenth of the window adds at most 2% of the edge's energy, five times at most. In the characterisation of `make lib` at commit f53050e, every slew of ls_wm_lh12 at ss took one doubling (20 ns), and every other cell and corner settled in the first window. A run that fails, a crossing that is never reached, a window that never settles and an operating point whose Y is more than 10% from its rail each stop the characterisation with an error, so a table never holds a zero in place of a figure.
 
 Each edge starts from a settled state. The inner nodes of the Wilson mirror settle over microseconds, and an edge that follows the opposite edge by a few nanoseconds is faster, so the settled edge is the slower side state that Liberty must carry.
 
-`saddle-shift liberty` writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.20 V in and 3.0 V to 3.6 V out for lh33, 0.54 V to 0.60 V in and 1.08 V to 1.20 V out for lh12). The area is that of the LEF abstract.
+`saddle-shift liberty` writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for lh33, 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
+
+The VDDL rise_power of ls_wm_lh12 is negative in every entry of both lh12 tables (-0.04 fJ to -0.11 fJ at tt, about -0.008 fJ at ss). On a rising A, the input ramp couples charge through MP3's gate to its source and NWell, which are VDDL, so the VDDL source takes charge back. At VDDL 0.60 V and below, MP3 and MN3 are hardly ever on together, so no crowbar charge outweighs it, while the lh33 cell at VDDL 1.08 V and 1.20 V draws a positive 0.1 fJ on the same edge. The entries grow more negative with slower input slews, from -0.043 fJ at 0.02 ns to -0.107 fJ at 1.5 ns at tt, which this coupling alone does not explain and which we have not looked into further.
 
 `saddle-shift verilog` writes `verilog/CELL.v` with the function and a specify block whose rise and fall delays are the cell_rise and cell_fall of the family's tt Liberty at 0.06 ns and 10 fF. The Verilog has no power ports. The committed files in lib/ and verilog/ are compared with rebuilt ones by the rebuilt group of `signoff run`.
 
@@ -110,20 +127,28 @@ The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_l
 
 ### Static current
 
-Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh33_static.sp` and `benches/ls_wm_lh12_static.sp` solve the operating point in both input states, and `signoff run` judges their spec rows at every corner of the family on the extracted netlist. A path through the mirror would carry microamps, while the leakage of the nine devices stays below a nanoamp at every corner, so the limit is 10 nA. The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` on the layout of commit 00d6de2, in nA.
+Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh33_static.sp` and `benches/ls_wm_lh12_static.sp` solve the operating point in both input states, and `signoff run` judges their spec rows at every corner of the family on the extracted netlist. A path through the mirror carries microamps, so the limit on the VDDH current is 10 nA in each state. The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` at commit f53050e, in nA.
 
 | cell | corner | VDDH, A low | VDDH, A high | VDDL, A low | VDDL, A high |
 |---|---|---|---|---|---|
-| ls_wm_lh33 | tt | 0.00056 | 0.00023 | 0.0079 | 0.013 |
-| ls_wm_lh33 | ss | 0.045 | 0.024 | 0.036 | 0.098 |
+| ls_wm_lh33 | tt | 0.00056 | 0.00022 | 0.0079 | 0.013 |
+| ls_wm_lh33 | ss | 0.044 | 0.024 | 0.035 | 0.098 |
 | ls_wm_lh33 | ss_cold | 0.000021 | 0.000010 | 0.00045 | 0.0000070 |
 | ls_wm_lh33 | sf_cold | 0.00014 | 0.000072 | 0.0023 | 0.0017 |
-| ls_wm_lh33 | sf_hot | 0.30 | 0.090 | 0.12 | 1.8 |
+| ls_wm_lh33 | sf_hot | 0.30 | 0.090 | 0.12 | 1.82 |
 | ls_wm_lh33 | fs_cold | 0.000024 | 0.000011 | 0.0012 | 0.000047 |
+| ls_wm_lh33 | ff_hot | 1.16 | 0.48 | 2.08 | 5.39 |
 | ls_wm_lh12 | tt | 0.49 | 0.30 | 0.013 | 0.0042 |
 | ls_wm_lh12 | ss | 0.0089 | 0.00087 | 0.00029 | 0.0000047 |
+| ls_wm_lh12 | ss_hot | 2.26 | 4.29 | 0.11 | 0.11 |
+| ls_wm_lh12 | sf_cold | 0.25 | 0.0073 | 0.00098 | 0.00021 |
+| ls_wm_lh12 | sf_hot | 11.7 | 9.37 | 0.31 | 0.79 |
+| ls_wm_lh12 | fs_cold | 0.068 | 0.015 | 0.0025 | 0.000017 |
+| ls_wm_lh12 | ff_hot | 88.3 | 85.1 | 4.92 | 1.60 |
 
-These agree with the harness's leakage at tt, a separate operating point of its own deck. For ls_wm_lh33 with A low it gives 1.84 pW from VDDH, which is 0.56 pA at 3.3 V, and the operating point of `ls_wm_lh33_leak.sp` below (0.067 pA plus 0.60 pA from the devices biased alone) is a hand-built second source.
+ls_wm_lh33 stays below 1.2 nA from VDDH at every corner, with its highest figures at ff_hot. ls_wm_lh12 misses the limit at ff_hot in both states and at sf_hot with A low. LH12_CAUSE
+
+The tt figures agree with the harness's leakage, a separate operating point of its own deck. In the characterisation of `make lib` at commit f53050e it gives 1.84 pW from VDDH for ls_wm_lh33 with A low, which is 0.56 pA at 3.3 V. The operating point of `ls_wm_lh33_leak.sp` in the figures of ls_wm_lh33 (0.067 pA plus 0.60 pA from the devices biased alone) is a second source written apart from the cell's deck.
 
 ### Figures at the Verilog point
 
@@ -140,7 +165,7 @@ The figures below are from `saddle-shift figures CELL --corner CORNER` on the re
 
 At tt, ls_wm_lh33 is 19% slower than the kit's cell rising and 21% slower falling, and it draws 39% of its energy per transition and less than a tenth of its leakage. The delays agree with the step bench's settled edges in the figures of each cell (0.62 ns and 0.73 ns at tt with 50 ps edges).
 
-`benches/ls_wm_lh33_delay_check.sp` is a second source for the harness's delays, written apart from it. At tt on the extracted netlist it gives 0.645 ns rising and 0.752 ns falling at this point, and `tests/test_second_source.py` compares both delays and both output slews with the harness within 3% on the schematic netlist, where the two edges differ by 17%.
+`benches/ls_wm_lh33_delay_check.sp` is a second source for the harness's delays, written apart from it. `benches/run.sh ls_wm_lh33_delay_check.sp tt build/extracted/ls_wm_lh33.spice` gives 0.645 ns rising and 0.752 ns falling at this point on the extracted netlist of commit f53050e, and `tests/test_second_source.py` compares both delays and both output slews with the harness within 3% on the schematic netlist, where the two edges differ by 17%.
 
 ## ls_wm_lh33
 
@@ -229,7 +254,7 @@ The lowest VDDL is judged on the first edge after a settled state, because a rea
 
 ss at -40 C is the worst corner for the lowest VDDL, 0.15 V above tt, and the contention corner sf_cold costs 0.10 V. One step below each lowest point, Y misses its band on the first rising edge. At 0.30 V, Y never leaves VSS at tt, ss and sf_cold. At sf_hot it stays at VSS for the first half period but rises 4.7 us into the high hold, which shows that 0.30 V at sf_hot is too slow rather than dead. The first edges are the slow ones. At tt and 0.50 V, Y enters its high band 474 ns after the first rising edge but 304 ns to 331 ns after the later ones, and the 283 ns rise delay that a second-edge bench once gave at this point belongs to such a later edge. At tt and -40 C with 0.55 V, only the first rising edge misses its band. The sweeps from 0.30 V ran on the layout of commit f4d934f (`reports/ls_wm_lh33_settled.md`), and the lowest point and the step below it were run again at every corner on the layout of commit 77e0e2a, whose Y pin is 10 nm longer, with the same verdicts and first-edge delays.
 
-Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with `period=20u`, a pulse train whose second edges start from settled states, gives 0.59 ns rising and 0.74 ns falling against 0.62 ns and 0.73 ns from the step bench. `ls_wm_lh33_leak.sp` solves the cell with A low, copies its N2 and N3 levels onto MN2, MP2 and MP5 biased alone, and sums their off currents to 0.067 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge: 10 us after a rising edge of A the VDDH current is still 20 pA, and 10 us after a falling one 109 pA.
+Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with `period=20u`, a pulse train whose second edges start from settled states, gives 0.59 ns rising and 0.74 ns falling against 0.62 ns and 0.73 ns from the step bench. `ls_wm_lh33_leak.sp` solves the cell with A low, copies its N2 and N3 levels onto MN2, MP2 and MP5 biased alone, and sums their off currents to 0.067 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge. In `ls_wm_lh33_step.sp` at tt on the extracted netlist of commit f53050e, the mean VDDH current over the last microsecond of the 10 us hold after a rising edge of A is still 20 pA, and after a falling one 109 pA.
 
 ## ls_wm_lh12
 
