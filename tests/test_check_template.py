@@ -10,7 +10,7 @@ from saddle_shift.check.template import check_slice
 from saddle_shift.draw import layers
 from saddle_shift.grid import GRID
 from saddle_shift.rules.sg13g2 import rule
-from saddle_shift.template import TEMPLATE as T
+from saddle_shift.template import TEMPLATE
 
 from conftest import real_pdk_root
 
@@ -74,14 +74,14 @@ def label(cell, net, layer, x, y):
 
 def vddh_over_track(cell):
     width = width_of(cell)
-    cell.add(gdstk.rectangle((0, T.vddl_track_bottom), (width, T.vddl_track_top),
+    cell.add(gdstk.rectangle((0, TEMPLATE.vddl_track_bottom), (width, TEMPLATE.vddl_track_top),
                              layer=layers.METAL1[0], datatype=layers.METAL1[1]))
-    label(cell, "VDDH", layers.METAL1, width / 4, (T.vddl_track_bottom + T.vddl_track_top) / 2)
+    label(cell, "VDDH", layers.METAL1, width / 4, (TEMPLATE.vddl_track_bottom + TEMPLATE.vddl_track_top) / 2)
 
 
 def strap_to_metal1(cell):
     for layer in (layers.METAL3, layers.METAL3_PIN):
-        cell.remove(*shapes(cell, layer, T.strap_bottom, T.strap_top))
+        cell.remove(*shapes(cell, layer, TEMPLATE.strap_bottom, TEMPLATE.strap_top))
     cell.remove(*[text for text in cell.labels if text.text == "VDDH"])
     vddh_over_track(cell)
 
@@ -105,39 +105,41 @@ def edited(source: Path, folder: Path, change) -> Path:
 
 
 def top_rail(cell, right):
-    resize(cell, layers.METAL1, T.height - T.rail_half, T.height + T.rail_half, right=right)
+    resize(cell, layers.METAL1, TEMPLATE.height - TEMPLATE.rail_half, TEMPLATE.height + TEMPLATE.rail_half, right=right)
 
 
 FAULTS = {
-    "height one step tall": (lambda c: resize(c, layers.PR_BOUNDARY, 0, T.height, top=T.height + STEP),
+    "height one step tall": (lambda c: resize(c, layers.PR_BOUNDARY, 0, TEMPLATE.height, top=TEMPLATE.height + STEP),
                              {"height"}),
-    "width one step off the pitch": (lambda c: resize(c, layers.PR_BOUNDARY, 0, T.height,
+    "width one step off the pitch": (lambda c: resize(c, layers.PR_BOUNDARY, 0, TEMPLATE.height,
                                                       right=width_of(c) - STEP), {"width"}),
     "top rail one step short": (lambda c: top_rail(c, width_of(c) - STEP), {"vss"}),
-    "vddl track one step down": (lambda c: shift(c, layers.METAL1, T.vddl_track_bottom, T.vddl_track_top,
+    "vddl track one step down": (lambda c: shift(c, layers.METAL1, TEMPLATE.vddl_track_bottom, TEMPLATE.vddl_track_top,
                                                  -STEP), {"vddl track"}),
-    "strap one step low": (lambda c: shift(c, layers.METAL3, T.strap_bottom, T.strap_top, -STEP),
+    "strap one step low": (lambda c: shift(c, layers.METAL3, TEMPLATE.strap_bottom, TEMPLATE.strap_top, -STEP),
                            {"vddh strap"}),
     "vddh on metal1 over the track": (vddh_over_track, {"vddh on metal1"}),
     "strap drawn on metal1 over the track": (strap_to_metal1, {"vddh strap", "vddh on metal1"}),
     "nwell one step inside the bottom margin": (
-        lambda c: resize(c, layers.NWELL, T.lv_nwell_bottom, T.lv_nwell_top, bottom=T.nwell_edge - STEP),
+        lambda c: resize(c, layers.NWELL, TEMPLATE.lv_nwell_bottom, TEMPLATE.lv_nwell_top,
+                         bottom=TEMPLATE.nwell_edge - STEP),
         {"nwell edge"}),
     "nwells one step closer than NW.b1": (
-        lambda c: resize(c, layers.NWELL, T.hv_nwell_bottom, T.hv_nwell_top,
-                         bottom=T.lv_nwell_top + rule("NW.b1") - STEP), {"nwell spacing"}),
-    "nwells joined": (lambda c: resize(c, layers.NWELL, T.lv_nwell_bottom, T.lv_nwell_top,
-                                       top=T.hv_nwell_bottom), {"nwell spacing", "taps"}),
-    "no vddl ntap1": (lambda c: remove_activ(c, T.vddl_tap_bottom, T.vddl_tap_top), {"taps"}),
-    "no vddh ntap1": (lambda c: remove_activ(c, T.hvp_bottom, T.hvp_top), {"taps"}),
+        lambda c: resize(c, layers.NWELL, TEMPLATE.hv_nwell_bottom, TEMPLATE.hv_nwell_top,
+                         bottom=TEMPLATE.lv_nwell_top + rule("NW.b1") - STEP), {"nwell spacing"}),
+    "nwells joined": (lambda c: resize(c, layers.NWELL, TEMPLATE.lv_nwell_bottom, TEMPLATE.lv_nwell_top,
+                                       top=TEMPLATE.hv_nwell_bottom), {"nwell spacing", "taps"}),
+    "no vddl ntap1": (lambda c: remove_activ(c, TEMPLATE.vddl_tap_bottom, TEMPLATE.vddl_tap_top), {"taps"}),
+    "no vddh ntap1": (lambda c: remove_activ(c, TEMPLATE.hvp_bottom, TEMPLATE.hvp_top), {"taps"}),
     "no ptap1": (remove_activ, {"taps"}),
 }
 
 HOLDS = {
-    "nwell on the bottom margin": lambda c: resize(c, layers.NWELL, T.lv_nwell_bottom, T.lv_nwell_top,
-                                                   bottom=T.nwell_edge),
-    "nwells one step farther than NW.b1": lambda c: resize(c, layers.NWELL, T.hv_nwell_bottom, T.hv_nwell_top,
-                                                           bottom=T.lv_nwell_top + rule("NW.b1") + STEP),
+    "nwell on the bottom margin": lambda c: resize(c, layers.NWELL, TEMPLATE.lv_nwell_bottom, TEMPLATE.lv_nwell_top,
+                                                   bottom=TEMPLATE.nwell_edge),
+    "nwells one step farther than NW.b1": lambda c: resize(c, layers.NWELL, TEMPLATE.hv_nwell_bottom,
+                                                           TEMPLATE.hv_nwell_top,
+                                                           bottom=TEMPLATE.lv_nwell_top + rule("NW.b1") + STEP),
     "top rail past the width": lambda c: top_rail(c, width_of(c) + STEP),
 }
 

@@ -1,13 +1,9 @@
 """Layout of the Wilson-mirror level shifter, shared by ls_wm_lh33 and ls_wm_lh12.
 
-The input inverter (MN3, MP3) sits in the lv rows and the ptap1 on the bottom rail. MN2,
-MN1 and the output NMOS MN5 share the upper NMOS row. Above them MP4 and MP1 share the
-diffusion N3, MP2 stands beside them on its own VDDH diffusion, and the output PMOS MP5
-and the VDDH ntap1 close the row. Each NMOS drain sits under the PMOS drain of its net, so
-N1, N2 and Y run straight up on Metal1, and the signals that cross the VDDL track (A, AB
-and the VSS of the upper NMOS row) use Metal2. The 3.3 V cell draws the upper rows as
-thick-oxide devices under ThickGateOx, and the 1.2 V cell draws them as lv devices with the
-lv well rules, on the same band edges.
+We place the nine devices as diffusion strings in the template rows, each NMOS drain under the PMOS
+drain of its net, so that N1, N2 and Y run straight up on Metal1 and only A, AB and the lower VSS
+cross the VDDL track on Metal2. The 3.3 V cell draws the upper rows as thick-oxide devices and the
+1.2 V cell draws them as lv devices, on the same band edges.
 """
 
 from saddle_shift.draw import layers
@@ -20,18 +16,48 @@ from saddle_shift.draw.slice import (OVERHANG, bridge, frame, metal1, metal2, si
 from saddle_shift.grid import GRID, TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.rules.site import fact
-from saddle_shift.template import TEMPLATE as T
+from saddle_shift.template import TEMPLATE
 
-# The template row of every device. tests/test_cells.py holds each device to its row's height, and
-# the generator draws an oversized device as given, so that the kit's DRC sees what a bad rule
-# value does to the layout.
+# wells, keyed by thick oxide
+WELL_COVER = {True: rule("NW.c1"), False: rule("NW.c")}
+WELL_ENCLOSURE = {True: rule("NW.e1"), False: rule("NW.e")}
+
+# active and implant
+ACTIVE_SPACE = rule("Act.b")
+TAP_AREA = rule("Act.d")
+IMPLANT_MARGIN = side_margin(rule("pSD.b"))
+IMPLANT_OVER_PMOS = rule("pSD.c")
+IMPLANT_OVER_PTAP = rule("pSD.c1")
+IMPLANT_TO_NTAP = rule("pSD.d1")
+
+# contacts
+CONTACT = rule("Cnt.a")
+TAP_WIDTH = CONTACT + 2 * rule("Cnt.c")
+GATE_CONTACT_CENTRE = rule("Cnt.e") + CONTACT / 2
+
+# metals
+METAL1_WIDTH = rule("M1.a")
+METAL1_SPACE = rule("M1.b")
+METAL2_WIDTH = rule("Mn.a")
+LANDING = landing_half("V1", "M1.d")
+METAL2_PITCH = 2 * LANDING + rule("Mn.b")
+
+# The Y pin is long enough for two horizontal Metal3 tracks to land a Via2 on it wherever the row sits.
+Y_PIN_LENGTH = max(2 * fact("metal3_pitch") + rule("Vn.a") + 2 * rule("M2.c1"), rule("M2.d") / METAL2_WIDTH)
+
+# Template row of each device. A device too wide for its row is drawn as given, and the kit's DRC
+# reports what it does to the layout.
 ROWS = {"MN3": "lvn", "MP3": "lvp", "MN1": "hvn", "MN2": "hvn", "MN5": "hvn",
         "MP1": "hvp", "MP2": "hvp", "MP4": "hvp", "MP5": "hvp"}
 DEVICE_NAMES = tuple(ROWS)
 
+# mirror gap widening
+GAP_STEP = 2 * GRID
+GAP_TRIES = 100
+
 
 def row_height(row: str) -> float:
-    return snap(getattr(T, f"{row}_top") - getattr(T, f"{row}_bottom"))
+    return snap(getattr(TEMPLATE, f"{row}_top") - getattr(TEMPLATE, f"{row}_bottom"))
 
 
 def spine_position(low: float, high: float, preferred: float, lines: list, pitch: float) -> float:
@@ -49,16 +75,11 @@ class NoRoom(ValueError):
     pass
 
 
-# the widening of the mirror gap is tried in these steps, up to this many times
-GAP_STEP = 2 * GRID
-GAP_TRIES = 100
-
-
 def draw(name: str, devices: dict, thick: bool):
-    """Return the slice as a Canvas and its width; thick draws the upper rows in thick oxide.
+    """Return the slice as a Canvas and its width, with the upper rows in thick oxide for thick.
 
-    With short gates the VSS spine may find no Metal2 track between A, AB and the VDDH drop,
-    so the gap between the two mirror strings grows until it does.
+    With short gates the VSS spine may find no Metal2 track between A, AB and the VDDH drop, so we
+    widen the gap between the two mirror strings until it does.
     """
     for step in range(GAP_TRIES):
         try:
@@ -70,71 +91,66 @@ def draw(name: str, devices: dict, thick: bool):
 
 
 def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
-    d = devices
-    if set(d) != set(DEVICE_NAMES):
+    if set(devices) != set(DEVICE_NAMES):
         raise ValueError(f"{name}: a Wilson cell has the devices {', '.join(DEVICE_NAMES)}")
     canvas = Canvas(name)
-    well_cover = rule("NW.c1") if thick else rule("NW.c")
-    well_enclosure = rule("NW.e1") if thick else rule("NW.e")
-    tap_width = rule("Cnt.a") + 2 * rule("Cnt.c")
-    landing = landing_half("V1", "M1.d")
-    if abs(d["MP4"].width - d["MP1"].width) > TOLERANCE:
+    if abs(devices["MP4"].width - devices["MP1"].width) > TOLERANCE:
         raise ValueError("MP4 and MP1 share a diffusion and must have one width")
 
     # strings, left to right
-    out_n = [Diffusion("Y"), Gate("MN5", d["MN5"].length), Diffusion("VSS")]
-    out_p = [Diffusion("Y"), Gate("MP5", d["MP5"].length), Diffusion("VDDH")]
-    mirror_a = [Diffusion("N2"), Gate("MP4", d["MP4"].length), Diffusion("N3"),
-                Gate("MP1", d["MP1"].length), Diffusion("VDDH")]
-    mirror_b = [Diffusion("VDDH"), Gate("MP2", d["MP2"].length), Diffusion("N1")]
-    pull_a = [Diffusion("N2"), Gate("MN2", d["MN2"].length), Diffusion("VSS")]
-    pull_b = [Diffusion("VSS"), Gate("MN1", d["MN1"].length), Diffusion("N1")]
-    inverter_n = [Diffusion("VSS", extra=rule("M1.b")), Gate("MN3", d["MN3"].length),
-                  Diffusion("AB", extra=rule("M1.b"))]
-    inverter_p = [Diffusion("VDDL", extra=rule("M1.b")), Gate("MP3", d["MP3"].length),
-                  Diffusion("AB", extra=rule("M1.b"))]
+    out_n = [Diffusion("Y"), Gate("MN5", devices["MN5"].length), Diffusion("VSS")]
+    out_p = [Diffusion("Y"), Gate("MP5", devices["MP5"].length), Diffusion("VDDH")]
+    mirror_a = [Diffusion("N2"), Gate("MP4", devices["MP4"].length), Diffusion("N3"),
+                Gate("MP1", devices["MP1"].length), Diffusion("VDDH")]
+    mirror_b = [Diffusion("VDDH"), Gate("MP2", devices["MP2"].length), Diffusion("N1")]
+    pull_a = [Diffusion("N2"), Gate("MN2", devices["MN2"].length), Diffusion("VSS")]
+    pull_b = [Diffusion("VSS"), Gate("MN1", devices["MN1"].length), Diffusion("N1")]
+    inverter_n = [Diffusion("VSS", extra=METAL1_SPACE), Gate("MN3", devices["MN3"].length),
+                  Diffusion("AB", extra=METAL1_SPACE)]
+    inverter_p = [Diffusion("VDDL", extra=METAL1_SPACE), Gate("MP3", devices["MP3"].length),
+                  Diffusion("AB", extra=METAL1_SPACE)]
 
     # horizontal plan
-    out_x0 = snap(max(side_margin(rule("pSD.b")) + rule("pSD.c"), well_cover - OVERHANG))
-    mirror_x0 = snap(out_x0 + max(string_length(out_p), string_length(out_n)) + rule("Act.b"))
-    bridge_gap = snap(rule("Act.b") + widening)
+    out_x0 = snap(max(IMPLANT_MARGIN + IMPLANT_OVER_PMOS, WELL_COVER[thick] - OVERHANG))
+    mirror_x0 = snap(out_x0 + max(string_length(out_p), string_length(out_n)) + ACTIVE_SPACE)
+    bridge_gap = snap(ACTIVE_SPACE + widening)
     mirror_b_x0 = snap(mirror_x0 + string_length(mirror_a) + bridge_gap)
     mirror_end = mirror_b_x0 + string_length(mirror_b)
     pull_b_x0 = snap(mirror_end - string_length(pull_b))
-    if pull_b_x0 - (mirror_x0 + string_length(pull_a)) < rule("Act.b") - TOLERANCE:
+    if pull_b_x0 - (mirror_x0 + string_length(pull_a)) < ACTIVE_SPACE - TOLERANCE:
         raise ValueError("pull-down strings overlap")
-    ntap_x0 = snap(mirror_end + rule("pSD.c") + rule("pSD.d1"))
-    width = width_for(ntap_x0 + tap_width + well_enclosure - OVERHANG)
+    ntap_x0 = snap(mirror_end + IMPLANT_OVER_PMOS + IMPLANT_TO_NTAP)
+    width = width_for(ntap_x0 + TAP_WIDTH + WELL_ENCLOSURE[thick] - OVERHANG)
     strap_mid = frame(canvas, width, thick)
 
     # upper rows
-    out_n_at = place(canvas, out_x0, d["MN5"].width, out_n, bottom=T.hvn_bottom)
-    out_p_at = place(canvas, out_x0, d["MP5"].width, out_p, top=T.hvp_top)
-    mirror_a_at = place(canvas, mirror_x0, d["MP1"].width, mirror_a, top=T.hvp_top)
-    mirror_b_at = place(canvas, mirror_b_x0, d["MP2"].width, mirror_b, top=T.hvp_top)
-    pull_a_at = place(canvas, mirror_x0, d["MN2"].width, pull_a, bottom=T.hvn_bottom)
-    pull_b_at = place(canvas, pull_b_x0, d["MN1"].width, pull_b, bottom=T.hvn_bottom)
+    out_n_at = place(canvas, out_x0, devices["MN5"].width, out_n, bottom=TEMPLATE.hvn_bottom)
+    out_p_at = place(canvas, out_x0, devices["MP5"].width, out_p, top=TEMPLATE.hvp_top)
+    mirror_a_at = place(canvas, mirror_x0, devices["MP1"].width, mirror_a, top=TEMPLATE.hvp_top)
+    mirror_b_at = place(canvas, mirror_b_x0, devices["MP2"].width, mirror_b, top=TEMPLATE.hvp_top)
+    pull_a_at = place(canvas, mirror_x0, devices["MN2"].width, pull_a, bottom=TEMPLATE.hvn_bottom)
+    pull_b_at = place(canvas, pull_b_x0, devices["MN1"].width, pull_b, bottom=TEMPLATE.hvn_bottom)
     p_implant(canvas, [out_p_at.active, mirror_a_at.active, mirror_b_at.active], thick=thick)
 
     # taps
-    ptap_y0 = snap(side_margin(rule("pSD.b")) + rule("pSD.c1"))
-    ptap_length = snap_up(rule("Act.d") / tap_width)
-    ptap_box = ptap_implant(0, ptap_y0, ptap_length, ptap_y0 + tap_width)
-    ptap_x0 = snap(side_margin(rule("pSD.b")) - ptap_box.x0)
-    tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + tap_width, p_type=True)
-    ntap_m1 = tap(canvas, ntap_x0, T.hvp_bottom, ntap_x0 + tap_width, T.hvp_top, p_type=False)
+    ptap_y0 = snap(IMPLANT_MARGIN + IMPLANT_OVER_PTAP)
+    ptap_length = snap_up(TAP_AREA / TAP_WIDTH)
+    ptap_box = ptap_implant(0, ptap_y0, ptap_length, ptap_y0 + TAP_WIDTH)
+    ptap_x0 = snap(IMPLANT_MARGIN - ptap_box.x0)
+    tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + TAP_WIDTH, p_type=True)
+    ntap_m1 = tap(canvas, ntap_x0, TEMPLATE.hvp_bottom, ntap_x0 + TAP_WIDTH, TEMPLATE.hvp_top, p_type=False)
 
-    # lv input inverter, its gate under the A track
+    # lv input inverter
     a_track = track_near(pull_a_at.gates["MN2"].xc)
-    # the two strings end together, so that the AB drains line up when MN3 and MP3 differ in length
+    # The two strings end together, so that the AB drains line up when MN3 and MP3 differ in length.
     inverter_x0 = snap(a_track - first_gate_offset(inverter_n))
     inverter_p_x0 = snap(inverter_x0 + string_length(inverter_n) - string_length(inverter_p))
-    inverter_n_at = place(canvas, inverter_x0, d["MN3"].width, inverter_n, bottom=T.lvn_bottom)
-    inverter_p_at = place(canvas, inverter_p_x0, d["MP3"].width, inverter_p, top=T.lvp_top)
+    inverter_n_at = place(canvas, inverter_x0, devices["MN3"].width, inverter_n, bottom=TEMPLATE.lvn_bottom)
+    inverter_p_at = place(canvas, inverter_p_x0, devices["MP3"].width, inverter_p, top=TEMPLATE.lvp_top)
     p_implant(canvas, [inverter_p_at.active], thick=False)
     gate_n, gate_p = inverter_n_at.gates["MN3"], inverter_p_at.gates["MP3"]
     canvas.rect(layers.GATPOLY, max(gate_n.x0, gate_p.x0), gate_n.y1, min(gate_n.x1, gate_p.x1), gate_p.y0)
-    y_a_low = snap(inverter_n_at.active.y1 + rule("Cnt.e") + rule("Cnt.a") / 2)
+    y_a_low = snap(inverter_n_at.active.y1 + GATE_CONTACT_CENTRE)
     gate_contact(canvas, gate_n, y_a_low)
     via1(canvas, a_track, y_a_low)
 
@@ -142,36 +158,35 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     source_n, drain_n = inverter_n_at.strip(0), inverter_n_at.strip(1)
     source_p, drain_p = inverter_p_at.strip(0), inverter_p_at.strip(1)
     metal1(canvas, source_n.xc, source_n.yc, source_n.xc, 0)
-    metal1(canvas, source_p.xc, source_p.yc, source_p.xc, T.vddl_track_bottom + rule("M1.a") / 2)
+    metal1(canvas, source_p.xc, source_p.yc, source_p.xc, TEMPLATE.vddl_track_bottom + METAL1_WIDTH / 2)
     metal1(canvas, drain_n.xc, drain_n.yc, drain_p.xc, drain_p.yc)
     ab_track = track_near(pull_b_at.gates["MN1"].xc)
     metal1(canvas, drain_n.xc, y_a_low, ab_track, y_a_low)
     via1(canvas, ab_track, y_a_low)
 
-    # VSS of the upper NMOS row, down to the bottom rail
+    # upper VSS to rail
     vss_out = out_n_at.strip(1)
     via1(canvas, vss_out.xc, vss_out.yc)
     metal2(canvas, vss_out.xc, vss_out.yc, 0)
     via1(canvas, vss_out.xc, 0)
 
-    # VSS spine from rail to rail through the pull-down bridge, clear of the VDDH drop above it
+    # VSS spine through the bridge
     left, right_strip = pull_a_at.strip(1), pull_b_at.strip(0)
-    y_vss_bridge = bridge(canvas, left, right_strip, landing)
+    y_vss_bridge = bridge(canvas, left, right_strip, LANDING)
     vddh_left, vddh_right = mirror_a_at.strip(2), mirror_b_at.strip(0)
     x_vddh_drop = snap((vddh_left.xc + vddh_right.xc) / 2)
-    m2_pitch = 2 * landing + rule("Mn.b")
-    spine = spine_position(left.xc, min(right_strip.xc, x_vddh_drop - m2_pitch),
-                           snap(min((left.xc + right_strip.xc) / 2, x_vddh_drop - m2_pitch)),
-                           [vss_out.xc, a_track, ab_track], m2_pitch)
-    for y in (0, y_vss_bridge, T.height):
+    spine = spine_position(left.xc, min(right_strip.xc, x_vddh_drop - METAL2_PITCH),
+                           snap(min((left.xc + right_strip.xc) / 2, x_vddh_drop - METAL2_PITCH)),
+                           [vss_out.xc, a_track, ab_track], METAL2_PITCH)
+    for y in (0, y_vss_bridge, TEMPLATE.height):
         via1(canvas, spine, y)
-    metal2(canvas, spine, 0, T.height)
+    metal2(canvas, spine, 0, TEMPLATE.height)
 
-    # A and AB up to the upper NMOS gates
+    # A and AB gates
     lowest = min([strip.y0 for _, strip in pull_a_at.diffusions + pull_b_at.diffusions]
-                 + [y_vss_bridge - landing])
-    y_gate_via = snap(lowest - rule("M1.b") - landing)
-    y_gate_contact = snap(T.hvn_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
+                 + [y_vss_bridge - LANDING])
+    y_gate_via = snap(lowest - METAL1_SPACE - LANDING)
+    y_gate_contact = snap(TEMPLATE.hvn_bottom - GATE_CONTACT_CENTRE)
     for track, gate in ((a_track, pull_a_at.gates["MN2"]), (ab_track, pull_b_at.gates["MN1"])):
         gate_contact(canvas, gate, y_gate_contact)
         metal1(canvas, gate.xc, y_gate_contact, gate.xc, y_gate_via)
@@ -179,13 +194,13 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
         via1(canvas, track, y_gate_via)
         metal2(canvas, track, y_a_low, y_gate_via)
     lower_lines = sorted([vss_out.xc, spine, a_track, ab_track])
-    if min(b - a for a, b in zip(lower_lines, lower_lines[1:])) < m2_pitch - TOLERANCE:
+    if min(b - a for a, b in zip(lower_lines, lower_lines[1:])) < METAL2_PITCH - TOLERANCE:
         raise ValueError(f"Metal2 lines of the lower half are too close: {lower_lines}")
-    canvas.pin("A", layers.METAL2, a_track - rule("Mn.a") / 2, y_a_low, a_track + rule("Mn.a") / 2, y_gate_via)
+    canvas.pin("A", layers.METAL2, a_track - METAL2_WIDTH / 2, y_a_low, a_track + METAL2_WIDTH / 2, y_gate_via)
 
     # VDDH drops from the strap
     vddh_out = out_p_at.strip(1)
-    y_bridge = bridge(canvas, vddh_left, vddh_right, landing)
+    y_bridge = bridge(canvas, vddh_left, vddh_right, LANDING)
     drops = [(vddh_out.xc, vddh_out.yc), (x_vddh_drop, y_bridge), (ntap_m1.xc, ntap_m1.yc)]
     for x, y in drops:
         via1(canvas, x, y)
@@ -196,21 +211,19 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     y_low, y_high = out_n_at.strip(0), out_p_at.strip(0)
     metal1(canvas, y_low.xc, y_low.yc, y_high.xc, y_high.yc)
     y_track = track_near(y_low.xc)
-    y_under = snap(T.hvp_bottom - rule("Cnt.e") - rule("Cnt.a") / 2)
-    y_pin = snap(y_under - rule("Cnt.a") / 2 - rule("M1.b") - landing)
+    y_under = snap(TEMPLATE.hvp_bottom - GATE_CONTACT_CENTRE)
+    y_pin = snap(y_under - CONTACT / 2 - METAL1_SPACE - LANDING)
     metal1(canvas, y_low.xc, y_pin, y_track, y_pin)
     via1(canvas, y_track, y_pin)
-    # long enough for two horizontal Metal3 tracks to land a Via2 on it wherever the row sits
-    pin_length = max(2 * fact("metal3_pitch") + rule("Vn.a") + 2 * rule("M2.c1"), rule("M2.d") / rule("Mn.a"))
-    pin_half = snap_up(pin_length / 2)
-    canvas.pin("Y", layers.METAL2, y_track - rule("Mn.a") / 2, y_pin - pin_half,
-               y_track + rule("Mn.a") / 2, y_pin + pin_half)
+    pin_half = snap_up(Y_PIN_LENGTH / 2)
+    canvas.pin("Y", layers.METAL2, y_track - METAL2_WIDTH / 2, y_pin - pin_half,
+               y_track + METAL2_WIDTH / 2, y_pin + pin_half)
 
-    # N2 to the output gate, N3 to the mirror gates, both under the PMOS row
+    # N2 and N3 gates
     out_gate_n, out_gate_p = out_n_at.gates["MN5"], out_p_at.gates["MP5"]
     canvas.rect(layers.GATPOLY, max(out_gate_n.x0, out_gate_p.x0), out_gate_n.y1,
                 min(out_gate_n.x1, out_gate_p.x1), out_gate_p.y0)
-    # with short gates the pads move off the gate, clear of the Y and N1 lines beside them
+    # With short gates the contacts move along their pads to keep clear of the Y and N1 lines beside them.
     x_out_gate = contact_clear_of(out_gate_p, y_high)
     gate_contact(canvas, out_gate_p, y_under, x_out_gate)
     n2_low, n2_high = pull_a_at.strip(0), mirror_a_at.strip(0)
@@ -224,11 +237,11 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     metal1(canvas, n3.xc, n3.yc, n3.xc, y_under)
     metal1(canvas, n3.xc, y_under, x_mp2, y_under)
 
-    # N1 from the pull-down and MP2 over the row to the MP4 gate
+    # N1 over the PMOS row
     n1_low, n1_high = pull_b_at.strip(1), mirror_b_at.strip(1)
     highest_strip = max(strip.y1 for _, strip in out_p_at.diffusions + mirror_a_at.diffusions
                         + mirror_b_at.diffusions)
-    y_over = snap(highest_strip + rule("M1.b") + rule("Cnt.a") / 2)
+    y_over = snap(highest_strip + METAL1_SPACE + CONTACT / 2)
     mp4 = mirror_a_at.gates["MP4"]
     gate_contact(canvas, mp4, y_over)
     metal1(canvas, n1_low.xc, n1_low.yc, n1_high.xc, y_over)

@@ -14,7 +14,7 @@ import klayout.db as db
 from saddle_shift.draw import layers
 from saddle_shift.grid import TOLERANCE
 from saddle_shift.rules.sg13g2 import rule
-from saddle_shift.template import TEMPLATE as T
+from saddle_shift.template import TEMPLATE
 from saddle_shift.views.lef import DBU, labels, region
 
 METALS = (layers.METAL1, layers.METAL2, layers.METAL3)
@@ -103,18 +103,18 @@ def labelled(piece: Slice, net: str, layer: tuple[int, int], box: db.Box, pin: t
 
 
 def rails(right: int) -> dict[str, db.Box]:
-    half, height = units(T.rail_half), units(T.height)
+    half, height = units(TEMPLATE.rail_half), units(TEMPLATE.height)
     return {"bottom rail": db.Box(0, -half, right, half),
             "top rail": db.Box(0, height - half, right, height + half)}
 
 
 def vddl_track(right: int) -> db.Box:
-    return db.Box(0, units(T.vddl_track_bottom), right, units(T.vddl_track_top))
+    return db.Box(0, units(TEMPLATE.vddl_track_bottom), right, units(TEMPLATE.vddl_track_top))
 
 
 def wells(piece: Slice) -> tuple[db.Region, db.Region, list[db.Polygon]]:
     """Split the merged NWell at the middle of the PWell gap into the VDDL and VDDH bands."""
-    middle = units(T.lv_nwell_top + rule("NW.b1") / 2)
+    middle = units(TEMPLATE.lv_nwell_top + rule("NW.b1") / 2)
     low, high, joined = db.Region(), db.Region(), []
     for polygon in piece.shapes(layers.NWELL).each():
         box = polygon.bbox()
@@ -162,8 +162,8 @@ def check_height(piece: Slice, right: int | None) -> list[str]:
         return problems
     if box.bottom != 0:
         problems.append(f"{name(layers.PR_BOUNDARY)} starts at y {um(box.bottom)} um, the template needs 0.000")
-    if box.height() != units(T.height):
-        problems.append(f"{um(box.height())} um, the template needs {um(units(T.height))}")
+    if box.height() != units(TEMPLATE.height):
+        problems.append(f"{um(box.height())} um, the template needs {um(units(TEMPLATE.height))}")
     return problems
 
 
@@ -173,8 +173,8 @@ def check_width(piece: Slice, right: int | None) -> list[str]:
         return problems
     if box.left != 0:
         problems.append(f"{name(layers.PR_BOUNDARY)} starts at x {um(box.left)} um, the template needs 0.000")
-    if box.width() % units(T.pitch) != 0:
-        problems.append(f"{um(box.width())} um is no whole multiple of the {um(units(T.pitch))} um pitch")
+    if box.width() % units(TEMPLATE.pitch) != 0:
+        problems.append(f"{um(box.width())} um is no whole multiple of the {um(units(TEMPLATE.pitch))} um pitch")
     return problems
 
 
@@ -197,7 +197,7 @@ def check_vddl_track(piece: Slice, right: int) -> list[str]:
 
 
 def check_vddh_strap(piece: Slice, right: int) -> list[str]:
-    box = db.Box(0, units(T.strap_bottom), right, units(T.strap_top))
+    box = db.Box(0, units(TEMPLATE.strap_bottom), right, units(TEMPLATE.strap_top))
     problems = uncovered(piece, layers.METAL3, box, "VDDH strap")
     if not labelled(piece, "VDDH", layers.METAL3, box):
         problems.append(f"the VDDH strap carries no VDDH label on {name(layers.METAL3_TEXT)}")
@@ -223,7 +223,7 @@ def check_nwell_edge(piece: Slice, right: int | None) -> list[str]:
     nwell = piece.shapes(layers.NWELL)
     if nwell.is_empty():
         return [f"no {name(layers.NWELL)} shape"]
-    low, high = units(T.nwell_edge), units(T.height - T.nwell_edge)
+    low, high = units(TEMPLATE.nwell_edge), units(TEMPLATE.height - TEMPLATE.nwell_edge)
     problems = []
     for polygon in nwell.each():
         box = polygon.bbox()
@@ -238,7 +238,7 @@ def check_nwell_edge(piece: Slice, right: int | None) -> list[str]:
 
 def check_nwell_spacing(piece: Slice, right: int | None) -> list[str]:
     low, high, joined = wells(piece)
-    middle = um(units(T.lv_nwell_top + rule("NW.b1") / 2))
+    middle = um(units(TEMPLATE.lv_nwell_top + rule("NW.b1") / 2))
     problems = [f"NWell at {where(polygon.bbox())} crosses y {middle} um and joins the VDDL and VDDH wells"
                 for polygon in joined]
     if problems:

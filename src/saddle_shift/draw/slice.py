@@ -5,7 +5,7 @@ from saddle_shift.draw.canvas import Canvas
 from saddle_shift.draw.devices import Rect, tap
 from saddle_shift.grid import TOLERANCE, snap
 from saddle_shift.rules.sg13g2 import rule
-from saddle_shift.template import TEMPLATE as T
+from saddle_shift.template import TEMPLATE
 
 # wells and ThickGateOx run past the sides by this much and merge with the neighbour's
 OVERHANG = rule("NW.c")
@@ -18,12 +18,12 @@ def side_margin(layer_space: float) -> float:
 
 def track_near(x: float) -> float:
     """Nearest vertical Metal2 track of the kit's routing grid."""
-    return snap(round(x / T.pitch) * T.pitch)
+    return snap(round(x / TEMPLATE.pitch) * TEMPLATE.pitch)
 
 
 def width_for(right: float) -> float:
     """Slice width: the next whole number of Metal2 pitches."""
-    return snap(-(-right // T.pitch) * T.pitch)
+    return snap(-(-right // TEMPLATE.pitch) * TEMPLATE.pitch)
 
 
 def metal1(canvas: Canvas, x0, y0, x1, y1, width=None):
@@ -62,17 +62,18 @@ def frame(canvas: Canvas, width: float, thick: bool) -> float:
 
     thick puts the upper half under ThickGateOx, for the 3.3 V family.
     """
-    canvas.rect(layers.NWELL, -OVERHANG, T.lv_nwell_bottom, width + OVERHANG, T.lv_nwell_top)
-    canvas.rect(layers.NWELL, -OVERHANG, T.hv_nwell_bottom, width + OVERHANG, T.hv_nwell_top)
+    canvas.rect(layers.NWELL, -OVERHANG, TEMPLATE.lv_nwell_bottom, width + OVERHANG, TEMPLATE.lv_nwell_top)
+    canvas.rect(layers.NWELL, -OVERHANG, TEMPLATE.hv_nwell_bottom, width + OVERHANG, TEMPLATE.hv_nwell_top)
     if thick:
-        canvas.rect(layers.THICKGATEOX, -OVERHANG, T.tgo_bottom, width + OVERHANG, T.tgo_top)
-    canvas.rect(layers.PR_BOUNDARY, 0, 0, width, T.height)
+        canvas.rect(layers.THICKGATEOX, -OVERHANG, TEMPLATE.tgo_bottom, width + OVERHANG, TEMPLATE.tgo_top)
+    canvas.rect(layers.PR_BOUNDARY, 0, 0, width, TEMPLATE.height)
 
     # supplies
-    canvas.pin("VSS", layers.METAL1, 0, -T.rail_half, width, T.rail_half)
-    canvas.pin("VSS", layers.METAL1, 0, T.height - T.rail_half, width, T.height + T.rail_half)
-    canvas.pin("VDDL", layers.METAL1, 0, T.vddl_track_bottom, width, T.vddl_track_top)
-    tap(canvas, side_margin(rule("Act.b")), T.vddl_tap_bottom, width - side_margin(rule("Act.b")),
-        T.vddl_tap_top, p_type=False)
-    canvas.pin("VDDH", layers.METAL3, 0, T.strap_bottom, width, T.strap_top)
-    return snap((T.strap_bottom + T.strap_top) / 2)
+    canvas.pin("VSS", layers.METAL1, 0, -TEMPLATE.rail_half, width, TEMPLATE.rail_half)
+    canvas.pin("VSS", layers.METAL1, 0, TEMPLATE.height - TEMPLATE.rail_half, width,
+               TEMPLATE.height + TEMPLATE.rail_half)
+    canvas.pin("VDDL", layers.METAL1, 0, TEMPLATE.vddl_track_bottom, width, TEMPLATE.vddl_track_top)
+    tap(canvas, side_margin(rule("Act.b")), TEMPLATE.vddl_tap_bottom, width - side_margin(rule("Act.b")),
+        TEMPLATE.vddl_tap_top, p_type=False)
+    canvas.pin("VDDH", layers.METAL3, 0, TEMPLATE.strap_bottom, width, TEMPLATE.strap_top)
+    return snap((TEMPLATE.strap_bottom + TEMPLATE.strap_top) / 2)

@@ -21,7 +21,7 @@ from saddle_shift.draw.devices import via1, via2
 from saddle_shift.draw.slice import metal1
 from saddle_shift.grid import snap
 from saddle_shift.rules.sg13g2 import rule
-from saddle_shift.template import TEMPLATE as T
+from saddle_shift.template import TEMPLATE
 
 # row orientations from the bottom; True is mirrored about the horizontal axis
 ROWS = (False, False, True, False)
@@ -86,12 +86,12 @@ class Stack:
         lefts = [snap(sum(widths[:column])) for column in range(len(widths))]
         canvas = Canvas(self.NAME)
         columns_width = snap(sum(widths))
-        pitch = T.pitch
+        pitch = TEMPLATE.pitch
 
         for instance in self.instances():
             slice_canvas, _ = drawn[instance.cell]
             x = lefts[instance.column]
-            y = (instance.row + 1) * T.height if instance.mirrored else instance.row * T.height
+            y = (instance.row + 1) * TEMPLATE.height if instance.mirrored else instance.row * TEMPLATE.height
             canvas.cell.add(gdstk.Reference(slice_canvas.cell, (x, y), x_reflection=instance.mirrored))
             for name, layer, box in signal_pins(slice_canvas.cell):
                 x0, y0, x1, y1 = box
@@ -102,25 +102,26 @@ class Stack:
                 canvas.pin(f"{name}_{instance.number}", layer, x + x0, y0, x + x1, y1)
 
         # joiners
-        height = len(ROWS) * T.height
+        height = len(ROWS) * TEMPLATE.height
         right = columns_width + (max(JOINERS.values()) + 1) * pitch
         joiner_x = {net: snap(columns_width + track * pitch) for net, track in JOINERS.items()}
         for row, mirrored in enumerate(ROWS):
-            base = row * T.height
+            base = row * TEMPLATE.height
 
             def level(y):
-                return snap(base + T.height - y) if mirrored else snap(base + y)
+                return snap(base + TEMPLATE.height - y) if mirrored else snap(base + y)
 
-            track_y = level((T.vddl_track_bottom + T.vddl_track_top) / 2)
-            strap_y = level((T.strap_bottom + T.strap_top) / 2)
-            metal1(canvas, columns_width, track_y, joiner_x["VDDL"], track_y, width=T.vddl_track_top - T.vddl_track_bottom)
+            track_y = level((TEMPLATE.vddl_track_bottom + TEMPLATE.vddl_track_top) / 2)
+            strap_y = level((TEMPLATE.strap_bottom + TEMPLATE.strap_top) / 2)
+            metal1(canvas, columns_width, track_y, joiner_x["VDDL"], track_y,
+                   width=TEMPLATE.vddl_track_top - TEMPLATE.vddl_track_bottom)
             via1(canvas, joiner_x["VDDL"], track_y)
-            canvas.rect(layers.METAL3, columns_width, strap_y - (T.strap_top - T.strap_bottom) / 2,
-                        joiner_x["VDDH"], strap_y + (T.strap_top - T.strap_bottom) / 2)
+            canvas.rect(layers.METAL3, columns_width, strap_y - (TEMPLATE.strap_top - TEMPLATE.strap_bottom) / 2,
+                        joiner_x["VDDH"], strap_y + (TEMPLATE.strap_top - TEMPLATE.strap_bottom) / 2)
             via2(canvas, joiner_x["VDDH"], strap_y)
         for row in range(len(ROWS) + 1):
-            y = row * T.height
-            metal1(canvas, columns_width, y, joiner_x["VSS"], y, width=2 * T.rail_half)
+            y = row * TEMPLATE.height
+            metal1(canvas, columns_width, y, joiner_x["VSS"], y, width=2 * TEMPLATE.rail_half)
             via1(canvas, joiner_x["VSS"], y)
         for net, x in joiner_x.items():
             canvas.pin(net, layers.METAL2, x - rule("Mn.a") / 2, 0, x + rule("Mn.a") / 2, height)
