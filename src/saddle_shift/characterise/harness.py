@@ -1,11 +1,8 @@
 """Timing, energy, leakage and pin capacitance of one cell at one corner, from ngspice.
 
-The harness drives the cell's input with a straight ramp between VSS and the input's own
-supply and loads the output with a capacitor, as signoff does when it simulates again. One
-deck holds every load and both edges of one input slew, and a leakage deck solves both input
-states. Thresholds are 50% of each pin's own supply for delays and 20% to 80% for slews.
-A run whose output has not settled by the end of its window is run again with twice the
-window, a fixed number of times, and a figure that never resolves is an error.
+One deck holds every load and both edges of one input slew, and a leakage deck solves both input
+states. A slew whose output has not settled by the end of its window is run again with twice the
+window, a fixed number of times.
 """
 
 import json
@@ -130,6 +127,9 @@ def header(target: Target, corner: Corner) -> list[str]:
             f"xdut {' '.join(nodes[port] for port in ports)} {target.name}",
             f"vlow low 0 {corner.vddl:g}",
             f"vhigh high 0 {corner.vddh:g}",
+            # We set abstol, vntol, chgtol and gmin below ngspice's defaults for the smallest energies, which
+            # are tens of attojoules. With the defaults, the VDDL energy of a rising edge of ls_wm_lh33 at tt
+            # came out 17% lower, while the leakage operating points moved by less than 2%.
             ".option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 gmin=1e-15"]
 
 
