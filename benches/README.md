@@ -1,0 +1,37 @@
+# Benches
+
+Every deck here is a plain ngspice deck that instantiates a cell by name. The decks come in two kinds, which differ in what they include.
+
+The signoff benches (the `_static` and `_logic` decks) feed the cell from `{vdd}` and `{vddl}` and print their figures as `name = value`. `signoff run` supplies the models, the temperature and the extracted netlist, and judges the figures against the spec rows of its configuration at every corner of the family.
+
+The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DECK CORNER NETLIST` writes into a run folder of its own under build/bench. The corner is read from signoff/lh33.limits.toml, or from the limits file that BENCH_LIMITS names, and the settings `vddl`, `vddh`, `temp` and `period` override it. For example, the ss delays of ls_wm_lh12 at 125 C come from
+
+```
+BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_step.sp ss build/extracted/ls_wm_lh12.spice temp=125
+```
+
+run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run.
+
+## Decks
+
+In the last three columns, "schematic" is the xschem netlist of the cell and "extracted" is the netlist that `make extract` writes from the layout. The documents are named by title and section.
+
+| deck | cell | measures | signoff | tests | by hand with run.sh |
+|---|---|---|---|---|---|
+| ls_wm_lh33_static.sp | ls_wm_lh33 | VDDH and VDDL current (nA) and Y as a share of VDDH, with A low and with A high | bench ls_wm_lh33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
+| ls_wm_lh12_static.sp | ls_wm_lh12 | as ls_wm_lh33_static.sp | bench ls_wm_lh12_static in signoff/lh12.toml, every lh12 corner, extracted | | |
+| stack_lh33_logic.sp | stack_lh33 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector of a 4-bit count, and the time the strobe is open | bench stack_lh33_logic in signoff/lh33.toml, every lh33 corner, extracted, and the fault stack_lh33_bits_swapped | | |
+| stack_lh12_logic.sp | stack_lh12 | as stack_lh33_logic.sp | bench stack_lh12_logic in signoff/lh12.toml, every lh12 corner, extracted, and the fault stack_lh12_bits_swapped | | |
+| ls_wm_lh33_dc.sp | ls_wm_lh33 | operating points with A low and with A high, with the supply currents and the levels of Y, AB, N1, N2 and N3 | | tests/test_benches.py, tt and every lh33 corner, schematic, and the argument and corner cases of run.sh | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.5 V and 1.2 V) |
+| ls_wm_lh33_step.sp | ls_wm_lh33 | delays of single edges after 10 us holds with 10 fF on Y, and the VDDH current in each state | | | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 1.2 V) |
+| ls_wm_lh33_tran.sp | ls_wm_lh33 | delays of the second edges of a pulse train with 10 fF on Y, and the Y levels | | tests/test_benches.py, tt, schematic, also at VDDL 0.45 V and 0.50 V | Specification, ls_wm_lh33 Figures (tt with `period=20u`, extracted) |
+| ls_wm_lh33_settled.sp | ls_wm_lh33 | first edges after holds of ten periods at 1 MHz with 5 fF on Y, and Y in its band in every half period (lowest VDDL) | | tests/test_benches.py, tt, schematic, VDDL 0.50 V and 0.45 V | ls_wm_lh33 lowest VDDL from a settled state (the six corners above and tt at -40 C, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.20 V to 1.20 V) |
+| ls_wm_lh33_leak.sp | ls_wm_lh33 | off currents of MN2, MP2 and MP5 biased alone at the N2 and N3 levels of the cell with A low, against the whole cell | | tests/test_benches.py, tt and ss_cold, schematic | Specification, Static current and ls_wm_lh33 Figures (tt, extracted) |
+| ls_wm_lh33_delay_check.sp | ls_wm_lh33 | delays and Y transitions at 0.06 ns input slew and 10 fF, written apart from the harness | | tests/test_second_source.py, tt, schematic, against the harness | Specification, Figures at the Verilog point (tt, extracted) |
+| ls_wm_lh12_dc.sp | ls_wm_lh12 | as ls_wm_lh33_dc.sp | | tests/test_benches_lh12.py, tt, schematic | Specification, ls_wm_lh12 Figures (tt, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt, schematic and its variants) |
+| ls_wm_lh12_step.sp | ls_wm_lh12 | as ls_wm_lh33_step.sp, with the Y level at the end of each hold | | tests/test_benches_lh12.py, ss at -40 C and at 125 C, schematic | Specification, Corners (ss at both temperatures, schematic) and ls_wm_lh12 Figures (tt, ss and ss at 125 C, extracted). ls_wm_lh12 schematic sizing and the ss temperature |
+| ls_wm_lh12_settled.sp | ls_wm_lh12 | as ls_wm_lh33_settled.sp | | tests/test_benches_lh12.py, tt, schematic, VDDL 0.20 V and 0.15 V | Specification, ls_wm_lh12 Figures (tt from 0.15 V to 1.20 V and ss at 0.54 V, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt) |
+| study_lv_length.sp | none | current of 1 um wide lv diodes against their length, with the gate at VDDL | | | ls_wm_lh12 schematic sizing and the ss temperature, Sizes (tt and ss, with the lh12 limits) |
+| study_paper_reading.sp | ls_wm_lh33 as the paper's prose reads | a netlist given to run.sh in place of the cell, not a deck of its own | | | The paper's prose reading against ls_wm_lh33, with ls_wm_lh33_dc.sp, ls_wm_lh33_settled.sp and ls_wm_lh33_step.sp at tt |
+
+`make check`, and with it CI, runs the signoff benches and the tests. The hand runs and the study decks are not part of it.
