@@ -1,9 +1,9 @@
 """Layout of the Wilson-mirror level shifter, shared by ls_wm_lh33 and ls_wm_lh12.
 
 We place the nine devices as diffusion strings in the template rows, each NMOS drain under the PMOS
-drain of its net, so that N1, N2 and Y run straight up on Metal1 and only A, AB and the lower VSS
-cross the VDDL track on Metal2. The 3.3 V cell draws the upper rows as thick-oxide devices and the
-1.2 V cell draws them as lv devices, on the same band edges.
+drain of its net, so that N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the upper NMOS
+row cross the VDDL track on Metal2. The 3.3 V cell draws the upper rows as thick-oxide devices and
+the 1.2 V cell draws them as lv devices, on the same band edges.
 """
 
 from saddle_shift.draw import layers
