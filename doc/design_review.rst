@@ -299,8 +299,10 @@ First cell and commands
    * - F15
      - Two snap functions and several tolerances.
      - low
-     - One ``snap``, one ``snap_up`` and one ``TOLERANCE`` in ``saddle_shift.grid``. The layout of
-       ls_wm_lh33 drew the same shapes before and after.
+     - One ``snap``, one ``snap_up`` and one ``TOLERANCE`` in ``saddle_shift.grid``. A layer-by-layer XOR
+       in KLayout of the ls_wm_lh33 GDS of commits 6927b56 and 77e0e2a, which made this change, differs
+       only in the Y pin, 10 nm longer in the same commit (F18). With the old Y pin length put back into a
+       copy of 77e0e2a, shapes and labels are the same.
      - ``tests/test_devices.py``, ``tests/test_template.py``, the lvs and drc groups of ``signoff run``
    * - F16
      - The layer numbers were not checked against the kit, and the LEF writer spelled its own.
@@ -345,9 +347,11 @@ Second cell, template check and layout faults
        and N1 lines beside them (M1.b is 0.18 um).
      - high
      - Each of those contacts moves along its pad until its Metal1 keeps M1.b from the line. On the longer
-       thick-oxide gates the contact stays centred, and ls_wm_lh33 is drawn byte for byte as before.
+       thick-oxide gates the contact stays centred. The GDS of ls_wm_lh33 written by commits bc22cd4 and
+       3e2869c has the same sha256.
      - drc of ``ls_wm_lh12`` in ``signoff run signoff/lh12.toml``,
-       ``tests/test_devices.py::test_gate_contact_moves_clear_of_a_strip_on_either_side``
+       ``tests/test_devices.py::test_gate_contact_moves_clear_of_a_strip_on_either_side``,
+       ``tests/test_gds_record.py``
    * - T2
      - With short gates the VSS spine found no Metal2 track a pitch away from A, AB and the VDDH drop, and
        the generator stopped.

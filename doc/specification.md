@@ -223,7 +223,7 @@ The paper keeps MN1 and MP1 narrow, and ours are not. In the paper's circuit MN1
 
 ### Layout
 
-The input inverter sits in the lv rows under the A track, and the ptap1 sits on the bottom VSS rail at the left. MN1, MN2 and MN5 share the thick-oxide NMOS row, and MP4, MP1, MP2 and MP5 share the PMOS row above, with the VDDH ntap1 at its right end. Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the thick-oxide row cross the VDDL track on Metal2, and a Metal2 spine from the bridge between the MN2 and MN1 sources joins the two VSS rails. Since commit 3e2869c the generator is shared with ls_wm_lh12, and it still writes the GDS of ls_wm_lh33 byte for byte as at commit bc22cd4. The slice is 5.76 um wide (12 Metal2 pitches) and 43.5 um2 inside its boundary. With the wells and rails that reach past the boundary it covers 51.0 um2 (the area figure of `signoff run signoff/lh33.toml`), against 95.2 um2 for the kit's sg13g2_LevelUp measured the same way (4.75 by 20.04 um).
+The input inverter sits in the lv rows under the A track, and the ptap1 sits on the bottom VSS rail at the left. MN1, MN2 and MN5 share the thick-oxide NMOS row, and MP4, MP1, MP2 and MP5 share the PMOS row above, with the VDDH ntap1 at its right end. Each NMOS drain sits under the PMOS drain of its net, so N1, N2 and Y run straight up on Metal1. A, AB and the VSS of the thick-oxide row cross the VDDL track on Metal2, and a Metal2 spine from the bridge between the MN2 and MN1 sources joins the two VSS rails. Since commit 3e2869c the generator is shared with ls_wm_lh12. The GDS of ls_wm_lh33 that each commit's own `saddle-shift gds` writes has the same sha256 at bc22cd4 and at 6210ebb, and `tests/test_gds_record.py` holds every layout to the hashes in `tests/cases/gds_sha256.txt`. The slice is 5.76 um wide (12 Metal2 pitches), so its LEF SIZE is 5.76 by 7.56 um, 43.5 um2. With the wells and rails that reach past the boundary its bounding box is 6.38 by 8.00 um, 51.0 um2, which is the area figure of `signoff run signoff/lh33.toml` at commit f53050e. The bounding box of the kit's sg13g2_LevelUp in its sg13g2_io.gds, read with KLayout's `dbbox`, is 4.75 by 20.04 um, 95.2 um2.
 
 ### Figures
 
@@ -286,19 +286,23 @@ The longer NMOS leak more. The static VDDH current at tt is 0.49 nA with A low a
 
 ### Layout
 
-The placement is that of ls_wm_lh33, drawn by the same generator with lv devices and without ThickGateOx. Three things follow from the short lv gates. The gap between the mirror strings is widened by 0.26 um, because at the least gap the VSS spine finds no Metal2 track a pitch away from A, AB and the VDDH drop. The gate contacts of MP5 and MP2 move along their pads, clear of the Y and N1 lines beside the gates, because on a short gate the contact's Metal1 would come within M1.b of them. MN3 and MP3 differ in length, so their strings end together and the AB drains line up. The slice is 5.28 um wide (11 Metal2 pitches) and 39.9 um2 inside its boundary, and the area figure of `signoff run signoff/lh12.toml` is 47.2 um2.
+The placement is that of ls_wm_lh33, drawn by the same generator with lv devices and without ThickGateOx. Three things follow from the short lv gates. The gap between the mirror strings is widened by 0.26 um, because at the least gap the VSS spine finds no Metal2 track a pitch away from A, AB and the VDDH drop. The gate contacts of MP5 and MP2 move along their pads, clear of the Y and N1 lines beside the gates, because on a short gate the contact's Metal1 would come within M1.b of them. MN3 and MP3 differ in length, so their strings end together and the AB drains line up. The slice is 5.28 um wide (11 Metal2 pitches), so its LEF SIZE is 5.28 by 7.56 um, 39.9 um2. Its bounding box is 5.90 by 8.00 um, 47.2 um2, which is the area figure of `signoff run signoff/lh12.toml` at commit f53050e.
 
 ### Figures
 
-Every figure below was measured with `BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh DECK CORNER build/extracted/ls_wm_lh12.spice` on the netlist that `signoff extract signoff/lh12.toml` wrote from the layout of commit 3e2869c, with 50 ps input edges. Delays are from `ls_wm_lh12_step.sp` (10 us holds, 10 fF on Y), and the tt currents are operating points of `ls_wm_lh12_dc.sp`.
+Every figure below was measured with `BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh DECK CORNER build/extracted/ls_wm_lh12.spice` on the netlist that `signoff extract signoff/lh12.toml` wrote from the layout of commit f53050e, with 50 ps input edges. The delays are from `ls_wm_lh12_step.sp`, which holds each input level for 10 us with 10 fF on Y, so that each edge starts from a settled state. The static currents at every corner are in the static-current section above.
 
-| corner | Y rise delay | Y fall delay | VDDH current, A low / A high |
-|---|---|---|---|
-| tt | 0.54 ns | 1.52 ns | 0.49 nA / 0.30 nA |
-| ss (-40 C) | 1.12 ns | 6.75 ns | 0.009 nA / 0.044 nA |
-| ss at 125 C | 1.00 ns | 2.52 ns | 2.3 nA / 4.3 nA |
+| corner | Y rise delay | Y fall delay |
+|---|---|---|
+| tt | 0.54 ns | 1.52 ns |
+| ss (-40 C) | 1.12 ns | 6.75 ns |
+| ss_hot | 1.00 ns | 2.52 ns |
+| sf_cold | 1.29 ns | 1.81 ns |
+| sf_hot | 1.14 ns | 1.29 ns |
+| fs_cold | 0.57 ns | 3.95 ns |
+| ff_hot | 0.39 ns | 0.76 ns |
 
-`ls_wm_lh12_settled.sp` passed at tt at 0.25, 0.30, 0.35, 0.60 and 1.20 V and failed at 0.15 and 0.20 V, and it passed at ss at 0.54 V. At 0.25 V the first edges take 71 ns rising and 175 ns falling. The schematic netlist still passes at 0.20 V, with the first falling edge inside its band only 35 ns before its half period ends, so the parasitics of the layout cost that step. The settled bench was not run at the other 0.05 V steps between 0.35 V and 1.20 V on the extracted netlist, and no contention corner was run, because the lh12 family has none in its limits file.
+LH12_LOWEST
 
 ## Rules added by the second review of the plan
 
