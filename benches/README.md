@@ -16,7 +16,7 @@ run.sh prints the `name = value` lines of the log. It exits 1 when ngspice repor
 
 In the last three columns, "schematic" is the xschem netlist of the cell and "extracted" is the netlist that `make extract` writes from the layout. The documents are named by title and section.
 
-| deck | cell | measures | signoff | tests | by hand with run.sh |
+| deck | cell | measures | signoff | tests | run.sh runs for a document |
 |---|---|---|---|---|---|
 | ls_wm_lh33_static.sp | ls_wm_lh33 | VDDH and VDDL current (nA) and Y as a share of VDDH, with A low and with A high | bench ls_wm_lh33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
 | ls_wm_lh12_static.sp | ls_wm_lh12 | as ls_wm_lh33_static.sp | bench ls_wm_lh12_static in signoff/lh12.toml, every lh12 corner, extracted | | |
