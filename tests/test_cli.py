@@ -194,20 +194,20 @@ def test_setup_prints_one_line_of_what_it_found():
     lines = result.stdout.splitlines()
     assert len(lines) == 1
     assert lines[0].startswith(f"setup: kit {real_pdk_root() / 'ihp-sg13g2'}, ")
-    for name in ("xschem", "ngspice", "signoff"):
+    for name in ("xschem", "ngspice", "signoff", "sta", "yosys", "iverilog"):
         assert f" {name} /" in lines[0]
 
 
 def test_setup_names_one_missing_tool(tmp_path):
-    tools = tool_folder(tmp_path / "bin", "xschem", "ngspice")
+    tools = tool_folder(tmp_path / "bin", "xschem", "ngspice", "signoff", "sta", "yosys")
     line = one_error_line(run_cli("setup", env=environment(PATH=tools)))
-    assert line == "saddle-shift: signoff is not on PATH"
+    assert line == "saddle-shift: iverilog is not on PATH"
 
 
 def test_setup_names_every_missing_tool(tmp_path):
     tools = tool_folder(tmp_path / "bin", "xschem")
     line = one_error_line(run_cli("setup", env=environment(PATH=tools)))
-    assert line == "saddle-shift: ngspice and signoff are not on PATH"
+    assert line == "saddle-shift: ngspice, signoff, sta, yosys and iverilog are not on PATH"
 
 
 def test_setup_refuses_a_home_without_xschem_folder(tmp_path):

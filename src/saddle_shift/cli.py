@@ -1,20 +1,21 @@
 """Command line of saddle-shift.
 
-Every command first checks that PDK_ROOT holds the kit, then whatever else it needs (tools
-on PATH, a HOME for xschem, the GDS it reads) and makes its output folders before it
-writes a file, so a command that stops on a missing part leaves nothing behind. A setup
-error or a file-system error ends the command with one line on stderr and exit 2.
+Every command first checks the parts of the kit it needs, then whatever else it needs (tools
+on PATH, a HOME for xschem, the GDS it reads), and only then makes its output folders. A
+command that fails after that removes the files and folders it made, so it leaves nothing
+behind. A setup error or a file-system error ends the command with one line on stderr and exit 2.
 """
 
 import argparse
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from saddle_shift import cells
 from saddle_shift.characterise.harness import CharacteriseError
 from saddle_shift.characterise.measure import MeasureError
 from saddle_shift.draw import layers
-from saddle_shift.kit import KIT, TOOLS, SetupError, kit_root, tool, tools, xschem_home
+from saddle_shift.kit import BASE, KIT, PARTS, TOOLS, SetupError, require, tool, tools, xschem_home
 from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
 from saddle_shift.spice.runner import SpiceError
@@ -24,6 +25,11 @@ from saddle_shift.views.verilog import VerilogError
 
 # a characterisation or view that ran and failed, as against a missing input
 FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError)
+
+
+def output_folder(text: str) -> Path | None:
+    # an empty --out would turn into the current folder, so main refuses it
+    return Path(text) if text else None
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -46,14 +52,14 @@ def build_parser() -> argparse.ArgumentParser:
                        ("build", "draw, netlist and abstract the cells")):
         view = commands.add_parser(name, help=text)
         view.add_argument("cells", nargs="*", metavar="CELL", help="cell or stack names (default: all of them)")
-        view.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+        view.add_argument("--out", type=output_folder, default=Path("build"), help="output folder (default build)")
 
     # checks of the drawn slices
     checks = commands.add_parser("check", help="checks of the drawn slices")
     check_actions = checks.add_subparsers(dest="action", required=True, metavar="ACTION")
     template_check = check_actions.add_parser("template", help="check that the slices in OUT/gds hold the template")
     template_check.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
-    template_check.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    template_check.add_argument("--out", type=output_folder, default=Path("build"), help="output folder (default build)")
 
     # characterisation and the views made from it
     characterise = commands.add_parser("characterise", help="characterise the cells' extracted netlists in OUT/extracted")
@@ -69,7 +75,7 @@ def build_parser() -> argparse.ArgumentParser:
     figures.add_argument("--slew", type=float, default=0.06, help="input slew in ns, a grid value (default 0.06)")
     figures.add_argument("--load", type=float, default=0.01, help="load in pF, a grid value (default 0.01)")
     for command in (characterise, liberty, verilog, figures):
-        command.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+        command.add_argument("--out", type=output_folder, default=Path("build"), help="output folder (default build)")
 
     commands.add_parser("setup", help="check the kit, the tools and HOME, and print where they are")
     commands.add_parser("cells", help="list the cells and the stack arrays")
@@ -99,6 +105,40 @@ def is_stack(item) -> bool:
 def make_folders(out: Path, *names: str) -> None:
     for name in names:
         (out / name).mkdir(parents=True, exist_ok=True)
+
+
+def absent_folders(folders) -> list[Path]:
+    """The folders, with any of their parents, that do not exist yet, deepest first."""
+    absent = []
+    for folder in folders:
+        for path in (folder, *folder.parents):
+            if path.exists() or path.is_symlink():
+                break
+            if path not in absent:
+                absent.append(path)
+    return sorted(absent, key=lambda path: len(path.parts), reverse=True)
+
+
+def listing(folder: Path) -> set[Path]:
+    return set(folder.iterdir()) if folder.is_dir() else set()
+
+
+@contextmanager
+def undone_on_failure(*folders: Path):
+    """Remove the files and folders that the block made in folders when it fails."""
+    absent = absent_folders(folders)
+    before = {folder: listing(folder) for folder in folders}
+    try:
+        yield
+    except BaseException:
+        for folder, old in before.items():
+            for path in listing(folder) - old:
+                if path.is_file() or path.is_symlink():
+                    path.unlink()
+        for folder in absent:
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+        raise
 
 
 def need_xschem(modules: list, out: Path) -> None:
@@ -158,14 +198,15 @@ def run_view(args: argparse.Namespace) -> int:
     checks, folders, writers = VIEWS[args.command]
     for check in checks:
         check(modules, args.out)
-    make_folders(args.out, *folders)
-    for write in writers:
-        write(modules, args.out)
+    with undone_on_failure(*(args.out / name for name in folders)):
+        make_folders(args.out, *folders)
+        for write in writers:
+            write(modules, args.out)
     return 0
 
 
 def run_setup(args: argparse.Namespace) -> int:
-    kit = kit_root()
+    kit = require(*PARTS)
     found = tools(*TOOLS)
     home = xschem_home()
     places = ", ".join(f"{name} {path}" for name, path in found.items())
@@ -237,16 +278,23 @@ def run_liberty(args: argparse.Namespace) -> int:
     unknown = [name for name in args.families if name not in cells.FAMILIES]
     if unknown:
         raise SetupError(f"unknown family {unknown[0]}; the families are {', '.join(cells.FAMILIES)}")
-    for path in library.write_libraries(args.families or list(cells.FAMILIES), args.out):
-        print(path)
+    with undone_on_failure(args.out / "lib"):
+        for path in library.write_libraries(args.families or list(cells.FAMILIES), args.out):
+            print(path)
     return 0
 
 
 def run_verilog(args: argparse.Namespace) -> int:
     from saddle_shift.characterise import library
 
-    for path in library.write_models([module.NAME for module in cells.selected(args.cells)], args.out):
-        print(path)
+    names = [module.NAME for module in cells.selected(args.cells)]
+    for name in names:
+        path = args.out / "lib" / f"{library.family(name)}_{library.VERILOG_CORNER}.lib"
+        if not path.is_file():
+            raise SetupError(f"no Liberty file for {name} at {path}; write it first with saddle-shift liberty")
+    with undone_on_failure(args.out / "verilog"):
+        for path in library.write_models(names, args.out):
+            print(path)
     return 0
 
 
@@ -275,10 +323,22 @@ DISPATCH = {
 }
 
 
+# the kit parts of each command beyond the base that every command needs
+NEEDS = {
+    "rules": (*BASE, "decks", "lef"),
+    "schematic": (*BASE, "xschem"),
+    "build": (*BASE, "xschem"),
+    "characterise": (*BASE, "ngspice"),
+    "setup": tuple(PARTS),
+}
+
+
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
-        kit_root()
+        if "out" in args and args.out is None:
+            raise SetupError("--out is empty; it must name the output folder")
+        require(*NEEDS.get(args.command, BASE))
         return DISPATCH[args.command](args)
     except SetupError as error:
         message = str(error)

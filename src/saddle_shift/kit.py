@@ -1,13 +1,22 @@
-"""Where the kit and the tools lie on this machine."""
+"""Where the kit and the tools lie on this machine, and which parts of the kit each step needs.
+
+A part is a named group of kit files, given relative to PDK_ROOT as the rule table cites them.
+A command checks the parts it needs before it writes anything, and the first missing file
+stops it with one line that names the part, so an empty or partial kit never gets further.
+"""
 
 import os
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
+
+from saddle_shift.draw import layers
+from saddle_shift.rules import sg13g2, site
 
 KIT = "ihp-sg13g2"
 
-# tools of the whole flow, as `saddle-shift setup` checks them
-TOOLS = ("xschem", "ngspice", "signoff")
+# tools of the whole flow and its tests, as `saddle-shift setup` checks them
+TOOLS = ("xschem", "ngspice", "signoff", "sta", "yosys", "iverilog")
 
 
 class SetupError(Exception):
@@ -30,6 +39,57 @@ def kit_root(kit: str = KIT) -> Path:
     root = pdk_root() / kit
     if not root.is_dir():
         raise SetupError(f"no {kit} kit under PDK_ROOT ({root} is missing)")
+    return root
+
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    files: tuple[str, ...]
+
+
+def rule_files() -> tuple[str, ...]:
+    folder = Path(sg13g2.DECK_FOLDER)
+    cited = [sg13g2.DEFAULT_JSON, sg13g2.TECH_MOD_JSON, *(rule.deck for rule in sg13g2.RULES)]
+    return tuple(os.path.normpath(folder / name) for name in dict.fromkeys(cited))
+
+
+NGSPICE = f"{KIT}/libs.tech/ngspice"
+XSCHEM = f"{KIT}/libs.tech/xschem"
+
+# every part, in the order setup checks them
+PARTS = {
+    "klayout": Part("KLayout tech files", (layers.LAYER_MAP, site.DECK_JSON)),
+    "decks": Part("DRC rule decks", rule_files()),
+    "lef": Part("standard-cell LEF", (site.STDCELL_LEF, site.TECH_LEF)),
+    "xschem": Part("xschem setup", (
+        f"{XSCHEM}/xschemrc",
+        *(f"{XSCHEM}/sg13g2_pr/sg13_{kind}_{device}.sym" for kind in ("lv", "hv") for device in ("nmos", "pmos")),
+    )),
+    "ngspice": Part("ngspice models", (
+        *(f"{NGSPICE}/models/{name}" for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "sg13g2_moslv_mod.lib",
+                                                  "sg13g2_moshv_mod.lib", "sg13g2_svaricaphv_mod.lib")),
+        *(f"{NGSPICE}/osdi/{name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")),
+    )),
+    "spiceinit": Part("ngspice start-up file", (f"{NGSPICE}/.spiceinit",)),
+}
+
+# Every command needs at least the layer properties and rule values that the layout is
+# drawn to, so that a kit folder without them is refused even where nothing else is read.
+BASE = ("klayout",)
+
+
+def require(*names: str) -> Path:
+    """Return the kit's root once every file of the named parts is there."""
+    root = kit_root()
+    base = root.parent
+    for name in dict.fromkeys(names):
+        part = PARTS[name]
+        for relative in part.files:
+            path = base / relative
+            if not path.is_file():
+                state = "is not a file" if path.exists() else "is missing"
+                raise SetupError(f"no {part.name} in the {KIT} kit ({path} {state})")
     return root
 
 
