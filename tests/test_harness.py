@@ -55,7 +55,7 @@ def test_corners_in_the_order_asked():
 
 @pytest.mark.parametrize("limits, names, message", [
     ("lh33.limits.toml", ("tt", "ff"), "has no corner ff"),
-    ("no_vddl.limits.toml", ("tt",), "corner ss of .* needs process, vdd, temp and params.vddl"),
+    ("no_vddl.limits.toml", ("tt",), "corner ss of .* has no params.vddl"),
     ("garbled.limits.toml", ("tt",), "cannot read the corners"),
     ("nosuch.limits.toml", ("tt",), "cannot read the corners"),
 ])

@@ -9,6 +9,7 @@ window, a fixed number of times, and a figure that never resolves is an error.
 """
 
 import json
+import math
 import re
 import tomllib
 from dataclasses import asdict, dataclass, field
@@ -79,20 +80,47 @@ class Result:
     windows_ns: list = field(default_factory=list)
 
 
+def corner_value(entry: dict, key: str):
+    value = entry
+    for step in key.split("."):
+        if not isinstance(value, dict) or step not in value:
+            return None
+        value = value[step]
+    return value
+
+
+def read_corner(entry: dict, limits: Path) -> Corner:
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise CharacteriseError(f"a corner of {limits} has no name")
+    values = {}
+    for key in ("process", "vdd", "params.vddl", "temp"):
+        value = corner_value(entry, key)
+        if value is None:
+            raise CharacteriseError(f"corner {name} of {limits} has no {key}")
+        if key == "process":
+            if not isinstance(value, str):
+                raise CharacteriseError(f"corner {name} of {limits} gives process as {value!r}, which is not a name")
+        elif not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise CharacteriseError(f"corner {name} of {limits} gives {key} as {value!r}, which is not a number")
+        elif not math.isfinite(value):
+            raise CharacteriseError(f"corner {name} of {limits} gives {key} as {value!r}, which is not finite")
+        values[key] = value
+    return Corner(name, values["process"], float(values["vdd"]), float(values["params.vddl"]), float(values["temp"]))
+
+
 def corners(limits: Path, names=LIBERTY_CORNERS) -> list[Corner]:
     """The named corners of a limits file, in the order asked for, or all of them for names None."""
     try:
         entries = tomllib.loads(Path(limits).read_text())["corner"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise CharacteriseError(f"cannot read the corners of {limits} ({error})") from None
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CharacteriseError(f"{limits} holds no [[corner]] tables")
     found = {}
     for entry in entries:
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                          float(entry["params"]["vddl"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise CharacteriseError(f"corner {entry.get('name', '?')} of {limits} needs process, vdd, "
-                                    "temp and params.vddl") from None
+        corner = read_corner(entry, limits)
+        found[corner.name] = corner
     if names is None:
         return list(found.values())
     missing = [name for name in names if name not in found]
