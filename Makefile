@@ -11,10 +11,11 @@ STAGES := gds schematics views extract lib
 
 venv: $(VENV)/stamp
 
+# quiet, because setup promises a single line even on the run that makes the venv
 $(VENV)/stamp: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -e '.[test]'
-	touch $@
+	@$(PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 # PDK_ROOT comes from the caller only, and setup stops on a missing kit or tool
 setup: venv
