@@ -64,6 +64,43 @@ def test_bad_corners(limits, names, message):
         harness.corners(CASES / limits, names)
 
 
+TT_CORNER = 'name = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\nparams = {vddl = 1.2}\n'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 3.3", 'vdd = "3.3V"', "gives vdd as '3.3V', which is not a number"),
+    ("vdd = 3.3", 'vdd = "3.3"', "gives vdd as '3.3', which is not a number"),
+    ("vdd = 3.3", "vdd = true", "gives vdd as True, which is not a number"),
+    ("vdd = 3.3", "vdd = nan", "gives vdd as nan, which is not finite"),
+    ("vdd = 3.3\n", "", "has no vdd"),
+    ("temp = 25", 'temp = "25C"', "gives temp as '25C', which is not a number"),
+    ("{vddl = 1.2}", '{vddl = "1.2V"}', "gives params.vddl as '1.2V', which is not a number"),
+    ("params = {vddl = 1.2}", "params = 1.2", "has no params.vddl"),
+    ('process = "tt"', "process = 1", "gives process as 1, which is not a name"),
+    ('name = "tt"\n', "", "a corner of .* has no name"),
+])
+def test_corner_field_that_is_wrong_is_named(tmp_path, old, new, message):
+    limits = tmp_path / "lh33.limits.toml"
+    limits.write_text("[[corner]]\n" + TT_CORNER.replace(old, new))
+    with pytest.raises(CharacteriseError, match=message) as error:
+        harness.corners(limits, ("tt",))
+    assert "needs process" not in str(error.value)
+
+
+@pytest.mark.parametrize("text", ["vdd = 3.3", "vdd = 3", "vdd = 3.3e0"])
+def test_corner_numbers_in_any_toml_form_are_read(tmp_path, text):
+    limits = tmp_path / "lh33.limits.toml"
+    limits.write_text("[[corner]]\n" + TT_CORNER.replace("vdd = 3.3", text))
+    assert harness.corners(limits, ("tt",))[0].vddh == float(text.split()[-1])
+
+
+def test_corner_that_is_no_table_is_refused(tmp_path):
+    limits = tmp_path / "lh33.limits.toml"
+    limits.write_text("corner = [1, 2]\n")
+    with pytest.raises(CharacteriseError, match="holds no \\[\\[corner\\]\\] tables"):
+        harness.corners(limits, ("tt",))
+
+
 # ports and deck header
 def test_subckt_ports():
     assert harness.subckt_ports(NETLIST, "ls_wm_lh33") == ["A", "Y", "VDDL", "VDDH", "VSS"]
