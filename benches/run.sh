@@ -1,7 +1,7 @@
 #!/bin/sh
 # Run one bench deck on one netlist at one corner, in a folder of its own under build/bench, and print its measures.
 # usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]
-# BENCH_LIMITS may name a limits file other than signoff/lh33.limits.toml.
+# The corners come from signoff/FAMILY.limits.toml of the deck's family, or from the file that BENCH_LIMITS names.
 set -eu
 usage="usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]"
 if [ $# -lt 3 ]; then
@@ -12,21 +12,36 @@ deck=$1 corner=$2 netlist=$3
 shift 3
 root=$(cd "$(dirname "$0")/.." && pwd)
 
-# kit
-if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
-    echo "run.sh: PDK_ROOT must be set to the folder that holds ihp-sg13g2 (it is '${PDK_ROOT:-}')" >&2
-    exit 2
-fi
+# kit: the ngspice models, their compiled devices and the kit's .spiceinit
+PYTHONPATH=$root/src python3 - <<'END' || exit 2
+import sys
+
+from saddle_shift.kit import SetupError, require
+
+try:
+    require("ngspice", "spiceinit")
+except SetupError as error:
+    sys.exit(f"run.sh: {error}")
+END
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 
-# corner from the limits file: models, VDDH, VDDL, temperature
-limits=${BENCH_LIMITS:-$root/signoff/lh33.limits.toml}
-values=$(python3 - "$limits" "$corner" "$models" <<'END'
+# A bare name is looked up in benches/ first, anything with a slash is a path.
+case $deck in
+    */*) deck_file=$deck ;;
+    *) if [ -f "$root/benches/$deck" ]; then deck_file=$root/benches/$deck; else deck_file=$deck; fi ;;
+esac
+[ -f "$deck_file" ] || { echo "run.sh: no deck $deck" >&2; exit 2; }
+
+# corner from the limits file of the deck's family: models, VDDH, VDDL, temperature
+values=$(python3 - "$root" "$(basename "$deck_file")" "$corner" "$models" <<'END'
+import math
+import os
 import sys
 import tomllib
 from pathlib import Path
 
-limits, name, models = sys.argv[1:]
+root, deck, name, models = sys.argv[1:]
+FAMILIES = ("lh12", "lh33")
 
 
 def fail(message):
@@ -34,26 +49,51 @@ def fail(message):
     sys.exit(2)
 
 
+# family of the deck and of the limits file, each told by its file name
+deck_family = next((family for family in FAMILIES if deck.startswith((f"ls_wm_{family}_", f"stack_{family}_"))), None)
+chosen = os.environ.get("BENCH_LIMITS", "")
+if chosen:
+    limits = Path(chosen)
+    limits_family = next((family for family in FAMILIES if limits.name.startswith((f"{family}.", f"{family}_"))), None)
+    if limits_family is None:
+        fail(f"cannot tell the family of BENCH_LIMITS={chosen}; its file name must begin with lh12 or lh33")
+    if deck_family and limits_family != deck_family:
+        fail(f"{deck} is an {deck_family} deck, but BENCH_LIMITS={chosen} holds {limits_family} corners")
+elif deck_family:
+    limits = Path(root) / "signoff" / f"{deck_family}.limits.toml"
+else:
+    fail(f"the family of {deck} cannot be told from its name; set BENCH_LIMITS to "
+         "signoff/lh12.limits.toml or signoff/lh33.limits.toml")
+
 try:
-    corners = tomllib.loads(Path(limits).read_text())["corner"]
-    known = [corner["name"] for corner in corners]
+    entries = tomllib.loads(limits.read_text()).get("corner")
 except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
     fail(f"cannot read the corners of {limits} ({error})")
-except (KeyError, TypeError):
+if not isinstance(entries, list) or not all(isinstance(entry, dict) and isinstance(entry.get("name"), str)
+                                            for entry in entries):
     fail(f"{limits} holds no [[corner]] tables with a name each")
+known = [entry["name"] for entry in entries]
 if name not in known:
-    fail(f"unknown corner {name} (known: {', '.join(known)})")
+    fail(f"unknown corner {name} of {limits} (known: {', '.join(known)})")
 
-corner = corners[known.index(name)]
-try:
-    process = corner["process"]
-    numbers = [corner["vdd"], corner["params"]["vddl"], corner["temp"]]
-except (KeyError, TypeError):
-    fail(f"corner {name} of {limits} needs process, vdd, temp and params.vddl")
-if not all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers):
-    fail(f"corner {name} of {limits} has a vdd, temp or params.vddl that is not a number")
+corner = entries[known.index(name)]
+values = {}
+for key in ("process", "vdd", "params.vddl", "temp"):
+    value = corner
+    for step in key.split("."):
+        value = value.get(step) if isinstance(value, dict) else None
+    if value is None:
+        fail(f"corner {name} of {limits} has no {key}")
+    if key == "process":
+        if not isinstance(value, str):
+            fail(f"corner {name} of {limits} gives process as {value!r}, which is not a name")
+    elif not isinstance(value, (int, float)) or isinstance(value, bool):
+        fail(f"corner {name} of {limits} gives {key} as {value!r}, which is not a number")
+    elif not math.isfinite(value):
+        fail(f"corner {name} of {limits} gives {key} as {value!r}, which is not finite")
+    values[key] = value
 
-section = f"mos_{process}"
+section = f"mos_{values['process']}"
 for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
     try:
         sections = [line.split()[1].lower() for line in (Path(models) / library).read_text().splitlines()
@@ -61,8 +101,8 @@ for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
     except OSError as error:
         fail(f"cannot read {library} of the kit ({error.strerror})")
     if section not in sections:
-        fail(f"corner {name} names process {process}, but {library} has no section {section}")
-print(section, *numbers)
+        fail(f"corner {name} names process {values['process']}, but {library} has no section {section}")
+print(section, values["vdd"], values["params.vddl"], values["temp"])
 END
 ) || exit 2
 read -r models_section vddh vddl temp <<END
@@ -88,12 +128,6 @@ for setting in "$@"; do
     esac
 done
 
-# A bare name is looked up in benches/ first, anything with a slash is a path.
-case $deck in
-    */*) deck_file=$deck ;;
-    *) if [ -f "$root/benches/$deck" ]; then deck_file=$root/benches/$deck; else deck_file=$deck; fi ;;
-esac
-[ -f "$deck_file" ] || { echo "run.sh: no deck $deck" >&2; exit 2; }
 [ -f "$netlist" ] || { echo "run.sh: no netlist $netlist" >&2; exit 2; }
 
 # run folder

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from saddle_shift import kit
 from saddle_shift.views.schematic import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,6 +141,41 @@ def test_pdk_root_without_the_kit_fails(schematic_netlist, tmp_path):
     assert result.stderr.count("\n") == 1 and "ihp-sg13g2" in result.stderr
 
 
+def bench_kit(pdk: Path, without: str | None = None) -> Path:
+    real = Path(os.environ["PDK_ROOT"])
+    for name in ("ngspice", "spiceinit"):
+        for relative in kit.PARTS[name].files:
+            if relative != without:
+                (pdk / relative).parent.mkdir(parents=True, exist_ok=True)
+                (pdk / relative).symlink_to(real / relative)
+    (pdk / kit.KIT).mkdir(parents=True, exist_ok=True)
+    return pdk
+
+
+def test_empty_kit_fails_naming_the_models(schematic_netlist, tmp_path):
+    pdk = tmp_path / "pdk"
+    (pdk / kit.KIT).mkdir(parents=True)
+    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, PDK_ROOT=str(pdk))
+    assert result.returncode == 2
+    assert result.stderr == (f"run.sh: no ngspice models in the {kit.KIT} kit "
+                             f"({pdk / kit.PARTS['ngspice'].files[0]} is missing)\n")
+
+
+def test_kit_without_its_spiceinit_fails(schematic_netlist, tmp_path):
+    relative = kit.PARTS["spiceinit"].files[0]
+    pdk = bench_kit(tmp_path / "pdk", without=relative)
+    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, PDK_ROOT=str(pdk))
+    assert result.returncode == 2
+    assert result.stderr == f"run.sh: no ngspice start-up file in the {kit.KIT} kit ({pdk / relative} is missing)\n"
+
+
+def test_bench_runs_on_a_kit_of_only_its_parts(schematic_netlist, tmp_path):
+    pdk = bench_kit(tmp_path / "pdk")
+    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, PDK_ROOT=str(pdk))
+    assert result.returncode == 0, result.stderr
+    assert measures(result.stdout)["v(y1)"] > 0.9 * 3.3
+
+
 # corners from the limits file
 
 def test_every_corner_comes_from_the_limits_file(schematic_netlist, tmp_path):
@@ -161,17 +197,113 @@ def test_unknown_corner_lists_the_known_ones(schematic_netlist, tmp_path):
         assert corner["name"] in result.stderr
 
 
+TT_CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\nparams = {vddl = 1.2}\n'
+
+
 @pytest.mark.parametrize("content, message", [
     ("[[corner]\nname = tt\n", "cannot read"),
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n', "params.vddl"),
-    ('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 3.3\ntemp = 25\nparams = {vddl = 1.2}\n', "mos_nokit"),
-], ids=["garbled", "without_vddl", "process_the_kit_lacks"])
+    (TT_CORNER.replace("params = {vddl = 1.2}\n", ""), "has no params.vddl"),
+    (TT_CORNER.replace('process = "tt"', 'process = "nokit"'), "mos_nokit"),
+    (TT_CORNER.replace("vdd = 3.3", 'vdd = "3.3V"'), "gives vdd as '3.3V', which is not a number"),
+    (TT_CORNER.replace("vdd = 3.3", "vdd = true"), "gives vdd as True, which is not a number"),
+    (TT_CORNER.replace("vdd = 3.3", "vdd = inf"), "gives vdd as inf, which is not finite"),
+    (TT_CORNER.replace("temp = 25", 'temp = "hot"'), "gives temp as 'hot', which is not a number"),
+    (TT_CORNER.replace("{vddl = 1.2}", '{vddl = "1.2V"}'), "gives params.vddl as '1.2V', which is not a number"),
+    ("corner = 1\n", "holds no [[corner]] tables"),
+], ids=["garbled", "without_vddl", "process_the_kit_lacks", "vdd_with_unit", "vdd_true", "vdd_inf", "temp_word",
+        "vddl_with_unit", "corner_no_table"])
 def test_broken_limits_file_fails(schematic_netlist, tmp_path, content, message):
-    limits = tmp_path / "limits.toml"
+    limits = tmp_path / "lh33.limits.toml"
     limits.write_text(content)
     result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, BENCH_LIMITS=str(limits))
     assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
     assert message in result.stderr
+
+
+def test_limits_file_with_whole_numbers_runs(schematic_netlist, tmp_path):
+    limits = tmp_path / "lh33.limits.toml"
+    limits.write_text(TT_CORNER.replace("vdd = 3.3", "vdd = 3"))
+    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path, BENCH_LIMITS=str(limits))
+    assert result.returncode == 0, result.stderr
+    assert ".param vddl=1.2 vddh=3 edge=50p" in (run_folder(result) / "corner.spice").read_text()
+
+
+# the family of the deck chooses the limits file
+
+FAMILY_DECKS = sorted(path.name for path in (ROOT / "benches").glob("*.sp") if not path.name.startswith("study_"))
+
+
+def deck_family(deck: str) -> str:
+    return "lh12" if "_lh12_" in deck else "lh33"
+
+
+def test_every_bench_deck_has_a_family():
+    assert FAMILY_DECKS
+    for deck in FAMILY_DECKS:
+        assert deck.startswith(("ls_wm_lh12_", "stack_lh12_", "ls_wm_lh33_", "stack_lh33_")), deck
+
+
+@pytest.mark.parametrize("deck", FAMILY_DECKS)
+def test_deck_takes_the_corners_of_its_family(tmp_path, deck):
+    # an unknown corner stops the run before ngspice and names the limits file it was looked up in
+    result = run(deck, "nokit", tmp_path / "none.spice", tmp_path=tmp_path)
+    assert result.returncode == 2
+    assert f"unknown corner nokit of {ROOT}/signoff/{deck_family(deck)}.limits.toml" in result.stderr
+
+
+def test_lh12_deck_without_bench_limits_runs_at_the_lh12_supplies(tmp_path):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(tmp_path))
+        lh12 = netlist("ls_wm_lh12", tmp_path / "build")["spice"]
+    result = run("ls_wm_lh12_dc.sp", "tt", lh12, tmp_path=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert ".param vddl=0.6 vddh=1.2 edge=50p" in (run_folder(result) / "corner.spice").read_text()
+    assert measures(result.stdout)["v(y1)"] > 0.9 * 1.2
+
+
+@pytest.mark.parametrize("deck, limits", [("ls_wm_lh12_dc.sp", "lh33"), ("ls_wm_lh33_dc.sp", "lh12"),
+                                          ("stack_lh12_logic.sp", "lh33"), ("stack_lh33_logic.sp", "lh12")])
+def test_limits_of_the_other_family_are_refused(tmp_path, deck, limits):
+    chosen = ROOT / "signoff" / f"{limits}.limits.toml"
+    result = run(deck, "tt", tmp_path / "none.spice", tmp_path=tmp_path, BENCH_LIMITS=str(chosen))
+    assert result.returncode == 2
+    assert result.stderr == (f"run.sh: {deck} is an {deck_family(deck)} deck, but BENCH_LIMITS={chosen} "
+                             f"holds {limits} corners\n")
+
+
+@pytest.mark.parametrize("name, accepted", [("lh12.limits.toml", True), ("lh12_wide.limits.toml", True),
+                                            ("lh123.limits.toml", False), ("limits.toml", False),
+                                            ("my_lh12.limits.toml", False)])
+def test_limits_file_name_tells_its_family(tmp_path, name, accepted):
+    limits = tmp_path / name
+    shutil.copy(ROOT / "signoff" / "lh12.limits.toml", limits)
+    result = run("ls_wm_lh12_dc.sp", "nokit", tmp_path / "none.spice", tmp_path=tmp_path, BENCH_LIMITS=str(limits))
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    if accepted:
+        assert f"unknown corner nokit of {limits}" in result.stderr
+    else:
+        assert result.stderr == (f"run.sh: cannot tell the family of BENCH_LIMITS={limits}; "
+                                 "its file name must begin with lh12 or lh33\n")
+
+
+@pytest.mark.parametrize("deck", ["study_lv_length.sp", "copy"])
+def test_deck_of_no_family_needs_bench_limits(tmp_path, deck):
+    if deck == "copy":
+        deck = str(shutil.copy(ROOT / "benches" / "ls_wm_lh12_dc.sp", tmp_path / "dc.sp"))
+    result = run(deck, "tt", tmp_path / "none.spice", tmp_path=tmp_path)
+    assert result.returncode == 2
+    assert result.stderr == (f"run.sh: the family of {Path(deck).name} cannot be told from its name; set BENCH_LIMITS "
+                             "to signoff/lh12.limits.toml or signoff/lh33.limits.toml\n")
+
+
+@pytest.mark.parametrize("family", ["lh12", "lh33"])
+def test_study_deck_takes_the_family_of_bench_limits(tmp_path, family):
+    limits = ROOT / "signoff" / f"{family}.limits.toml"
+    result = run("study_lv_length.sp", "nokit", tmp_path / "none.spice", tmp_path=tmp_path, BENCH_LIMITS=str(limits))
+    assert result.returncode == 2
+    assert f"unknown corner nokit of {limits}" in result.stderr
 
 
 # temperature setting
