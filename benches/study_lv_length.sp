@@ -1,5 +1,6 @@
 * study deck: current of a 1 um wide lv diode against its length, with the gate at vddl
 * benches/run.sh runs it with corner.spice (models, supplies, temperature); it does not use the cell.
+* It belongs to no family, so run.sh takes its corners only from the limits file that BENCH_LIMITS names.
 .include corner.spice
 
 VN13 dn13 0 {vddl}

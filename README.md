@@ -6,7 +6,7 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 
 | command | what it does |
 |---|---|
-| `make setup` | checks PDK_ROOT and the kit, that xschem, ngspice and signoff are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
+| `make setup` | checks PDK_ROOT and every part of the kit, that xschem, ngspice, signoff, sta, yosys and iverilog are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
 | `make cells` | runs setup, then draws every cell, netlists the schematics, writes the LEF abstracts into build/, extracts each layout with `signoff extract` and characterises the extracted netlists into build/lib and build/verilog |
 | `make check` | runs setup, then the tests, rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell or stack array |
@@ -17,11 +17,11 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
-| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of `signoff/lh33.limits.toml` (or of the limits file that `BENCH_LIMITS` names, such as `signoff/lh12.limits.toml`), in a folder of its own under build/bench/, and prints its measures |
+| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of its family's limits file, in a folder of its own under build/bench/, and prints its measures |
 
 Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, liberty-parser, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
 
-Every `saddle-shift` command checks what it needs before it writes a file, so a command that stops leaves no partial output. A missing tool or kit, or an output folder that cannot be made or written, ends the command with exit 2 and one line on stderr, for example:
+Every `saddle-shift` command checks what it needs before it writes a file, and a command that fails after that removes the files and folders it made, so it leaves no partial output. A missing tool, kit or input, an empty `--out`, or an output folder that cannot be made or written, ends the command with exit 2 and one line on stderr, for example:
 
 ```
 $ PDK_ROOT=/nonexistent saddle-shift setup
@@ -30,7 +30,26 @@ saddle-shift: PDK_ROOT=/nonexistent is not a folder; it must name the folder tha
 
 ### PDK_ROOT
 
-PDK_ROOT must be set to the folder that holds the `ihp-sg13g2` kit, and there is no default anywhere. Every `saddle-shift` command, the Makefile targets that call it and `benches/run.sh` stop with exit 2 and one clear line when PDK_ROOT is unset or does not hold the kit. Only `.ci/run` sets it (to /opt/pdk) when the CI environment leaves it unset.
+PDK_ROOT must be set to the folder that holds the `ihp-sg13g2` kit, and there is no default anywhere. Every `saddle-shift` command, the Makefile targets that call it and `benches/run.sh` stop with exit 2 and one clear line when PDK_ROOT is unset, does not hold the kit, or the kit lacks a file of a part the command needs. The line names the part and the first missing file. Only `.ci/run` sets it (to /opt/pdk) when the CI environment leaves it unset.
+
+| part of the kit | files | needed by |
+|---|---|---|
+| KLayout tech files | the layer properties sg13g2.lyp and the DRC default rule values sg13g2_tech_default.json | every command |
+| DRC rule decks | every deck that the rule table cites, and the pycell library's tech JSON | `rules check` |
+| standard-cell LEF | sg13g2_stdcell.lef and sg13g2_tech.lef | `rules check` |
+| xschem setup | xschemrc and the lv and hv MOS symbols of sg13g2_pr | `schematic`, `build` |
+| ngspice models | the lv and hv MOS corner libraries with the model files they include, and the four OSDI devices | `characterise`, `benches/run.sh` |
+| ngspice start-up file | the kit's .spiceinit | `benches/run.sh` |
+
+`saddle-shift setup` checks every part. The lists are `PARTS` in src/saddle_shift/kit.py.
+
+### Benches and their limits file
+
+`benches/run.sh` takes the corner from the limits file of the deck's family. A deck whose name begins with `ls_wm_lh12_` or `stack_lh12_` runs at the corners of `signoff/lh12.limits.toml`, and one that begins with `ls_wm_lh33_` or `stack_lh33_` at those of `signoff/lh33.limits.toml`. `BENCH_LIMITS` can name another limits file, whose file name must begin with the family (`lh12.` or `lh12_`, `lh33.` or `lh33_`), and a file of the other family than the deck's is refused. The study decks (benches/study_*.sp) and decks of any other name belong to no family, so they run only with `BENCH_LIMITS` set, for example:
+
+```
+BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh study_lv_length.sp tt build/schematic/ls_wm_lh12.spice
+```
 
 ### Not built yet
 
@@ -54,6 +73,8 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule decks, layer map, device symbols and models |
 | xschem | netlists the schematics in schematics/ with the kit's xschemrc |
 | ngspice | the characterisation harness and the simulation benches in benches/ |
+| OpenSTA (`sta`), Yosys | the tests read the written Liberty files with both |
+| Icarus Verilog (`iverilog`) | the tests compile the written Verilog models |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
 
 ## Layout of the repository
