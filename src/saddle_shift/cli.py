@@ -59,7 +59,8 @@ def build_parser() -> argparse.ArgumentParser:
     check_actions = checks.add_subparsers(dest="action", required=True, metavar="ACTION")
     template_check = check_actions.add_parser("template", help="check that the slices in OUT/gds hold the template")
     template_check.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default: every cell)")
-    template_check.add_argument("--out", type=output_folder, default=Path("build"), help="output folder (default build)")
+    template_check.add_argument("--out", type=output_folder, default=Path("build"),
+                                help="output folder (default build)")
 
     # characterisation and the views made from it
     characterise = commands.add_parser("characterise", help="characterise the cells' extracted netlists in OUT/extracted")

@@ -1,4 +1,4 @@
-"""Where the kit and the tools lie on this machine, and which parts of the kit each step needs.
+"""Where the kit and the tools lie on this machine, and the parts of the kit that commands check.
 
 A part is a named group of kit files, given relative to PDK_ROOT as the rule table cites them.
 A command checks the parts it needs before it writes anything, and the first missing file
