@@ -4,6 +4,10 @@ import json
 import os
 import re
 import shutil
+import signal
+import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -198,7 +202,7 @@ def test_tables_unsettled_edge(tmp_path):
 def fake_runs(monkeypatch, settles_at_ns: float) -> list:
     windows = []
 
-    def run_all(jobs, count=None):
+    def run_all(pool, jobs):
         windows.append(None)
         for job in jobs:
             job.folder.mkdir(parents=True, exist_ok=True)
@@ -215,7 +219,7 @@ def fake_runs(monkeypatch, settles_at_ns: float) -> list:
 
     monkeypatch.setattr(harness, "leakage_deck", lambda target, corner: "leakage")
     monkeypatch.setattr(harness, "table_deck", lambda target, corner, slew, window: f"window {window:g}")
-    monkeypatch.setattr(runner, "run_all", run_all)
+    monkeypatch.setattr(runner.Pool, "run_all", run_all)
     return windows
 
 
@@ -273,3 +277,88 @@ def test_run_failures(fake_ngspice, deck, message):
     with pytest.raises(SpiceError, match=re.escape(message)):
         runner.run(Run(fake_ngspice, deck, ("out.txt",)))
     assert (fake_ngspice / "run.log").is_file()
+
+
+def test_run_counts_and_progress_line(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, 2 * WINDOW_NS)
+    finished = []
+    harness.characterise([(TARGET, CORNER, tmp_path)], done=finished.append)
+    assert [(item.cell, item.corner, item.runs) for item in finished] == [("ls_wm_lh33", "tt", 1 + 2 * len(SLEWS_NS))]
+    assert re.fullmatch(r"ls_wm_lh33 tt: 11 runs, \d+\.\d s", finished[0].line())
+
+
+def test_no_progress_for_a_cell_that_never_settles(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, np.inf)
+    finished = []
+    with pytest.raises(CharacteriseError):
+        harness.characterise([(TARGET, CORNER, tmp_path)], done=finished.append)
+    assert finished == []
+
+
+# a stopped pool kills its runs and starts no more
+def alive(pid: int) -> bool:
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def wait_for(condition, tries: int = 500) -> bool:
+    for _ in range(tries):
+        if condition():
+            return True
+        time.sleep(0.02)
+    return False
+
+
+def test_stopped_pool_kills_ngspice_and_its_children(fake_ngspice):
+    deck = "sleep 600 &\necho $! > child.pid\nwait\n"
+    with runner.Pool(1) as pool:
+        running = pool.executor.submit(pool.run, Run(fake_ngspice, deck, ("out.txt",)))
+        assert wait_for(lambda: (fake_ngspice / "child.pid").is_file() and pool.processes)
+        (process,) = pool.processes
+        child = int((fake_ngspice / "child.pid").read_text())
+        assert alive(process.pid) and alive(child)
+        pool.stop()
+        with pytest.raises(runner.Stopped, match="ngspice was stopped in"):
+            running.result()
+        assert process.returncode == -signal.SIGKILL
+        assert wait_for(lambda: not alive(child))
+        with pytest.raises(runner.Stopped, match="ngspice was not started in"):
+            pool.run(Run(fake_ngspice.parent / "later", deck))
+    assert not (fake_ngspice.parent / "later").exists()
+
+
+def test_pool_stops_when_its_block_fails(fake_ngspice):
+    deck = "sleep 600 &\necho $! > child.pid\nwait\n"
+    with pytest.raises(KeyboardInterrupt):
+        with runner.Pool(1) as pool:
+            running = pool.executor.submit(pool.run, Run(fake_ngspice, deck))
+            assert wait_for(lambda: (fake_ngspice / "child.pid").is_file() and pool.processes)
+            raise KeyboardInterrupt
+    assert isinstance(running.exception(), runner.Stopped)
+    assert wait_for(lambda: not alive(int((fake_ngspice / "child.pid").read_text())))
+
+
+def test_failed_cell_stops_the_others(tmp_path, monkeypatch):
+    # the first cell's leakage run fails once the second cell's run, which would take ten minutes, has started
+    second_started = threading.Event()
+    killed = []
+
+    def run(job, pool=None):
+        if job.folder.parent.name == "first":
+            assert second_started.wait(60)
+            raise SpiceError(f"ngspice exited 1 in {job.folder}")
+        process = subprocess.Popen(["sleep", "600"], start_new_session=True)
+        pool.started(process, job)
+        second_started.set()
+        process.wait()
+        killed.append(process.returncode)
+        pool.ended(process, job)
+
+    monkeypatch.setattr(runner, "run", run)
+    monkeypatch.setattr(runner, "workers", lambda: 2)
+    with pytest.raises(SpiceError, match="ngspice exited 1 in .*first"):
+        harness.characterise([(TARGET, CORNER, tmp_path / "first"), (TARGET, CORNER, tmp_path / "second")])
+    assert killed == [-signal.SIGKILL]

@@ -10,7 +10,10 @@ window, a fixed number of times, and a figure that never resolves is an error.
 
 import json
 import re
+import time
 import tomllib
+from collections.abc import Callable
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -258,43 +261,73 @@ def tables(target: Target, corner: Corner, folder: Path, leak: dict) -> list[dic
     return edges if all(item["settled"] for item in edges) else None
 
 
-def characterise(items: list[tuple[Target, Corner, Path]]) -> list[Result]:
-    """Characterise each (cell, corner, work folder), sharing one pool of runs between them."""
-    leak_runs = [runner.Run(work / "leakage", leakage_deck(target, corner), ("leakage-low.txt", "leakage-high.txt"))
-                 for target, corner, work in items]
-    runner.run_all(leak_runs)
-    leaks = [leakage(target, corner, run.folder) for (target, corner, _), run in zip(items, leak_runs)]
+@dataclass(frozen=True)
+class Progress:
+    """One cell at one corner, characterised: the ngspice runs it took, from its first to its last."""
 
-    # every slew of every item, run again with twice the window until its edges have settled
-    pending = [(item, slew) for item in range(len(items)) for slew in range(len(SLEWS_NS))]
-    found = [{} for _ in items]
+    cell: str
+    corner: str
+    runs: int
+    seconds: float
+
+    def line(self) -> str:
+        return f"{self.cell} {self.corner}: {self.runs} runs, {self.seconds:.1f} s"
+
+
+def characterise_one(pool: runner.Pool, target: Target, corner: Corner, work: Path,
+                     done: Callable[[Progress], None] | None) -> Result:
+    """Characterise one cell at one corner, growing each slew's window until its edges have settled."""
+    began = time.monotonic()
+    leak_run = runner.Run(work / "leakage", leakage_deck(target, corner), ("leakage-low.txt", "leakage-high.txt"))
+    pool.run_all([leak_run])
+    leak = leakage(target, corner, leak_run.folder)
+    runs = 1
+
+    pending = list(range(len(SLEWS_NS)))
+    found = {}
     window = WINDOW_NS
+    outputs = tuple(edge_name(load, rising) for load in range(len(LOADS_PF)) for rising in (True, False))
     for _ in range(WINDOW_DOUBLINGS + 1):
-        jobs = []
-        for item, slew in pending:
-            target, corner, work = items[item]
-            outputs = tuple(edge_name(load, rising) for load in range(len(LOADS_PF)) for rising in (True, False))
-            jobs.append(runner.Run(work / f"slew-{slew}", table_deck(target, corner, SLEWS_NS[slew], window), outputs))
-        runner.run_all(jobs)
-        for (item, slew), job in zip(list(pending), jobs):
-            target, corner, _ = items[item]
-            edges = tables(target, corner, job.folder, leaks[item])
+        jobs = [runner.Run(work / f"slew-{slew}", table_deck(target, corner, SLEWS_NS[slew], window), outputs)
+                for slew in pending]
+        pool.run_all(jobs)
+        runs += len(jobs)
+        for slew, job in zip(list(pending), jobs):
+            edges = tables(target, corner, job.folder, leak)
 
             # the waveforms are read once, and every fault copy of the project would copy them again
             for name in job.outputs:
                 (job.folder / name).unlink()
             if edges is not None:
-                found[item][slew] = (edges, window)
-                pending.remove((item, slew))
+                found[slew] = (edges, window)
+                pending.remove(slew)
         if not pending:
             break
         last, window = window, window * 2
     if pending:
-        target, corner, _ = items[pending[0][0]]
-        raise CharacteriseError(f"{target.name} at {corner.name}: slew {SLEWS_NS[pending[0][1]]} ns has not "
+        raise CharacteriseError(f"{target.name} at {corner.name}: slew {SLEWS_NS[pending[0]]} ns has not "
                                 f"settled within {last:g} ns")
-    return [assemble(target, corner, found[item], leaks[item])
-            for item, (target, corner, _) in enumerate(items)]
+    result = assemble(target, corner, found, leak)
+    if done is not None:
+        done(Progress(target.name, corner.name, runs, time.monotonic() - began))
+    return result
+
+
+def characterise(items: list[tuple[Target, Corner, Path]],
+                 done: Callable[[Progress], None] | None = None) -> list[Result]:
+    """Characterise each (cell, corner, work folder), sharing one pool of runs between them.
+
+    done is called with each cell and corner as it finishes, in the order they finish.
+    """
+    with runner.Pool() as pool, ThreadPoolExecutor(max_workers=max(1, len(items))) as cells:
+        futures = [cells.submit(characterise_one, pool, target, corner, work, done)
+                   for target, corner, work in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            # the other cells' runs are killed now, rather than waited for
+            pool.stop()
+            raise
 
 
 def assemble(target: Target, corner: Corner, found: dict, leak: dict) -> Result:
