@@ -3,11 +3,11 @@
 PYTHON ?= python3
 VENV := .venv
 SS := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m saddle_shift.cli
-CONFIGS := signoff/lh12.toml signoff/lh33.toml
+FAMILIES := lh12 lh33
+CONFIGS := $(foreach family,$(FAMILIES),signoff/$(family).toml)
 CELL ?=
-STAGES := gds schematics views extract lib
 
-.PHONY: setup cells check rules-check template-check gds schematics extract views lib lef-update lib-update kit-extract test venv
+.PHONY: setup cells rebuild check rules-check template-check gds schematics extract views lib lef-update lib-update kit-extract test venv
 
 venv: $(VENV)/stamp
 
@@ -53,17 +53,25 @@ lib: extract
 	$(SS) liberty
 	$(SS) verilog $(CELL)
 
+# only the family libraries are committed, not the Liberty of single cells that saddle-shift build writes
 lib-update: lib
-	cp build/lib/*.lib lib/
+	cp $(foreach family,$(FAMILIES),build/lib/$(family)_*.lib) lib/
 	cp build/verilog/*.v verilog/
 
 # the kit's own level shifter, extracted for comparison with ours (saddle-shift characterise sg13g2_LevelUp)
 kit-extract: venv
 	signoff extract signoff/kit_levelup.toml sg13g2_LevelUp
 
-# the stages run in a second make, so that setup has passed before the first of them
+# every view of every cell and stack array (saddle-shift build), then Liberty per family and corner
+# and the Verilog models from the family's typical Liberty, which the signoff configurations use
+rebuild: venv
+	$(SS) build
+	$(SS) liberty
+	$(SS) verilog
+
+# the build runs in a second make, so that setup has passed before it starts
 cells: setup
-	@$(MAKE) --no-print-directory $(STAGES)
+	@$(MAKE) --no-print-directory rebuild
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
@@ -72,7 +80,7 @@ test: venv
 check: setup
 	@status=0; \
 	$(VENV)/bin/python -m pytest -q || status=1; \
-	$(MAKE) --no-print-directory $(STAGES) || status=1; \
+	$(MAKE) --no-print-directory rebuild || status=1; \
 	$(SS) check template || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \

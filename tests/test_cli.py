@@ -1,5 +1,6 @@
 import errno
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -148,14 +149,111 @@ def test_failing_build_leaves_no_file(tmp_path, case):
     assert files_under(tmp_path) == [tmp_path / "home_file"]
 
 
-def test_build_with_a_fresh_home_writes_every_view(tmp_path):
-    home = tmp_path / "home"
-    home.mkdir()
+def test_build_refuses_a_missing_signoff(tmp_path):
+    tools = tool_folder(tmp_path / "bin", "xschem", "ngspice")
     out = tmp_path / "out"
-    result = run_cli("build", CELL, "--out", str(out), env=environment(HOME=home))
+    line = one_error_line(run_cli("build", CELL, "--out", str(out), env=environment(PATH=tools)))
+    assert line == "saddle-shift: signoff is not on PATH"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[library]\ncells = ["stack_lh12"]\n', "signoff/lh12.toml does not list ls_wm_lh12"),
+    ('[library]\ncells = [\n', "cannot read the cells of signoff/lh12.toml"),
+    ('kind = "cells"\n', "cannot read the cells of signoff/lh12.toml"),
+])
+def test_build_refuses_a_configuration_without_the_cell(tmp_path, monkeypatch, capsys, text, says):
+    from saddle_shift import flow
+
+    configs = tmp_path / "signoff"
+    configs.mkdir()
+    (configs / "lh12.toml").write_text(text)
+    monkeypatch.setattr(flow, "CONFIGS", Path("signoff"))
+    monkeypatch.chdir(tmp_path)
+    out = tmp_path / "out"
+    assert cli.main(["build", "ls_wm_lh12", "--out", str(out)]) == 2
+    assert says in capsys.readouterr().err
+    assert not out.exists()
+
+
+# build with a stand-in signoff whose extraction fails or writes nothing
+
+STAND_INS = {
+    "extraction fails": ('echo "FAIL  ls_wm_lh12: the layout does not match the schematic"; exit 1\n',
+                         "signoff extract signoff/lh12.toml exited 1: FAIL  ls_wm_lh12: the layout does not match"),
+    "no netlist written": ('echo "wrote build/extracted/ls_wm_lh12.spice"\n',
+                           "signoff extract signoff/lh12.toml wrote no netlist of ls_wm_lh12"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(STAND_INS))
+def test_build_after_a_failed_extraction_leaves_the_old_views(tmp_path, case):
+    script, says = STAND_INS[case]
+    stand_in = tool_folder(tmp_path / "bin")
+    (stand_in / "signoff").write_text("#!/bin/sh\n" + script)
+    (stand_in / "signoff").chmod(0o755)
+    out = tmp_path / "out"
+    old = {out / "extracted" / "ls_wm_lh12.spice": "* ls_wm_lh12, an old extraction\n",
+           out / "gds" / "ls_wm_lh12.gds": "an old layout\n"}
+    for path, text in old.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    result = run_cli("build", "ls_wm_lh12", "--out", str(out),
+                     env=environment(PATH=f"{stand_in}:{os.environ['PATH']}"))
+    assert result.returncode == 1, result.stderr
+    assert result.stderr.startswith("saddle-shift: ") and says in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert "extracted" not in result.stdout and " runs, " not in result.stdout
+    assert files_under(out) == sorted(old)
+    assert all(path.read_text() == text for path, text in old.items())
+    assert sorted(path.name for path in out.iterdir()) == ["extracted", "gds"]
+
+
+# build of one cell into a fresh folder, with a fresh HOME: every view, and nothing else
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    home = folder / "home"
+    home.mkdir()
+    out = folder / "out"
+    result = run_cli("build", "ls_wm_lh12", "--out", str(out), env=environment(HOME=home))
+    return out, result
+
+
+def test_build_writes_every_view(built):
+    out, result = built
     assert result.returncode == 0, result.stderr
-    assert files_under(out) == sorted([out / "cdl" / f"{CELL}.cdl", out / "gds" / f"{CELL}.gds",
-                                       out / "lef" / f"{CELL}.lef", out / "schematic" / f"{CELL}.spice"])
+    name = "ls_wm_lh12"
+    views = sorted([out / "gds" / f"{name}.gds", out / "schematic" / f"{name}.spice", out / "cdl" / f"{name}.cdl",
+                    out / "lef" / f"{name}.lef", out / "extracted" / f"{name}.spice",
+                    out / "characterise" / "lh12_tt" / f"{name}.json", out / "characterise" / "lh12_ss" / f"{name}.json",
+                    out / "lib" / f"{name}_tt.lib", out / "lib" / f"{name}_ss.lib", out / "verilog" / f"{name}.v"])
+    assert files_under(out) == views
+    assert sorted(Path(line) for line in result.stdout.splitlines() if line.startswith("/")) == views
+    assert result.stderr == ""
+
+
+def test_build_prints_progress_for_each_cell_and_corner(built):
+    out, result = built
+    progress = [line for line in result.stdout.splitlines() if not line.startswith("/")]
+    assert progress[:2] == ["ls_wm_lh12: drawn, netlisted and abstracted", "ls_wm_lh12: extracted"]
+    corners = [re.fullmatch(r"ls_wm_lh12 (tt|ss): (\d+) runs, \d+\.\d s", line) for line in progress[2:]]
+    assert all(corners), progress
+    assert sorted(match.group(1) for match in corners) == ["ss", "tt"]
+    assert all(int(match.group(2)) >= 6 for match in corners)
+
+
+def test_build_names_the_placed_views(built):
+    out, result = built
+    assert result.returncode == 0, result.stderr
+    for corner in ("tt", "ss"):
+        text = (out / "lib" / f"ls_wm_lh12_{corner}.lib").read_text()
+        assert f"library (ls_wm_lh12_{corner})" in text
+        assert f"default_operating_conditions : {corner};" in text
+    model = (out / "verilog" / "ls_wm_lh12.v").read_text()
+    assert model.startswith(f"// Generated by saddle-shift from {out}/lib/ls_wm_lh12_tt.lib ")
+    assert "module ls_wm_lh12 (A, Y);" in model
 
 
 # every command needs the kit

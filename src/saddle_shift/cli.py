@@ -14,6 +14,7 @@ from saddle_shift import cells
 from saddle_shift.characterise.harness import CharacteriseError
 from saddle_shift.characterise.measure import MeasureError
 from saddle_shift.draw import layers
+from saddle_shift.flow import ExtractError
 from saddle_shift.kit import KIT, TOOLS, SetupError, kit_root, tool, tools, xschem_home
 from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
@@ -23,7 +24,10 @@ from saddle_shift.views.verilog import VerilogError
 
 
 # a characterisation or view that ran and failed, as against a missing input
-FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError)
+FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError, ExtractError)
+
+# the shell's exit status for a command stopped by SIGINT
+INTERRUPTED = 130
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -43,7 +47,8 @@ def build_parser() -> argparse.ArgumentParser:
     for name, text in (("gds", "draw the layouts into OUT/gds"),
                        ("schematic", "netlist the schematics into OUT/schematic and OUT/cdl"),
                        ("lef", "write the LEF abstracts of OUT/gds into OUT/lef"),
-                       ("build", "draw, netlist and abstract the cells")):
+                       ("build", "every view: GDS, netlists, LEF, extraction, characterisation, Liberty per corner "
+                                 "and Verilog")):
         view = commands.add_parser(name, help=text)
         view.add_argument("cells", nargs="*", metavar="CELL", help="cell or stack names (default: all of them)")
         view.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
@@ -147,9 +152,6 @@ VIEWS = {
     "gds": ((), ("gds",), (write_layouts,)),
     "schematic": ((need_xschem,), ("schematic", "cdl"), (write_netlists,)),
     "lef": ((need_layouts,), ("lef",), (write_abstracts,)),
-    # build netlists before it draws, because xschem is the step most likely to fail, and its
-    # failure then leaves no fresh GDS beside the old netlists
-    "build": ((need_xschem,), ("gds", "schematic", "cdl", "lef"), (write_netlists, write_layouts, write_abstracts)),
 }
 
 
@@ -161,6 +163,14 @@ def run_view(args: argparse.Namespace) -> int:
     make_folders(args.out, *folders)
     for write in writers:
         write(modules, args.out)
+    return 0
+
+
+def run_build(args: argparse.Namespace) -> int:
+    from saddle_shift import flow
+
+    for path in flow.build(chosen(args.cells), args.out):
+        print(path)
     return 0
 
 
@@ -226,7 +236,8 @@ def run_characterise(args: argparse.Namespace) -> int:
     from saddle_shift.characterise import library
 
     tool("ngspice")
-    for path in library.characterise(characterised(args.cells), args.out):
+    for path in library.characterise(characterised(args.cells), args.out,
+                                     done=lambda progress: print(progress.line(), flush=True)):
         print(path)
     return 0
 
@@ -264,6 +275,7 @@ def run_rules(args: argparse.Namespace) -> int:
 DISPATCH = {
     "rules": run_rules,
     **{name: run_view for name in VIEWS},
+    "build": run_build,
     "setup": run_setup,
     "cells": run_cells,
     "template": run_template,
@@ -285,6 +297,9 @@ def main(argv: list[str] | None = None) -> int:
     except FAILURES as error:
         print(f"saddle-shift: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("saddle-shift: stopped by Ctrl-C", file=sys.stderr)
+        return INTERRUPTED
     except OSError as error:
         # output folders and files of every command end here when they cannot be made
         if error.filename is None:
