@@ -2,8 +2,10 @@ import errno
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -363,3 +365,148 @@ def test_make_extract_of_one_cell_asks_only_its_configuration(tmp_path, cell, co
                             capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
     assert result.returncode == 0, result.stderr
     assert calls.read_text().splitlines() == [f"extract {config} {cell}"]
+
+
+# characterise: progress, and Ctrl-C
+
+def test_characterise_prints_each_cell_and_corner_as_it_finishes(tmp_path, monkeypatch, capsys):
+    from dataclasses import asdict
+
+    from saddle_shift.characterise import harness
+
+    (tmp_path / "extracted").mkdir()
+    for name in ("ls_wm_lh12", "ls_wm_lh33"):
+        (tmp_path / "extracted" / f"{name}.spice").write_text(f".subckt {name} A Y VDDL VDDH VSS\n.ends\n")
+
+    # the stand-in harness finishes the items last first, as a shared pool may
+    def characterise(items, done=None):
+        for index, (target, corner, work) in reversed(list(enumerate(items))):
+            done(harness.Progress(target.name, corner.name, 6 + index, 1.5 + index))
+        return [harness.Result(target.name, asdict(corner), [], []) for target, corner, _ in items]
+
+    monkeypatch.setattr(harness, "characterise", characterise)
+    assert cli.main(["characterise", "ls_wm_lh12", "ls_wm_lh33", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["ls_wm_lh33 ss: 9 runs, 4.5 s", "ls_wm_lh33 tt: 8 runs, 3.5 s",
+                         "ls_wm_lh12 ss: 7 runs, 2.5 s", "ls_wm_lh12 tt: 6 runs, 1.5 s"]
+    assert lines[4:] == [str(tmp_path / "characterise" / f"{family}_{corner}" / f"{name}.json")
+                         for name, family in (("ls_wm_lh12", "lh12"), ("ls_wm_lh33", "lh33"))
+                         for corner in ("tt", "ss")]
+
+
+def processes_under(pid: int) -> dict:
+    """Processes whose parent is pid, by their id, with their names."""
+    found = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, rest = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 1:].split()
+        if int(rest[1]) == pid:
+            found[int(stat.parent.name)] = name
+    return found
+
+
+def alive(pid: int) -> bool:
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def interrupt_once_ngspice_runs(arguments: list, folder: Path) -> tuple:
+    """Start saddle-shift, send SIGINT once an ngspice run of it has a deck under folder, and wait for the end."""
+    process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, env=environment(), cwd=ROOT)
+    running = {}
+    for _ in range(3000):
+        running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}
+        if running and any(folder.rglob("deck.sp")):
+            break
+        if process.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert running, "no ngspice run was seen"
+    process.send_signal(signal.SIGINT)
+    stdout, stderr = process.communicate(timeout=300)
+    return process.returncode, stdout, stderr, running
+
+
+def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
+    out = tmp_path / "out"
+    (out / "extracted").mkdir(parents=True)
+    shutil.copy(built[0] / "extracted" / "ls_wm_lh12.spice", out / "extracted")
+    earlier = out / "characterise" / "lh12_tt" / "ls_wm_lh12.json"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text('{"cell": "ls_wm_lh12", "from": "an earlier run"}\n')
+
+    code, stdout, stderr, running = interrupt_once_ngspice_runs(["characterise", "ls_wm_lh12", "--out", str(out)],
+                                                                out / "characterise")
+    assert code == 130, stderr
+    assert stderr == "saddle-shift: stopped by Ctrl-C\n"
+    assert "json" not in stdout
+    assert files_under(out) == [earlier, out / "extracted" / "ls_wm_lh12.spice"]
+    assert sorted(path.name for path in (out / "characterise").iterdir()) == ["lh12_tt"]
+    assert not any(alive(pid) for pid in running)
+
+
+def test_ctrl_c_stops_build_and_leaves_no_folder(tmp_path):
+    out = tmp_path / "out"
+    code, stdout, stderr, running = interrupt_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out)
+    assert code == 130, stderr
+    assert stderr == "saddle-shift: stopped by Ctrl-C\n"
+    assert "ls_wm_lh12: extracted" in stdout.splitlines()
+    assert not out.exists()
+    assert not any(alive(pid) for pid in running)
+
+
+# figures name the corners that have results
+
+@pytest.fixture
+def results(tmp_path) -> Path:
+    source = ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json"
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "characterise" / f"lh33_{corner}"
+        folder.mkdir(parents=True)
+        shutil.copy(source, folder / f"{CELL}.json")
+    return tmp_path
+
+
+LH33_CORNERS = "tt, ss, ss_cold, sf_cold, sf_hot, fs_cold, ff_hot"
+
+
+@pytest.mark.parametrize("corner, kept, says", [
+    ("ss_cold", ("tt", "ss"), f"no results of {CELL} at ss_cold, which is no Liberty corner; {CELL} has results at tt, ss"),
+    ("nocorner", ("tt", "ss"), f"unknown corner nocorner; the corners of signoff/lh33.limits.toml are {LH33_CORNERS}, "
+                               f"and {CELL} has results at tt, ss"),
+    ("ss", ("tt",), f"no results of {CELL} at ss; {CELL} has results at tt"),
+    ("tt", ("ss",), f"no results of {CELL} at tt; {CELL} has results at ss"),
+    ("ss_cold", (), f"no results of {CELL} at ss_cold, which is no Liberty corner; {CELL} has no results yet; "
+                    f"saddle-shift characterise {CELL} makes them at tt, ss"),
+    ("nocorner", (), f"unknown corner nocorner; the corners of signoff/lh33.limits.toml are {LH33_CORNERS}, "
+                     f"and {CELL} has no results yet"),
+])
+def test_figures_name_the_corners_with_results(results, corner, kept, says):
+    for folder in (results / "characterise").iterdir():
+        if folder.name.split("_", 1)[1] not in kept:
+            shutil.rmtree(folder)
+    line = one_error_line(run_cli("figures", CELL, "--corner", corner, "--out", str(results)))
+    assert line == f"saddle-shift: {says}"
+
+
+def test_figures_at_a_corner_with_results(results):
+    result = run_cli("figures", CELL, "--corner", "ss", "--out", str(results))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1].startswith(f"| {CELL} | 0.645 | 0.753 |")
+
+
+# characterise without an extracted netlist names the step that makes it
+
+@pytest.mark.parametrize("cell, step", [("sg13g2_LevelUp", "make kit-extract"),
+                                        ("ls_wm_lh12", "make extract or saddle-shift build ls_wm_lh12")])
+def test_characterise_without_a_netlist_names_its_step(tmp_path, cell, step):
+    line = one_error_line(run_cli("characterise", cell, "--out", str(tmp_path)))
+    assert line == (f"saddle-shift: no extracted netlist of {cell} at {tmp_path}/extracted/{cell}.spice; "
+                    f"run {step} first")
+    assert not any(tmp_path.iterdir())
