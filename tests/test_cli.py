@@ -211,6 +211,20 @@ def test_build_after_a_failed_extraction_leaves_the_old_views(tmp_path, case):
     assert sorted(path.name for path in out.iterdir()) == ["extracted", "gds"]
 
 
+def test_build_of_a_cell_named_twice_builds_it_once(tmp_path):
+    stand_in = tool_folder(tmp_path / "bin")
+    calls = tmp_path / "calls"
+    (stand_in / "signoff").write_text(f'#!/bin/sh\necho "$@" >> {calls}\nexit 1\n')
+    (stand_in / "signoff").chmod(0o755)
+    result = run_cli("build", "ls_wm_lh12", "stack_lh12", "ls_wm_lh12", "--out", str(tmp_path / "out"),
+                     env=environment(PATH=f"{stand_in}:{os.environ['PATH']}"))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == ["ls_wm_lh12: drawn, netlisted and abstracted",
+                                          "stack_lh12: drawn, netlisted and abstracted"]
+    assert calls.read_text().split()[-3:] == ["signoff/lh12.toml", "ls_wm_lh12", "stack_lh12"]
+    assert not (tmp_path / "out").exists()
+
+
 # build of one cell into a fresh folder, with a fresh HOME: every view, and nothing else
 
 @pytest.fixture(scope="module")

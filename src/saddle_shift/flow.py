@@ -118,6 +118,7 @@ def extract(modules: list, root: Path) -> list[Path]:
 
 def build(modules: list, out: Path) -> list[Path]:
     """Write every view of the modules into out, and return the paths written."""
+    modules = list({module.NAME: module for module in modules}.values())
     check(modules)
     made = [folder for folder in [out, *(out / name for name in VIEWS)] if not folder.exists()]
     for folder in made:

@@ -7,11 +7,12 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | command | what it does |
 |---|---|
 | `make setup` | checks PDK_ROOT and the kit, that xschem, ngspice and signoff are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
-| `make cells` | runs setup, then draws every cell, netlists the schematics, writes the LEF abstracts into build/, extracts each layout with `signoff extract` and characterises the extracted netlists into build/lib and build/verilog |
+| `make cells` | runs setup, then `saddle-shift build` for every cell and stack array into build/, then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`) from the family's results. The signoff configurations and the committed views use these family files. `make rebuild` does the same without setup |
+| `saddle-shift build [CELL ...] [--out build]` | writes every view of the named cells and stack arrays (default: all of them) into OUT, as the table below shows, and prints a line as each cell is drawn, as each is extracted and as each cell and corner is characterised |
 | `make check` | runs setup, then the tests, rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell or stack array |
-| `make lib` | characterises the extracted netlists at the Liberty corners (`saddle-shift characterise`), then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`); `CELL=` narrows the characterisation to one cell |
-| `make lib-update` | copies the rebuilt Liberty files and Verilog models over the committed ones in lib/ and verilog/ |
+| `make lib` | characterises the extracted netlists at the Liberty corners (`saddle-shift characterise`), then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`); `CELL=` narrows the characterisation to one cell. The characterisation prints a line for each cell and corner as it finishes, with the ngspice runs it took and the time from its first run to its last (`ls_wm_lh12 tt: 6 runs, 12.6 s`) |
+| `make lib-update` | copies the rebuilt family Liberty files and Verilog models over the committed ones in lib/ and verilog/ |
 | `make kit-extract` | extracts the kit's sg13g2_LevelUp with `signoff extract signoff/kit_levelup.toml`, so that `saddle-shift characterise sg13g2_LevelUp` can measure it beside our cells |
 | `saddle-shift figures CELL ... [--corner tt] [--slew 0.06] [--load 0.01]` | prints delay, energy per transition and leakage of characterised cells at one grid point as a Markdown table |
 | `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice |
@@ -27,6 +28,28 @@ Every `saddle-shift` command checks what it needs before it writes a file, so a 
 $ PDK_ROOT=/nonexistent saddle-shift setup
 saddle-shift: PDK_ROOT=/nonexistent is not a folder; it must name the folder that holds ihp-sg13g2
 ```
+
+A Ctrl-C ends `saddle-shift characterise` and `saddle-shift build` with exit 130 and the line `saddle-shift: stopped by Ctrl-C`. Both kill their ngspice runs first. characterise removes the work folders of the run it was making and keeps the results of earlier runs, and build removes its staging folder.
+
+### saddle-shift build
+
+`saddle-shift build ls_wm_lh12 --out build/` writes these files for a slice. A stack array gets the first five, because it is not characterised.
+
+| file | made by |
+|---|---|
+| OUT/gds/CELL.gds | the cell's generator |
+| OUT/schematic/CELL.spice, OUT/cdl/CELL.cdl | xschem, from schematics/CELL.sch |
+| OUT/lef/CELL.lef | the LEF writer, from the GDS |
+| OUT/extracted/CELL.spice | `signoff extract` with the family's configuration in signoff/ |
+| OUT/characterise/FAMILY_CORNER/CELL.json | the ngspice harness, at each Liberty corner of the family (tt and ss) |
+| OUT/lib/CELL_CORNER.lib | the Liberty writer, one library of this cell for each Liberty corner |
+| OUT/verilog/CELL.v | the Verilog writer, from OUT/lib/CELL_tt.lib |
+
+Before it writes anything, build checks the kit, xschem and HOME, ngspice and signoff, and that the family's configuration lists the cell. Every file is first written into a staging folder inside OUT (OUT/.build-*), and moved into place only when every named cell has passed every step. A build that fails or is stopped therefore leaves the views of an earlier build as they were, and never characterises an older netlist.
+
+The family's configuration reads the layouts and schematics at build/gds and build/schematic under the folder that `signoff extract` runs in. build therefore runs it in the staging folder's parent, which holds a link to our signoff/ and the staged files as its build/, so OUT can be any folder. The ngspice run folders and signoff's logs stay in the staging folder and are removed with it, and `saddle-shift characterise CELL` keeps its run folders where a deck is to be looked at.
+
+The family libraries that `make cells` writes next to these (build/lib/lh12_tt.lib) hold every slice of the family, and only they are committed in lib/.
 
 ### PDK_ROOT
 
