@@ -199,6 +199,10 @@ def stand_in_tool(folder: Path, name: str, script: str) -> Path:
 @pytest.mark.parametrize("command", ["schematic", "build"])
 def test_failing_xschem_leaves_no_folder(tmp_path, monkeypatch, capsys, home, command):
     tools = stand_in_tool(tmp_path / "bin", "xschem", "echo 'stand-in xschem' >&2; exit 1")
+
+    # build looks for its later tools before it writes, and xschem must fail before they run
+    for name in ("ngspice", "signoff"):
+        stand_in_tool(tools, name, "exit 1")
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     out = tmp_path / "out"
     assert cli.main([command, CELL, "--out", str(out)]) == 2

@@ -1,8 +1,11 @@
 import errno
 import os
+import re
 import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -148,14 +151,125 @@ def test_failing_build_leaves_no_file(tmp_path, case):
     assert files_under(tmp_path) == [tmp_path / "home_file"]
 
 
-def test_build_with_a_fresh_home_writes_every_view(tmp_path):
-    home = tmp_path / "home"
-    home.mkdir()
+def test_build_refuses_a_missing_signoff(tmp_path):
+    tools = tool_folder(tmp_path / "bin", "xschem", "ngspice")
     out = tmp_path / "out"
-    result = run_cli("build", CELL, "--out", str(out), env=environment(HOME=home))
+    line = one_error_line(run_cli("build", CELL, "--out", str(out), env=environment(PATH=tools)))
+    assert line == "saddle-shift: signoff is not on PATH"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[library]\ncells = ["stack_lh12"]\n', "signoff/lh12.toml does not list ls_wm_lh12"),
+    ('[library]\ncells = [\n', "cannot read the cells of signoff/lh12.toml"),
+    ('kind = "cells"\n', "cannot read the cells of signoff/lh12.toml"),
+])
+def test_build_refuses_a_configuration_without_the_cell(tmp_path, monkeypatch, capsys, text, says):
+    from saddle_shift import flow
+
+    configs = tmp_path / "signoff"
+    configs.mkdir()
+    (configs / "lh12.toml").write_text(text)
+    monkeypatch.setattr(flow, "CONFIGS", Path("signoff"))
+    monkeypatch.chdir(tmp_path)
+    out = tmp_path / "out"
+    assert cli.main(["build", "ls_wm_lh12", "--out", str(out)]) == 2
+    assert says in capsys.readouterr().err
+    assert not out.exists()
+
+
+# build with a stand-in signoff whose extraction fails or writes nothing
+
+STAND_INS = {
+    "extraction fails": ('echo "FAIL  ls_wm_lh12: the layout does not match the schematic"; exit 1\n',
+                         "signoff extract signoff/lh12.toml exited 1: FAIL  ls_wm_lh12: the layout does not match"),
+    "no netlist written": ('echo "wrote build/extracted/ls_wm_lh12.spice"\n',
+                           "signoff extract signoff/lh12.toml wrote no netlist of ls_wm_lh12"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(STAND_INS))
+def test_build_after_a_failed_extraction_leaves_the_old_views(tmp_path, case):
+    script, says = STAND_INS[case]
+    stand_in = tool_folder(tmp_path / "bin")
+    (stand_in / "signoff").write_text("#!/bin/sh\n" + script)
+    (stand_in / "signoff").chmod(0o755)
+    out = tmp_path / "out"
+    old = {out / "extracted" / "ls_wm_lh12.spice": "* ls_wm_lh12, an old extraction\n",
+           out / "gds" / "ls_wm_lh12.gds": "an old layout\n"}
+    for path, text in old.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    result = run_cli("build", "ls_wm_lh12", "--out", str(out),
+                     env=environment(PATH=f"{stand_in}:{os.environ['PATH']}"))
+    assert result.returncode == 1, result.stderr
+    assert result.stderr.startswith("saddle-shift: ") and says in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert "extracted" not in result.stdout and " runs, " not in result.stdout
+    assert files_under(out) == sorted(old)
+    assert all(path.read_text() == text for path, text in old.items())
+    assert sorted(path.name for path in out.iterdir()) == ["extracted", "gds"]
+
+
+def test_build_of_a_cell_named_twice_builds_it_once(tmp_path):
+    stand_in = tool_folder(tmp_path / "bin")
+    calls = tmp_path / "calls"
+    (stand_in / "signoff").write_text(f'#!/bin/sh\necho "$@" >> {calls}\nexit 1\n')
+    (stand_in / "signoff").chmod(0o755)
+    result = run_cli("build", "ls_wm_lh12", "stack_lh12", "ls_wm_lh12", "--out", str(tmp_path / "out"),
+                     env=environment(PATH=f"{stand_in}:{os.environ['PATH']}"))
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == ["ls_wm_lh12: drawn, netlisted and abstracted",
+                                          "stack_lh12: drawn, netlisted and abstracted"]
+    assert calls.read_text().split()[-3:] == ["signoff/lh12.toml", "ls_wm_lh12", "stack_lh12"]
+    assert not (tmp_path / "out").exists()
+
+
+# build of one cell into a fresh folder, with a fresh HOME: every view, and nothing else
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    home = folder / "home"
+    home.mkdir()
+    out = folder / "out"
+    result = run_cli("build", "ls_wm_lh12", "--out", str(out), env=environment(HOME=home))
+    return out, result
+
+
+def test_build_writes_every_view(built):
+    out, result = built
     assert result.returncode == 0, result.stderr
-    assert files_under(out) == sorted([out / "cdl" / f"{CELL}.cdl", out / "gds" / f"{CELL}.gds",
-                                       out / "lef" / f"{CELL}.lef", out / "schematic" / f"{CELL}.spice"])
+    name = "ls_wm_lh12"
+    views = sorted([out / "gds" / f"{name}.gds", out / "schematic" / f"{name}.spice", out / "cdl" / f"{name}.cdl",
+                    out / "lef" / f"{name}.lef", out / "extracted" / f"{name}.spice",
+                    out / "characterise" / "lh12_tt" / f"{name}.json", out / "characterise" / "lh12_ss" / f"{name}.json",
+                    out / "lib" / f"{name}_tt.lib", out / "lib" / f"{name}_ss.lib", out / "verilog" / f"{name}.v"])
+    assert files_under(out) == views
+    assert sorted(Path(line) for line in result.stdout.splitlines() if line.startswith("/")) == views
+    assert result.stderr == ""
+
+
+def test_build_prints_progress_for_each_cell_and_corner(built):
+    out, result = built
+    progress = [line for line in result.stdout.splitlines() if not line.startswith("/")]
+    assert progress[:2] == ["ls_wm_lh12: drawn, netlisted and abstracted", "ls_wm_lh12: extracted"]
+    corners = [re.fullmatch(r"ls_wm_lh12 (tt|ss): (\d+) runs, \d+\.\d s", line) for line in progress[2:]]
+    assert all(corners), progress
+    assert sorted(match.group(1) for match in corners) == ["ss", "tt"]
+    assert all(int(match.group(2)) >= 6 for match in corners)
+
+
+def test_build_names_the_placed_views(built):
+    out, result = built
+    assert result.returncode == 0, result.stderr
+    for corner in ("tt", "ss"):
+        text = (out / "lib" / f"ls_wm_lh12_{corner}.lib").read_text()
+        assert f"library (ls_wm_lh12_{corner})" in text
+        assert f"default_operating_conditions : {corner};" in text
+    model = (out / "verilog" / "ls_wm_lh12.v").read_text()
+    assert model.startswith(f"// Generated by saddle-shift from {out}/lib/ls_wm_lh12_tt.lib ")
+    assert "module ls_wm_lh12 (A, Y);" in model
 
 
 # every command needs the kit
@@ -265,3 +379,148 @@ def test_make_extract_of_one_cell_asks_only_its_configuration(tmp_path, cell, co
                             capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
     assert result.returncode == 0, result.stderr
     assert calls.read_text().splitlines() == [f"extract {config} {cell}"]
+
+
+# characterise: progress, and Ctrl-C
+
+def test_characterise_prints_each_cell_and_corner_as_it_finishes(tmp_path, monkeypatch, capsys):
+    from dataclasses import asdict
+
+    from saddle_shift.characterise import harness
+
+    (tmp_path / "extracted").mkdir()
+    for name in ("ls_wm_lh12", "ls_wm_lh33"):
+        (tmp_path / "extracted" / f"{name}.spice").write_text(f".subckt {name} A Y VDDL VDDH VSS\n.ends\n")
+
+    # the stand-in harness finishes the items last first, as a shared pool may
+    def characterise(items, done=None):
+        for index, (target, corner, work) in reversed(list(enumerate(items))):
+            done(harness.Progress(target.name, corner.name, 6 + index, 1.5 + index))
+        return [harness.Result(target.name, asdict(corner), [], []) for target, corner, _ in items]
+
+    monkeypatch.setattr(harness, "characterise", characterise)
+    assert cli.main(["characterise", "ls_wm_lh12", "ls_wm_lh33", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["ls_wm_lh33 ss: 9 runs, 4.5 s", "ls_wm_lh33 tt: 8 runs, 3.5 s",
+                         "ls_wm_lh12 ss: 7 runs, 2.5 s", "ls_wm_lh12 tt: 6 runs, 1.5 s"]
+    assert lines[4:] == [str(tmp_path / "characterise" / f"{family}_{corner}" / f"{name}.json")
+                         for name, family in (("ls_wm_lh12", "lh12"), ("ls_wm_lh33", "lh33"))
+                         for corner in ("tt", "ss")]
+
+
+def processes_under(pid: int) -> dict:
+    """Processes whose parent is pid, by their id, with their names."""
+    found = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, rest = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 1:].split()
+        if int(rest[1]) == pid:
+            found[int(stat.parent.name)] = name
+    return found
+
+
+def alive(pid: int) -> bool:
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def interrupt_once_ngspice_runs(arguments: list, folder: Path) -> tuple:
+    """Start saddle-shift, send SIGINT once an ngspice run of it has a deck under folder, and wait for the end."""
+    process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, env=environment(), cwd=ROOT)
+    running = {}
+    for _ in range(3000):
+        running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}
+        if running and any(folder.rglob("deck.sp")):
+            break
+        if process.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert running, "no ngspice run was seen"
+    process.send_signal(signal.SIGINT)
+    stdout, stderr = process.communicate(timeout=300)
+    return process.returncode, stdout, stderr, running
+
+
+def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
+    out = tmp_path / "out"
+    (out / "extracted").mkdir(parents=True)
+    shutil.copy(built[0] / "extracted" / "ls_wm_lh12.spice", out / "extracted")
+    earlier = out / "characterise" / "lh12_tt" / "ls_wm_lh12.json"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text('{"cell": "ls_wm_lh12", "from": "an earlier run"}\n')
+
+    code, stdout, stderr, running = interrupt_once_ngspice_runs(["characterise", "ls_wm_lh12", "--out", str(out)],
+                                                                out / "characterise")
+    assert code == 130, stderr
+    assert stderr == "saddle-shift: stopped by Ctrl-C\n"
+    assert "json" not in stdout
+    assert files_under(out) == [earlier, out / "extracted" / "ls_wm_lh12.spice"]
+    assert sorted(path.name for path in (out / "characterise").iterdir()) == ["lh12_tt"]
+    assert not any(alive(pid) for pid in running)
+
+
+def test_ctrl_c_stops_build_and_leaves_no_folder(tmp_path):
+    out = tmp_path / "out"
+    code, stdout, stderr, running = interrupt_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out)
+    assert code == 130, stderr
+    assert stderr == "saddle-shift: stopped by Ctrl-C\n"
+    assert "ls_wm_lh12: extracted" in stdout.splitlines()
+    assert not out.exists()
+    assert not any(alive(pid) for pid in running)
+
+
+# figures name the corners that have results
+
+@pytest.fixture
+def results(tmp_path) -> Path:
+    source = ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json"
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "characterise" / f"lh33_{corner}"
+        folder.mkdir(parents=True)
+        shutil.copy(source, folder / f"{CELL}.json")
+    return tmp_path
+
+
+LH33_CORNERS = "tt, ss, ss_cold, sf_cold, sf_hot, fs_cold, ff_hot"
+
+
+@pytest.mark.parametrize("corner, kept, says", [
+    ("ss_cold", ("tt", "ss"), f"no results of {CELL} at ss_cold, which is no Liberty corner; {CELL} has results at tt, ss"),
+    ("nocorner", ("tt", "ss"), f"unknown corner nocorner; the corners of signoff/lh33.limits.toml are {LH33_CORNERS}, "
+                               f"and {CELL} has results at tt, ss"),
+    ("ss", ("tt",), f"no results of {CELL} at ss; {CELL} has results at tt"),
+    ("tt", ("ss",), f"no results of {CELL} at tt; {CELL} has results at ss"),
+    ("ss_cold", (), f"no results of {CELL} at ss_cold, which is no Liberty corner; {CELL} has no results yet; "
+                    f"saddle-shift characterise {CELL} makes them at tt, ss"),
+    ("nocorner", (), f"unknown corner nocorner; the corners of signoff/lh33.limits.toml are {LH33_CORNERS}, "
+                     f"and {CELL} has no results yet"),
+])
+def test_figures_name_the_corners_with_results(results, corner, kept, says):
+    for folder in (results / "characterise").iterdir():
+        if folder.name.split("_", 1)[1] not in kept:
+            shutil.rmtree(folder)
+    line = one_error_line(run_cli("figures", CELL, "--corner", corner, "--out", str(results)))
+    assert line == f"saddle-shift: {says}"
+
+
+def test_figures_at_a_corner_with_results(results):
+    result = run_cli("figures", CELL, "--corner", "ss", "--out", str(results))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1].startswith(f"| {CELL} | 0.645 | 0.753 |")
+
+
+# characterise without an extracted netlist names the step that makes it
+
+@pytest.mark.parametrize("cell, step", [("sg13g2_LevelUp", "make kit-extract"),
+                                        ("ls_wm_lh12", "make extract or saddle-shift build ls_wm_lh12")])
+def test_characterise_without_a_netlist_names_its_step(tmp_path, cell, step):
+    line = one_error_line(run_cli("characterise", cell, "--out", str(tmp_path)))
+    assert line == (f"saddle-shift: no extracted netlist of {cell} at {tmp_path}/extracted/{cell}.spice; "
+                    f"run {step} first")
+    assert not any(tmp_path.iterdir())
