@@ -48,7 +48,7 @@ One step below the lowest VDDL the runs fail as follows. The first failing measu
 | fs_cold | 0.30 V | band_fall_1 | rises 24 ns after A, never falls again (1.08 V after the first falling edge) | fall_1 and all six after it |
 | ff_hot | 0.05 V | band_rise_1 | reaches only 1.16 V, below its 1.19 V band | rise_1 to rise_4 |
 
-At fs_cold and 0.20 V the bench fails, with every band measure failing. Y reaches VDDH/2 1.15 us after the first rising edge of A, which is past the 500 ns half period, and stays at 1.08 V through the rest of the run. We did not see the 2.4 us of the earlier report. The schematic netlist gives 1.06 us at the same point, and `ls_wm_lh12_step.sp` (10 fF on Y) on the extracted netlist gives 1.15 us with no falling edge.
+At fs_cold and 0.20 V the bench fails, with every band measure failing. Y reaches VDDH/2 1.15 us after the first rising edge of A, which is past the 500 ns half period, and stays at 1.08 V through the rest of the run. We did not see the 2.4 us that was quoted for this point. The schematic netlist gives 1.06 us at the same point, and `ls_wm_lh12_step.sp` (10 fF on Y) on the extracted netlist gives 1.15 us with no falling edge.
 
 ## Static current
 
