@@ -146,7 +146,12 @@ Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh3
 | ls_wm_lh12 | fs_cold | 0.068 | 0.015 | 0.0025 | 0.000017 |
 | ls_wm_lh12 | ff_hot | 88.3 | 85.1 | 4.92 | 1.60 |
 
-ls_wm_lh33 stays below 1.2 nA from VDDH at every corner, with its highest figures at ff_hot. ls_wm_lh12 misses the limit at ff_hot in both states and at sf_hot with A low. LH12_CAUSE
+ls_wm_lh33 stays below 1.2 nA from VDDH at every corner, with its highest figures at ff_hot. ls_wm_lh12 misses the limit at ff_hot in both states and at sf_hot with A low, and these misses stand in `signoff/pending` with their figures. The split of the current per device is in `reports/ls_wm_lh12_corners.md` (`benches/study_lh12_leak.sp` on the extracted netlist of commit 9e9860e, whose layout is that of f53050e).
+
+- With A high, MN1 is off and its leakage can only come from MP2, which carries about half of MP1's current. N1 therefore settles at 1.02 V at ff_hot, 0.16 V below N3, so MP4 is not cut off, and MP1, MP4 and MN2 carry about twice MN1's leakage (39 nA of the 85 nA). MN5 leaks another 27 nA with Y high.
+- With A low, MN2's off current (25 nA at ff_hot) reaches it through MP1 and MP4, and the diode drop that this needs leaves N2 0.12 V below VDDH. MP5 is then not quite off and feeds 47 nA into MN5, and MP2 mirrors 15 nA into MN1. The sf_hot miss is the same case with N2 61 mV low.
+
+So the cell's leakage is more than that of its nine devices alone, because the mirror multiplies MN1's and MN2's off currents. The long lv NMOS add to it, because an lv NMOS of 0.40 um leaks about six times as much per um at ff_hot as one of 0.13 um, the same reverse short-channel effect that makes it strong at low VDDL. For comparison, the kit's sg13g2_inv_1 draws 5.2 nA with A low and 16.6 nA with A high at ff_hot (`benches/study_kit_inv_leak.sp`). Eight device variants were tried on the schematic netlist. An output inverter with MN5 at 0.13 um and MP5 at 0.25 um brings sf_hot to 7.1 nA and 6.6 nA at a cost of 6% on both tt delays and 24% on the fall delay at ss, but it leaves ff_hot above 50 nA, so the drawn cell keeps its sizes. No variant that keeps the lowest VDDL at tt at 0.25 V or below came under 10 nA at ff_hot (the best drew 12 nA and 20 nA, at 4.9 times the tt rise delay).
 
 The tt figures agree with the harness's leakage, a separate operating point of its own deck. In the characterisation of `make lib` at commit f53050e it gives 1.84 pW from VDDH for ls_wm_lh33 with A low, which is 0.56 pA at 3.3 V. The operating point of `ls_wm_lh33_leak.sp` in the figures of ls_wm_lh33 (0.067 pA plus 0.60 pA from the devices biased alone) is a second source written apart from the cell's deck.
 
@@ -260,7 +265,7 @@ Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with 
 
 ls_wm_lh12 shifts a logic signal from VDDL up to VDDH = 1.2 V, with Y = A. It is the circuit of ls_wm_lh33 with sg13_lv devices throughout, on the same nets and with the same ports, and it works as the Operation section of ls_wm_lh33 describes. Its schematic is `schematics/ls_wm_lh12.sch`, written apart from the layout. VDDH = 1.2 V is the supply of the pads' core side, so this is the cell that lifts a low-VDDL signal to the IO ring.
 
-VDDL may run from 0.25 V to 1.20 V at tt, measured on the extracted netlist at 1 MHz with 5 fF on Y and judged on the first edge after a long hold. The ss corner (0.54 V and 1.08 V) passes the same test at -40 C. The lowest VDDL at ss was not searched.
+VDDL may run from 0.40 V up to the corner's VDDH at every lh12 corner, and from 0.25 V at tt. These are the measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). Above the steps of the figures, the same bench passed at every corner at 0.80 V and with VDDL equal to the corner's VDDH (`BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_settled.sp CORNER build/extracted/ls_wm_lh12.spice vddl=V` at commit 7d2c1b0), and the steps between were not run.
 
 ### Devices
 
@@ -302,7 +307,19 @@ Every figure below was measured with `BENCH_LIMITS=signoff/lh12.limits.toml benc
 | fs_cold | 0.57 ns | 3.95 ns |
 | ff_hot | 0.39 ns | 0.76 ns |
 
-LH12_LOWEST
+The lowest VDDL below is from `ls_wm_lh12_settled.sp`, which holds A low for ten periods and high for ten, then toggles it for three periods at 1 MHz with 5 fF on Y. A point passes when Y enters its band (above 0.9 VDDH or below 0.1 VDDH) in each of the eight half periods, so a late or missing edge fails even if Y reaches both rails at some time. VDDL was stepped by 0.05 V from 0.15 V to the corner's own VDDL (down to 0.05 V where 0.15 V passed), on the extracted netlist of commit 9e9860e, and every step above the lowest passing one passed. The delays are those of the first edges at the lowest point. The runs, and what Y does one step below each lowest point, are in `reports/ls_wm_lh12_corners.md`.
+
+| corner | lowest VDDL | first rise delay | first fall delay | edge that fails one step below |
+|---|---|---|---|---|
+| tt | 0.25 V | 71 ns | 175 ns | fall |
+| ss (-40 C) | 0.40 V | 20 ns | 112 ns | fall |
+| ss_hot | 0.15 V | 368 ns | 236 ns | rise |
+| sf_cold | 0.30 V | 356 ns | 214 ns | rise |
+| sf_hot | 0.15 V | 186 ns | 58 ns | rise |
+| fs_cold | 0.35 V | 5.5 ns | 180 ns | fall |
+| ff_hot | 0.10 V | 79 ns | 34 ns | rise |
+
+ss at -40 C is the worst corner of the family, 0.15 V above tt. At tt, ss and fs_cold the falling edge of Y gives out first, because it waits for N2 to rise through the diode MP1. At sf_cold and at the hot corners the rising edge gives out first. At fs_cold and 0.20 V, Y rises 1.15 us after the first rising edge of A and never falls again, and every band measure of the bench fails there. The schematic netlist reaches 0.20 V at tt, so the parasitics of the layout cost one step.
 
 ## Rules added by the second review of the plan
 
