@@ -265,7 +265,7 @@ Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with 
 
 ls_wm_lh12 shifts a logic signal from VDDL up to VDDH = 1.2 V, with Y = A. It is the circuit of ls_wm_lh33 with sg13_lv devices throughout, on the same nets and with the same ports, and it works as the Operation section of ls_wm_lh33 describes. Its schematic is `schematics/ls_wm_lh12.sch`, written apart from the layout. VDDH = 1.2 V is the supply of the pads' core side, so this is the cell that lifts a low-VDDL signal to the IO ring.
 
-VDDL may run from 0.40 V up to the corner's VDDH at every lh12 corner, and from 0.25 V at tt. These are the measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). Above the steps of the figures, the same bench passed at every corner at 0.80 V and with VDDL equal to the corner's VDDH (`BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_settled.sp CORNER build/extracted/ls_wm_lh12.spice vddl=V` at commit 7d2c1b0), and the steps between were not run.
+VDDL may run from 0.40 V up to the corner's VDDH at every lh12 corner, and from 0.25 V at tt. These are the measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). Above the steps of the figures, the same bench passed at every corner at 0.80 V and with VDDL equal to the corner's VDDH (`BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_settled.sp CORNER build/extracted/ls_wm_lh12.spice vddl=V` on the extracted netlist of commit 9e9860e, run at da118d8), and the steps between were not run.
 
 ### Devices
 
