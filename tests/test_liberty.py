@@ -196,6 +196,9 @@ def test_cli_figures(out):
     assert row[1].strip() == CELL
     assert (row[2].strip(), row[3].strip()) == ("0.645", "0.753")
 
+    # leakage of both states, and the share of A's own source with A high
+    assert [cell.strip() for cell in row[6:9]] == ["11.4", "22.7", "6.26"]
+
 
 def test_cli_figures_off_grid(out):
     assert "must be grid values" in one_error_line(run_cli("figures", CELL, "--slew", "0.07", "--out", str(out)))

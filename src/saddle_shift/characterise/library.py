@@ -170,8 +170,8 @@ def results_at(out: Path, name: str) -> list[str]:
 def figures(names: list[str], out: Path, corner: str, slew_ns: float, load_pf: float) -> str:
     """A Markdown table of delay, energy per transition and leakage at one grid point."""
     rows = ["| cell | rise delay (ns) | fall delay (ns) | energy per transition (fJ) | internal energy per "
-            "transition (fJ) | leakage, A low (pW) | leakage, A high (pW) |",
-            "|---|---|---|---|---|---|---|"]
+            "transition (fJ) | leakage, A low (pW) | leakage, A high (pW) | of which A's own source (pW) |",
+            "|---|---|---|---|---|---|---|---|"]
     for name in names:
         check_corner(out, name, corner)
         result = load_result(out, family(name), corner, name)
@@ -188,7 +188,8 @@ def figures(names: list[str], out: Path, corner: str, slew_ns: float, load_pf: f
         leak = result["leakage_pw"]
         rows.append(f"| {name} | {result['delay_ns']['rise'][slew][load]:.3f} | "
                     f"{result['delay_ns']['fall'][slew][load]:.3f} | {per_transition * 1e3:.1f} | "
-                    f"{sum(internal) / 2 * 1e3:.1f} | {leak['low']['total']:.3g} | {leak['high']['total']:.3g} |")
+                    f"{sum(internal) / 2 * 1e3:.1f} | {leak['low']['total']:.3g} | {leak['high']['total']:.3g} | "
+                    f"{leak['high']['input']:.3g} |")
     return "\n".join(rows) + "\n"
 
 

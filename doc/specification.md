@@ -157,16 +157,16 @@ The tt figures agree with the harness's leakage, a separate operating point of i
 
 ### Figures at the Verilog point
 
-The figures below are from `saddle-shift figures CELL --corner CORNER` on the results of `make lib` for the layout of commit 00d6de2, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point, with its core supply as VDDL and its IO supply as VDDH.
+The figures below are from `saddle-shift figures ls_wm_lh33 sg13g2_LevelUp ls_wm_lh12 --corner CORNER` at commit a716c42, on the results that `make lib` wrote for the layout of that commit, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. The leakage is the power of every source, so with A high it holds the power that A's own source delivers into the input inverter, which the last column gives apart. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point (`saddle-shift characterise sg13g2_LevelUp`), with its core supply as VDDL and its IO supply as VDDH.
 
-| cell | corner | rise delay | fall delay | energy per transition | internal energy per transition | leakage, A low / A high |
-|---|---|---|---|---|---|---|
-| ls_wm_lh33 | tt | 0.645 ns | 0.753 ns | 150 fJ | 96 fJ | 11 pW / 23 pW |
-| sg13g2_LevelUp | tt | 0.540 ns | 0.621 ns | 388 fJ | 334 fJ | 192 pW / 298 pW |
-| ls_wm_lh33 | ss | 1.390 ns | 1.311 ns | 127 fJ | 82 fJ | 172 pW / 179 pW |
-| sg13g2_LevelUp | ss | 1.359 ns | 1.283 ns | 370 fJ | 325 fJ | 1040 pW / 2050 pW |
-| ls_wm_lh12 | tt | 0.558 ns | 1.517 ns | 21 fJ | 14 fJ | 595 pW / 366 pW |
-| ls_wm_lh12 | ss | 1.135 ns | 6.893 ns | 13 fJ | 7 fJ | 9.8 pW / 1.1 pW |
+| cell | corner | rise delay | fall delay | energy per transition | internal energy per transition | leakage, A low / A high | of which A's own source, A high |
+|---|---|---|---|---|---|---|---|
+| ls_wm_lh33 | tt | 0.645 ns | 0.753 ns | 150 fJ | 96 fJ | 11.4 pW / 22.7 pW | 6.3 pW |
+| sg13g2_LevelUp | tt | 0.540 ns | 0.621 ns | 388 fJ | 334 fJ | 192 pW / 298 pW | 112 pW |
+| ls_wm_lh33 | ss | 1.390 ns | 1.311 ns | 127 fJ | 82 fJ | 172 pW / 179 pW | 1.1 pW |
+| sg13g2_LevelUp | ss | 1.359 ns | 1.283 ns | 370 fJ | 325 fJ | 1040 pW / 2050 pW | 20 pW |
+| ls_wm_lh12 | tt | 0.558 ns | 1.517 ns | 21 fJ | 14 fJ | 595 pW / 366 pW | 2.1 pW |
+| ls_wm_lh12 | ss | 1.135 ns | 6.893 ns | 13 fJ | 7 fJ | 9.8 pW / 1.1 pW | 0.17 pW |
 
 At tt, ls_wm_lh33 is 19% slower than the kit's cell rising and 21% slower falling, and it draws 39% of its energy per transition and less than a tenth of its leakage. The delays agree with the step bench's settled edges in the figures of each cell (0.62 ns and 0.73 ns at tt with 50 ps edges).
 
