@@ -157,7 +157,7 @@ The tt figures agree with the harness's leakage, a separate operating point of i
 
 ### Figures at the Verilog point
 
-The figures below are from `saddle-shift figures ls_wm_lh33 sg13g2_LevelUp ls_wm_lh12 --corner CORNER` at commit a716c42, on the results that `make lib` wrote for the layout of that commit, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. The leakage is the power of every source, so with A high it holds the power that A's own source delivers into the input inverter, which the last column gives apart. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point (`saddle-shift characterise sg13g2_LevelUp`), with its core supply as VDDL and its IO supply as VDDH.
+The figures below are from `saddle-shift figures ls_wm_lh33 sg13g2_LevelUp ls_wm_lh12 --corner CORNER`, on the results that `make lib` and `saddle-shift characterise sg13g2_LevelUp` wrote at commit f53050e, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. The leakage is the power of every source, so with A high it holds the power that A's own source delivers into the input inverter, which the last column gives apart. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point (`saddle-shift characterise sg13g2_LevelUp`), with its core supply as VDDL and its IO supply as VDDH.
 
 | cell | corner | rise delay | fall delay | energy per transition | internal energy per transition | leakage, A low / A high | of which A's own source, A high |
 |---|---|---|---|---|---|---|---|
