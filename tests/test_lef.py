@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from saddle_shift.kit import SetupError, kit_root, tool
+from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.views.lef import microns, write_lef
 
 CELL = "slice"
@@ -364,3 +365,147 @@ def test_two_ports_on_one_pin_shape(tmp_path, first, second):
     labels[second] = (METAL2, (0.24, 2.0))
     library, _ = build_slice(labels=labels)
     expect_error(write(library, tmp_path), "labels (A and Y|Y and A) .* sit on one Metal2 pin shape")
+
+
+# rectangles against the metal rule
+MINIMUM = {"Metal1": rule("M1.a"), "Metal2": rule("Mn.a"), "Metal3": rule("Mn.a")}
+LEF_FOLDER = Path(__file__).resolve().parents[1] / "lef"
+
+
+def narrow_rectangles(text: str) -> list[str]:
+    """Every RECT of a LEF narrower than its layer's minimum width in x or y."""
+    found = []
+    layer = None
+    rectangles = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            if layer not in MINIMUM:
+                raise ValueError(f"RECT on layer {layer}, which has no width rule: '{line.strip()}'")
+            if len(words) != 6 or words[-1] != ";":
+                raise ValueError(f"not a RECT of four numbers: '{line.strip()}'")
+            left, bottom, right, top = (float(word) for word in words[1:5])
+            rectangles += 1
+            if min(right - left, top - bottom) < MINIMUM[layer] - 1e-9:
+                found.append(f"{layer} {line.strip()}")
+    if not rectangles:
+        raise ValueError("the LEF holds no RECT")
+    return found
+
+
+@pytest.mark.parametrize("lef", sorted(LEF_FOLDER.glob("*.lef")), ids=lambda path: path.stem)
+def test_committed_lef_has_no_rectangle_below_the_metal_rule(lef):
+    assert narrow_rectangles(lef.read_text()) == []
+
+
+def test_every_cell_has_a_committed_lef():
+    assert sorted(path.stem for path in LEF_FOLDER.glob("*.lef")) == ["ls_wm_lh12", "ls_wm_lh33", "stack_lh12",
+                                                                         "stack_lh33"]
+
+
+@pytest.mark.parametrize("rectangle_line, narrow", [
+    ("RECT 0 0 0.2 1 ;", False), ("RECT 0 0 0.199 1 ;", True),
+    ("RECT 0 0 1 0.2 ;", False), ("RECT 0 0 1 0.199 ;", True),
+])
+def test_narrow_rectangle_is_found_in_x_and_y(rectangle_line, narrow):
+    found = narrow_rectangles(f"  OBS\n    LAYER Metal2 ;\n      {rectangle_line}\n  END\n")
+    assert bool(found) is narrow
+
+
+@pytest.mark.parametrize("text, message", [
+    ("  OBS\n    LAYER Metal9 ;\n      RECT 0 0 1 1 ;\n", "no width rule"),
+    ("  OBS\n      RECT 0 0 1 1 ;\n", "no width rule"),
+    ("  OBS\n    LAYER Metal1 ;\n      RECT 0 0 1 ;\n", "not a RECT of four numbers"),
+    ("  OBS\n    LAYER Metal1 ;\n      RECT 0 0 1 one ;\n", "could not convert"),
+    ("  OBS\n    LAYER Metal1 ;\n  END\n", "holds no RECT"),
+], ids=["unknown_layer", "no_layer", "three_numbers", "word", "empty"])
+def test_garbled_lef_fails_the_rectangle_reader(text, message):
+    with pytest.raises(ValueError, match=message):
+        narrow_rectangles(text)
+
+
+def assert_lef_holds_the_metal(lef: Path, gds: Path):
+    found = sections(lef)
+    layers = gds_regions(gds)
+    for name, number in LAYER_NUMBERS.items():
+        drawing = layers[(number, 0)]
+        pins = lef_region([item for (owner, layer), shapes in found.items() if layer == name and owner != "OBS"
+                           for item in shapes])
+        obstructions = lef_region(found.get(("OBS", name), []))
+        assert (drawing ^ (pins + obstructions)).is_empty(), name
+        assert (pins & obstructions).is_empty(), name
+        assert (layers[(number, 2)] - pins).is_empty(), name
+    assert narrow_rectangles(lef.read_text()) == []
+
+
+@pytest.mark.parametrize("port, left, right, overhang", [
+    ("Y", 0.615, 0.825, None), ("Y", 0.62, 0.83, None), ("Y", 0.61, 0.82, None),
+    ("A", 0.135, 0.345, (0.14, 2.605, 0.34, 3.0)),
+], ids=["both_sides", "right_side", "left_side", "pin_with_overhang"])
+def test_wire_wider_than_its_pin_joins_the_pin(tmp_path, port, left, right, overhang):
+    # a Metal2 wire 0.21 um wide along a 0.20 um pin, with square ends past the pin
+    library, cell = build_slice()
+    rectangle(cell, 10, 0, (left, 0.895), (right, 2.605))
+    lef = make_lef(tmp_path, library)
+    assert_lef_holds_the_metal(lef, tmp_path / f"{CELL}.gds")
+    found = sections(lef)
+    assert (lef_region(found[(port, "Metal2")]) ^ lef_region([(left, 0.895, right, 2.605)])).is_empty()
+    if overhang is None:
+        assert found[("OBS", "Metal2")] == [(0.14, 2.5, 0.34, 3.0)]
+    else:
+        assert found[("OBS", "Metal2")] == [overhang]
+
+
+@pytest.mark.parametrize("overhang, joins", [(0.2, False), (0.195, True)])
+def test_pin_overhang_below_the_metal_rule_joins_the_pin(tmp_path, overhang, joins):
+    library, cell = build_slice()
+    rectangle(cell, 10, 0, (0.62, 1.0 - overhang), (0.82, 1.0))
+    lef = make_lef(tmp_path, library)
+    assert_lef_holds_the_metal(lef, tmp_path / f"{CELL}.gds")
+    stub = lef_region([(0.62, 1.0 - overhang, 0.82, 1.0)])
+    assert (stub - lef_region(sections(lef)[("Y", "Metal2")])).is_empty() is joins
+
+
+def test_thin_slab_of_a_step_is_covered_by_wide_rectangles(tmp_path):
+    # a Metal1 bar with a contact landing 15 nm below its middle, so a horizontal cut leaves a slab 15 nm tall
+    library, cell = build_slice()
+    rectangle(cell, 8, 0, (0.1, 4.015), (0.9, 4.3))
+    rectangle(cell, 8, 0, (0.4, 4.0), (0.56, 4.3))
+    lef = make_lef(tmp_path, library)
+    assert_lef_holds_the_metal(lef, tmp_path / f"{CELL}.gds")
+
+
+@pytest.mark.parametrize("width, fails", [(0.16, False), (0.155, True)])
+def test_lone_metal_below_the_rule_fails(tmp_path, width, fails):
+    library, cell = build_slice()
+    rectangle(cell, 8, 0, (0.3, 4.0), (0.3 + width, 4.6))
+    gds = write(library, tmp_path)
+    if fails:
+        expect_error(gds, r"Metal1 obstruction in slice at \(0.3, 4\) is narrower than 0.16 um")
+    else:
+        write_lef(gds, CELL, tmp_path / "out.lef")
+        assert_lef_holds_the_metal(tmp_path / "out.lef", gds)
+
+
+@pytest.mark.parametrize("first, second", [("A", "Y"), ("Y", "A")])
+def test_narrow_metal_between_two_pins_fails(tmp_path, first, second):
+    library, cell = build_slice()
+    positions = {"A": (0.24, 1.5), "Y": (0.72, 1.5)}
+    labels = {**LABELS, first: (METAL2, positions[first]), second: (METAL2, positions[second])}
+    library, cell = build_slice(labels=labels)
+    rectangle(cell, 10, 0, (0.34, 1.0), (0.62, 1.1))
+    expect_error(write(library, tmp_path), r"Metal2 of slice at \(0.34, 1\) touches the pins of A and Y")
+
+
+@pytest.mark.parametrize("width, fails", [(0.2, False), (0.19, True)])
+def test_pin_stub_below_the_metal_rule_fails(tmp_path, width, fails):
+    library, cell = build_slice()
+    pin(cell, METAL3, (0.1, 6.5), (0.1 + width, 6.9))
+    gds = write(library, tmp_path)
+    if fails:
+        expect_error(gds, r"Metal3 of slice at \(0.1, 6.5\) is narrower than 0.2 um")
+    else:
+        write_lef(gds, CELL, tmp_path / "out.lef")
+        assert_lef_holds_the_metal(tmp_path / "out.lef", gds)

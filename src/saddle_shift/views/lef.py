@@ -2,19 +2,23 @@
 
 We take the size from the prBoundary box, and each port from the pin-layer shapes that
 carry its label on the matching text layer. Every other Metal1, Metal2 and Metal3 area
-goes into OBS, so the router sees the whole slice. Shapes are merged with a klayout.db
-Region and written as rectangles in a fixed order, so the same GDS gives the same bytes.
+goes into OBS, so the router sees the whole slice. Metal beside a pin that is too narrow
+to stand as an obstruction of its own joins the pin, and every shape is written as
+rectangles no narrower than its layer's minimum width, in a fixed order, so the same GDS
+gives the same bytes.
 """
 
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 from saddle_shift.cells import circuit
 from saddle_shift.draw import layers
 from saddle_shift.grid import TOLERANCE
 from saddle_shift.kit import SetupError
+from saddle_shift.rules.sg13g2 import rule
 
 DBU = 0.001
 
@@ -25,12 +29,17 @@ class Metal:
     drawing: tuple[int, int]
     pin: tuple[int, int]
     text: tuple[int, int]
+    minimum: int
 
 
 METALS = tuple(
-    Metal(name, drawing, layers.PIN[drawing], layers.TEXT[drawing])
-    for name, drawing in (("Metal1", layers.METAL1), ("Metal2", layers.METAL2), ("Metal3", layers.METAL3))
+    Metal(name, drawing, layers.PIN[drawing], layers.TEXT[drawing], round(rule(width) / DBU))
+    for name, drawing, width in (("Metal1", layers.METAL1, "M1.a"), ("Metal2", layers.METAL2, "Mn.a"),
+                                 ("Metal3", layers.METAL3, "Mn.a"))
 )
+
+# narrow metal is taken by a pin in steps, and a layout that needs more of them is refused
+PIN_GROWTH_STEPS = 20
 
 BOUNDARY = layers.PR_BOUNDARY
 BOUNDARY_NAME = f"{layers.KIT_NAMES[BOUNDARY]} ({layers.gds(BOUNDARY)})"
@@ -165,32 +174,195 @@ def pin_regions(layout: db.Layout, cell: db.Cell, cell_name: str,
     return found
 
 
-def obstructions(layout: db.Layout, cell: db.Cell, pins: dict[tuple[str, str], db.Region]) -> dict[str, db.Region]:
+def obstructions(layout: db.Layout, cell: db.Cell, cell_name: str,
+                 pins: dict[tuple[str, str], db.Region]) -> dict[str, db.Region]:
+    """Map each metal to its drawing outside the pins, after the pins have taken the metal beside them
+    that is too narrow to stand as an obstruction of its own.
+
+    A wire a little wider than the pin on it, or a via landing around a pin's end, would
+    otherwise leave strips beside the pin narrower than the metal rule. Such metal is on
+    the pin's own net, so the pin takes it, and where that leaves a part of the pin too
+    narrow, the pin also takes the least rectangle of metal around that part.
+    """
     found: dict[str, db.Region] = {}
     for metal in METALS:
-        covered = db.Region()
-        for (_, name), shapes in pins.items():
-            if name == metal.name:
-                covered += shapes
-        rest = region(layout, cell, metal.drawing) - covered
+        owned = {port: shapes for (port, name), shapes in pins.items() if name == metal.name}
+        drawing = region(layout, cell, metal.drawing)
+        where = f"{metal.name} of {cell_name}"
+        for _ in range(PIN_GROWTH_STEPS):
+            if not grow_pins(drawing, owned, metal.minimum, where):
+                break
+        else:
+            raise SetupError(f"{where}: the pins still take metal after {PIN_GROWTH_STEPS} steps")
+        pins.update({(port, metal.name): shapes for port, shapes in owned.items()})
+
+        rest = drawing.dup()
+        for shapes in owned.values():
+            rest -= shapes
         if not rest.is_empty():
             found[metal.name] = rest
     return found
 
 
-def geometry_lines(shapes: db.Region, indent: str) -> list[str]:
-    # Slab decomposition turns every Manhattan polygon into rectangles; only a slanted
-    # edge leaves a trapezoid, which is written as a POLYGON.
-    pieces = shapes.merged()
+def grow_pins(drawing: db.Region, owned: dict[str, db.Region], minimum: int, where: str) -> bool:
+    """One step of the pins taking narrow metal, in place; False once nothing is left to take."""
+    grown = False
+    rest = drawing.dup()
+    for shapes in owned.values():
+        rest -= shapes
+
+    # narrow metal beside a pin
+    for polygon in narrow_part(rest, minimum).each():
+        piece = db.Region(polygon)
+        owners = sorted(port for port, shapes in owned.items() if not piece.interacting(shapes).is_empty())
+        if len(owners) > 1:
+            raise SetupError(f"{where} at {point_text(polygon.bbox().p1)} touches the pins of {' and '.join(owners)}")
+        if owners:
+            owned[owners[0]] = (owned[owners[0]] + piece).merged()
+            grown = True
+
+    # narrow parts of a pin
+    for port in sorted(owned):
+        for polygon in narrow_part(owned[port], minimum).each():
+            taken = db.Region(widening(drawing, polygon, owned[port], minimum, where))
+            for other, shapes in owned.items():
+                if other != port and not (taken & shapes).is_empty():
+                    raise SetupError(f"{where} at {point_text(polygon.bbox().p1)} is too narrow to part the pins "
+                                     f"of {' and '.join(sorted((port, other)))}")
+            owned[port] = (owned[port] + taken).merged()
+            grown = True
+    return grown
+
+
+def widening(drawing: db.Region, narrow: db.Polygon, pin: db.Region, minimum: int, where: str) -> db.Box:
+    """The rectangle of metal at least minimum wide both ways over the first slab of narrow that adds least to pin."""
+    part = next(iter(narrow.decompose_trapezoids(db.Polygon.TD_htrapezoids))).bbox()
+    best = None
+    for polygon in drawing.merged().each():
+        if not polygon.is_rectilinear() or not polygon.bbox().contains(part.center()):
+            continue
+        xs, ys, inside = grid(polygon)
+        for left, bottom, right, top in wide_rectangles(xs, ys, inside, minimum):
+            room = db.Box(xs[left], ys[bottom], xs[right], ys[top])
+            if not room.contains(part.p1) or not room.contains(part.p2):
+                continue
+            x0, x1 = span(part.left, part.right, room.left, room.right, minimum)
+            y0, y1 = span(part.bottom, part.top, room.bottom, room.top, minimum)
+            box = db.Box(x0, y0, x1, y1)
+            added = (db.Region(box) - pin).area()
+            if best is None or added < best[0]:
+                best = (added, box)
+    if best is None:
+        raise SetupError(f"{where} at {point_text(part.p1)} is narrower than {microns(minimum)} um")
+    return best[1]
+
+
+def span(low: int, high: int, room_low: int, room_high: int, minimum: int) -> tuple[int, int]:
+    """A range over low to high at least minimum long, kept inside the room."""
+    length = max(high - low, minimum)
+    start = min(max(low - (length - (high - low)) // 2, room_low), room_high - length)
+    return start, start + length
+
+
+# rectangles no narrower than the metal rule
+def grid(polygon: db.Polygon) -> tuple[list[int], list[int], np.ndarray]:
+    """The polygon's own x and y coordinates, and which cells between them lie inside it."""
+    boxes = [piece.bbox() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+    xs = sorted({x for box in boxes for x in (box.left, box.right)})
+    ys = sorted({y for box in boxes for y in (box.bottom, box.top)})
+    inside = np.zeros((len(xs) - 1, len(ys) - 1), dtype=bool)
+    for box in boxes:
+        inside[xs.index(box.left):xs.index(box.right), ys.index(box.bottom):ys.index(box.top)] = True
+    return xs, ys, inside
+
+
+def runs(flags: np.ndarray) -> list[tuple[int, int]]:
+    padded = np.concatenate(([False], flags, [False]))
+    changes = np.flatnonzero(padded[1:] != padded[:-1])
+    return list(zip(changes[0::2].tolist(), changes[1::2].tolist()))
+
+
+def wide_rectangles(xs, ys, inside, minimum: int) -> list[tuple[int, int, int, int]]:
+    """Cell ranges of every rectangle inside the polygon that cannot grow and is at least minimum both ways."""
+    found = []
+    columns = inside.shape[0]
+    for left in range(columns):
+        run = np.ones(inside.shape[1], dtype=bool)
+        for right in range(left + 1, columns + 1):
+            run &= inside[right - 1]
+            if not run.any():
+                break
+            if xs[right] - xs[left] < minimum:
+                continue
+            for bottom, top in runs(run):
+                if ys[top] - ys[bottom] < minimum:
+                    continue
+                if left > 0 and inside[left - 1, bottom:top].all():
+                    continue
+                if right < columns and inside[right, bottom:top].all():
+                    continue
+                found.append((left, bottom, right, top))
+    return found
+
+
+def narrow_part(shapes: db.Region, minimum: int) -> db.Region:
+    """The part of the Manhattan shapes that no rectangle of the minimum width inside them reaches."""
+    found = db.Region()
+    for polygon in shapes.merged().each():
+        if not polygon.is_rectilinear():
+            continue
+        xs, ys, inside = grid(polygon)
+        left_over = inside.copy()
+        for left, bottom, right, top in wide_rectangles(xs, ys, inside, minimum):
+            left_over[left:right, bottom:top] = False
+        for column, row in zip(*np.nonzero(left_over)):
+            found.insert(db.Box(xs[column], ys[row], xs[column + 1], ys[row + 1]))
+    return found.merged()
+
+
+def cover(polygon: db.Polygon, minimum: int, where: str) -> list[db.Box]:
+    """Rectangles at least minimum wide both ways whose union is the polygon.
+
+    We keep the slabs of a horizontal cut that are wide enough and cover the thin ones with
+    the largest rectangles that fit, which may overlap the slabs beside them.
+    """
+    xs, ys, inside = grid(polygon)
+    found = []
+    needed = np.zeros_like(inside)
+    for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        box = piece.bbox()
+        if min(box.width(), box.height()) >= minimum:
+            found.append(box)
+        else:
+            needed[xs.index(box.left):xs.index(box.right), ys.index(box.bottom):ys.index(box.top)] = True
+
+    areas = np.outer(np.diff(xs), np.diff(ys))
+    candidates = wide_rectangles(xs, ys, inside, minimum)
+    while needed.any():
+        gains = [int(areas[left:right, bottom:top][needed[left:right, bottom:top]].sum())
+                 for left, bottom, right, top in candidates]
+        best = max(range(len(candidates)), key=lambda index: gains[index], default=None)
+        if best is None or gains[best] == 0:
+            column, row = (int(index[0]) for index in np.nonzero(needed))
+            corner = point_text(db.Point(xs[column], ys[row]))
+            raise SetupError(f"{where} at {corner} is narrower than {microns(minimum)} um")
+        left, bottom, right, top = candidates[best]
+        needed[left:right, bottom:top] = False
+        found.append(db.Box(xs[left], ys[bottom], xs[right], ys[top]))
+    return found
+
+
+def geometry_lines(shapes: db.Region, minimum: int, where: str, indent: str) -> list[str]:
+    # A slanted polygon is written whole as a POLYGON, since rectangles cannot hold it.
     rectangles = []
     polygons = []
-    for polygon in pieces.each():
-        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            if piece.is_box():
-                box = piece.bbox()
-                rectangles.append((box.bottom, box.left, box.top, box.right))
-            else:
-                polygons.append(tuple((point.x, point.y) for point in piece.each_point()))
+    for polygon in shapes.merged().each():
+        if polygon.is_rectilinear():
+            rectangles += [(box.bottom, box.left, box.top, box.right) for box in cover(polygon, minimum, where)]
+        elif polygon.holes():
+            raise SetupError(f"{where} at {point_text(polygon.bbox().p1)} is slanted and has a hole")
+        else:
+            polygons.append(tuple((point.x, point.y) for point in polygon.each_point_hull()))
 
     lines = []
     for bottom, left, top, right in sorted(set(rectangles)):
@@ -209,7 +381,7 @@ def write_lef(gds_path: Path, cell: str, lef_path: Path, ports=None) -> None:
     layout, top = load(gds_path, cell)
     box = boundary_box(layout, top, cell)
     pins = pin_regions(layout, top, cell, ports)
-    blocked = obstructions(layout, top, pins)
+    blocked = obstructions(layout, top, cell, pins)
 
     lines = [
         f"# generated by saddle-shift views.lef from {gds_path.name}",
@@ -237,7 +409,7 @@ def write_lef(gds_path: Path, cell: str, lef_path: Path, ports=None) -> None:
             if shapes is None:
                 continue
             lines.append(f"      LAYER {metal.name} ;")
-            lines += geometry_lines(shapes, "        ")
+            lines += geometry_lines(shapes, metal.minimum, f"{metal.name} of pin {port.name} in {cell}", "        ")
         lines += ["    END", f"  END {port.name}"]
 
     if blocked:
@@ -245,7 +417,8 @@ def write_lef(gds_path: Path, cell: str, lef_path: Path, ports=None) -> None:
         for metal in METALS:
             if metal.name in blocked:
                 lines.append(f"    LAYER {metal.name} ;")
-                lines += geometry_lines(blocked[metal.name], "      ")
+                lines += geometry_lines(blocked[metal.name], metal.minimum, f"{metal.name} obstruction in {cell}",
+                                        "      ")
         lines.append("  END")
 
     lines += [f"END {cell}", "", "END LIBRARY", ""]
