@@ -215,11 +215,22 @@ def test_settled_bench_fails_when_the_period_is_too_short_for_the_first_edge(sch
 
 # leakage bench
 
-def test_leak_bench_biases_the_devices_at_the_cell_levels(schematic_netlist, tmp_path):
-    vddh = {corner["name"]: corner["vdd"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    for corner in ("tt", "ss_cold"):
-        result = run("ls_wm_lh33_leak.sp", corner, schematic_netlist, tmp_path=tmp_path)
-        assert result.returncode == 0, result.stderr
-        figures = measures(result.stdout)
-        assert figures["n2_level"] < vddh[corner]
-        assert 0.5 < (figures["mn2_off"] + figures["pmos_off"]) / figures["cell_off"] < 3
+# MN2, MP2 and MP5 carry nearly all of the cell's VDDH current with A low, so their sum must
+# match the cell to within a few percent, which a factor of 2 in either source does not.
+LEAK_AGREE = 0.02
+
+
+@pytest.mark.parametrize("corner", [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]])
+def test_leak_bench_biases_the_devices_at_the_cell_levels(schematic_netlist, tmp_path, corner):
+    vddh = {item["name"]: item["vdd"] for item in tomllib.loads(LIMITS.read_text())["corner"]}
+    result = run("ls_wm_lh33_leak.sp", corner, schematic_netlist, tmp_path=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = measures(result.stdout)
+    assert figures["n2_level"] < vddh[corner]
+    assert figures["mn2_off"] + figures["pmos_off"] == pytest.approx(figures["cell_off"], rel=LEAK_AGREE)
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.0, True), (1.019, True), (1.021, False), (0.979, False), (2.0, False),
+                                            (0.5, False)])
+def test_leak_agreement_catches_a_factor_past_its_bound(factor, agrees):
+    assert (1.0 == pytest.approx(factor, rel=LEAK_AGREE)) is agrees
