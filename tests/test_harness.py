@@ -181,6 +181,47 @@ def test_edge_energy_less_load(rising):
     assert found["capacitance"] == pytest.approx(0.003, rel=1e-6)
 
 
+# settled by energy: Y at its rail, and the last tenth of the window adding at most 2% of the edge's energy
+TAIL_BLOCK_NS = [9.3, 9.4, 9.6, 9.7]
+EARLIER_BLOCK_NS = [8.3, 8.4, 8.6, 8.7]
+LEAKAGE = {"low": {"low": 0.0, "high": 5e6, "input": 0.0, "total": 5e6},
+           "high": {"low": 0.0, "high": 2e6, "input": 0.0, "total": 2e6}}
+
+
+def edge_with_late_current(rising: bool, supply: str, share: float, block_ns=TAIL_BLOCK_NS, leak=NO_LEAKAGE) -> dict:
+    """The synthetic edge, plus a pulse of current from one supply that brings share of the edge's energy."""
+    waves = synthetic_edge(rising)
+    volts = {"low": CORNER.vddl, "high": CORNER.vddh}
+    early = CORNER.vddh * (1e-14 + (LOADS_PF[2] * 1e-12 * CORNER.vddh if rising else 0.0))
+    late = share / (1 - share) * early
+    block = np.interp(waves["time"], np.array(block_ns) * 1e-9, [0, 1, 1, 0]) / 0.3e-9
+    waves[supply] = waves[supply] - late / volts[supply] * block
+
+    # leakage that steps from the state before the edge to the one after at the input's mid point
+    before, after = ("low", "high") if rising else ("high", "low")
+    for name in ("low", "high"):
+        power = np.interp(waves["time"], [0.125e-9, 0.175e-9], [leak[before][name], leak[after][name]]) * 1e-12
+        waves[name] = waves[name] - power / volts[name]
+    return waves
+
+
+@pytest.mark.parametrize("leak", [NO_LEAKAGE, LEAKAGE], ids=["no_leakage", "leakage"])
+@pytest.mark.parametrize("supply", ["low", "high"])
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("share, settled", [(0.0199, True), (0.0201, False)])
+def test_current_in_the_last_tenth_decides_settled(rising, supply, share, settled, leak):
+    waves = edge_with_late_current(rising, supply, share, leak=leak)
+    assert abs(waves["y"][-1] - (CORNER.vddh if rising else 0.0)) < 1e-9
+    found = harness.edge(TARGET, CORNER, waves, LOADS_PF[2], rising, leak)
+    assert bool(found["settled"]) is settled
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_current_before_the_last_tenth_leaves_the_edge_settled(rising):
+    waves = edge_with_late_current(rising, "high", 0.2, block_ns=EARLIER_BLOCK_NS)
+    assert bool(harness.edge(TARGET, CORNER, waves, LOADS_PF[2], rising, NO_LEAKAGE)["settled"]) is True
+
+
 def test_tables_unsettled_edge(tmp_path):
     for load in range(len(LOADS_PF)):
         for rising in (True, False):
