@@ -162,7 +162,7 @@ def test_pins_in_order_with_direction_and_use(tmp_path):
 
 def test_pin_rectangles(tmp_path):
     found = sections(make_lef(tmp_path))
-    assert found[("A", "Metal2")] == [(0.14, 1.0, 0.34, 2.5)]
+    assert found[("A", "Metal2")] == [(0.14, 1.0, 0.34, 3.0)]
     assert found[("Y", "Metal2")] == [(0.62, 1.0, 0.82, 2.5)]
     assert found[("VDDL", "Metal1")] == [(0.0, 3.0, 0.96, 3.3)]
     assert found[("VDDH", "Metal3")] == [(0.0, 6.0, 0.96, 6.5)]
@@ -170,10 +170,10 @@ def test_pin_rectangles(tmp_path):
     assert {owner for owner, _ in found} == {"A", "Y", "VDDL", "VDDH", "VSS", "OBS"}
 
 
-def test_obstructions_hold_inner_wire_and_pin_overhang(tmp_path):
+def test_obstructions_hold_inner_wire_and_the_pin_holds_its_overhang(tmp_path):
     found = sections(make_lef(tmp_path))
     assert found[("OBS", "Metal1")] == [(0.3, 0.8, 0.6, 1.2)]
-    assert found[("OBS", "Metal2")] == [(0.14, 2.5, 0.34, 3.0)]
+    assert ("OBS", "Metal2") not in found
     assert ("OBS", "Metal3") not in found
 
 
@@ -194,7 +194,7 @@ def test_every_metal_shape_is_under_pin_or_obs(tmp_path):
         assert (drawing - (pins + obstructions)).is_empty(), name
         assert ((pins + obstructions) - drawing).is_empty(), name
         assert (pins & obstructions).is_empty(), name
-        assert (pins ^ layers[(number, 2)]).is_empty(), name
+        assert (pins ^ drawing.merged().interacting(layers[(number, 2)])).is_empty(), name
 
 
 def test_same_gds_gives_same_bytes(tmp_path):
@@ -222,7 +222,7 @@ def test_label_on_pin_edge_is_accepted(tmp_path):
     labels = dict(LABELS)
     labels["A"] = (METAL2, (0.34, 1.5))
     library, _ = build_slice(labels=labels)
-    assert sections(make_lef(tmp_path, library))[("A", "Metal2")] == [(0.14, 1.0, 0.34, 2.5)]
+    assert sections(make_lef(tmp_path, library))[("A", "Metal2")] == [(0.14, 1.0, 0.34, 3.0)]
 
 
 def test_l_shaped_pin_is_split_into_rectangles(tmp_path):
@@ -440,32 +440,30 @@ def assert_lef_holds_the_metal(lef: Path, gds: Path):
     assert narrow_rectangles(lef.read_text()) == []
 
 
-@pytest.mark.parametrize("port, left, right, overhang", [
-    ("Y", 0.615, 0.825, None), ("Y", 0.62, 0.83, None), ("Y", 0.61, 0.82, None),
-    ("A", 0.135, 0.345, (0.14, 2.605, 0.34, 3.0)),
+@pytest.mark.parametrize("port, left, right, drawn", [
+    ("Y", 0.615, 0.825, (0.62, 1.0, 0.82, 2.5)), ("Y", 0.62, 0.83, (0.62, 1.0, 0.82, 2.5)),
+    ("Y", 0.61, 0.82, (0.62, 1.0, 0.82, 2.5)), ("A", 0.135, 0.345, (0.14, 1.0, 0.34, 3.0)),
 ], ids=["both_sides", "right_side", "left_side", "pin_with_overhang"])
-def test_wire_wider_than_its_pin_joins_the_pin(tmp_path, port, left, right, overhang):
+def test_wire_wider_than_its_pin_joins_the_pin(tmp_path, port, left, right, drawn):
     # a Metal2 wire 0.21 um wide along a 0.20 um pin, with square ends past the pin
     library, cell = build_slice()
     rectangle(cell, 10, 0, (left, 0.895), (right, 2.605))
     lef = make_lef(tmp_path, library)
     assert_lef_holds_the_metal(lef, tmp_path / f"{CELL}.gds")
     found = sections(lef)
-    assert (lef_region(found[(port, "Metal2")]) ^ lef_region([(left, 0.895, right, 2.605)])).is_empty()
-    if overhang is None:
-        assert found[("OBS", "Metal2")] == [(0.14, 2.5, 0.34, 3.0)]
-    else:
-        assert found[("OBS", "Metal2")] == [overhang]
+    expected = lef_region([(left, 0.895, right, 2.605), drawn])
+    assert (lef_region(found[(port, "Metal2")]) ^ expected).is_empty()
+    assert ("OBS", "Metal2") not in found
 
 
-@pytest.mark.parametrize("overhang, joins", [(0.2, False), (0.195, True)])
-def test_pin_overhang_below_the_metal_rule_joins_the_pin(tmp_path, overhang, joins):
+@pytest.mark.parametrize("overhang", [0.195, 0.2, 0.5])
+def test_pin_overhang_joins_the_pin(tmp_path, overhang):
     library, cell = build_slice()
     rectangle(cell, 10, 0, (0.62, 1.0 - overhang), (0.82, 1.0))
     lef = make_lef(tmp_path, library)
     assert_lef_holds_the_metal(lef, tmp_path / f"{CELL}.gds")
     stub = lef_region([(0.62, 1.0 - overhang, 0.82, 1.0)])
-    assert (stub - lef_region(sections(lef)[("Y", "Metal2")])).is_empty() is joins
+    assert (stub - lef_region(sections(lef)[("Y", "Metal2")])).is_empty()
 
 
 def test_thin_slab_of_a_step_is_covered_by_wide_rectangles(tmp_path):
@@ -490,13 +488,13 @@ def test_lone_metal_below_the_rule_fails(tmp_path, width, fails):
 
 
 @pytest.mark.parametrize("first, second", [("A", "Y"), ("Y", "A")])
-def test_narrow_metal_between_two_pins_fails(tmp_path, first, second):
+def test_metal_joining_two_pins_fails(tmp_path, first, second):
     library, cell = build_slice()
     positions = {"A": (0.24, 1.5), "Y": (0.72, 1.5)}
     labels = {**LABELS, first: (METAL2, positions[first]), second: (METAL2, positions[second])}
     library, cell = build_slice(labels=labels)
     rectangle(cell, 10, 0, (0.34, 1.0), (0.62, 1.1))
-    expect_error(write(library, tmp_path), r"Metal2 of slice at \(0.34, 1\) touches the pins of A and Y")
+    expect_error(write(library, tmp_path), r"Metal2 of slice at \(0.14, 1\) joins the pins of A and Y")
 
 
 @pytest.mark.parametrize("width, fails", [(0.2, False), (0.19, True)])
@@ -505,7 +503,7 @@ def test_pin_stub_below_the_metal_rule_fails(tmp_path, width, fails):
     pin(cell, METAL3, (0.1, 6.5), (0.1 + width, 6.9))
     gds = write(library, tmp_path)
     if fails:
-        expect_error(gds, r"Metal3 of slice at \(0.1, 6.5\) is narrower than 0.2 um")
+        expect_error(gds, r"Metal3 of pin VDDH in slice at \(0.1, 6.5\) is narrower than 0.2 um")
     else:
         write_lef(gds, CELL, tmp_path / "out.lef")
         assert_lef_holds_the_metal(tmp_path / "out.lef", gds)

@@ -270,8 +270,8 @@ def edge(target: Target, corner: Corner, waves: dict, load_pf: float, rising: bo
     tail = sum(-volts * measure.integral(time, waves[name], start=stop - 0.1 * (stop - start))
                - leak[after][name] * 1e-12 * 0.1 * (stop - start)
                for name, volts in (("low", corner.vddl), ("high", corner.vddh)))
-    whole = abs(energy["low"]) + abs(energy["high"]) + load_energy
-    settled = abs(tail) <= SETTLED_SHARE * whole
+    whole = abs(energy["low"]) + abs(energy["high"]) + (load_energy if rising else 0.0)
+    settled = bool(abs(tail) <= SETTLED_SHARE * whole)
     charge = -measure.integral(time, waves["input"])
     return {"delay": (arrive - start) * 1e9, "transition": slew * 1e9, "settled": settled,
             "energy": {name: value * 1e12 for name, value in energy.items()},

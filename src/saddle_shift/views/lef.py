@@ -2,10 +2,9 @@
 
 We take the size from the prBoundary box, and each port from the pin-layer shapes that
 carry its label on the matching text layer. Every other Metal1, Metal2 and Metal3 area
-goes into OBS, so the router sees the whole slice. Metal beside a pin that is too narrow
-to stand as an obstruction of its own joins the pin, and every shape is written as
-rectangles no narrower than its layer's minimum width, in a fixed order, so the same GDS
-gives the same bytes.
+goes into OBS, so the router sees the whole slice. A pin holds the whole drawn shape
+under its pin-layer shape, and every shape is written as rectangles no narrower than its
+layer's minimum width, in a fixed order, so the same GDS gives the same bytes.
 """
 
 from dataclasses import dataclass
@@ -37,9 +36,6 @@ METALS = tuple(
     for name, drawing, width in (("Metal1", layers.METAL1, "M1.a"), ("Metal2", layers.METAL2, "Mn.a"),
                                  ("Metal3", layers.METAL3, "Mn.a"))
 )
-
-# narrow metal is taken by a pin in steps, and a layout that needs more of them is refused
-PIN_GROWTH_STEPS = 20
 
 BOUNDARY = layers.PR_BOUNDARY
 BOUNDARY_NAME = f"{layers.KIT_NAMES[BOUNDARY]} ({layers.gds(BOUNDARY)})"
@@ -176,92 +172,33 @@ def pin_regions(layout: db.Layout, cell: db.Cell, cell_name: str,
 
 def obstructions(layout: db.Layout, cell: db.Cell, cell_name: str,
                  pins: dict[tuple[str, str], db.Region]) -> dict[str, db.Region]:
-    """Map each metal to its drawing outside the pins, after the pins have taken the metal beside them
-    that is too narrow to stand as an obstruction of its own.
+    """Map each metal to its drawing outside the pins, once each pin holds the whole drawn shapes under it.
 
-    A wire a little wider than the pin on it, or a via landing around a pin's end, would
-    otherwise leave strips beside the pin narrower than the metal rule. Such metal is on
-    the pin's own net, so the pin takes it, and where that leaves a part of the pin too
-    narrow, the pin also takes the least rectangle of metal around that part.
+    A pin-layer shape often covers only part of its wire or via landing, and an obstruction
+    cut around it would leave strips narrower than the metal rule. The rest of such a shape
+    is on the pin's own net, so the pin takes it.
     """
     found: dict[str, db.Region] = {}
     for metal in METALS:
-        owned = {port: shapes for (port, name), shapes in pins.items() if name == metal.name}
-        drawing = region(layout, cell, metal.drawing)
-        where = f"{metal.name} of {cell_name}"
-        for _ in range(PIN_GROWTH_STEPS):
-            if not grow_pins(drawing, owned, metal.minimum, where):
-                break
-        else:
-            raise SetupError(f"{where}: the pins still take metal after {PIN_GROWTH_STEPS} steps")
-        pins.update({(port, metal.name): shapes for port, shapes in owned.items()})
+        drawing = region(layout, cell, metal.drawing).merged()
+        ports = sorted(port for port, name in pins if name == metal.name)
+        for port in ports:
+            pins[(port, metal.name)] = drawing.interacting(pins[(port, metal.name)])
+
+        # one drawn shape under the pins of two ports shorts them
+        for index, first in enumerate(ports):
+            for second in ports[index + 1:]:
+                shared = pins[(first, metal.name)] & pins[(second, metal.name)]
+                if not shared.is_empty():
+                    raise SetupError(f"{metal.name} of {cell_name} at {point_text(shared.bbox().p1)} joins "
+                                     f"the pins of {first} and {second}")
 
         rest = drawing.dup()
-        for shapes in owned.values():
-            rest -= shapes
+        for port in ports:
+            rest -= pins[(port, metal.name)]
         if not rest.is_empty():
             found[metal.name] = rest
     return found
-
-
-def grow_pins(drawing: db.Region, owned: dict[str, db.Region], minimum: int, where: str) -> bool:
-    """One step of the pins taking narrow metal, in place; False once nothing is left to take."""
-    grown = False
-    rest = drawing.dup()
-    for shapes in owned.values():
-        rest -= shapes
-
-    # narrow metal beside a pin
-    for polygon in narrow_part(rest, minimum).each():
-        piece = db.Region(polygon)
-        owners = sorted(port for port, shapes in owned.items() if not piece.interacting(shapes).is_empty())
-        if len(owners) > 1:
-            raise SetupError(f"{where} at {point_text(polygon.bbox().p1)} touches the pins of {' and '.join(owners)}")
-        if owners:
-            owned[owners[0]] = (owned[owners[0]] + piece).merged()
-            grown = True
-
-    # narrow parts of a pin
-    for port in sorted(owned):
-        for polygon in narrow_part(owned[port], minimum).each():
-            taken = db.Region(widening(drawing, polygon, owned[port], minimum, where))
-            for other, shapes in owned.items():
-                if other != port and not (taken & shapes).is_empty():
-                    raise SetupError(f"{where} at {point_text(polygon.bbox().p1)} is too narrow to part the pins "
-                                     f"of {' and '.join(sorted((port, other)))}")
-            owned[port] = (owned[port] + taken).merged()
-            grown = True
-    return grown
-
-
-def widening(drawing: db.Region, narrow: db.Polygon, pin: db.Region, minimum: int, where: str) -> db.Box:
-    """The rectangle of metal at least minimum wide both ways over the first slab of narrow that adds least to pin."""
-    part = next(iter(narrow.decompose_trapezoids(db.Polygon.TD_htrapezoids))).bbox()
-    best = None
-    for polygon in drawing.merged().each():
-        if not polygon.is_rectilinear() or not polygon.bbox().contains(part.center()):
-            continue
-        xs, ys, inside = grid(polygon)
-        for left, bottom, right, top in wide_rectangles(xs, ys, inside, minimum):
-            room = db.Box(xs[left], ys[bottom], xs[right], ys[top])
-            if not room.contains(part.p1) or not room.contains(part.p2):
-                continue
-            x0, x1 = span(part.left, part.right, room.left, room.right, minimum)
-            y0, y1 = span(part.bottom, part.top, room.bottom, room.top, minimum)
-            box = db.Box(x0, y0, x1, y1)
-            added = (db.Region(box) - pin).area()
-            if best is None or added < best[0]:
-                best = (added, box)
-    if best is None:
-        raise SetupError(f"{where} at {point_text(part.p1)} is narrower than {microns(minimum)} um")
-    return best[1]
-
-
-def span(low: int, high: int, room_low: int, room_high: int, minimum: int) -> tuple[int, int]:
-    """A range over low to high at least minimum long, kept inside the room."""
-    length = max(high - low, minimum)
-    start = min(max(low - (length - (high - low)) // 2, room_low), room_high - length)
-    return start, start + length
 
 
 # rectangles no narrower than the metal rule
@@ -303,21 +240,6 @@ def wide_rectangles(xs, ys, inside, minimum: int) -> list[tuple[int, int, int, i
                     continue
                 found.append((left, bottom, right, top))
     return found
-
-
-def narrow_part(shapes: db.Region, minimum: int) -> db.Region:
-    """The part of the Manhattan shapes that no rectangle of the minimum width inside them reaches."""
-    found = db.Region()
-    for polygon in shapes.merged().each():
-        if not polygon.is_rectilinear():
-            continue
-        xs, ys, inside = grid(polygon)
-        left_over = inside.copy()
-        for left, bottom, right, top in wide_rectangles(xs, ys, inside, minimum):
-            left_over[left:right, bottom:top] = False
-        for column, row in zip(*np.nonzero(left_over)):
-            found.insert(db.Box(xs[column], ys[row], xs[column + 1], ys[row + 1]))
-    return found.merged()
 
 
 def cover(polygon: db.Polygon, minimum: int, where: str) -> list[db.Box]:
