@@ -8,8 +8,8 @@ medium for a guard or an error path that is missing, and low for a clarity or ti
 
 The ids R1 to R24 are those of the design review of the plan, P1 to P3 the cases of its second reading,
 F1 to F19 the findings on the first cell and its commands, T1 to T9 the findings on the second cell,
-the template check and the layout faults, and C1 to C9 the findings on the characterisation, the Liberty
-and Verilog views and the function fault.
+the template check and the layout faults, C1 to C9 the findings on the characterisation, the Liberty
+and Verilog views and the function fault, and V1 to V23 the findings of the review of the landed work.
 
 Plan
 ----
@@ -327,8 +327,10 @@ First cell and commands
      - The specification put the cell ahead of the template and corners, repeated numbers and did not
        say on which layout each figure was measured.
      - low
-     - Template and corners come first, each number is given once, and each figure names its layout.
-     - ``tests/test_template.py::test_specification_table_is_the_generated_one``
+     - Template and corners come first, each number is given once, and each figure names the command
+       and commit that made it (V12).
+     - ``tests/test_template.py::test_specification_table_is_the_generated_one`` holds the template
+       table to the code. No test checks that a figure names its run.
 
 Second cell, template check and layout faults
 ---------------------------------------------
@@ -474,3 +476,195 @@ Second cell, template check and layout faults
      - low
      - No fix. The arcs group allows a factor of 1.35, and the cause of the difference was not looked into.
      - The energy items of the arcs group
+
+Review of the landed cells, views and commands
+----------------------------------------------
+
+A review of commit 238b6c3 tried the commands as a new user would, read the documents against their runs
+and drew ten mutants at random. Its findings on function at the corners without Liberty and on the
+locked corners are R22 to R24 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - V1
+     - The specification gave ls_wm_lh12 a lowest VDDL at tt only. A bench that only takes Y's highest
+       and lowest value would pass a late single edge (at fs_cold and 0.20 V, Y rises 1.15 us after A
+       and never falls again).
+     - medium
+     - The lowest VDDL at all seven lh12 corners comes from ``ls_wm_lh12_settled.sp``, which needs Y in
+       its band in each of eight half periods.
+     - ``reports/ls_wm_lh12_corners.md``, in which every band measure fails at fs_cold and 0.20 V
+   * - V2
+     - The specification said that the nine devices leak below a nanoamp at every corner. ls_wm_lh33
+       draws 1.16 nA from VDDH at ff_hot, and ls_wm_lh12 88 nA.
+     - medium
+     - The sentence is gone. The static-current section gives both cells at every corner, and the cause
+       of each miss of ls_wm_lh12.
+     - The ``*_ivddh_*`` spec rows of ``signoff run`` on both configurations; ``signoff/pending``
+   * - V3
+     - ``saddle-shift build`` stopped at LEF, so ``saddle-shift build ls_wm_lh12 --out build/`` gave no
+       extracted netlist, Liberty or Verilog.
+     - high
+     - build draws, netlists, abstracts, extracts with ``signoff extract``, characterises at the
+       family's Liberty corners and writes Liberty per cell and corner and Verilog, in a staging folder
+       that is moved into place only when every cell has passed. ``make cells`` calls it.
+     - ``tests/test_cli.py::test_build_writes_every_view``, ``test_build_prints_progress_for_each_cell_and_corner``,
+       ``test_build_after_a_failed_extraction_leaves_the_old_views``
+   * - V4
+     - ``saddle-shift gds --out ''`` wrote gds/ into the current folder.
+     - medium
+     - Every command refuses an empty ``--out``.
+     - ``tests/test_bad_input.py::test_empty_out_is_refused``,
+       ``test_empty_out_is_refused_by_the_command_line``
+   * - V5
+     - An empty ``ihp-sg13g2/`` folder under PDK_ROOT passed ``setup`` and ``gds``, and ``rules check``
+       printed 192 lines of missing decks.
+     - medium
+     - kit.py lists the parts of the kit that each command needs, and a command refuses a kit that lacks
+       one with a line naming the first missing file.
+     - ``tests/test_bad_input.py::test_empty_kit_is_refused_naming_the_first_missing_part``,
+       ``test_setup_names_each_missing_file_of_the_kit``, ``test_rules_check_on_a_partial_kit_prints_one_line``
+   * - V6
+     - A failed ``schematic``, ``verilog`` or ``lef`` left empty or partial output folders behind, and a
+       ``liberty`` stopped at its second corner left a partial library.
+     - medium
+     - A view command that fails removes the files and folders that it made, and keeps what was there.
+       ``verilog`` checks its Liberty before it makes a folder.
+     - ``tests/test_bad_input.py::test_failing_xschem_leaves_no_folder``,
+       ``test_lef_of_a_truncated_gds_leaves_no_folder``, ``test_verilog_without_liberty_leaves_no_folder``,
+       ``test_liberty_stopped_at_the_second_corner_leaves_no_file``
+   * - V7
+     - ``benches/run.sh ls_wm_lh12_dc.sp tt NETLIST`` without BENCH_LIMITS simulated the lh12 cell at
+       VDDH 3.3 V.
+     - high
+     - run.sh takes the limits file of the deck's family, refuses a BENCH_LIMITS of the other family,
+       and runs a deck of no family (the study decks) only with BENCH_LIMITS set.
+     - ``tests/test_benches.py::test_lh12_deck_without_bench_limits_runs_at_the_lh12_supplies``,
+       ``test_limits_of_the_other_family_are_refused``, ``test_deck_of_no_family_needs_bench_limits``
+   * - V8
+     - ``figures`` at a corner without results told the user to run ``characterise``, and
+       ``characterise sg13g2_LevelUp`` without its netlist named ``make extract``.
+     - low
+     - figures names the corners at which the cell has results, and characterise names
+       ``make kit-extract`` for the kit's cell.
+     - ``tests/test_cli.py::test_figures_name_the_corners_with_results``,
+       ``test_characterise_without_a_netlist_names_its_step``
+   * - V9
+     - A limits file with ``vdd = "3.3V"`` was reported as missing process, vdd, temp and params.vddl.
+     - low
+     - The harness and run.sh name the field that is missing or not a number.
+     - ``tests/test_harness.py::test_bad_corners``, ``tests/test_benches.py::test_broken_limits_file_fails``
+   * - V10
+     - Ctrl-C during ``characterise`` printed a 29-line traceback and left 49 work files, and
+       ``characterise`` was silent for 47 s.
+     - medium
+     - Ctrl-C kills the ngspice runs, removes the run's work folders, prints one line and exits 130.
+       characterise and build print a line for each cell and corner as it finishes.
+     - ``tests/test_cli.py::test_ctrl_c_stops_characterise_and_removes_its_run_folders``,
+       ``test_ctrl_c_stops_build_and_leaves_no_folder``, ``tests/test_harness.py::test_run_counts_and_progress_line``
+   * - V11
+     - ``make setup`` printed seven lines on its first run where the README promises one, and the tests
+       need OpenSTA, Yosys and Icarus Verilog, which setup did not check and the README did not list.
+     - low
+     - The venv is made quietly, setup checks ``sta``, ``yosys`` and ``iverilog``, and the README lists
+       them.
+     - ``tests/test_bad_input.py::test_make_setup_prints_one_line_on_the_run_that_makes_the_venv``,
+       ``tests/test_cli.py::test_setup_names_every_missing_tool``
+   * - V12
+     - Figures of the specification named no run: the lh12 ss temperature table, the doubled window, the
+       harness's leakage, the second-source delays, the areas and the tail currents.
+     - medium
+     - Each was run again and names its command and commit, or the run that made it.
+     - The runs named in the specification. No test checks that a figure names its run.
+   * - V13
+     - The static VDDH current of ls_wm_lh12 at ss with A high was 0.00087 nA in one table and 0.044 nA in
+       another.
+     - low
+     - The first is the operating point, the second the mean over the last microsecond of a 10 us hold
+       after a rising edge, while the mirror still settles. The figures table of the cell now gives
+       delays only, and every static current comes from the operating point.
+     - The ``ls_wm_lh12_static`` bench of ``signoff run signoff/lh12.toml``
+   * - V14
+     - "Byte for byte as at bc22cd4" and "drew the same shapes before and after" were shown by no test or
+       record.
+     - low
+     - The sha256 of every drawn GDS is recorded with its generator. ls_wm_lh33 built at bc22cd4 has the
+       recorded hash. F15 is reworded to what a layer XOR of its two commits shows.
+     - ``tests/test_gds_record.py``
+   * - V15
+     - The leakage second source accepted a factor of 0.5 to 3 between the devices biased alone and the
+       whole cell.
+     - medium
+     - The two agree within 2% at every lh33 corner (within 0.15% as run), and a device doubled in the
+       deck fails at three of seven corners.
+     - ``tests/test_benches.py::test_leak_bench_biases_the_devices_at_the_cell_levels``,
+       ``test_leak_agreement_catches_a_factor_past_its_bound``
+   * - V16
+     - The settle rule's energy tail had no test. Its test showed that a falling edge was judged against
+       its energy plus the load's C V2, which the supplies do not deliver on a fall, so a fall counted as
+       settled with up to 8% of its energy in the last tenth of the window.
+     - medium
+     - The load's energy counts on a rising edge only. The Liberty files rebuilt with the fix are the
+       committed ones.
+     - ``tests/test_harness.py::test_current_in_the_last_tenth_decides_settled``, just over and just
+       under 2% for both edges and both supplies; the rebuilt group of ``signoff run``
+   * - V17
+     - Review rows R8, R9, R11 and F19 no longer held, and R9 and R11 named pending rows that are gone.
+     - low
+     - The rows are rewritten to what was run.
+     - This table
+   * - V18
+     - ``lib/lh12_tt.lib`` has a negative VDDL rise_power in every entry, which no document explained.
+     - low
+     - No change to the tables. The Liberty section of the specification gives the cause (charge
+       coupled back into VDDL through MP3 while A rises) and says that its growth with slower slews was
+       not looked into.
+     - ``make lib``
+   * - V19
+     - The leakage of ls_wm_lh33 with A high (22.7 pW) holds 6.25 pW from the input's own source, which
+       the figures table did not show.
+     - low
+     - ``saddle-shift figures`` prints that share in a column of its own, and the specification's table
+       gives it.
+     - ``tests/test_liberty.py::test_cli_figures``
+   * - V20
+     - The generator wrote ``rule("Cnt.e") + rule("Cnt.a") / 2`` in three places, benches/ had no
+       index, the harness's solver options gave no reason, and ``d = devices`` and ``TEMPLATE as T``
+       broke the whole-word rule.
+     - low
+     - The generator names each rule value once at its top, benches/README.md lists every deck, and the
+       option line gives its reason as measured (with ngspice's defaults the VDDL energy of a rising edge
+       of ls_wm_lh33 at tt came out 17% lower, while leakage moved by less than 2%).
+     - ``tests/test_gds_record.py`` (every layout byte for byte the same through the change)
+   * - V21
+     - Two mutants of ``benches/study_lv_length.sp`` (a source reversed, a width halved) left CI green,
+       because nothing ran the study deck.
+     - medium
+     - A test runs the deck at the points of the sizing report and compares every figure with the
+       report's table, which it reads from the report.
+     - ``tests/test_study_lv_length.py``, which both mutants fail when applied to a copy
+   * - V22
+     - Metal2 drawn with half of Mn.b instead of Mn.a is clean in DRC and LVS, but gave LEF obstructions
+       5 nm wide beside pin A. The committed LEFs already held 16 to 100 rectangles narrower than
+       their metal rule, beside via landings and in thin slabs of stepped Metal1.
+     - medium
+     - A pin holds the whole drawn shape under its pin shape, and every polygon is written as
+       rectangles at least M1.a or Mn.a wide, which may overlap. Metal narrower than its rule, and one
+       shape under the pins of two ports, stop the writer.
+     - ``tests/test_lef.py::test_committed_lef_has_no_rectangle_below_the_metal_rule``,
+       ``test_wire_wider_than_its_pin_joins_the_pin``, ``test_metal_joining_two_pins_fails``; the lef
+       group of ``signoff run``
+   * - V23
+     - ``reports/ls_wm_lh12_sizing.md`` named no run for its figures, and named scratch folders that are
+       gone and a kit path of one machine.
+     - low
+     - ``benches/lh12_sizing.py`` runs the study again from the schematic netlist, and the report names
+       its command and commit. Figures that could not be run again were removed.
+     - ``tests/test_lh12_sizing.py``; the run at commit 2774744
