@@ -99,7 +99,7 @@ With these levels the up shifters are fed a VDDL input at every corner (1.08 V a
 
 ## Characterisation, Liberty and Verilog
 
-Every cell is characterised by our own ngspice harness (`saddle-shift characterise`, run by `make lib`) on the netlist that `signoff extract` writes from its layout, with the kit's mos_tt or mos_ss models, at the two Liberty corners of its family. We use the same drive and thresholds that `signoff` uses when it simulates again, so that its arcs group compares like with like.
+Every cell is characterised by our own ngspice harness (`saddle-shift characterise`, run by `make lib`, and by `saddle-shift build` for the cells it builds) on the netlist that `signoff extract` writes from its layout, with the kit's mos_tt or mos_ss models, at the two Liberty corners of its family. We use the same drive and thresholds that `signoff` uses when it simulates again, so that its arcs group compares like with like.
 
 | item | value |
 |---|---|
@@ -117,7 +117,7 @@ One ngspice run holds every load and both edges of one slew, and one more solves
 
 Each edge starts from a settled state. The inner nodes of the Wilson mirror settle over microseconds, and an edge that follows the opposite edge by a few nanoseconds is faster, so the settled edge is the slower side state that Liberty must carry.
 
-`saddle-shift liberty` writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for lh33, 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
+`saddle-shift build` writes one Liberty file a cell and corner (`CELL_tt.lib`, `CELL_ss.lib`) and the cell's Verilog into its output folder, so that a cell can be built alone. `make cells` builds every cell and then runs `saddle-shift liberty`, which writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for lh33, 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
 
 The VDDL rise_power of ls_wm_lh12 is negative in every entry of both lh12 tables (-0.04 fJ to -0.11 fJ at tt, about -0.008 fJ at ss). On a rising A, the input ramp couples charge through MP3's gate to its source and NWell, which are VDDL, so the VDDL source takes charge back. At VDDL 0.60 V and below, MP3 and MN3 are hardly ever on together, so no crowbar charge outweighs it, while the lh33 cell at VDDL 1.08 V and 1.20 V draws a positive 0.1 fJ on the same edge. The entries grow more negative with slower input slews, from -0.043 fJ at 0.02 ns to -0.107 fJ at 1.5 ns at tt, which this coupling alone does not explain and which we have not looked into further.
 
