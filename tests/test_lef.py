@@ -475,21 +475,24 @@ def test_thin_slab_of_a_step_is_covered_by_wide_rectangles(tmp_path):
     assert_lef_holds_the_metal(lef, tmp_path / f"{CELL}.gds")
 
 
+def written_or_refused(gds: Path, fails: bool, pattern: str):
+    if fails:
+        expect_error(gds, pattern)
+    else:
+        write_lef(gds, CELL, gds.parent / "out.lef")
+        assert_lef_holds_the_metal(gds.parent / "out.lef", gds)
+
+
 @pytest.mark.parametrize("width, fails", [(0.16, False), (0.155, True)])
 def test_lone_metal_below_the_rule_fails(tmp_path, width, fails):
     library, cell = build_slice()
     rectangle(cell, 8, 0, (0.3, 4.0), (0.3 + width, 4.6))
-    gds = write(library, tmp_path)
-    if fails:
-        expect_error(gds, r"Metal1 obstruction in slice at \(0.3, 4\) is narrower than 0.16 um")
-    else:
-        write_lef(gds, CELL, tmp_path / "out.lef")
-        assert_lef_holds_the_metal(tmp_path / "out.lef", gds)
+    written_or_refused(write(library, tmp_path), fails,
+                       r"Metal1 obstruction in slice at \(0.3, 4\) is narrower than 0.16 um")
 
 
 @pytest.mark.parametrize("first, second", [("A", "Y"), ("Y", "A")])
 def test_metal_joining_two_pins_fails(tmp_path, first, second):
-    library, cell = build_slice()
     positions = {"A": (0.24, 1.5), "Y": (0.72, 1.5)}
     labels = {**LABELS, first: (METAL2, positions[first]), second: (METAL2, positions[second])}
     library, cell = build_slice(labels=labels)
@@ -501,9 +504,5 @@ def test_metal_joining_two_pins_fails(tmp_path, first, second):
 def test_pin_stub_below_the_metal_rule_fails(tmp_path, width, fails):
     library, cell = build_slice()
     pin(cell, METAL3, (0.1, 6.5), (0.1 + width, 6.9))
-    gds = write(library, tmp_path)
-    if fails:
-        expect_error(gds, r"Metal3 of pin VDDH in slice at \(0.1, 6.5\) is narrower than 0.2 um")
-    else:
-        write_lef(gds, CELL, tmp_path / "out.lef")
-        assert_lef_holds_the_metal(tmp_path / "out.lef", gds)
+    written_or_refused(write(library, tmp_path), fails,
+                       r"Metal3 of pin VDDH in slice at \(0.1, 6.5\) is narrower than 0.2 um")
