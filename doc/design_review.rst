@@ -71,7 +71,8 @@ Plan
      - The CI budget did not hold on 2 cores with every part.
      - medium
      - ``doc/budget.md`` keeps each CI part with its measured time, on 8 cores and on 2.
-     - ``doc/budget.md``. The parts not built yet have no time.
+     - ``doc/budget.md``, with a whole ``.ci/run`` of commit 45ca300 in a fresh clone on 8 cores and
+       under ``taskset -c 0,1``, and each part on both. The parts not built yet have no time.
    * - R9
      - Each fault rebuilt and re-characterised the whole library.
      - medium

@@ -1,19 +1,17 @@
 # CI budget
 
-CI must end within 60 minutes, and a later machine may have 2 cores instead of 8, so the parts of `make check` must add up to at most 15 minutes of wall time on 8 cores. The table gives each part with its run count and its measured time on this 8-core machine. The `.ci/run` row is one whole run of commit 91db723 in a fresh clone with an empty HOME and `CI=true`, and the pytest and `signoff run` rows are the times that run printed. The characterisation rows were run one at a time in the working folder of commit 5f7e7ba (`saddle-shift characterise`, and single cell and corner runs of the harness). The other rows and the 2-core column come from the measurements of commit 3e2869c and were not run again, except the characterisation under `taskset -c 0,1`.
+CI must end within 60 minutes, and a later machine may have 2 cores instead of 8, so the parts of `make check` must add up to at most 15 minutes of wall time on 8 cores. The table gives each part with its run count and its measured time, on this 8-core machine and limited to two of its cores with `taskset -c 0,1`.
+
+The `.ci/run` row is one whole run of commit 45ca300 in a fresh clone with an empty HOME and `CI=true`, once on 8 cores and once under `taskset -c 0,1`, and the pytest row is the time that each of those runs printed. The other rows were run one at a time in the working folder of the same commit, after a whole `make check`.
 
 | part | runs | 8 cores | 2 cores |
 |---|---|---|---|
-| pytest | 415 tests | 2 min 43 s | |
-| `make gds`, `make schematics`, `make views` | 2 cells, 2 stack arrays | 2 s | |
-| `make extract` (`signoff extract`) | 2 cells, 2 stack arrays | 6 s | |
-| characterisation, one cell at one corner | 11 ngspice runs (5 slews, one leakage run), 12 runs for ls_wm_lh12 at ss | 6.5 s to 7.1 s, 13.6 s for ls_wm_lh12 at ss | |
-| `make lib`, characterisation of both cells at tt and ss | 4 cell and corner pairs, 46 ngspice runs | 25 s | 66 s |
-| `make lib`, Liberty and Verilog | 4 Liberty files, 2 Verilog models | 1 s | |
-| `make template-check` | 2 slices | 1 s | |
-| `signoff run`, drc | 2 layouts a configuration | 21 s and 23 s | |
-| `signoff run`, logic, arcs and spec | 2 cells, 2 benches a configuration | 4 s to 25 s each | |
-| `signoff run`, faults | 1 fault in lh12, 8 in lh33 | 17 s and 91 s | |
-| `.ci/run`, whole, with `apt-get` and the virtual environment from PyPI | 1 | 7 min 3 s | |
+| pytest | 695 tests | 1 min 33 s | 1 min 52 s |
+| `make rebuild` (`saddle-shift build` of 2 cells and 2 stack arrays, with `signoff extract` and the characterisation, then `saddle-shift liberty` and `saddle-shift verilog`) | 29 ngspice runs for 4 cell and corner pairs | 14 s | 33 s |
+| characterisation, one cell at one corner, as printed by build | 6 ngspice runs, 11 for ls_wm_lh12 at ss | 2.7 s to 9.5 s | 12 s to 29 s |
+| `signoff run signoff/lh12.toml`, whole | 2 layouts, 7 corners, 1 fault | 14 s | 39 s |
+| `signoff run signoff/lh33.toml`, whole | 2 layouts, 7 corners, 8 faults | 45 s | 1 min 16 s |
+| of which the faults group | 1 fault in lh12, 8 in lh33 | 6 s and 36 s | 16 s and 52 s |
+| `.ci/run`, whole, with `apt-get` and the virtual environment from PyPI | 1 | 3 min 16 s | 4 min 51 s |
 
-Blank cells were not measured. The groups of one `signoff run` overlap, so its whole time is less than the sum of its rows. pytest grew from 1 min 30 s to 2 min 43 s with the tests of the harness, the views and the second-source comparison, which were not timed apart. The whole of CI uses about 7 of its 15 minutes on 8 cores. At commit 3e2869c, `taskset -c 0,1 make check` took 2 min 58 s, and the characterisation adds about 66 s on two cores, so CI stays far inside 60 minutes there too, although it was not run on two cores again.
+The groups of one `signoff run` overlap, so its whole time is less than the sum of its groups, and the characterisation times of one build overlap too, because every cell and corner shares one pool of ngspice runs. CI uses about 3 of its 15 minutes on 8 cores and 5 of its 60 minutes on 2 cores.
