@@ -244,6 +244,7 @@ The delays come from `ls_wm_lh33_step.sp`, which holds each input level for 10 u
 | sf_cold | 0.94 ns | 0.71 ns | 0.14 pA / 0.07 pA | 2.3 pA / 1.7 pA |
 | sf_hot | 1.47 ns | 0.96 ns | 0.30 nA / 0.09 nA | 0.12 nA / 1.8 nA |
 | fs_cold | 0.54 ns | 0.82 ns | 0.024 pA / 0.011 pA | 1.2 pA / 0.047 pA |
+| ff_hot | 0.52 ns | 0.63 ns | 1.16 nA / 0.48 nA | 2.08 nA / 5.39 nA |
 
 The lowest VDDL is judged on the first edge after a settled state, because a real input can arrive after a long pause. `ls_wm_lh33_settled.sp` holds A low for ten periods, then high for ten, and then toggles it for three periods at 1 MHz with 5 fF on Y. A point passes when Y enters its band (above 0.9 VDDH or below 0.1 VDDH) in each of those eight half periods. VDDL was stepped by 0.05 V from 0.30 V to 1.20 V, and every step above the lowest passing one passed too. The delays below are those of the first edges at the lowest point.
 
@@ -256,8 +257,9 @@ The lowest VDDL is judged on the first edge after a settled state, because a rea
 | sf_cold | 0.60 V | 270 ns | 222 ns | 3.58 V |
 | sf_hot | 0.45 V | 250 ns | 110 ns | 3.60 V |
 | fs_cold | 0.55 V | 160 ns | 104 ns | 3.00 V |
+| ff_hot | 0.35 V | 180 ns | 79 ns | 3.60 V |
 
-ss at -40 C is the worst corner for the lowest VDDL, 0.15 V above tt, and the contention corner sf_cold costs 0.10 V. One step below each lowest point, Y misses its band on the first rising edge. At 0.30 V, Y never leaves VSS at tt, ss and sf_cold. At sf_hot it stays at VSS for the first half period but rises 4.7 us into the high hold, which shows that 0.30 V at sf_hot is too slow rather than dead. The first edges are the slow ones. At tt and 0.50 V, Y enters its high band 474 ns after the first rising edge but 304 ns to 331 ns after the later ones, and the 283 ns rise delay that a second-edge bench once gave at this point belongs to such a later edge. At tt and -40 C with 0.55 V, only the first rising edge misses its band. The sweeps from 0.30 V ran on the layout of commit f4d934f (`reports/ls_wm_lh33_settled.md`), and the lowest point and the step below it were run again at every corner on the layout of commit 77e0e2a, whose Y pin is 10 nm longer, with the same verdicts and first-edge delays.
+ss at -40 C is the worst corner for the lowest VDDL, 0.15 V above tt, and the contention corner sf_cold costs 0.10 V. One step below each lowest point, Y misses its band on the first rising edge. At 0.30 V, Y never leaves VSS at tt, ss and sf_cold. At sf_hot it stays at VSS for the first half period but rises 4.7 us into the high hold, which shows that 0.30 V at sf_hot is too slow rather than dead. The first edges are the slow ones. At tt and 0.50 V, Y enters its high band 474 ns after the first rising edge but 304 ns to 331 ns after the later ones, and the 283 ns rise delay that a second-edge bench once gave at this point belongs to such a later edge. At tt and -40 C with 0.55 V, only the first rising edge misses its band. The sweeps from 0.30 V ran on the layout of commit f4d934f (`reports/ls_wm_lh33_settled.md`), and the lowest point and the step below it were run again at every corner on the layout of commit 77e0e2a, whose Y pin is 10 nm longer, with the same verdicts and first-edge delays. The ff_hot rows of both tables came with the leakage corner and were run on the extracted netlist of commit 45ca300, whose GDS is byte for byte that of 77e0e2a. At ff_hot the settled bench passed at every 0.05 V step from 0.35 V to 0.65 V and at 1.20 V, and 0.30 V misses the band on the first rising edge.
 
 Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with `period=20u`, a pulse train whose second edges start from settled states, gives 0.59 ns rising and 0.74 ns falling against 0.62 ns and 0.73 ns from the step bench. `ls_wm_lh33_leak.sp` solves the cell with A low, copies its N2 and N3 levels onto MN2, MP2 and MP5 biased alone, and sums their off currents to 0.067 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge. In `ls_wm_lh33_step.sp` at tt on the extracted netlist of commit f53050e, the mean VDDH current over the last microsecond of the 10 us hold after a rising edge of A is still 20 pA, and after a falling one 109 pA.
 
