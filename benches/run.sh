@@ -33,12 +33,12 @@ esac
 [ -f "$deck_file" ] || { echo "run.sh: no deck $deck" >&2; exit 2; }
 
 # corner from the limits file of the deck's family: models, VDDH, VDDL, temperature
-values=$(python3 - "$root" "$(basename "$deck_file")" "$corner" "$models" <<'END'
-import math
+values=$(PYTHONPATH=$root/src python3 - "$root" "$(basename "$deck_file")" "$corner" "$models" <<'END'
 import os
 import sys
-import tomllib
 from pathlib import Path
+
+from saddle_shift.limits import LimitsError, corners
 
 root, deck, name, models = sys.argv[1:]
 FAMILIES = ("lh12", "lh33")
@@ -66,34 +66,14 @@ else:
          "signoff/lh12.limits.toml or signoff/lh33.limits.toml")
 
 try:
-    entries = tomllib.loads(limits.read_text()).get("corner")
-except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-    fail(f"cannot read the corners of {limits} ({error})")
-if not isinstance(entries, list) or not all(isinstance(entry, dict) and isinstance(entry.get("name"), str)
-                                            for entry in entries):
-    fail(f"{limits} holds no [[corner]] tables with a name each")
-known = [entry["name"] for entry in entries]
-if name not in known:
-    fail(f"unknown corner {name} of {limits} (known: {', '.join(known)})")
+    found = {corner.name: corner for corner in corners(limits, names=None)}
+except LimitsError as error:
+    fail(str(error))
+if name not in found:
+    fail(f"unknown corner {name} of {limits} (known: {', '.join(found)})")
+corner = found[name]
 
-corner = entries[known.index(name)]
-values = {}
-for key in ("process", "vdd", "params.vddl", "temp"):
-    value = corner
-    for step in key.split("."):
-        value = value.get(step) if isinstance(value, dict) else None
-    if value is None:
-        fail(f"corner {name} of {limits} has no {key}")
-    if key == "process":
-        if not isinstance(value, str):
-            fail(f"corner {name} of {limits} gives process as {value!r}, which is not a name")
-    elif not isinstance(value, (int, float)) or isinstance(value, bool):
-        fail(f"corner {name} of {limits} gives {key} as {value!r}, which is not a number")
-    elif not math.isfinite(value):
-        fail(f"corner {name} of {limits} gives {key} as {value!r}, which is not finite")
-    values[key] = value
-
-section = f"mos_{values['process']}"
+section = f"mos_{corner.process}"
 for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
     try:
         sections = [line.split()[1].lower() for line in (Path(models) / library).read_text().splitlines()
@@ -101,8 +81,8 @@ for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
     except OSError as error:
         fail(f"cannot read {library} of the kit ({error.strerror})")
     if section not in sections:
-        fail(f"corner {name} names process {values['process']}, but {library} has no section {section}")
-print(section, values["vdd"], values["params.vddl"], values["temp"])
+        fail(f"corner {name} names process {corner.process}, but {library} has no section {section}")
+print(section, f"{corner.vddh:g}", f"{corner.vddl:g}", f"{corner.temp:g}")
 END
 ) || exit 2
 read -r models_section vddh vddl temp <<END

@@ -6,10 +6,8 @@ window, a fixed number of times.
 """
 
 import json
-import math
 import re
 import time
-import tomllib
 from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -17,7 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
+from saddle_shift import limits as limits_file
 from saddle_shift.characterise import measure
+from saddle_shift.limits import Corner
 from saddle_shift.spice import runner
 
 # the characterisation grid: input slew (20% to 80%) in ns and output load in pF
@@ -40,15 +40,6 @@ COLUMNS = ("a", "y", "low", "high", "input")
 
 class CharacteriseError(RuntimeError):
     """A cell that could not be characterised, with the reason."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vddh: float
-    vddl: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -80,53 +71,12 @@ class Result:
     windows_ns: list = field(default_factory=list)
 
 
-def corner_value(entry: dict, key: str):
-    value = entry
-    for step in key.split("."):
-        if not isinstance(value, dict) or step not in value:
-            return None
-        value = value[step]
-    return value
-
-
-def read_corner(entry: dict, limits: Path) -> Corner:
-    name = entry.get("name")
-    if not isinstance(name, str) or not name:
-        raise CharacteriseError(f"a corner of {limits} has no name")
-    values = {}
-    for key in ("process", "vdd", "params.vddl", "temp"):
-        value = corner_value(entry, key)
-        if value is None:
-            raise CharacteriseError(f"corner {name} of {limits} has no {key}")
-        if key == "process":
-            if not isinstance(value, str):
-                raise CharacteriseError(f"corner {name} of {limits} gives process as {value!r}, which is not a name")
-        elif not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise CharacteriseError(f"corner {name} of {limits} gives {key} as {value!r}, which is not a number")
-        elif not math.isfinite(value):
-            raise CharacteriseError(f"corner {name} of {limits} gives {key} as {value!r}, which is not finite")
-        values[key] = value
-    return Corner(name, values["process"], float(values["vdd"]), float(values["params.vddl"]), float(values["temp"]))
-
-
 def corners(limits: Path, names=LIBERTY_CORNERS) -> list[Corner]:
     """The named corners of a limits file, in the order asked for, or all of them for names None."""
     try:
-        entries = tomllib.loads(Path(limits).read_text())["corner"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise CharacteriseError(f"cannot read the corners of {limits} ({error})") from None
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise CharacteriseError(f"{limits} holds no [[corner]] tables")
-    found = {}
-    for entry in entries:
-        corner = read_corner(entry, limits)
-        found[corner.name] = corner
-    if names is None:
-        return list(found.values())
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CharacteriseError(f"{limits} has no corner {missing[0]}")
-    return [found[name] for name in names]
+        return limits_file.corners(limits, names)
+    except limits_file.LimitsError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

@@ -1,0 +1,68 @@
+"""Corners of a family's limits file, read the same way by the harness and by benches/run.sh."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class LimitsError(ValueError):
+    """A limits file whose corners cannot be read, with the reason."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vddh: float
+    vddl: float
+    temp: float
+
+
+def corner_value(entry: dict, key: str):
+    value = entry
+    for step in key.split("."):
+        if not isinstance(value, dict) or step not in value:
+            return None
+        value = value[step]
+    return value
+
+
+def read_corner(entry: dict, limits: Path) -> Corner:
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise LimitsError(f"a corner of {limits} has no name")
+    values = {}
+    for key in ("process", "vdd", "params.vddl", "temp"):
+        value = corner_value(entry, key)
+        if value is None:
+            raise LimitsError(f"corner {name} of {limits} has no {key}")
+        if key == "process":
+            if not isinstance(value, str):
+                raise LimitsError(f"corner {name} of {limits} gives process as {value!r}, which is not a name")
+        elif not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise LimitsError(f"corner {name} of {limits} gives {key} as {value!r}, which is not a number")
+        elif not math.isfinite(value):
+            raise LimitsError(f"corner {name} of {limits} gives {key} as {value!r}, which is not finite")
+        values[key] = value
+    return Corner(name, values["process"], float(values["vdd"]), float(values["params.vddl"]), float(values["temp"]))
+
+
+def corners(limits: Path, names) -> list[Corner]:
+    """The named corners of a limits file, in the order asked for, or all of them for names None."""
+    try:
+        entries = tomllib.loads(Path(limits).read_text())["corner"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise LimitsError(f"cannot read the corners of {limits} ({error})") from None
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise LimitsError(f"{limits} holds no [[corner]] tables")
+    found = {}
+    for entry in entries:
+        corner = read_corner(entry, limits)
+        found[corner.name] = corner
+    if names is None:
+        return list(found.values())
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LimitsError(f"{limits} has no corner {missing[0]}")
+    return [found[name] for name in names]
