@@ -11,11 +11,10 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from saddle_shift import cells
+from saddle_shift import cells, flow
 from saddle_shift.characterise.harness import CharacteriseError
 from saddle_shift.characterise.measure import MeasureError
 from saddle_shift.draw import layers
-from saddle_shift.flow import ExtractError
 from saddle_shift.kit import BASE, KIT, PARTS, TOOLS, SetupError, require, tool, tools, xschem_home
 from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
@@ -25,7 +24,7 @@ from saddle_shift.views.verilog import VerilogError
 
 
 # a characterisation or view that ran and failed, as against a missing input
-FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError, ExtractError)
+FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError, flow.ExtractError)
 
 # the shell's exit status for a command stopped by SIGINT
 INTERRUPTED = 130
@@ -102,12 +101,6 @@ def chosen(names: list[str]) -> list:
     return [cells.CELLS.get(name) or STACKS[name] for name in names]
 
 
-def is_stack(item) -> bool:
-    from saddle_shift.structures.stack import Stack
-
-    return isinstance(item, Stack)
-
-
 def make_folders(out: Path, *names: str) -> None:
     for name in names:
         (out / name).mkdir(parents=True, exist_ok=True)
@@ -165,27 +158,14 @@ def write_layouts(modules: list, out: Path) -> None:
 
 
 def write_netlists(modules: list, out: Path) -> None:
-    from saddle_shift.views.schematic import netlist
-
     for module in modules:
-        if is_stack(module):
-            # a stack's netlist is written from its description, so it has no schematic
-            path = out / "schematic" / f"{module.NAME}.spice"
-            path.write_text(module.netlist())
-            print(path)
-            continue
-        for path in netlist(module.NAME, out).values():
+        for path in flow.netlist(module, out):
             print(path)
 
 
 def write_abstracts(modules: list, out: Path) -> None:
-    from saddle_shift.views.lef import write_lef
-
     for module in modules:
-        path = out / "lef" / f"{module.NAME}.lef"
-        ports = module.PORTS if is_stack(module) else None
-        write_lef(out / "gds" / f"{module.NAME}.gds", module.NAME, path, ports)
-        print(path)
+        print(flow.abstract(module, out))
 
 
 # each view command: what it checks first, the folders it makes, and what it writes
@@ -209,8 +189,6 @@ def run_view(args: argparse.Namespace) -> int:
 
 
 def run_build(args: argparse.Namespace) -> int:
-    from saddle_shift import flow
-
     for path in flow.build(chosen(args.cells), args.out):
         print(path)
     return 0

@@ -76,13 +76,17 @@ def netlist(module, stage: Path) -> list[Path]:
     return list(xschem_netlist(module.NAME, stage).values())
 
 
-def draw(module, stage: Path) -> list[Path]:
+def abstract(module, out: Path) -> Path:
+    """The LEF of the module's GDS in out/gds, written to out/lef."""
     from saddle_shift.views.lef import write_lef
 
-    layout = cells.build(module, stage / "gds")
-    abstract = stage / "lef" / f"{module.NAME}.lef"
-    write_lef(layout, module.NAME, abstract, module.PORTS if is_stack(module) else None)
-    return [layout, abstract]
+    path = out / "lef" / f"{module.NAME}.lef"
+    write_lef(out / "gds" / f"{module.NAME}.gds", module.NAME, path, module.PORTS if is_stack(module) else None)
+    return path
+
+
+def draw(module, stage: Path) -> list[Path]:
+    return [cells.build(module, stage / "gds"), abstract(module, stage)]
 
 
 def extract(modules: list, root: Path) -> list[Path]:
