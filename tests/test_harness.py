@@ -222,6 +222,36 @@ def test_edge_energy_less_load(rising):
     assert found["capacitance"] == pytest.approx(0.003, rel=1e-6)
 
 
+# a down shifter: A swings to VDDH, Y to VDDL, and Y may pass its mid point before a slow A does
+DOWN = Target("ls_hl33", NETLIST, "A", "Y", "VDDL", "VDDH", "VSS", input_domain="high", output_domain="low")
+
+
+def down_edge(rising: bool, y_start_ns: float, y_stop_ns: float) -> dict:
+    """A ramps over 2 ns from 0.1 ns, so it crosses VDDH/2 at 1.1 ns; Y ramps between the given times."""
+    time = np.linspace(0.0, 10e-9, 2001)
+    a = 3.3 * np.interp(time, [0.1e-9, 2.1e-9], [0, 1])
+    y = 1.2 * np.interp(time, [y_start_ns * 1e-9, y_stop_ns * 1e-9], [0, 1])
+    if not rising:
+        a, y = 3.3 - a, 1.2 - y
+    zero = np.zeros_like(time)
+    return {"time": time, "a": a, "y": y, "low": zero, "high": zero, "input": zero}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("y_start_ns, y_stop_ns, delay_ns", [(0.5, 0.7, -0.5), (1.5, 1.7, 0.5)])
+def test_down_shifter_delay_takes_its_sign(rising, y_start_ns, y_stop_ns, delay_ns):
+    found = harness.edge(DOWN, CORNER, down_edge(rising, y_start_ns, y_stop_ns), LOADS_PF[2], rising, NO_LEAKAGE)
+    assert found["delay"] == pytest.approx(delay_ns, abs=1e-3)
+    assert found["transition"] == pytest.approx(0.6 * 0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_that_moved_before_the_input_ramp_is_no_delay(rising):
+    waves = down_edge(rising, 0.02, 0.08)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        harness.edge(DOWN, CORNER, waves, LOADS_PF[2], rising, NO_LEAKAGE)
+
+
 # settled by energy: Y at its rail, and the last tenth of the window adding at most 2% of the edge's energy
 TAIL_BLOCK_NS = [9.3, 9.4, 9.6, 9.7]
 EARLIER_BLOCK_NS = [8.3, 8.4, 8.6, 8.7]

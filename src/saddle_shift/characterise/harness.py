@@ -200,9 +200,12 @@ def edge(target: Target, corner: Corner, waves: dict, load_pf: float, rising: bo
     rail = level_out if rising else 0.0
     if not measure.settled(y, rail, level_out, SETTLED_SHARE):
         return {"settled": False}
+    # Y is searched from the start of the input ramp, not from A's mid point, because a down shifter
+    # trips near VDDL/2 and so reaches its own mid point before a slow A reaches VDDH/2.
+    ramp_start = EDGE_START_NS * 1e-9
     start = measure.crossing(time, a, THRESHOLD * level_in, rising)
-    arrive = measure.crossing(time, y, THRESHOLD * level_out, rising, after=start)
-    slew = measure.transition(time, y, SLEW_LOW * level_out, SLEW_HIGH * level_out, rising, after=start)
+    arrive = measure.crossing(time, y, THRESHOLD * level_out, rising, after=ramp_start)
+    slew = measure.transition(time, y, SLEW_LOW * level_out, SLEW_HIGH * level_out, rising, after=ramp_start)
 
     # energy drawn from each supply, less the leakage of the state before and after the input's mid point
     before, after = ("low", "high") if rising else ("high", "low")
