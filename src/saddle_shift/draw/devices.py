@@ -33,8 +33,10 @@ class Rect:
 
 @dataclass
 class Diffusion:
+    """A contacted diffusion; metal_top, when given, caps its contact column's Metal1."""
     net: str
     extra: float = 0.0
+    metal_top: float | None = None
 
 
 @dataclass
@@ -100,7 +102,12 @@ def mos_string(canvas: Canvas, x0: float, y0: float, width: float, items: list) 
                 centre = x + span - rule("Cnt.c") - rule("Cnt.a") / 2
             else:
                 centre = x + span / 2
-            strip = contact_column(canvas, snap(centre), y0, y0 + width)
+            top = y0 + width
+            if item.metal_top is not None:
+                top = min(top, item.metal_top - rule("M1.c1") + rule("Cnt.c"))
+                if top - y0 < rule("Cnt.a") + 2 * rule("Cnt.c") - TOLERANCE:
+                    raise ValueError(f"{item.net}: no contact fits below y {item.metal_top}")
+            strip = contact_column(canvas, snap(centre), y0, top)
             placed.diffusions.append((item.net, strip))
             x += span
         else:

@@ -3,7 +3,7 @@
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
 from saddle_shift.draw.devices import Rect, tap
-from saddle_shift.grid import TOLERANCE, snap
+from saddle_shift.grid import TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import TEMPLATE
 
@@ -57,15 +57,68 @@ def bridge(canvas: Canvas, left: Rect, right: Rect, landing: float) -> float:
     return y
 
 
-def frame(canvas: Canvas, width: float, thick: bool) -> float:
+def tongue_over(active: Rect) -> Rect:
+    """ThickGateOx tongue over a thick-oxide PMOS active in the VDDL NWell, up to the band.
+
+    TGO.a holds at the active's ends and TGO.c below its gates, whose poly runs the full active height.
+    """
+    return Rect(snap(active.x0 - rule("TGO.a")), snap(active.y0 - rule("TGO.c")),
+                snap(active.x1 + rule("TGO.a")), TEMPLATE.tgo_bottom)
+
+
+def check_tongues(width: float, tongues: list) -> None:
+    side = side_margin(rule("TGO.e"))
+    for tongue in tongues:
+        where = f"ThickGateOx tongue at x {tongue.x0:.3f}..{tongue.x1:.3f}"
+        if tongue.x0 < side - TOLERANCE or tongue.x1 > width - side + TOLERANCE:
+            raise ValueError(f"{where} is closer than TGO.e/2 ({side:.3f} um) to a side of the slice")
+        if tongue.y0 < TEMPLATE.lv_nwell_bottom - TOLERANCE:
+            raise ValueError(f"{where} reaches below the VDDL NWell")
+        if abs(tongue.y1 - TEMPLATE.tgo_bottom) > TOLERANCE:
+            raise ValueError(f"{where} does not reach up to the band at y {TEMPLATE.tgo_bottom:.3f}")
+    ordered = sorted(tongues, key=lambda tongue: tongue.x0)
+    for left, right in zip(ordered, ordered[1:]):
+        if right.x0 - left.x1 < rule("TGO.e") - TOLERANCE:
+            raise ValueError(f"ThickGateOx tongues at x {left.x1:.3f} and {right.x0:.3f} are closer than TGO.e")
+
+
+def vddl_tap_pieces(width: float, tongues: list) -> list[tuple[float, float]]:
+    """The x spans of the VDDL ntap1 row, broken TGO.b around every tongue.
+
+    A piece too short for one contact or for Act.d is left out, and at least one must remain.
+    """
+    margin = side_margin(rule("Act.b"))
+    height = TEMPLATE.vddl_tap_top - TEMPLATE.vddl_tap_bottom
+    least = max(rule("Cnt.a") + 2 * rule("Cnt.c"), snap_up(rule("Act.d") / height))
+    pieces = [(margin, width - margin)]
+    for tongue in sorted(tongues, key=lambda tongue: tongue.x0):
+        cut_left, cut_right = snap(tongue.x0 - rule("TGO.b")), snap(tongue.x1 + rule("TGO.b"))
+        kept = []
+        for left, right in pieces:
+            kept += [span for span in ((left, min(right, cut_left)), (max(left, cut_right), right))
+                     if span[1] - span[0] >= least - TOLERANCE]
+        pieces = kept
+    if not pieces:
+        raise ValueError("the ThickGateOx tongues leave no room for an ntap1 in the VDDL row")
+    return pieces
+
+
+def frame(canvas: Canvas, width: float, thick: bool, tongues: tuple = ()) -> float:
     """Draw the parts of the template that run across the slice; return the strap's centre line.
 
-    thick puts the upper half under ThickGateOx, for the 3.3 V family.
+    thick puts the upper half under ThickGateOx, for the 3.3 V family. Each tongue (a Rect from
+    tongue_over) hangs from that band into the VDDL NWell over a thick-oxide PMOS there, and the
+    VDDL ntap1 row is drawn in pieces around it.
     """
+    if tongues and not thick:
+        raise ValueError("ThickGateOx tongues hang from the band of a thick slice")
+    check_tongues(width, tongues)
     canvas.rect(layers.NWELL, -OVERHANG, TEMPLATE.lv_nwell_bottom, width + OVERHANG, TEMPLATE.lv_nwell_top)
     canvas.rect(layers.NWELL, -OVERHANG, TEMPLATE.hv_nwell_bottom, width + OVERHANG, TEMPLATE.hv_nwell_top)
     if thick:
         canvas.rect(layers.THICKGATEOX, -OVERHANG, TEMPLATE.tgo_bottom, width + OVERHANG, TEMPLATE.tgo_top)
+    for tongue in tongues:
+        canvas.rect(layers.THICKGATEOX, tongue.x0, tongue.y0, tongue.x1, tongue.y1)
     canvas.rect(layers.PR_BOUNDARY, 0, 0, width, TEMPLATE.height)
 
     # supplies
@@ -73,7 +126,7 @@ def frame(canvas: Canvas, width: float, thick: bool) -> float:
     canvas.pin("VSS", layers.METAL1, 0, TEMPLATE.height - TEMPLATE.rail_half, width,
                TEMPLATE.height + TEMPLATE.rail_half)
     canvas.pin("VDDL", layers.METAL1, 0, TEMPLATE.vddl_track_bottom, width, TEMPLATE.vddl_track_top)
-    tap(canvas, side_margin(rule("Act.b")), TEMPLATE.vddl_tap_bottom, width - side_margin(rule("Act.b")),
-        TEMPLATE.vddl_tap_top, p_type=False)
+    for left, right in vddl_tap_pieces(width, tongues):
+        tap(canvas, left, TEMPLATE.vddl_tap_bottom, right, TEMPLATE.vddl_tap_top, p_type=False)
     canvas.pin("VDDH", layers.METAL3, 0, TEMPLATE.strap_bottom, width, TEMPLATE.strap_top)
     return snap((TEMPLATE.strap_bottom + TEMPLATE.strap_top) / 2)
