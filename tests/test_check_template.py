@@ -1,4 +1,4 @@
-"""Template check on the real ls_wm_lh33 and on copies of it with one item just past its limit."""
+"""Template check on the real slices and on copies of them with one item just past its limit."""
 
 from pathlib import Path
 
@@ -8,13 +8,15 @@ import pytest
 from saddle_shift import cells, cli
 from saddle_shift.check.template import check_slice
 from saddle_shift.draw import layers
-from saddle_shift.grid import GRID
+from saddle_shift.grid import GRID, snap
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.template import TEMPLATE
 
 from conftest import real_pdk_root
 
 CELL = "ls_wm_lh33"
+DOWN = "ls_hl33"
+LOW = "ls_wm_lh12"
 STEP = GRID
 
 
@@ -23,9 +25,19 @@ def drawn(tmp_path_factory) -> Path:
     return cells.build(cells.cell(CELL), tmp_path_factory.mktemp("drawn"))
 
 
-def items(failures: list[str]) -> set[str]:
+@pytest.fixture(scope="module")
+def drawn_cells(tmp_path_factory) -> dict[str, Path]:
+    folder = tmp_path_factory.mktemp("drawn_cells")
+    return {name: cells.build(cells.cell(name), folder) for name in (DOWN, LOW)}
+
+
+def family(cell_name: str) -> str:
+    return cells.cell(cell_name).FAMILY
+
+
+def items(failures: list[str], cell_name: str = CELL) -> set[str]:
     for line in failures:
-        assert line.startswith(f"{CELL}: "), line
+        assert line.startswith(f"{cell_name}: "), line
     found = {line.split(": ")[1] for line in failures}
     assert len(found) == len(failures), "one line per item"
     return found
@@ -95,11 +107,11 @@ def remove_activ(cell, y0=None, y1=None):
     cell.remove(*found)
 
 
-def edited(source: Path, folder: Path, change) -> Path:
+def edited(source: Path, folder: Path, change, cell_name: str = CELL) -> Path:
     library = gdstk.read_gds(str(source))
-    (cell,) = [cell for cell in library.cells if cell.name == CELL]
+    (cell,) = [cell for cell in library.cells if cell.name == cell_name]
     change(cell)
-    path = folder / f"{CELL}.gds"
+    path = folder / f"{cell_name}.gds"
     library.write_gds(str(path))
     return path
 
@@ -145,18 +157,117 @@ HOLDS = {
 
 
 def test_real_slice_holds_the_template(drawn):
-    assert check_slice(drawn, CELL) == []
+    assert check_slice(drawn, CELL, family(CELL)) == []
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))
 def test_fault_fails_its_item(drawn, tmp_path, fault):
     change, expected = FAULTS[fault]
-    assert items(check_slice(edited(drawn, tmp_path, change), CELL)) == expected
+    assert items(check_slice(edited(drawn, tmp_path, change), CELL, family(CELL))) == expected
 
 
 @pytest.mark.parametrize("case", sorted(HOLDS))
 def test_just_inside_holds(drawn, tmp_path, case):
-    assert check_slice(edited(drawn, tmp_path, HOLDS[case]), CELL) == []
+    assert check_slice(edited(drawn, tmp_path, HOLDS[case]), CELL, family(CELL)) == []
+
+
+# ThickGateOx of ls_hl33 and ls_wm_lh12
+TONGUE_BOTTOM = snap(TEMPLATE.lv_nwell_bottom + rule("NW.c1") - rule("TGO.c"))
+SIDE = rule("TGO.e") / 2
+
+
+def tongue(cell, **edges):
+    resize(cell, layers.THICKGATEOX, TONGUE_BOTTOM, TEMPLATE.tgo_bottom, **edges)
+
+
+def ntap_left(cell) -> float:
+    """Left edge of the VDDL ntap1 piece right of the tongue."""
+    pieces = shapes(cell, layers.ACTIV, TEMPLATE.vddl_tap_bottom, TEMPLATE.vddl_tap_top)
+    return min(polygon.bounding_box()[0][0] for polygon in pieces)
+
+
+def band(cell, **edges):
+    resize(cell, layers.THICKGATEOX, TEMPLATE.tgo_bottom, TEMPLATE.tgo_top, **edges)
+
+
+def oxide(cell, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layers.THICKGATEOX[0], datatype=layers.THICKGATEOX[1]))
+
+
+def no_band(cell):
+    cell.remove(*shapes(cell, layers.THICKGATEOX, TEMPLATE.tgo_bottom, TEMPLATE.tgo_top))
+
+
+def mirrored(cell):
+    """The slice mirrored about its vertical centre line, which puts the tongue at the right side."""
+    width = width_of(cell)
+    for polygon in cell.polygons:
+        polygon.mirror((width / 2, 0), (width / 2, 1))
+    for text in cell.labels:
+        text.origin = (width - text.origin[0], text.origin[1])
+
+
+def mirrored_tongue(cell, **edges):
+    mirrored(cell)
+    tongue(cell, **edges)
+
+
+# each fault with a phrase of the problem it must give
+OXIDE_FAULTS = {
+    "island one step short of the band": (DOWN, lambda c: tongue(c, top=TEMPLATE.tgo_bottom - STEP),
+                                          "not merged with the band"),
+    "tongue one step closer than TGO.e/2 to the left side": (DOWN, lambda c: tongue(c, left=SIDE - STEP),
+                                                             "closer than TGO.e/2"),
+    "tongue one step closer than TGO.e/2 to the right side": (
+        DOWN, lambda c: mirrored_tongue(c, right=width_of(c) - SIDE + STEP), "closer than TGO.e/2"),
+    "tongue one step below the VDDL NWell": (DOWN, lambda c: tongue(c, bottom=TEMPLATE.lv_nwell_bottom - STEP),
+                                             "below the VDDL NWell"),
+    "tongue one step over an ntap1 piece": (DOWN, lambda c: tongue(c, right=ntap_left(c) + STEP),
+                                            "covers a VDDL ntap1"),
+    "oxide one step above the band": (DOWN, lambda c: oxide(c, 1.0, TEMPLATE.tgo_top, 2.0, TEMPLATE.tgo_top + STEP),
+                                      "above the band"),
+    "band missing": (DOWN, no_band, "of the band"),
+    "band one step short of the width": (DOWN, lambda c: band(c, right=width_of(c) - STEP), "of the band"),
+    "band one step short of the left side": (DOWN, lambda c: band(c, left=STEP), "of the band"),
+    "oxide on an lh12 slice": (LOW, lambda c: oxide(c, 1.0, TEMPLATE.tgo_bottom, 2.0, TEMPLATE.tgo_top),
+                               "lh12 slice"),
+}
+
+OXIDE_HOLDS = {
+    "tongue on the NWell's bottom edge": (DOWN, lambda c: tongue(c, bottom=TEMPLATE.lv_nwell_bottom)),
+    "tongue touching an ntap1 piece": (DOWN, lambda c: tongue(c, right=ntap_left(c))),
+    "tongue on TGO.e/2 from the right side": (DOWN, mirrored),
+    "band ending on the sides": (DOWN, lambda c: band(c, left=0, right=width_of(c))),
+}
+
+
+def test_down_shifter_holds_the_template(drawn_cells):
+    assert check_slice(drawn_cells[DOWN], DOWN, family(DOWN)) == []
+
+
+def test_lh12_slice_holds_the_template(drawn_cells):
+    assert check_slice(drawn_cells[LOW], LOW, family(LOW)) == []
+
+
+@pytest.mark.parametrize("fault", sorted(OXIDE_FAULTS))
+def test_oxide_fault_fails(drawn_cells, tmp_path, fault):
+    cell_name, change, phrase = OXIDE_FAULTS[fault]
+    path = edited(drawn_cells[cell_name], tmp_path, change, cell_name)
+    failures = check_slice(path, cell_name, family(cell_name))
+    assert items(failures, cell_name) == {"thickgateox"}
+    assert phrase in failures[0]
+
+
+@pytest.mark.parametrize("case", sorted(OXIDE_HOLDS))
+def test_oxide_just_inside_holds(drawn_cells, tmp_path, case):
+    cell_name, change = OXIDE_HOLDS[case]
+    path = edited(drawn_cells[cell_name], tmp_path, change, cell_name)
+    assert check_slice(path, cell_name, family(cell_name)) == []
+
+
+def test_unknown_family_fails(drawn_cells):
+    failures = check_slice(drawn_cells[DOWN], DOWN, "nofamily")
+    assert items(failures, DOWN) == {"thickgateox"}
 
 
 # unreadable input
@@ -177,7 +288,7 @@ def test_unreadable_gds_fails(drawn, tmp_path, case):
         library = gdstk.Library(unit=1e-6, precision=1e-10)
         library.add(*gdstk.read_gds(str(drawn)).cells)
         library.write_gds(str(path))
-    failures = check_slice(path, CELL)
+    failures = check_slice(path, CELL, family(CELL))
     assert len(failures) == 1 and failures[0].startswith(f"{CELL}: gds: ")
 
 

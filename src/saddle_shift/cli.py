@@ -236,7 +236,7 @@ def run_check_template(args: argparse.Namespace) -> int:
     modules = cells.selected(args.cells)
     failures = []
     for module in modules:
-        failures += check_slice(args.out / "gds" / f"{module.NAME}.gds", module.NAME)
+        failures += check_slice(args.out / "gds" / f"{module.NAME}.gds", module.NAME, module.FAMILY)
     if failures:
         for failure in failures:
             print(failure)

@@ -2,7 +2,7 @@
 
 We read the slice's GDS with klayout.db and measure it against TEMPLATE and the rule table:
 the boundary, the VSS rails, the VDDL track, the VDDH strap, the VDDH net on Metal1, the two
-NWells and their taps. Each broken item gives one line that starts with the cell and the item
+NWells, their taps and the ThickGateOx of the slice's family. Each broken item gives one line that starts with the cell and the item
 and lists every problem found with it, and a slice that holds the template gives none.
 Coordinates are compared in database units.
 """
@@ -46,7 +46,8 @@ def where(box: db.Box) -> str:
 class Slice:
     """The slice's cell, with merged shapes and labels per layer read on demand."""
 
-    def __init__(self, gds_path: Path, cell_name: str):
+    def __init__(self, gds_path: Path, cell_name: str, family: str = ""):
+        self.family = family
         if not gds_path.is_file():
             raise Unreadable(f"{gds_path} is missing")
         self.layout = db.Layout()
@@ -258,6 +259,12 @@ def check_nwell_spacing(piece: Slice, right: int | None) -> list[str]:
     return problems
 
 
+def ntap1(piece: Slice, well: db.Region) -> db.Region:
+    """Activ inside the well with neither pSD nor poly on it."""
+    activ = piece.shapes(layers.ACTIV)
+    return activ.inside(well).not_overlapping(piece.shapes(layers.PSD)).not_overlapping(piece.shapes(layers.GATPOLY))
+
+
 def check_taps(piece: Slice, right: int | None) -> list[str]:
     activ = piece.shapes(layers.ACTIV)
     implant = piece.shapes(layers.PSD)
@@ -265,10 +272,49 @@ def check_taps(piece: Slice, right: int | None) -> list[str]:
     low, high, _ = wells(piece)
     problems = []
     for band, well in (("VDDL", low), ("VDDH", high)):
-        if activ.inside(well).not_overlapping(implant).not_overlapping(poly).is_empty():
+        if ntap1(piece, well).is_empty():
             problems.append(f"no ntap1 in the {band} NWell")
     if activ.outside(piece.shapes(layers.NWELL)).inside(implant).not_overlapping(poly).is_empty():
         problems.append("no ptap1 outside the NWells")
+    return problems
+
+
+def check_thick_oxide(piece: Slice, right: int) -> list[str]:
+    """lh33: the band across the slice and tongues that hang from it into the VDDL NWell. lh12: none."""
+    oxide = piece.shapes(layers.THICKGATEOX)
+    if piece.family == "lh12":
+        return [] if oxide.is_empty() else [f"{name(layers.THICKGATEOX)} at {where(oxide.bbox())} on an "
+                                            "lh12 slice, which has none"]
+    if piece.family != "lh33":
+        return [f"the family {piece.family or '(none)'} is neither lh12 nor lh33"]
+
+    bottom, top = units(TEMPLATE.tgo_bottom), units(TEMPLATE.tgo_top)
+    band = db.Box(0, bottom, right, top)
+    problems = uncovered(piece, layers.THICKGATEOX, band, "band")
+    reach = abs(right) + units(TEMPLATE.height)
+    strip = db.Region(db.Box(-reach, bottom, 2 * reach, top))
+    attached = db.Region()
+    for polygon in oxide.each():
+        if (db.Region(polygon) & strip).is_empty():
+            problems.append(f"island at {where(polygon.bbox())} is not merged with the band")
+        else:
+            attached.insert(polygon)
+
+    side = units(rule("TGO.e") / 2)
+    lowest = units(TEMPLATE.lv_nwell_bottom)
+    ntaps = ntap1(piece, wells(piece)[0])
+    for tongue in (attached - strip).each():
+        box = tongue.bbox()
+        if box.bottom >= top:
+            problems.append(f"oxide at {where(box)} lies above the band")
+            continue
+        if box.left < side or box.right > right - side:
+            problems.append(f"tongue at {where(box)} is closer than TGO.e/2 ({um(side)} um) to a side")
+        if box.bottom < lowest:
+            problems.append(f"tongue at {where(box)} reaches below the VDDL NWell at y {um(lowest)} um")
+        covered = ntaps & db.Region(tongue)
+        if not covered.is_empty():
+            problems.append(f"tongue at {where(box)} covers a VDDL ntap1 at {where(covered.bbox())}")
     return problems
 
 
@@ -283,12 +329,13 @@ ITEMS = (
     ("nwell edge", check_nwell_edge, False),
     ("nwell spacing", check_nwell_spacing, False),
     ("taps", check_taps, False),
+    ("thickgateox", check_thick_oxide, True),
 )
 
 
-def check_slice(gds_path: Path, cell_name: str) -> list[str]:
+def check_slice(gds_path: Path, cell_name: str, family: str) -> list[str]:
     try:
-        piece = Slice(Path(gds_path), cell_name)
+        piece = Slice(Path(gds_path), cell_name, family)
     except Unreadable as error:
         return [f"{cell_name}: gds: {error}"]
 
