@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from saddle_shift import cells
 from saddle_shift.kit import SetupError
 from saddle_shift.views.schematic import netlist, subcircuit
 from saddle_shift.rules.sg13g2 import rule
@@ -98,6 +99,36 @@ def test_real_sizes_fit_the_slice(tmp_path):
         assert abs(finger / 0.005 - round(finger / 0.005)) < 1e-6, name
         assert device["l"] >= length - 1e-9, name
         assert 1 <= device["ng"] <= 4 and device["m"] == 1, name
+
+
+DOWN = "ls_hl33"
+DOWN_TOPOLOGY = {
+    "MP1": ("sg13_hv_pmos", ["AN", "A", "VDDL", "VDDL"]),
+    "MN1": ("sg13_hv_nmos", ["AN", "A", "VSS", "VSS"]),
+    "MP2": ("sg13_lv_pmos", ["Y", "AN", "VDDL", "VDDL"]),
+    "MN2": ("sg13_lv_nmos", ["Y", "AN", "VSS", "VSS"]),
+}
+
+
+def test_down_shifter_schematic_netlists(tmp_path):
+    paths = netlist(DOWN, tmp_path / "build")
+    view = subcircuit(paths["spice"], DOWN)
+    assert view["ports"] == ["A", "Y", "VDDL", "VDDH", "VSS"]
+    assert {name: (device["model"], device["nets"]) for name, device in view["devices"].items()} \
+        == DOWN_TOPOLOGY
+    assert subcircuit(paths["cdl"], DOWN) == view
+
+
+def test_down_shifter_sizes_match_the_cell_module(tmp_path):
+    devices = subcircuit(netlist(DOWN, tmp_path)["spice"], DOWN)["devices"]
+    drawn = cells.cell(DOWN).DEVICES
+    for name, device in devices.items():
+        assert device["ng"] == drawn[name].fingers and device["m"] == 1, name
+        assert device["w"] == pytest.approx(drawn[name].width), name
+        assert device["l"] == pytest.approx(drawn[name].length), name
+    # the thick PMOS in the VDDL NWell takes at most 0.42 um a finger
+    assert devices["MP1"]["w"] / devices["MP1"]["ng"] <= TEMPLATE.lv_nwell_top - TEMPLATE.lv_nwell_bottom \
+        - 2 * rule("NW.c1") + 1e-9
 
 
 def test_home_without_xschem_folder_gets_one(tmp_path, empty_home):

@@ -36,5 +36,6 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | study_lh12_leak.sp | ls_wm_lh12 | VDDH current of each device and of the VDDH well junctions in both input states, with the node levels | | tests/test_benches_lh12.py, tt, schematic, and netlists whose devices do not match the device table | ls_wm_lh12 at the seven lh12 corners (sf_hot, ff_hot and fs at 125 C, extracted) |
 | study_kit_inv_leak.sp | the kit's sg13g2_inv_1 | its leakage in both input states with its supply at VDDH | | tests/test_benches_lh12.py, ff_hot, the kit's standard-cell netlist | ls_wm_lh12 at the seven lh12 corners (tt, sf_hot and ff_hot) |
 | study_lv_off.sp | none | off current of 1 um wide lv devices against their length, and of two in series | | tests/test_benches_lh12.py, ff_hot | ls_wm_lh12 at the seven lh12 corners (sf_hot and ff_hot) |
+| study_hl33_sizing.sp | ls_hl33 and four sizing candidates | first edges after holds of ten periods at 1 MHz with 5 fF on Y, from A at VDDH/2 to Y at VDDL/2, and the lowest high and highest low level of Y as a share of VDDL over every half period | | | |
 
 `make check`, and with it CI, runs the signoff benches and the tests. The runs for the documents are not part of it. `benches/lh12_sizing.py` is a script, not a deck. It netlists the schematic of ls_wm_lh12, writes the eight sizing variants and runs the step, dc and settled decks on each, which gives the tables of the sizing report (`tests/test_lh12_sizing.py` tests it with a stand-in runner).
