@@ -36,8 +36,9 @@ def test_netlist_is_written_from_the_description():
     assert lines[0].startswith("* stack_lh33: written by saddle-shift")
     head = next(line for line in lines if line.startswith(".subckt"))
     assert head.split()[1:] == ["stack_lh33", "A_0", "Y_0", "A_1", "Y_1", "A_2", "Y_2", "A_3", "Y_3",
-                                "VDDL", "VDDH", "VSS"]
+                                "A_4", "Y_4", "A_5", "Y_5", "A_6", "Y_6", "A_7", "Y_7", "VDDL", "VDDH", "VSS"]
     assert "X2 A_2 Y_2 VDDL VDDH VSS ls_wm_lh33" in lines
+    assert "X6 A_6 Y_6 VDDL VDDH VSS ls_hl33" in lines
     assert lines[-1] == ".ends"
 
 
@@ -57,11 +58,15 @@ def test_configured_ports_follow_the_stack(config):
 def test_mirrored_row_is_a_reflected_reference(tmp_path):
     canvas, width = STACKS["stack_lh33"].draw()
     references = canvas.cell.references
-    assert len(references) == len(ROWS)
-    for row, (reference, mirrored) in enumerate(zip(references, ROWS)):
-        assert reference.x_reflection == mirrored
-        expected = (row + 1) * TEMPLATE.height if mirrored else row * TEMPLATE.height
-        assert reference.origin[1] == pytest.approx(expected)
+    columns = len(STACKS["stack_lh33"].slices)
+    assert len(references) == columns * len(ROWS)
+    for column in range(columns):
+        in_column = references[column * len(ROWS):(column + 1) * len(ROWS)]
+        assert len({reference.origin[0] for reference in in_column}) == 1
+        for row, (reference, mirrored) in enumerate(zip(in_column, ROWS)):
+            assert reference.x_reflection == mirrored
+            expected = (row + 1) * TEMPLATE.height if mirrored else row * TEMPLATE.height
+            assert reference.origin[1] == pytest.approx(expected)
     assert round(width / TEMPLATE.pitch, 6) == round(width / TEMPLATE.pitch)
 
 
