@@ -11,8 +11,7 @@ from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
 from saddle_shift.draw.devices import (Diffusion, Gate, Rect, gate_contact, landing_half, p_implant, place,
                                        ptap_implant, string_length, tap, via1, via2)
-from saddle_shift.draw.slice import (frame, metal1, metal2, side_margin, tongue_over, track_near,
-                                     width_for)
+from saddle_shift.draw.slice import frame, metal1, metal2, side_margin, tongue_over, width_for
 from saddle_shift.grid import TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
 from saddle_shift.rules.site import fact
@@ -34,7 +33,6 @@ DEVICES = {
 THICK_PMOS_BOTTOM = snap(TEMPLATE.lv_nwell_bottom + rule("NW.c1"))
 THICK_PMOS_TOP = snap(TEMPLATE.lv_nwell_top - rule("NW.c1"))
 
-ACTIVE_SPACE = rule("Act.b")
 IMPLANT_MARGIN = side_margin(rule("pSD.b"))
 CONTACT = rule("Cnt.a")
 TAP_WIDTH = CONTACT + 2 * rule("Cnt.c")
@@ -111,7 +109,7 @@ def draw(devices=None):
     mn2, mp2 = output_n_at.gates["MN2"], output_p_at.gates["MP2"]
     canvas.rect(layers.GATPOLY, max(mn2.x0, mp2.x0), mn2.y1, min(mn2.x1, mp2.x1), mp2.y0)
 
-    # The two pSD shapes would come closer than pSD.b, so a bar joins them below the ntap1 row.
+    # A pSD bar joins the two implants below the ntap1 row, because apart they would be closer than pSD.b.
     thick_implant_right = input_p_at.active.x1 + rule("pSD.c")
     thin_implant_left = output_p_at.active.x0 - rule("pSD.c")
     if thin_implant_left - thick_implant_right < rule("pSD.b") - TOLERANCE:

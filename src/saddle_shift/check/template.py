@@ -2,8 +2,9 @@
 
 We read the slice's GDS with klayout.db and measure it against TEMPLATE and the rule table:
 the boundary, the VSS rails, the VDDL track, the VDDH strap, the VDDH net on Metal1, the two
-NWells, their taps and the ThickGateOx of the slice's family. Each broken item gives one line that starts with the cell and the item
-and lists every problem found with it, and a slice that holds the template gives none.
+NWells, their taps and the ThickGateOx of the slice's family. Each broken item gives one line that
+starts with the cell and the item and lists every problem found with it, and a slice that holds
+the template gives none.
 Coordinates are compared in database units.
 """
 
