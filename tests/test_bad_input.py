@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 import sys
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from saddle_shift import cli, kit
+from saddle_shift import cells, cli, kit
 from saddle_shift.draw import layers
 from saddle_shift.spice import runner
 
@@ -288,13 +289,15 @@ def test_verilog_of_the_committed_liberty_is_written(tmp_path, capsys):
 def test_liberty_stopped_at_the_second_corner_leaves_no_file(tmp_path, monkeypatch, capsys):
     out = tmp_path / "out"
     (out / "lef").mkdir(parents=True)
-    shutil.copy(ROOT / "lef" / f"{CELL}.lef", out / "lef")
     (out / "characterise" / "lh33_tt").mkdir(parents=True)
-    shutil.copy(ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json",
-                out / "characterise" / "lh33_tt" / f"{CELL}.json")
+    result = json.loads((ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json").read_text())
+    members = sorted(name for name, module in cells.CELLS.items() if module.FAMILY == "lh33")
+    for name in members:
+        shutil.copy(ROOT / "lef" / f"{name}.lef", out / "lef")
+        (out / "characterise" / "lh33_tt" / f"{name}.json").write_text(json.dumps({**result, "cell": name}))
     monkeypatch.chdir(ROOT)
     assert cli.main(["liberty", "lh33", "--out", str(out)]) == 2
-    assert f"no results of {CELL} at ss" in error_line(capsys)
+    assert f"no results of {members[0]} at ss" in error_line(capsys)
     assert not (out / "lib").exists()
 
 

@@ -12,28 +12,38 @@ from saddle_shift.views.schematic import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
-DECK = "ls_wm_lh33_delay_check.sp"
 FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
 
-# the deck's point on the harness's grid: 0.06 ns slew, 10 fF
-SLEW, LOAD = 1, 2
+# Each deck sits on one point of the harness's grid with 10 fF. The down shifter is compared at the
+# smallest slew, because its rise delay goes negative with slow input edges.
+CASES = {
+    "ls_wm_lh33": {"deck": "ls_wm_lh33_delay_check.sp", "slew": 1, "domains": ("low", "high")},
+    "ls_hl33": {"deck": "ls_hl33_delay_check.sp", "slew": 0, "domains": ("high", "low")},
+}
+LOAD = 2
 # tight enough to catch a factor of 2 or a swapped edge, since the two edges differ by 17% at tt
+# for ls_wm_lh33 and by a factor of 8 for ls_hl33
 AGREE = 0.03
 
 
+@pytest.fixture(scope="module", params=sorted(CASES))
+def cell(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def schematic_netlist(tmp_path_factory):
+def schematic_netlist(cell, tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist("ls_wm_lh33", tmp_path_factory.mktemp("build"))["spice"]
+        return netlist(cell, tmp_path_factory.mktemp("build"))["spice"]
 
 
 @pytest.fixture(scope="module")
-def deck_figures(schematic_netlist, tmp_path_factory):
+def deck_figures(cell, schematic_netlist, tmp_path_factory):
     environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
                    "TMPDIR": str(tmp_path_factory.mktemp("tmp"))}
-    result = subprocess.run([str(RUN), DECK, "tt", str(schematic_netlist)], capture_output=True, text=True,
-                            cwd=ROOT, env=environment)
+    result = subprocess.run([str(RUN), CASES[cell]["deck"], "tt", str(schematic_netlist)], capture_output=True,
+                            text=True, cwd=ROOT, env=environment)
     match = FOLDER.search(result.stderr)
     if match:
         shutil.rmtree(match.group(1), ignore_errors=True)
@@ -42,13 +52,16 @@ def deck_figures(schematic_netlist, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def harness_edges(schematic_netlist, tmp_path_factory):
+def harness_edges(cell, schematic_netlist, tmp_path_factory):
     work = tmp_path_factory.mktemp("harness")
     corner = harness.corners(ROOT / "signoff" / "lh33.limits.toml", ("tt",))[0]
-    target = harness.Target("ls_wm_lh33", Path(schematic_netlist), "A", "Y", "VDDL", "VDDH", "VSS")
+    source, target_domain = CASES[cell]["domains"]
+    target = harness.Target(cell, Path(schematic_netlist), "A", "Y", "VDDL", "VDDH", "VSS",
+                            input_domain=source, output_domain=target_domain)
     outputs = tuple(harness.edge_name(load, rising) for load in range(len(harness.LOADS_PF)) for rising in (True, False))
     leak_run = runner.Run(work / "leakage", harness.leakage_deck(target, corner), ("leakage-low.txt", "leakage-high.txt"))
-    slew_run = runner.Run(work / "slew", harness.table_deck(target, corner, harness.SLEWS_NS[SLEW], harness.WINDOW_NS),
+    slew_run = runner.Run(work / "slew", harness.table_deck(target, corner, harness.SLEWS_NS[CASES[cell]["slew"]],
+                                                                 harness.WINDOW_NS),
                           outputs)
     runner.run_all([leak_run, slew_run])
     edges = harness.tables(target, corner, slew_run.folder, harness.leakage(target, corner, leak_run.folder))
@@ -56,8 +69,9 @@ def harness_edges(schematic_netlist, tmp_path_factory):
     return {("rise" if item["rising"] else "fall"): item for item in edges if item["load"] == LOAD}
 
 
-def test_the_point_is_on_the_grid():
-    assert harness.SLEWS_NS[SLEW] == 0.06
+def test_the_points_are_on_the_grid():
+    assert harness.SLEWS_NS[CASES["ls_wm_lh33"]["slew"]] == 0.06
+    assert harness.SLEWS_NS[CASES["ls_hl33"]["slew"]] == min(harness.SLEWS_NS) == 0.02
     assert harness.LOADS_PF[LOAD] == 0.01
 
 
