@@ -1,7 +1,8 @@
 #!/bin/sh
 # Run one bench deck on one netlist at one corner, in a folder of its own under build/bench, and print its measures.
 # usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]
-# The corners come from signoff/FAMILY.limits.toml of the deck's family, or from the file that BENCH_LIMITS names.
+# A deck named CELL_*.sp takes the corners of signoff/FAMILY.limits.toml of its cell's family, and any deck
+# those of the file that BENCH_LIMITS names.
 set -eu
 usage="usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]"
 if [ $# -lt 3 ]; then
@@ -12,8 +13,12 @@ deck=$1 corner=$2 netlist=$3
 shift 3
 root=$(cd "$(dirname "$0")/.." && pwd)
 
+# The cell registry imports gdstk, which only the project's venv holds.
+python=$root/.venv/bin/python
+[ -x "$python" ] || python=python3
+
 # kit: the ngspice models, their compiled devices and the kit's .spiceinit
-PYTHONPATH=$root/src python3 - <<'END' || exit 2
+PYTHONPATH=$root/src "$python" - <<'END' || exit 2
 import sys
 
 from saddle_shift.kit import SetupError, require
@@ -33,15 +38,14 @@ esac
 [ -f "$deck_file" ] || { echo "run.sh: no deck $deck" >&2; exit 2; }
 
 # corner from the limits file of the deck's family: models, VDDH, VDDL, temperature
-values=$(PYTHONPATH=$root/src python3 - "$root" "$(basename "$deck_file")" "$corner" "$models" <<'END'
+values=$(PYTHONPATH=$root/src "$python" - "$root" "$(basename "$deck_file")" "$corner" "$models" <<'END'
 import os
 import sys
 from pathlib import Path
 
-from saddle_shift.limits import LimitsError, corners
+from saddle_shift.limits import LimitsError, corners, deck_family
 
 root, deck, name, models = sys.argv[1:]
-FAMILIES = ("lh12", "lh33")
 
 
 def fail(message):
@@ -49,18 +53,24 @@ def fail(message):
     sys.exit(2)
 
 
-# family of the deck and of the limits file, each told by its file name
-deck_family = next((family for family in FAMILIES if deck.startswith((f"ls_wm_{family}_", f"stack_{family}_"))), None)
+try:
+    from saddle_shift.cells import CELLS, FAMILIES
+    from saddle_shift.structures.stack import STACKS
+except ImportError as error:
+    fail(f"cannot read the cell registry ({error}); make venv installs what it needs")
+
+# family of the deck from the cell it is named after, and of the limits file from its file name
+cell_family = deck_family(deck, {name: module.FAMILY for name, module in {**CELLS, **STACKS}.items()})
 chosen = os.environ.get("BENCH_LIMITS", "")
 if chosen:
     limits = Path(chosen)
     limits_family = next((family for family in FAMILIES if limits.name.startswith((f"{family}.", f"{family}_"))), None)
     if limits_family is None:
         fail(f"cannot tell the family of BENCH_LIMITS={chosen}; its file name must begin with lh12 or lh33")
-    if deck_family and limits_family != deck_family:
-        fail(f"{deck} is an {deck_family} deck, but BENCH_LIMITS={chosen} holds {limits_family} corners")
-elif deck_family:
-    limits = Path(root) / "signoff" / f"{deck_family}.limits.toml"
+    if cell_family and limits_family != cell_family:
+        fail(f"{deck} is an {cell_family} deck, but BENCH_LIMITS={chosen} holds {limits_family} corners")
+elif cell_family:
+    limits = Path(root) / "signoff" / f"{cell_family}.limits.toml"
 else:
     fail(f"the family of {deck} cannot be told from its name; set BENCH_LIMITS to "
          "signoff/lh12.limits.toml or signoff/lh33.limits.toml")

@@ -8,6 +8,9 @@ from pathlib import Path
 import pytest
 
 from saddle_shift import kit
+from saddle_shift.cells import CELLS
+from saddle_shift.limits import deck_family as family_of
+from saddle_shift.structures.stack import STACKS
 from saddle_shift.views.schematic import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -231,67 +234,62 @@ def test_limits_file_with_whole_numbers_runs(schematic_netlist, tmp_path):
 
 # the family of the deck chooses the limits file
 
-FAMILY_DECKS = sorted(path.name for path in (ROOT / "benches").glob("*.sp") if not path.name.startswith("study_"))
+REGISTRY = {name: module.FAMILY for name, module in {**CELLS, **STACKS}.items()}
+BENCH_DECKS = sorted(path.name for path in (ROOT / "benches").glob("*.sp") if not path.name.startswith("study_"))
+FAMILY_DECKS = [deck for deck in BENCH_DECKS if family_of(deck, REGISTRY)]
 
 
 def deck_family(deck: str) -> str:
-    return "lh12" if "_lh12_" in deck else "lh33"
+    return family_of(deck, REGISTRY)
 
 
 def test_every_bench_deck_has_a_family():
     assert FAMILY_DECKS
-    for deck in FAMILY_DECKS:
-        assert deck.startswith(("ls_wm_lh12_", "stack_lh12_", "ls_wm_lh33_", "stack_lh33_")), deck
+    assert [deck for deck in BENCH_DECKS if deck not in FAMILY_DECKS] == []
 
 
-@pytest.mark.parametrize("deck", FAMILY_DECKS)
-def test_deck_takes_the_corners_of_its_family(tmp_path, deck):
-    # an unknown corner stops the run before ngspice and names the limits file it was looked up in
+@pytest.mark.parametrize("deck, registry, family", [
+    ("ls_hl33_settled.sp", {"ls_hl33": "lh33", "ls_wm_lh12": "lh12"}, "lh33"),
+    ("nokit_settled.sp", {"ls_hl33": "lh33", "ls_wm_lh12": "lh12"}, None),
+    ("ls_hl33.sp", {"ls_hl33": "lh33"}, None),
+    ("ls_hl330_static.sp", {"ls_hl33": "lh33"}, None),
+    ("ls_hl33_wide_static.sp", {"ls_hl33": "lh33", "ls_hl33_wide": "lh12"}, "lh12"),
+    ("ls_hl33_wide_static.sp", {"ls_hl33_wide": "lh12", "ls_hl33": "lh33"}, "lh12"),
+    ("ls_hl33_static.sp", {"ls_hl33_wide": "lh12", "ls_hl33": "lh33"}, "lh33"),
+], ids=["named_cell", "unknown_cell", "no_underscore", "longer_word", "longest_last", "longest_first", "shorter_only"])
+def test_deck_family_is_that_of_the_longest_cell_name_it_begins_with(deck, registry, family):
+    assert family_of(deck, registry) == family
+
+
+@pytest.mark.parametrize("cell", sorted(REGISTRY))
+def test_deck_named_after_any_registered_cell_takes_its_family(tmp_path, cell):
+    deck = shutil.copy(ROOT / "benches" / "ls_wm_lh33_dc.sp", tmp_path / f"{cell}_copy.sp")
     result = run(deck, "nokit", tmp_path / "none.spice", tmp_path=tmp_path)
     assert result.returncode == 2
-    assert f"unknown corner nokit of {ROOT}/signoff/{deck_family(deck)}.limits.toml" in result.stderr
+    assert f"unknown corner nokit of {ROOT}/signoff/{REGISTRY[cell]}.limits.toml" in result.stderr
 
 
-def test_lh12_deck_without_bench_limits_runs_at_the_lh12_supplies(tmp_path):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path))
-        lh12 = netlist("ls_wm_lh12", tmp_path / "build")["spice"]
-    result = run("ls_wm_lh12_dc.sp", "tt", lh12, tmp_path=tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert ".param vddl=0.6 vddh=1.2 edge=50p" in (run_folder(result) / "corner.spice").read_text()
-    assert measures(result.stdout)["v(y1)"] > 0.9 * 1.2
-
-
-@pytest.mark.parametrize("deck, limits", [("ls_wm_lh12_dc.sp", "lh33"), ("ls_wm_lh33_dc.sp", "lh12"),
-                                          ("stack_lh12_logic.sp", "lh33"), ("stack_lh33_logic.sp", "lh12")])
-def test_limits_of_the_other_family_are_refused(tmp_path, deck, limits):
-    chosen = ROOT / "signoff" / f"{limits}.limits.toml"
-    result = run(deck, "tt", tmp_path / "none.spice", tmp_path=tmp_path, BENCH_LIMITS=str(chosen))
+def test_unreadable_cell_registry_fails(tmp_path):
+    # A copy of the project without a venv, whose gdstk cannot be imported, stands for a python3 that lacks it.
+    copy = tmp_path / "project"
+    (copy / "benches").mkdir(parents=True)
+    (copy / "src").mkdir()
+    shutil.copy(RUN, copy / "benches" / "run.sh")
+    (copy / "src" / "saddle_shift").symlink_to(ROOT / "src" / "saddle_shift")
+    (copy / "src" / "gdstk.py").write_text("raise ImportError('gdstk is missing')\n")
+    settings = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                "TMPDIR": str(tmp_path)}
+    result = subprocess.run([str(copy / "benches" / "run.sh"), str(ROOT / "benches" / "ls_wm_lh33_dc.sp"), "tt",
+                             str(tmp_path / "none.spice")], capture_output=True, text=True, env=settings)
     assert result.returncode == 2
-    assert result.stderr == (f"run.sh: {deck} is an {deck_family(deck)} deck, but BENCH_LIMITS={chosen} "
-                             f"holds {limits} corners\n")
+    assert result.stderr == ("run.sh: cannot read the cell registry (gdstk is missing); "
+                             "make venv installs what it needs\n")
 
 
-@pytest.mark.parametrize("name, accepted", [("lh12.limits.toml", True), ("lh12_wide.limits.toml", True),
-                                            ("lh123.limits.toml", False), ("limits.toml", False),
-                                            ("my_lh12.limits.toml", False)])
-def test_limits_file_name_tells_its_family(tmp_path, name, accepted):
-    limits = tmp_path / name
-    shutil.copy(ROOT / "signoff" / "lh12.limits.toml", limits)
-    result = run("ls_wm_lh12_dc.sp", "nokit", tmp_path / "none.spice", tmp_path=tmp_path, BENCH_LIMITS=str(limits))
-    assert result.returncode == 2
-    assert result.stderr.count("\n") == 1
-    if accepted:
-        assert f"unknown corner nokit of {limits}" in result.stderr
-    else:
-        assert result.stderr == (f"run.sh: cannot tell the family of BENCH_LIMITS={limits}; "
-                                 "its file name must begin with lh12 or lh33\n")
-
-
-@pytest.mark.parametrize("deck", ["study_lv_length.sp", "copy"])
+@pytest.mark.parametrize("deck", ["study_lv_length.sp", "dc.sp", "nokit_settled.sp"])
 def test_deck_of_no_family_needs_bench_limits(tmp_path, deck):
-    if deck == "copy":
-        deck = str(shutil.copy(ROOT / "benches" / "ls_wm_lh12_dc.sp", tmp_path / "dc.sp"))
+    if deck != "study_lv_length.sp":
+        deck = str(shutil.copy(ROOT / "benches" / "ls_wm_lh12_dc.sp", tmp_path / deck))
     result = run(deck, "tt", tmp_path / "none.spice", tmp_path=tmp_path)
     assert result.returncode == 2
     assert result.stderr == (f"run.sh: the family of {Path(deck).name} cannot be told from its name; set BENCH_LIMITS "

@@ -66,3 +66,9 @@ def corners(limits: Path, names) -> list[Corner]:
     if missing:
         raise LimitsError(f"{limits} has no corner {missing[0]}")
     return [found[name] for name in names]
+
+
+def deck_family(deck: str, families: dict[str, str]) -> str | None:
+    """The family of the longest cell or stack name that begins the deck name before an underscore."""
+    named = [name for name in families if deck.startswith(f"{name}_")]
+    return families[max(named, key=len)] if named else None
