@@ -28,6 +28,7 @@ CL y vss 5f
 .meas tran first_fall_delay trig v(a) val={vddh/2} fall=1 targ v(y) val={vddl/2} fall=1
 .meas tran first_rise_level max v(y) from={10*period} to={10.5*period}
 .meas tran first_fall_level min v(y) from={20*period} to={20.5*period}
+.meas tran a_high max v(a) from={10*period} to={20*period}
 
 * Y must enter its band (0.9 VDDL high, 0.1 VDDL low) in every half period. A measure that finds
 * no crossing in its window fails, and run.sh then exits 1.

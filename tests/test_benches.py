@@ -364,3 +364,34 @@ def test_leak_bench_biases_the_devices_at_the_cell_levels(schematic_netlist, tmp
                                             (0.5, False)])
 def test_leak_agreement_catches_a_factor_past_its_bound(factor, agrees):
     assert (1.0 == pytest.approx(factor, rel=LEAK_AGREE)) is agrees
+
+
+# settled benches of the other lh33 cells, on stand-in subcircuits
+STAND_INS = ROOT / "tests" / "cases" / "benches"
+
+
+@pytest.mark.parametrize("cell, lowest, below, vddh", [("ls_hl33", "0.45", "0.40", None),
+                                                       ("ls_dcvs_lh33", "1.00", "0.95", 3.3)])
+def test_settled_bench_of_the_stand_in_passes_at_its_lowest_supply(tmp_path, cell, lowest, below, vddh):
+    # Until the cells are registered, these decks take the lh33 corners from BENCH_LIMITS.
+    netlist = STAND_INS / f"{cell}_stand_in.spice"
+    high = float(lowest) if vddh is None else vddh
+    result = run(f"{cell}_settled.sp", "tt", netlist, f"vddl={lowest}", tmp_path=tmp_path, BENCH_LIMITS=str(LIMITS))
+    assert result.returncode == 0, result.stderr
+    figures = measures(result.stdout)
+    assert 0 < figures["first_rise_delay"] < 500e-9
+    assert 0 < figures["first_fall_delay"] < 500e-9
+    assert figures["first_rise_level"] > 0.9 * high
+    assert figures["first_fall_level"] < 0.1 * high
+
+    failed = run(f"{cell}_settled.sp", "tt", netlist, f"vddl={below}", tmp_path=tmp_path, BENCH_LIMITS=str(LIMITS))
+    assert failed.returncode == 1
+    assert "Error: measure  band_fall_1" in failed.stderr
+
+
+@pytest.mark.parametrize("corner, vddh", [("sf_cold", 3.6), ("ss", 3.0)])
+def test_down_shifter_bench_drives_a_to_the_corner_supply(tmp_path, corner, vddh):
+    result = run("ls_hl33_settled.sp", corner, STAND_INS / "ls_hl33_stand_in.spice", tmp_path=tmp_path,
+                 BENCH_LIMITS=str(LIMITS))
+    assert result.returncode == 0, result.stderr
+    assert measures(result.stdout)["a_high"] == pytest.approx(vddh, abs=1e-3)
