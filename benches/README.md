@@ -4,7 +4,7 @@ Every deck here is a plain ngspice deck that instantiates a cell by name. The de
 
 The signoff benches (the `_static` and `_logic` decks) feed the cell from `{vdd}` and `{vddl}` and print their figures as `name = value`. `signoff run` supplies the models, the temperature and the extracted netlist, and judges the figures against the spec rows of its configuration at every corner of the family.
 
-The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DECK CORNER NETLIST` writes into a run folder of its own under build/bench. The corner is read from signoff/lh33.limits.toml, or from the limits file that BENCH_LIMITS names, and the settings `vddl`, `vddh`, `temp` and `period` override it. For example, the ss delays of ls_wm_lh12 at 125 C come from
+The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DECK CORNER NETLIST` writes into a run folder of its own under build/bench. A deck named after a cell or stack of the package (CELL_*.sp) takes its corners from the limits file of that cell's family in the cell registry. The longest such name wins, and the name need not contain the family, so ls_hl33_settled.sp reads signoff/lh33.limits.toml. Any other deck needs BENCH_LIMITS to name a limits file, and BENCH_LIMITS may also name another file of the deck's own family. The settings `vddl`, `vddh`, `temp` and `period` override the corner. For example, the ss delays of ls_wm_lh12 at 125 C come from
 
 ```
 BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_step.sp ss build/extracted/ls_wm_lh12.spice temp=125
@@ -19,6 +19,8 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | deck | cell | measures | signoff | tests | run.sh runs for a document |
 |---|---|---|---|---|---|
 | ls_wm_lh33_static.sp | ls_wm_lh33 | VDDH and VDDL current (nA) and Y as a share of VDDH, with A low and with A high | bench ls_wm_lh33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
+| ls_dcvs_lh33_static.sp | ls_dcvs_lh33 | as ls_wm_lh33_static.sp | written for a bench ls_dcvs_lh33_static in signoff/lh33.toml, every lh33 corner, extracted (not listed there yet) | | |
+| ls_hl33_static.sp | ls_hl33 | VDDH and VDDL current (nA) and Y as a share of VDDL, with A low and with A at VDDH | written for a bench ls_hl33_static in signoff/lh33.toml, every lh33 corner, extracted (not listed there yet) | | |
 | ls_wm_lh12_static.sp | ls_wm_lh12 | as ls_wm_lh33_static.sp | bench ls_wm_lh12_static in signoff/lh12.toml, every lh12 corner, extracted | | |
 | stack_lh33_logic.sp | stack_lh33 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector of a 4-bit count, and the time the strobe is open | bench stack_lh33_logic in signoff/lh33.toml, every lh33 corner, extracted, and the fault stack_lh33_bits_swapped | | |
 | stack_lh12_logic.sp | stack_lh12 | as stack_lh33_logic.sp | bench stack_lh12_logic in signoff/lh12.toml, every lh12 corner, extracted, and the fault stack_lh12_bits_swapped | | |
@@ -26,6 +28,8 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_wm_lh33_step.sp | ls_wm_lh33 | delays of single edges after 10 us holds with 10 fF on Y, and the VDDH current in each state | | | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 1.2 V) |
 | ls_wm_lh33_tran.sp | ls_wm_lh33 | delays of the second edges of a pulse train with 10 fF on Y, and the Y levels | | tests/test_benches.py, tt, schematic, also at VDDL 0.45 V and 0.50 V | Specification, ls_wm_lh33 Figures (tt with `period=20u`, extracted) |
 | ls_wm_lh33_settled.sp | ls_wm_lh33 | first edges after holds of ten periods at 1 MHz with 5 fF on Y, and Y in its band in every half period (lowest VDDL) | | tests/test_benches.py, tt, schematic, VDDL 0.50 V and 0.45 V | ls_wm_lh33 lowest VDDL from a settled state (the six corners above and tt at -40 C, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.20 V to 1.20 V) |
+| ls_dcvs_lh33_settled.sp | ls_dcvs_lh33 | as ls_wm_lh33_settled.sp | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below | |
+| ls_hl33_settled.sp | ls_hl33 | as ls_wm_lh33_settled.sp, with A swinging to the corner's VDDH, delays from A at VDDH/2 to Y at VDDL/2 and the bands at 0.9 and 0.1 VDDL | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below | |
 | ls_wm_lh33_leak.sp | ls_wm_lh33 | off currents of MN2, MP2 and MP5 biased alone at the N2 and N3 levels of the cell with A low, against the whole cell | | tests/test_benches.py, tt and ss_cold, schematic | Specification, Static current and ls_wm_lh33 Figures (tt, extracted) |
 | ls_wm_lh33_delay_check.sp | ls_wm_lh33 | delays and Y transitions at 0.06 ns input slew and 10 fF, written apart from the harness | | tests/test_second_source.py, tt, schematic, against the harness | Specification, Figures at the Verilog point (tt, extracted) |
 | ls_wm_lh12_dc.sp | ls_wm_lh12 | as ls_wm_lh33_dc.sp | | tests/test_benches_lh12.py, tt, schematic | Specification, ls_wm_lh12 Figures (tt, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt, schematic and its variants) |
@@ -37,4 +41,12 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | study_kit_inv_leak.sp | the kit's sg13g2_inv_1 | its leakage in both input states with its supply at VDDH | | tests/test_benches_lh12.py, ff_hot, the kit's standard-cell netlist | ls_wm_lh12 at the seven lh12 corners (tt, sf_hot and ff_hot) |
 | study_lv_off.sp | none | off current of 1 um wide lv devices against their length, and of two in series | | tests/test_benches_lh12.py, ff_hot | ls_wm_lh12 at the seven lh12 corners (sf_hot and ff_hot) |
 
-`make check`, and with it CI, runs the signoff benches and the tests. The runs for the documents are not part of it. `benches/lh12_sizing.py` is a script, not a deck. It netlists the schematic of ls_wm_lh12, writes the eight sizing variants and runs the step, dc and settled decks on each, which gives the tables of the sizing report (`tests/test_lh12_sizing.py` tests it with a stand-in runner).
+`make check`, and with it CI, runs the signoff benches and the tests. The runs for the documents are not part of it. `benches/lowest_vddl.py` steps VDDL for one settled deck, one netlist and a list of corners, and prints one table row per corner. The lowest VDDL is the lowest point from which every run up to the top of the range passes, with the first rise and fall delays there and the first failing measure of the step below. A point that passes below a failing one is listed but does not count, and a range that cuts the result off gives words, not a number. Any run that neither passes nor fails a measure cleanly stops the script. For example, the lowest VDDL of ls_wm_lh33 at the six corners that decide function comes from
+
+```
+benches/lowest_vddl.py ls_wm_lh33_settled.sp build/extracted/ls_wm_lh33.spice 0.30:1.20:0.05 tt ss ss_cold sf_cold sf_hot fs_cold --jobs 3
+```
+
+`tests/test_lowest_vddl.py` tests it with a stand-in runner.
+
+`benches/lh12_sizing.py` is a script, not a deck. It netlists the schematic of ls_wm_lh12, writes the eight sizing variants and runs the step, dc and settled decks on each, which gives the tables of the sizing report (`tests/test_lh12_sizing.py` tests it with a stand-in runner).
