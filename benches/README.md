@@ -29,7 +29,7 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_wm_lh33_tran.sp | ls_wm_lh33 | delays of the second edges of a pulse train with 10 fF on Y, and the Y levels | | tests/test_benches.py, tt, schematic, also at VDDL 0.45 V and 0.50 V | Specification, ls_wm_lh33 Figures (tt with `period=20u`, extracted) |
 | ls_wm_lh33_settled.sp | ls_wm_lh33 | first edges after holds of ten periods at 1 MHz with 5 fF on Y, and Y in its band in every half period (lowest VDDL) | | tests/test_benches.py, tt, schematic, VDDL 0.50 V and 0.45 V | ls_wm_lh33 lowest VDDL from a settled state (the six corners above and tt at -40 C, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.20 V to 1.20 V) |
 | ls_dcvs_lh33_settled.sp | ls_dcvs_lh33 | as ls_wm_lh33_settled.sp | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below | |
-| ls_hl33_settled.sp | ls_hl33 | as ls_wm_lh33_settled.sp, with A swinging to the corner's VDDH, delays from A at VDDH/2 to Y at VDDL/2 and the bands at 0.9 and 0.1 VDDL | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below | |
+| ls_hl33_settled.sp | ls_hl33 | as ls_wm_lh33_settled.sp, with A swinging to the corner's VDDH, delays from A at VDDH/2 to Y at VDDL/2 and the bands at 0.9 and 0.1 VDDL, and the highest A | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below, and the highest A at sf_cold and ss | |
 | ls_wm_lh33_leak.sp | ls_wm_lh33 | off currents of MN2, MP2 and MP5 biased alone at the N2 and N3 levels of the cell with A low, against the whole cell | | tests/test_benches.py, tt and ss_cold, schematic | Specification, Static current and ls_wm_lh33 Figures (tt, extracted) |
 | ls_wm_lh33_delay_check.sp | ls_wm_lh33 | delays and Y transitions at 0.06 ns input slew and 10 fF, written apart from the harness | | tests/test_second_source.py, tt, schematic, against the harness | Specification, Figures at the Verilog point (tt, extracted) |
 | ls_wm_lh12_dc.sp | ls_wm_lh12 | as ls_wm_lh33_dc.sp | | tests/test_benches_lh12.py, tt, schematic | Specification, ls_wm_lh12 Figures (tt, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt, schematic and its variants) |
@@ -41,7 +41,7 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | study_kit_inv_leak.sp | the kit's sg13g2_inv_1 | its leakage in both input states with its supply at VDDH | | tests/test_benches_lh12.py, ff_hot, the kit's standard-cell netlist | ls_wm_lh12 at the seven lh12 corners (tt, sf_hot and ff_hot) |
 | study_lv_off.sp | none | off current of 1 um wide lv devices against their length, and of two in series | | tests/test_benches_lh12.py, ff_hot | ls_wm_lh12 at the seven lh12 corners (sf_hot and ff_hot) |
 
-`make check`, and with it CI, runs the signoff benches and the tests. The runs for the documents are not part of it. `benches/lowest_vddl.py` steps VDDL for one settled deck, one netlist and a list of corners, and prints one table row per corner. The lowest VDDL is the lowest point from which every run up to the top of the range passes, with the first rise and fall delays there and the first failing measure of the step below. A point that passes below a failing one is listed but does not count, and a range that cuts the result off gives words, not a number. Any run that neither passes nor fails a measure cleanly stops the script. For example, the lowest VDDL of ls_wm_lh33 at the six corners that decide function comes from
+`make check`, and with it CI, runs the signoff benches and the tests. The runs for the documents are not part of it. `benches/lowest_vddl.py` steps VDDL for one settled deck, one netlist and a list of corners, and prints one table row per corner. The lowest VDDL is the lowest point from which every run up to the top of the range passes, with the first rise and fall delays there and the first failing measure of the step below. A point that passes below a failing one is listed but does not count, and a range that cuts the result off gives words, not a number. The failing measure named is the first in the order of the deck, which need not be the first in time. Any run that neither passes nor fails a measure cleanly stops the script. A run whose operating point needed gmin or source stepping counts as failed only when its log shows that a later method converged. For example, the lowest VDDL of ls_wm_lh33 at the six corners that decide function comes from
 
 ```
 benches/lowest_vddl.py ls_wm_lh33_settled.sp build/extracted/ls_wm_lh33.spice 0.30:1.20:0.05 tt ss ss_cold sf_cold sf_hot fs_cold --jobs 3
