@@ -133,12 +133,7 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     p_implant(canvas, [out_p_at.active, mirror_a_at.active, mirror_b_at.active], thick=thick)
 
     # taps
-    ptap_y0 = snap(IMPLANT_MARGIN + IMPLANT_OVER_PTAP)
-    ptap_length = snap_up(TAP_AREA / TAP_WIDTH)
-    ptap_box = ptap_implant(0, ptap_y0, ptap_length, ptap_y0 + TAP_WIDTH)
-    ptap_x0 = snap(IMPLANT_MARGIN - ptap_box.x0)
-    tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + TAP_WIDTH, p_type=True)
-    ntap_m1 = tap(canvas, ntap_x0, TEMPLATE.hvp_bottom, ntap_x0 + TAP_WIDTH, TEMPLATE.hvp_top, p_type=False)
+    ntap_m1 = taps(canvas, ntap_x0)
 
     # lv input inverter
     a_track = track_near(pull_a_at.gates["MN2"].xc)
@@ -193,9 +188,7 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
         metal1(canvas, gate.xc, y_gate_via, track, y_gate_via)
         via1(canvas, track, y_gate_via)
         metal2(canvas, track, y_a_low, y_gate_via)
-    lower_lines = sorted([vss_out.xc, spine, a_track, ab_track])
-    if min(b - a for a, b in zip(lower_lines, lower_lines[1:])) < METAL2_PITCH - TOLERANCE:
-        raise ValueError(f"Metal2 lines of the lower half are too close: {lower_lines}")
+    check_pitch([vss_out.xc, spine, a_track, ab_track], "lower half")
     canvas.pin("A", layers.METAL2, a_track - METAL2_WIDTH / 2, y_a_low, a_track + METAL2_WIDTH / 2, y_gate_via)
 
     # VDDH drops from the strap
@@ -208,24 +201,10 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
         via2(canvas, x, strap_mid)
 
     # Y from the output pair
-    y_low, y_high = out_n_at.strip(0), out_p_at.strip(0)
-    metal1(canvas, y_low.xc, y_low.yc, y_high.xc, y_high.yc)
-    y_track = track_near(y_low.xc)
-    y_under = snap(TEMPLATE.hvp_bottom - GATE_CONTACT_CENTRE)
-    y_pin = snap(y_under - CONTACT / 2 - METAL1_SPACE - LANDING)
-    metal1(canvas, y_low.xc, y_pin, y_track, y_pin)
-    via1(canvas, y_track, y_pin)
-    pin_half = snap_up(Y_PIN_LENGTH / 2)
-    canvas.pin("Y", layers.METAL2, y_track - METAL2_WIDTH / 2, y_pin - pin_half,
-               y_track + METAL2_WIDTH / 2, y_pin + pin_half)
+    _, y_under = output_pin(canvas, out_n_at, out_p_at)
 
     # N2 and N3 gates
-    out_gate_n, out_gate_p = out_n_at.gates["MN5"], out_p_at.gates["MP5"]
-    canvas.rect(layers.GATPOLY, max(out_gate_n.x0, out_gate_p.x0), out_gate_n.y1,
-                min(out_gate_n.x1, out_gate_p.x1), out_gate_p.y0)
-    # With short gates the contacts move along their pads to keep clear of the Y and N1 lines beside them.
-    x_out_gate = contact_clear_of(out_gate_p, y_high)
-    gate_contact(canvas, out_gate_p, y_under, x_out_gate)
+    x_out_gate = output_gate(canvas, out_n_at, out_p_at, y_under)
     n2_low, n2_high = pull_a_at.strip(0), mirror_a_at.strip(0)
     metal1(canvas, n2_low.xc, n2_low.yc, n2_high.xc, n2_high.yc)
     metal1(canvas, x_out_gate, y_under, n2_low.xc, y_under)
@@ -247,3 +226,45 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     metal1(canvas, n1_low.xc, n1_low.yc, n1_high.xc, y_over)
     metal1(canvas, mp4.xc, y_over, n1_high.xc, y_over)
     return canvas, width
+
+
+def taps(canvas: Canvas, ntap_x0: float):
+    """ptap1 in the bottom left corner under the rail, and the VDDH ntap1 in the PMOS row at ntap_x0."""
+    ptap_y0 = snap(IMPLANT_MARGIN + IMPLANT_OVER_PTAP)
+    ptap_length = snap_up(TAP_AREA / TAP_WIDTH)
+    ptap_box = ptap_implant(0, ptap_y0, ptap_length, ptap_y0 + TAP_WIDTH)
+    ptap_x0 = snap(IMPLANT_MARGIN - ptap_box.x0)
+    tap(canvas, ptap_x0, ptap_y0, ptap_x0 + ptap_length, ptap_y0 + TAP_WIDTH, p_type=True)
+    return tap(canvas, ntap_x0, TEMPLATE.hvp_bottom, ntap_x0 + TAP_WIDTH, TEMPLATE.hvp_top, p_type=False)
+
+
+def output_pin(canvas: Canvas, out_n_at, out_p_at):
+    """Join the output drains and draw the Y pin; return its track and the level of the gate contacts."""
+    y_low, y_high = out_n_at.strip(0), out_p_at.strip(0)
+    metal1(canvas, y_low.xc, y_low.yc, y_high.xc, y_high.yc)
+    y_track = track_near(y_low.xc)
+    y_under = snap(TEMPLATE.hvp_bottom - GATE_CONTACT_CENTRE)
+    y_pin = snap(y_under - CONTACT / 2 - METAL1_SPACE - LANDING)
+    metal1(canvas, y_low.xc, y_pin, y_track, y_pin)
+    via1(canvas, y_track, y_pin)
+    pin_half = snap_up(Y_PIN_LENGTH / 2)
+    canvas.pin("Y", layers.METAL2, y_track - METAL2_WIDTH / 2, y_pin - pin_half,
+               y_track + METAL2_WIDTH / 2, y_pin + pin_half)
+    return y_track, y_under
+
+
+def output_gate(canvas: Canvas, out_n_at, out_p_at, y_under: float) -> float:
+    """Join the output inverter's gates and contact them at y_under; return the contact's x."""
+    out_gate_n, out_gate_p = out_n_at.gates["MN5"], out_p_at.gates["MP5"]
+    canvas.rect(layers.GATPOLY, max(out_gate_n.x0, out_gate_p.x0), out_gate_n.y1,
+                min(out_gate_n.x1, out_gate_p.x1), out_gate_p.y0)
+    # With short gates the contacts move along their pads to keep clear of the Y and N1 lines beside them.
+    x_out_gate = contact_clear_of(out_gate_p, out_p_at.strip(0))
+    gate_contact(canvas, out_gate_p, y_under, x_out_gate)
+    return x_out_gate
+
+
+def check_pitch(lines: list, where: str) -> None:
+    ordered = sorted(lines)
+    if min(b - a for a, b in zip(ordered, ordered[1:])) < METAL2_PITCH - TOLERANCE:
+        raise ValueError(f"Metal2 lines of the {where} are too close: {ordered}")
