@@ -2,8 +2,11 @@ import gdstk
 import pytest
 
 from saddle_shift import cells
-from saddle_shift.cells import circuit, ls_wm_lh12, ls_wm_lh33, wilson
+from saddle_shift.cells import circuit, dcvs, ls_dcvs_lh33, ls_wm_lh12, ls_wm_lh33, wilson
+from saddle_shift.cells.circuit import Device
 from saddle_shift.template import TEMPLATE
+
+GENERATORS = {"ls_wm_lh12": wilson, "ls_wm_lh33": wilson, "ls_dcvs_lh33": dcvs}
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
@@ -21,16 +24,20 @@ def test_slice_outline_and_port_labels(tmp_path, name):
     assert set(cells.cell(name).PORTS) <= labels
 
 
+def test_every_cell_has_a_generator():
+    assert set(GENERATORS) == set(cells.CELLS)
+
+
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_devices_fit_their_rows(name):
-    module = cells.cell(name)
-    assert set(module.DEVICES) == set(wilson.ROWS)
+    module, rows = cells.cell(name), GENERATORS[name].ROWS
+    assert set(module.DEVICES) == set(rows)
     for device_name, device in module.DEVICES.items():
         assert isinstance(device, circuit.Device)
-        assert device.width <= wilson.row_height(wilson.ROWS[device_name]) + 1e-9
+        assert device.width / device.fingers <= wilson.row_height(rows[device_name]) + 1e-9
 
 
-@pytest.mark.parametrize("module", [ls_wm_lh12, ls_wm_lh33])
+@pytest.mark.parametrize("module", [ls_wm_lh12, ls_wm_lh33, ls_dcvs_lh33])
 def test_thick_oxide_only_in_the_3v3_family(module):
     canvas, _ = module.draw()
     oxide = [p for p in canvas.cell.polygons if (p.layer, p.datatype) == (44, 0)]
@@ -50,3 +57,67 @@ def test_spine_position_keeps_a_pitch_from_every_line():
     assert wilson.spine_position(1.0, 2.0, 1.8, [2.0], 0.5) == pytest.approx(1.5)
     with pytest.raises(wilson.NoRoom):
         wilson.spine_position(1.0, 1.4, 1.2, [1.0, 2.0], 0.61)
+
+
+# DCVS generator
+
+def dcvs_devices(**changes):
+    devices = dict(ls_dcvs_lh33.DEVICES)
+    devices.update(changes)
+    return devices
+
+
+@pytest.mark.parametrize("count_1, count_2, nets", [
+    (1, 1, ["N1", "VSS", "N2"]),
+    (2, 2, ["VSS", "N1", "VSS", "N2", "VSS"]),
+    (3, 2, ["N1", "VSS", "N1", "VSS", "N2", "VSS"]),
+    (2, 3, ["VSS", "N1", "VSS", "N2", "VSS", "N2"]),
+])
+def test_pull_downs_share_one_vss_diffusion(count_1, count_2, nets):
+    devices = dcvs_devices(MN1=Device("hv_nmos", 0.56 * count_1, 0.45, fingers=count_1),
+                           MN2=Device("hv_nmos", 0.56 * count_2, 0.45, fingers=count_2))
+    items = dcvs.pull_down_string(devices)
+    assert [item.net for item in items[0::2]] == nets
+    assert len(items[1::2]) == count_1 + count_2
+
+
+@pytest.mark.parametrize("count", [1, 3, 4])
+def test_other_finger_counts_draw(count):
+    width = 0.56 * count
+    devices = dcvs_devices(MN1=Device("hv_nmos", width, 0.45, fingers=count),
+                           MN2=Device("hv_nmos", width, 0.45, fingers=count))
+    _, slice_width = dcvs.draw("ls_dcvs_lh33", devices)
+    assert round(slice_width / TEMPLATE.pitch, 6) == round(slice_width / TEMPLATE.pitch)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(MN2=Device("hv_nmos", 1.0, 0.45, fingers=2)), "one finger width"),
+    (dict(MP2=Device("hv_pmos", 0.4, 1.3)), "one width"),
+    (dict(MP1=Device("hv_pmos", 0.6, 1.3, fingers=2), MP2=Device("hv_pmos", 0.6, 1.3, fingers=2)),
+     "MP1 is drawn as one finger"),
+    (dict(MP4=Device("hv_pmos", 0.3, 0.4)), "has the devices"),
+])
+def test_dcvs_refuses_devices_it_cannot_draw(changes, message):
+    with pytest.raises(ValueError, match=message):
+        dcvs.draw("ls_dcvs_lh33", dcvs_devices(**changes))
+
+
+def test_dcvs_refuses_a_missing_device():
+    devices = dcvs_devices()
+    del devices["MN5"]
+    with pytest.raises(ValueError, match="has the devices"):
+        dcvs.draw("ls_dcvs_lh33", devices)
+
+
+def test_short_pmos_leaves_no_room_for_the_crossing():
+    # at the least length MP1's gate contact cannot keep clear of N1 beside it
+    devices = dcvs_devices(MP1=Device("hv_pmos", 0.3, 0.4), MP2=Device("hv_pmos", 0.3, 0.4))
+    with pytest.raises(ValueError, match="leaves its gate"):
+        dcvs.draw("ls_dcvs_lh33", devices)
+
+
+def test_track_from_moves_right_to_the_least_track():
+    assert dcvs.track_from(1.0, 0.0) == pytest.approx(0.96)
+    assert dcvs.track_from(1.0, 0.97) == pytest.approx(1.44)
+    assert dcvs.track_from(1.0, 1.44) == pytest.approx(1.44)
+    assert dcvs.track_from(1.0, 1.441) == pytest.approx(1.92)

@@ -148,6 +148,11 @@ def test_real_slice_holds_the_template(drawn):
     assert check_slice(drawn, CELL) == []
 
 
+@pytest.mark.parametrize("name", sorted(set(cells.CELLS) - {CELL}))
+def test_every_other_slice_holds_the_template(tmp_path, name):
+    assert check_slice(cells.build(cells.cell(name), tmp_path), name) == []
+
+
 @pytest.mark.parametrize("fault", sorted(FAULTS))
 def test_fault_fails_its_item(drawn, tmp_path, fault):
     change, expected = FAULTS[fault]

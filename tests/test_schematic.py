@@ -11,17 +11,29 @@ from saddle_shift.template import TEMPLATE
 CELL = "ls_wm_lh33"
 CASES = Path(__file__).parent / "cases" / "schematic"
 
-# drain, gate, source, bulk of every device of the cell
+# drain, gate, source, bulk of every device of each cell
 TOPOLOGY = {
-    "MN3": ("sg13_lv_nmos", ["AB", "A", "VSS", "VSS"]),
-    "MP3": ("sg13_lv_pmos", ["AB", "A", "VDDL", "VDDL"]),
-    "MN1": ("sg13_hv_nmos", ["N1", "AB", "VSS", "VSS"]),
-    "MN2": ("sg13_hv_nmos", ["N2", "A", "VSS", "VSS"]),
-    "MP1": ("sg13_hv_pmos", ["N3", "N3", "VDDH", "VDDH"]),
-    "MP2": ("sg13_hv_pmos", ["N1", "N3", "VDDH", "VDDH"]),
-    "MP4": ("sg13_hv_pmos", ["N2", "N1", "N3", "VDDH"]),
-    "MN5": ("sg13_hv_nmos", ["Y", "N2", "VSS", "VSS"]),
-    "MP5": ("sg13_hv_pmos", ["Y", "N2", "VDDH", "VDDH"]),
+    "ls_wm_lh33": {
+        "MN3": ("sg13_lv_nmos", ["AB", "A", "VSS", "VSS"]),
+        "MP3": ("sg13_lv_pmos", ["AB", "A", "VDDL", "VDDL"]),
+        "MN1": ("sg13_hv_nmos", ["N1", "AB", "VSS", "VSS"]),
+        "MN2": ("sg13_hv_nmos", ["N2", "A", "VSS", "VSS"]),
+        "MP1": ("sg13_hv_pmos", ["N3", "N3", "VDDH", "VDDH"]),
+        "MP2": ("sg13_hv_pmos", ["N1", "N3", "VDDH", "VDDH"]),
+        "MP4": ("sg13_hv_pmos", ["N2", "N1", "N3", "VDDH"]),
+        "MN5": ("sg13_hv_nmos", ["Y", "N2", "VSS", "VSS"]),
+        "MP5": ("sg13_hv_pmos", ["Y", "N2", "VDDH", "VDDH"]),
+    },
+    "ls_dcvs_lh33": {
+        "MN3": ("sg13_lv_nmos", ["AB", "A", "VSS", "VSS"]),
+        "MP3": ("sg13_lv_pmos", ["AB", "A", "VDDL", "VDDL"]),
+        "MN1": ("sg13_hv_nmos", ["N1", "A", "VSS", "VSS"]),
+        "MN2": ("sg13_hv_nmos", ["N2", "AB", "VSS", "VSS"]),
+        "MP1": ("sg13_hv_pmos", ["N1", "N2", "VDDH", "VDDH"]),
+        "MP2": ("sg13_hv_pmos", ["N2", "N1", "VDDH", "VDDH"]),
+        "MN5": ("sg13_hv_nmos", ["Y", "N1", "VSS", "VSS"]),
+        "MP5": ("sg13_hv_pmos", ["Y", "N1", "VDDH", "VDDH"]),
+    },
 }
 
 # per-finger width range and least length of the slice template, um
@@ -66,31 +78,36 @@ def one_line(error: pytest.ExceptionInfo) -> str:
 
 # the real schematic
 
-def test_real_schematic_netlists(tmp_path):
-    paths = netlist(CELL, tmp_path / "build")
-    assert paths == {"spice": tmp_path / "build" / "schematic" / f"{CELL}.spice",
-                     "cdl": tmp_path / "build" / "cdl" / f"{CELL}.cdl"}
+@pytest.mark.parametrize("cell", sorted(TOPOLOGY))
+def test_real_schematic_netlists(tmp_path, cell):
+    paths = netlist(cell, tmp_path / "build")
+    assert paths == {"spice": tmp_path / "build" / "schematic" / f"{cell}.spice",
+                     "cdl": tmp_path / "build" / "cdl" / f"{cell}.cdl"}
 
     spice = paths["spice"].read_text()
-    assert f".subckt {CELL} A Y VDDL VDDH VSS" in spice.splitlines()
+    assert f".subckt {cell} A Y VDDL VDDH VSS" in spice.splitlines()
     assert not re.search(r"^\.(end|include|lib)\b", spice, re.MULTILINE | re.IGNORECASE)
-    view = subcircuit(paths["spice"], CELL)
+    view = subcircuit(paths["spice"], cell)
     assert view["ports"] == ["A", "Y", "VDDL", "VDDH", "VSS"]
     assert {name: (device["model"], device["nets"]) for name, device in view["devices"].items()} \
-        == TOPOLOGY
+        == TOPOLOGY[cell]
 
 
-def test_real_cdl_is_written_as_the_kit_writes_it(tmp_path):
-    cdl = netlist(CELL, tmp_path)["cdl"].read_text().splitlines()
+@pytest.mark.parametrize("cell", sorted(TOPOLOGY))
+def test_real_cdl_is_written_as_the_kit_writes_it(tmp_path, cell):
+    cdl = netlist(cell, tmp_path)["cdl"].read_text().splitlines()
     assert "*.PININFO A:I Y:O VDDL:B VDDH:B VSS:B" in cdl
     line = next(line for line in cdl if line.startswith("MN1 "))
-    assert re.fullmatch(r"MN1 N1 AB VSS VSS sg13_hv_nmos w=[0-9.]+u l=[0-9.]+u ng=[1-4] m=1", line)
-    assert subcircuit(tmp_path / "cdl" / f"{CELL}.cdl", CELL) \
-        == subcircuit(tmp_path / "schematic" / f"{CELL}.spice", CELL)
+    drain, gate, source, bulk = TOPOLOGY[cell]["MN1"][1]
+    assert re.fullmatch(rf"MN1 {drain} {gate} {source} {bulk} sg13_hv_nmos w=[0-9.]+u l=[0-9.]+u ng=[1-4] m=1",
+                        line)
+    assert subcircuit(tmp_path / "cdl" / f"{cell}.cdl", cell) \
+        == subcircuit(tmp_path / "schematic" / f"{cell}.spice", cell)
 
 
-def test_real_sizes_fit_the_slice(tmp_path):
-    devices = subcircuit(netlist(CELL, tmp_path)["spice"], CELL)["devices"]
+@pytest.mark.parametrize("cell", sorted(TOPOLOGY))
+def test_real_sizes_fit_the_slice(tmp_path, cell):
+    devices = subcircuit(netlist(cell, tmp_path)["spice"], cell)["devices"]
     for name, device in devices.items():
         least, most, length = LIMITS[device["model"]]
         finger = device["w"] / device["ng"]
@@ -98,6 +115,7 @@ def test_real_sizes_fit_the_slice(tmp_path):
         assert abs(finger / 0.005 - round(finger / 0.005)) < 1e-6, name
         assert device["l"] >= length - 1e-9, name
         assert 1 <= device["ng"] <= 4 and device["m"] == 1, name
+
 
 
 def test_home_without_xschem_folder_gets_one(tmp_path, empty_home):

@@ -35,9 +35,10 @@ def test_netlist_is_written_from_the_description():
     lines = text.splitlines()
     assert lines[0].startswith("* stack_lh33: written by saddle-shift")
     head = next(line for line in lines if line.startswith(".subckt"))
-    assert head.split()[1:] == ["stack_lh33", "A_0", "Y_0", "A_1", "Y_1", "A_2", "Y_2", "A_3", "Y_3",
-                                "VDDL", "VDDH", "VSS"]
+    signals = [f"{port}_{number}" for number in range(8) for port in ("A", "Y")]
+    assert head.split()[1:] == ["stack_lh33"] + signals + ["VDDL", "VDDH", "VSS"]
     assert "X2 A_2 Y_2 VDDL VDDH VSS ls_wm_lh33" in lines
+    assert "X6 A_6 Y_6 VDDL VDDH VSS ls_dcvs_lh33" in lines
     assert lines[-1] == ".ends"
 
 
@@ -57,8 +58,10 @@ def test_configured_ports_follow_the_stack(config):
 def test_mirrored_row_is_a_reflected_reference(tmp_path):
     canvas, width = STACKS["stack_lh33"].draw()
     references = canvas.cell.references
-    assert len(references) == len(ROWS)
-    for row, (reference, mirrored) in enumerate(zip(references, ROWS)):
+    assert len(references) == len(ROWS) * len(STACKS["stack_lh33"].slices) == 8
+    for index, reference in enumerate(references):
+        row = index % len(ROWS)
+        mirrored = ROWS[row]
         assert reference.x_reflection == mirrored
         expected = (row + 1) * TEMPLATE.height if mirrored else row * TEMPLATE.height
         assert reference.origin[1] == pytest.approx(expected)
