@@ -32,6 +32,7 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_wm_lh12_step.sp | ls_wm_lh12 | as ls_wm_lh33_step.sp, with the Y level at the end of each hold | | tests/test_benches_lh12.py, ss at -40 C and at 125 C, schematic | Specification, Corners (ss at both temperatures, schematic) and ls_wm_lh12 Figures (tt, ss and ss at 125 C, extracted). ls_wm_lh12 schematic sizing and the ss temperature |
 | ls_wm_lh12_settled.sp | ls_wm_lh12 | as ls_wm_lh33_settled.sp | | tests/test_benches_lh12.py, tt, schematic, VDDL 0.20 V and 0.15 V | Specification, ls_wm_lh12 Figures (tt from 0.15 V to 1.20 V and ss at 0.54 V, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt) |
 | study_lv_length.sp | none | current of 1 um wide lv diodes against their length, with the gate at VDDL | | tests/test_study_lv_length.py, at every point of the sizing report's table, against that table | ls_wm_lh12 schematic sizing and the ss temperature, Sizes (tt and ss, with the lh12 limits) |
+| study_dcvs_sizing.sp | ls_dcvs_lh33 and its sizing candidates | as ls_wm_lh33_settled.sp, with the cell and its candidates given as dut.spice | | tests/test_study_dcvs.py, the chosen candidate at its lowest VDDL at sf_cold and tt and one step below, the least candidate at sf_cold, and the chosen candidate against the schematic | ls_dcvs_lh33 sizing (every lh33 corner at its own VDDL, and the lowest VDDL at sf_cold and tt, for each candidate in tests/cases/dcvs_sizing) |
 | study_paper_reading.sp | ls_wm_lh33 as the paper's prose reads | a netlist given to run.sh in place of the cell, not a deck of its own | | | The paper's prose reading against ls_wm_lh33, with ls_wm_lh33_dc.sp, ls_wm_lh33_settled.sp and ls_wm_lh33_step.sp at tt |
 | study_lh12_leak.sp | ls_wm_lh12 | VDDH current of each device and of the VDDH well junctions in both input states, with the node levels | | tests/test_benches_lh12.py, tt, schematic, and netlists whose devices do not match the device table | ls_wm_lh12 at the seven lh12 corners (sf_hot, ff_hot and fs at 125 C, extracted) |
 | study_kit_inv_leak.sp | the kit's sg13g2_inv_1 | its leakage in both input states with its supply at VDDH | | tests/test_benches_lh12.py, ff_hot, the kit's standard-cell netlist | ls_wm_lh12 at the seven lh12 corners (tt, sf_hot and ff_hot) |
