@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from saddle_shift import cli, kit
+from saddle_shift import cells, cli, kit
 from saddle_shift.draw import layers
 from saddle_shift.spice import runner
 
@@ -293,6 +293,9 @@ def test_liberty_stopped_at_the_second_corner_leaves_no_file(tmp_path, monkeypat
     shutil.copy(ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json",
                 out / "characterise" / "lh33_tt" / f"{CELL}.json")
     monkeypatch.chdir(ROOT)
+    # The lh33 family is cut to the one cell whose tt results are in tests/cases.
+    monkeypatch.setattr(cells, "CELLS", {name: module for name, module in cells.CELLS.items()
+                                         if module.FAMILY != "lh33" or name == CELL})
     assert cli.main(["liberty", "lh33", "--out", str(out)]) == 2
     assert f"no results of {CELL} at ss" in error_line(capsys)
     assert not (out / "lib").exists()
