@@ -1,4 +1,4 @@
-* stack_lh33 logic: four shifters through a 4-bit count, every output judged at the end of every vector
+* stack_lh33 logic: twelve shifters on a 4-bit count, every output judged at the end of every vector
 .param hold=6n edge=0.1n
 
 * supplies
@@ -6,51 +6,104 @@ VH vddh 0 {vdd}
 VL vddl 0 {vddl}
 VS vss 0 0
 
-* A_i toggles every 2^i vectors, so any two inputs differ in some vector and an output that
-* follows the wrong input is caught. A 17th vector (0000) gives A_3 its falling edge.
-VA0 a0 0 pulse(0 {vddl} {hold} {edge} {edge} {hold-edge} {2*hold})
-VA1 a1 0 pulse(0 {vddl} {2*hold} {edge} {edge} {2*hold-edge} {4*hold})
-VA2 a2 0 pulse(0 {vddl} {4*hold} {edge} {edge} {4*hold-edge} {8*hold})
-VA3 a3 0 pulse(0 {vddl} {8*hold} {edge} {edge} {8*hold-edge} {16*hold})
+* count bits: b_k toggles every 2^k vectors, and a 17th vector (0000) gives b3 its falling edge
+VB0 b0 0 pulse(0 1 {hold} {edge} {edge} {hold-edge} {2*hold})
+VB1 b1 0 pulse(0 1 {2*hold} {edge} {edge} {2*hold-edge} {4*hold})
+VB2 b2 0 pulse(0 1 {4*hold} {edge} {edge} {4*hold-edge} {8*hold})
+VB3 b3 0 pulse(0 1 {8*hold} {edge} {edge} {8*hold-edge} {16*hold})
 
-X1 a0 y0 a1 y1 a2 y2 a3 y3 vddl vddh vss stack_lh33
+* A_i is the parity of the count bits in i+1, so no two inputs are alike and each is high in eight
+* vectors and low in eight. An output that follows the wrong input is then caught. The up shifters
+* (X0 to X7) take A at VDDL, the down shifters (X8 to X11) take it at VDDH.
+BA0 a0 0 v = {vddl} * v(b0)
+BA1 a1 0 v = {vddl} * v(b1)
+BA2 a2 0 v = {vddl} * abs(v(b0)-v(b1))
+BA3 a3 0 v = {vddl} * v(b2)
+BA4 a4 0 v = {vddl} * abs(v(b0)-v(b2))
+BA5 a5 0 v = {vddl} * abs(v(b1)-v(b2))
+BA6 a6 0 v = {vddl} * abs(abs(v(b0)-v(b1))-v(b2))
+BA7 a7 0 v = {vddl} * v(b3)
+BA8 a8 0 v = {vdd} * abs(v(b0)-v(b3))
+BA9 a9 0 v = {vdd} * abs(v(b1)-v(b3))
+BA10 a10 0 v = {vdd} * abs(abs(v(b0)-v(b1))-v(b3))
+BA11 a11 0 v = {vdd} * abs(v(b2)-v(b3))
+
+X1 a0 y0 a1 y1 a2 y2 a3 y3 a4 y4 a5 y5 a6 y6 a7 y7 a8 y8 a9 y9 a10 y10 a11 y11 vddl vddh vss stack_lh33
 C0 y0 vss 10f
 C1 y1 vss 10f
 C2 y2 vss 10f
 C3 y3 vss 10f
+C4 y4 vss 10f
+C5 y5 vss 10f
+C6 y6 vss 10f
+C7 y7 vss 10f
+C8 y8 vss 10f
+C9 y9 vss 10f
+C10 y10 vss 10f
+C11 y11 vss 10f
 
-* The strobe is open from 0.8 to 0.95 of each vector. The slowest output enters its 10% band
-* 1.7 ns after its input edge (the first rise at sf_hot),
-* so it has settled well before the strobe opens.
+* The strobe is open from 0.8 to 0.95 of each vector.
 VW strobe 0 pulse(0 1 {0.8*hold} 1p 1p {0.15*hold} {hold})
 
-* Y_i as a share of VDDH inside the strobe, split by the level of A_i. Outside the strobe the
-* low side reads 0 and the high side 1, so they never set the extremes.
+* Y_i as a share of its own supply inside the strobe, split by the level of A_i. Outside the strobe
+* the low side reads 0 and the high side 1, so they never set the extremes.
 BL0 low0 0 v = (v(strobe) > 0.5 && v(a0) < {vddl/2}) ? v(y0)/{vdd} : 0
 BL1 low1 0 v = (v(strobe) > 0.5 && v(a1) < {vddl/2}) ? v(y1)/{vdd} : 0
 BL2 low2 0 v = (v(strobe) > 0.5 && v(a2) < {vddl/2}) ? v(y2)/{vdd} : 0
 BL3 low3 0 v = (v(strobe) > 0.5 && v(a3) < {vddl/2}) ? v(y3)/{vdd} : 0
+BL4 low4 0 v = (v(strobe) > 0.5 && v(a4) < {vddl/2}) ? v(y4)/{vdd} : 0
+BL5 low5 0 v = (v(strobe) > 0.5 && v(a5) < {vddl/2}) ? v(y5)/{vdd} : 0
+BL6 low6 0 v = (v(strobe) > 0.5 && v(a6) < {vddl/2}) ? v(y6)/{vdd} : 0
+BL7 low7 0 v = (v(strobe) > 0.5 && v(a7) < {vddl/2}) ? v(y7)/{vdd} : 0
+BL8 low8 0 v = (v(strobe) > 0.5 && v(a8) < {vdd/2}) ? v(y8)/{vddl} : 0
+BL9 low9 0 v = (v(strobe) > 0.5 && v(a9) < {vdd/2}) ? v(y9)/{vddl} : 0
+BL10 low10 0 v = (v(strobe) > 0.5 && v(a10) < {vdd/2}) ? v(y10)/{vddl} : 0
+BL11 low11 0 v = (v(strobe) > 0.5 && v(a11) < {vdd/2}) ? v(y11)/{vddl} : 0
 BH0 high0 0 v = (v(strobe) > 0.5 && v(a0) > {vddl/2}) ? v(y0)/{vdd} : 1
 BH1 high1 0 v = (v(strobe) > 0.5 && v(a1) > {vddl/2}) ? v(y1)/{vdd} : 1
 BH2 high2 0 v = (v(strobe) > 0.5 && v(a2) > {vddl/2}) ? v(y2)/{vdd} : 1
 BH3 high3 0 v = (v(strobe) > 0.5 && v(a3) > {vddl/2}) ? v(y3)/{vdd} : 1
+BH4 high4 0 v = (v(strobe) > 0.5 && v(a4) > {vddl/2}) ? v(y4)/{vdd} : 1
+BH5 high5 0 v = (v(strobe) > 0.5 && v(a5) > {vddl/2}) ? v(y5)/{vdd} : 1
+BH6 high6 0 v = (v(strobe) > 0.5 && v(a6) > {vddl/2}) ? v(y6)/{vdd} : 1
+BH7 high7 0 v = (v(strobe) > 0.5 && v(a7) > {vddl/2}) ? v(y7)/{vdd} : 1
+BH8 high8 0 v = (v(strobe) > 0.5 && v(a8) > {vdd/2}) ? v(y8)/{vddl} : 1
+BH9 high9 0 v = (v(strobe) > 0.5 && v(a9) > {vdd/2}) ? v(y9)/{vddl} : 1
+BH10 high10 0 v = (v(strobe) > 0.5 && v(a10) > {vdd/2}) ? v(y10)/{vddl} : 1
+BH11 high11 0 v = (v(strobe) > 0.5 && v(a11) > {vdd/2}) ? v(y11)/{vddl} : 1
 
 * per bit
 .meas tran y_low_max_0 max v(low0)
 .meas tran y_low_max_1 max v(low1)
 .meas tran y_low_max_2 max v(low2)
 .meas tran y_low_max_3 max v(low3)
+.meas tran y_low_max_4 max v(low4)
+.meas tran y_low_max_5 max v(low5)
+.meas tran y_low_max_6 max v(low6)
+.meas tran y_low_max_7 max v(low7)
+.meas tran y_low_max_8 max v(low8)
+.meas tran y_low_max_9 max v(low9)
+.meas tran y_low_max_10 max v(low10)
+.meas tran y_low_max_11 max v(low11)
 .meas tran y_high_min_0 min v(high0)
 .meas tran y_high_min_1 min v(high1)
 .meas tran y_high_min_2 min v(high2)
 .meas tran y_high_min_3 min v(high3)
+.meas tran y_high_min_4 min v(high4)
+.meas tran y_high_min_5 min v(high5)
+.meas tran y_high_min_6 min v(high6)
+.meas tran y_high_min_7 min v(high7)
+.meas tran y_high_min_8 min v(high8)
+.meas tran y_high_min_9 min v(high9)
+.meas tran y_high_min_10 min v(high10)
+.meas tran y_high_min_11 min v(high11)
 
 * share of the run with the strobe open, so that a strobe that never opens cannot pass
 .meas tran strobe_share avg v(strobe)
 
 * whole array
-.meas tran y_low_max param='max(max(y_low_max_0, y_low_max_1), max(y_low_max_2, y_low_max_3))'
-.meas tran y_high_min param='min(min(y_high_min_0, y_high_min_1), min(y_high_min_2, y_high_min_3))'
+.meas tran y_low_max param='max(max(max(max(y_low_max_0, y_low_max_1), max(y_low_max_2, y_low_max_3)), max(max(y_low_max_4, y_low_max_5), max(y_low_max_6, y_low_max_7))), max(max(y_low_max_8, y_low_max_9), max(y_low_max_10, y_low_max_11)))'
+.meas tran y_high_min param='min(min(min(min(y_high_min_0, y_high_min_1), min(y_high_min_2, y_high_min_3)), min(min(y_high_min_4, y_high_min_5), min(y_high_min_6, y_high_min_7))), min(min(y_high_min_8, y_high_min_9), min(y_high_min_10, y_high_min_11)))'
 
 .tran {hold/600} {17*hold}
 

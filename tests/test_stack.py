@@ -35,10 +35,11 @@ def test_netlist_is_written_from_the_description():
     lines = text.splitlines()
     assert lines[0].startswith("* stack_lh33: written by saddle-shift")
     head = next(line for line in lines if line.startswith(".subckt"))
-    assert head.split()[1:] == ["stack_lh33", "A_0", "Y_0", "A_1", "Y_1", "A_2", "Y_2", "A_3", "Y_3",
-                                "A_4", "Y_4", "A_5", "Y_5", "A_6", "Y_6", "A_7", "Y_7", "VDDL", "VDDH", "VSS"]
+    signals = [f"{port}_{number}" for number in range(12) for port in ("A", "Y")]
+    assert head.split()[1:] == ["stack_lh33"] + signals + ["VDDL", "VDDH", "VSS"]
     assert "X2 A_2 Y_2 VDDL VDDH VSS ls_wm_lh33" in lines
-    assert "X6 A_6 Y_6 VDDL VDDH VSS ls_hl33" in lines
+    assert "X6 A_6 Y_6 VDDL VDDH VSS ls_dcvs_lh33" in lines
+    assert "X10 A_10 Y_10 VDDL VDDH VSS ls_hl33" in lines
     assert lines[-1] == ".ends"
 
 
