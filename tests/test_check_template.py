@@ -162,7 +162,7 @@ def test_real_slice_holds_the_template(drawn):
 
 @pytest.mark.parametrize("name", sorted(set(cells.CELLS) - {CELL}))
 def test_every_other_slice_holds_the_template(tmp_path, name):
-    assert check_slice(cells.build(cells.cell(name), tmp_path), name) == []
+    assert check_slice(cells.build(cells.cell(name), tmp_path), name, family(name)) == []
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))

@@ -429,10 +429,22 @@ def alive(pid: int) -> bool:
         return False
 
 
-def interrupt_once_ngspice_runs(arguments: list, folder: Path) -> tuple:
+# A batch run of ngspice waits a minute before it starts, so that no run can end before the Ctrl-C
+# arrives. On a loaded machine the real runs sometimes all finished first, and the command then exited 0.
+SLOW_NGSPICE = """#!/bin/sh
+case " $* " in *" -b "*) sleep 60 ;; esac
+exec {ngspice} "$@"
+"""
+
+
+def interrupt_once_ngspice_runs(arguments: list, folder: Path, tools: Path) -> tuple:
     """Start saddle-shift, send SIGINT once an ngspice run of it has a deck under folder, and wait for the end."""
+    tools.mkdir(parents=True)
+    (tools / "ngspice").write_text(SLOW_NGSPICE.format(ngspice=shutil.which("ngspice")))
+    (tools / "ngspice").chmod(0o755)
+    path = f"{tools}{os.pathsep}{os.environ['PATH']}"
     process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, env=environment(), cwd=ROOT)
+                               stderr=subprocess.PIPE, text=True, env=environment(PATH=path), cwd=ROOT)
     running = {}
     for _ in range(3000):
         running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}
@@ -456,7 +468,7 @@ def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
     earlier.write_text('{"cell": "ls_wm_lh12", "from": "an earlier run"}\n')
 
     code, stdout, stderr, running = interrupt_once_ngspice_runs(["characterise", "ls_wm_lh12", "--out", str(out)],
-                                                                out / "characterise")
+                                                                out / "characterise", tmp_path / "tools")
     assert code == 130, stderr
     assert stderr == "saddle-shift: stopped by Ctrl-C\n"
     assert "json" not in stdout
@@ -467,7 +479,8 @@ def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
 
 def test_ctrl_c_stops_build_and_leaves_no_folder(tmp_path):
     out = tmp_path / "out"
-    code, stdout, stderr, running = interrupt_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out)
+    code, stdout, stderr, running = interrupt_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out,
+                                                                tmp_path / "tools")
     assert code == 130, stderr
     assert stderr == "saddle-shift: stopped by Ctrl-C\n"
     assert "ls_wm_lh12: extracted" in stdout.splitlines()
