@@ -9,7 +9,8 @@ medium for a guard or an error path that is missing, and low for a clarity or ti
 The ids R1 to R24 are those of the design review of the plan, P1 to P3 the cases of its second reading,
 F1 to F19 the findings on the first cell and its commands, T1 to T9 the findings on the second cell,
 the template check and the layout faults, C1 to C9 the findings on the characterisation, the Liberty
-and Verilog views and the function fault, and V1 to V23 the findings of the review of the landed work.
+and Verilog views and the function fault, V1 to V23 the findings of the review of the landed work, and
+D1 to D8 the cases found with the down shifter and the DCVS rival.
 
 Plan
 ----
@@ -114,20 +115,30 @@ Plan
    * - R15
      - The rivals' table compared unlike measurements.
      - medium
-     - ls_wm_lh33 now has settled-state figures at every lh33 corner. The rivals are not built yet.
-     - ``reports/ls_wm_lh33_settled.md``, ``plan:cell:ls_dcvs_lh33``
+     - ls_wm_lh33, ls_dcvs_lh33 and ls_hl33 are run on the same settled bench at the same six corners by
+       one script, and their delays, energy and leakage come from the same harness at the same point.
+       ``plan:cell:ls_cm_lh33`` (the type II rival) is not built yet.
+     - ``benches/lowest_vddl.py`` with ``tests/test_lowest_vddl.py``; the side-by-side table of the
+       specification
    * - R16
      - A separate ThickGateOx island does not fit the lv NWell band.
      - high
-     - Not built yet. The template check is built, and its taps item takes an ntap1 as any Activ in the
-       NWell outside pSD, so the broken ntap1 row is accepted, but no case of the merged oxide is written
-       yet.
-     - ``plan:cell:ls_hl33``, ``plan:cell:iso_lo33``
+     - The oxide over ls_hl33's MP1 is a tongue merged with the band, TGO.e/2 inside the sides, and the
+       VDDL ntap1 row is broken TGO.b around it. The frame draws tongues for any slice, so iso_lo33 can
+       take the same shape. The template check's thickgateox item accepts exactly the band and such
+       tongues on an lh33 slice, and no oxide on an lh12 slice.
+     - drc of ls_hl33 and of stack_lh33 in ``signoff run``; ``tests/test_check_template.py`` (an island
+       one step short of the band, a tongue one step too near either side, one step below the VDDL
+       NWell, over an ntap1, oxide above the band, the band short on either side, oxide on ls_wm_lh12,
+       and the just-inside cases); ``tests/test_frame.py``
    * - R17
      - ls_hl33's rise delay goes negative with slow input edges.
      - medium
-     - Not built yet.
-     - ``plan:cell:ls_hl33``
+     - The thresholds stay at each pin's own supply, A swings to the corner's VDDH, and the Liberty tables
+       carry the negative delays (-405 ps at tt, 1.5 ns slew, 1 fF). The second source is taken at the
+       smallest slew.
+     - arcs of ls_hl33 in ``signoff run``; ``tests/test_second_source.py`` (``benches/ls_hl33_delay_check.sp``
+       at 0.02 ns); ``tests/test_harness.py::test_down_shifter_delay_takes_its_sign``
    * - R18
      - The sweep would refuse its own lh12 example, whose range reaches above the 1.08 V VDDH of lh12's
        slow corners.
@@ -154,9 +165,10 @@ Plan
      - Where a cell has no Liberty, ``signoff`` judges Y against the corner's ``vdd``, so a down shifter's
        VDDL output would fail logic at every corner but tt and ss.
      - high
-     - The corner section of the specification gives ls_hl33 and iso_lo33 the levels
-       ``A = [0, "vdd"]`` and ``Y = ["0.1*vddl", "0.9*vddl"]``. Both cells are not built yet.
-     - ``plan:cell:ls_hl33``, ``plan:cell:iso_lo33``
+     - ls_hl33 takes the levels ``A = [0, "vdd"]`` and ``Y = ["0.1*vddl", "0.9*vddl"]`` in
+       ``signoff/lh33.toml``. iso_lo33 is not built yet.
+     - The logic group of ``signoff run signoff/lh33.toml``, which passes ls_hl33 at every lh33 corner
+       (ss_cold, sf_cold, sf_hot, fs_cold and ff_hot without Liberty); ``plan:cell:iso_lo33``
    * - R23
      - Where a cell has no Liberty, ``signoff`` drove A of the up shifters to the corner's ``vdd`` (3.6 V
        at sf_cold, 3.0 V at ss_cold), so function at VDDL was never judged at the corners without
@@ -669,3 +681,76 @@ locked corners are R22 to R24 above.
      - ``benches/lh12_sizing.py`` runs the study again from the schematic netlist, and the report names
        its command and commit. Figures that could not be run again were removed.
      - ``tests/test_lh12_sizing.py``; the run at commit 2774744
+
+Down shifter and DCVS rival
+---------------------------
+
+These cases were found while ls_dcvs_lh33 and ls_hl33 were drawn, characterised and added to the lh33
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - The harness looked for Y's crossing only after A's mid point, so a down shifter whose Y passes
+       VDDL/2 before A passes VDDH/2 stopped the characterisation with "the wave never crosses".
+     - high
+     - Y's crossing and slew are searched from the start of the input ramp.
+     - ``tests/test_harness.py::test_down_shifter_delay_takes_its_sign`` (+0.5 ns and -0.5 ns in both
+       senses) and ``test_output_that_moved_before_the_input_ramp_is_no_delay``; arcs of ls_hl33
+   * - D2
+     - With two more lh33 cells, stack_lh33 grew to twelve shifters while its bench still drove and judged
+       four, so eight outputs went unchecked.
+     - high
+     - The bench drives twelve inputs, each the parity of a different set of count bits, so any two
+       inputs differ in some vector, and judges each output against its own domain.
+     - the stack_lh33 spec rows in ``signoff run``, and the fault ``stack_lh33_bits_swapped``
+   * - D3
+     - A generator shared by a second cell was refactored, and the context of three fault patches moved.
+       ``strap_on_vddl`` no longer applied, so the faults group ended in an error, and both
+       ``mn_gates_swapped`` patches applied only with fuzz.
+     - medium
+     - The patches were written again from the new sources, with the same changes.
+     - ``tests/test_fault_patches.py``, which checks every patch with ``git apply --check`` (no fuzz) and
+       that every patch in ``tests/faults`` is planted; the faults group of ``signoff run``
+   * - D4
+     - Both Ctrl-C tests of the command line exited 0 instead of 130 when the machine was loaded, because
+       every ngspice run had ended before the signal arrived.
+     - medium
+     - The tests put a stand-in ngspice first on PATH that waits a minute before the real one starts, so
+       the signal always finds a run to stop.
+     - ``tests/test_cli.py::test_ctrl_c_stops_characterise_and_removes_its_run_folders`` and
+       ``test_ctrl_c_stops_build_and_leaves_no_folder``, run with the whole suite beside a signoff run
+   * - D5
+     - The settled decks' band measures are single crossings, so a half period passes when Y enters its
+       band once, even if it leaves it again (ls_wm_lh33 at sf_cold and 0.55 V, where the fourth rising
+       half period passed with Y mostly stuck high).
+     - high
+     - BAND_FIX
+     - BAND_TEST
+   * - D6
+     - ``benches/run.sh`` fails every run whose log holds "failed", and ngspice writes "Dynamic gmin
+       stepping failed" when it goes on to converge by another method (ls_wm_lh33 at ss_cold and 0.35 V).
+     - low
+     - No change to run.sh, whose failure is never a false pass. The stepper counts such a run as failed
+       only when a measure failed, and stops with an error when it passed every measure.
+     - ``tests/test_lowest_vddl.py``
+   * - D7
+     - ls_hl33 has no device on VDDH, and the extracted netlist carries no well junction, so its static
+       VDDH current reads exactly 0 (printed as -0), which a lone maximum would count as met only by
+       being negative.
+     - low
+     - ls_hl33 gets VDDL rows and no VDDH row, and the specification says why.
+     - the ls_hl33 spec rows in ``signoff run``
+   * - D8
+     - The DCVS generator also draws one, three and four finger pull-downs, and ls_hl33's frame accepts
+       several tongues, but only the drawn cells have been through the kit's DRC and LVS.
+     - low
+     - None yet. A candidate is drawn and checked when it is chosen.
+     - drc and lvs of ls_dcvs_lh33, ls_hl33 and stack_lh33

@@ -1,0 +1,73 @@
+"""The off currents of MN1 and MP2 biased alone add up to ls_hl33's VDDL current with A low at ff_hot."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from saddle_shift.characterise import harness
+from saddle_shift.spice import runner
+from saddle_shift.views.schematic import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "benches" / "run.sh"
+LIMITS = ROOT / "signoff" / "lh33.limits.toml"
+FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
+CORNER = "ff_hot"
+
+# the two devices carry all but a few percent of the cell's leakage; a factor of 2 is far outside
+AGREE = 0.05
+
+
+@pytest.fixture(scope="module")
+def schematic_netlist(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
+        return netlist("ls_hl33", tmp_path_factory.mktemp("build"))["spice"]
+
+
+def run_deck(netlist_path, tmp_path_factory, limits=LIMITS):
+    environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                   "TMPDIR": str(tmp_path_factory.mktemp("tmp")), "BENCH_LIMITS": str(limits)}
+    result = subprocess.run([str(RUN), "study_hl33_leak.sp", CORNER, str(netlist_path)], capture_output=True,
+                            text=True, cwd=ROOT, env=environment)
+    match = FOLDER.search(result.stderr)
+    if match:
+        shutil.rmtree(match.group(1), ignore_errors=True)
+    return result
+
+
+@pytest.fixture(scope="module")
+def devices_alone(schematic_netlist, tmp_path_factory):
+    result = run_deck(schematic_netlist, tmp_path_factory)
+    assert result.returncode == 0, result.stderr
+    return {line.split()[0]: float(line.split()[2]) for line in result.stdout.splitlines()}
+
+
+@pytest.fixture(scope="module")
+def cell_current(schematic_netlist, tmp_path_factory):
+    corner = harness.corners(LIMITS, (CORNER,))[0]
+    target = harness.Target("ls_hl33", Path(schematic_netlist), "A", "Y", "VDDL", "VDDH", "VSS",
+                            input_domain="high", output_domain="low")
+    job = runner.Run(tmp_path_factory.mktemp("leak") / "leakage", harness.leakage_deck(target, corner),
+                     ("leakage-low.txt", "leakage-high.txt"))
+    runner.run_all([job])
+    power = harness.leakage(target, corner, job.folder)["low"]["low"]
+    return power * 1e-12 / corner.vddl * 1e9
+
+
+def test_off_currents_add_up_to_the_cell(devices_alone, cell_current):
+    assert devices_alone["mn1_off"] + devices_alone["mp2_off"] == pytest.approx(cell_current, rel=AGREE)
+
+
+def test_mp2_carries_most_of_it(devices_alone):
+    assert devices_alone["mp2_off"] > 10 * devices_alone["mn1_off"]
+
+
+def test_deck_needs_a_limits_file_of_the_family(schematic_netlist, tmp_path_factory):
+    result = run_deck(schematic_netlist, tmp_path_factory, limits=ROOT / "signoff" / "nokit.toml")
+    assert result.returncode == 2
+    assert "BENCH_LIMITS" in result.stderr

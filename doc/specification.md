@@ -39,6 +39,8 @@ The VSS rails are Metal1 at the bottom and top edges. VDDL is the Metal1 track o
 
 Signal pins are Metal2 on the kit's vertical Metal2 tracks (x a multiple of 0.48 um). A pin that is not a whole wire is two Metal3 pitches plus a Via2 landing long (1.13 um), so that two horizontal Metal3 tracks can land a Via2 on it wherever the row sits.
 
+A thick-oxide PMOS whose source is VDDL (the input stage of ls_hl33) must sit in the VDDL NWell, because in the VDDH NWell the body effect would raise its threshold and it might never turn on at a low VDDL. Such a PMOS lies NW.c1 inside both edges of the VDDL NWell (1.11 um and 2.77 um), so its active runs from 1.73 um to 2.15 um and a finger is at most 0.42 um wide. Its ThickGateOx cannot be an island, because the island would come closer than TGO.e to the band's ThickGateOx at 2.80 um, so it hangs from the band as a tongue. The tongue keeps TGO.a beyond the active's ends and TGO.c below its gates, and stays at least TGO.e/2 (0.43 um) inside the slice's sides, so that tongues of neighbouring slices never come closer than TGO.e. The oxide then covers the VDDL ntap1 row, where an ntap1 would need NW.e1 to the NWell's edge, so the row is broken TGO.b around each tongue and a piece shorter than Act.d allows is left out. The VDDL Metal1 track stays whole across the slice.
+
 ### Template check and stack arrays
 
 `saddle-shift check template` reads every slice's GDS with klayout.db and fails, naming the cell and the item, when the slice leaves the template. Every value below comes from the template and the rule table.
@@ -53,10 +55,11 @@ Signal pins are Metal2 on the kit's vertical Metal2 tracks (x a multiple of 0.48
 | nwell edge | an NWell comes closer than NW.b1/2 to the top or bottom edge |
 | nwell spacing | the VDDL and VDDH NWells are joined or closer than NW.b1 |
 | taps | either NWell band holds no ntap1, or the slice holds no ptap1 |
+| thickgateox | an lh12 slice holds any ThickGateOx, or an lh33 slice leaves part of the band (2.80 um to 7.13 um across the slice) open, or holds oxide below the band that is not merged with it, reaches below the VDDL NWell, comes closer than TGO.e/2 to a side, or covers an ntap1 of the VDDL band |
 
 `make check` runs it on every slice. The check does not follow VDDH through Metal4 and above, looks for no short of VDDL or VSS, and takes a tap for any active island of the right implant, with or without contacts, so the kit's DRC and LVS remain the judges of those.
 
-The edge rule makes any vertical stack legal, and the stack arrays show it in the kit's DRC. `stack_lh12` and `stack_lh33` each place every slice of their family in a column of four rows, from the bottom unflipped, unflipped, mirrored about the horizontal axis and unflipped. Across the three shared rails each slice then meets itself in every way that two rows can meet, with the VDDH NWell under the VDDL NWell, with two VDDH NWells face to face, and with two VDDL NWells face to face. Three Metal2 lines right of the columns join the rows' VSS rails, VDDL tracks and VDDH straps, as the block above would, and carry the supply pins. Each instance keeps its own A and Y, named by its place (A_0 to A_3 for the first column, from the bottom). Both arrays are cells of their family's `signoff` configuration, and their netlists are written from this description by `saddle-shift schematic`, never from the layout.
+The edge rule makes any vertical stack legal, and the stack arrays show it in the kit's DRC. `stack_lh12` and `stack_lh33` each place every slice of their family in a column of four rows, from the bottom unflipped, unflipped, mirrored about the horizontal axis and unflipped. Across the three shared rails each slice then meets itself in every way that two rows can meet, with the VDDH NWell under the VDDL NWell, with two VDDH NWells face to face, and with two VDDL NWells face to face. Three Metal2 lines right of the columns join the rows' VSS rails, VDDL tracks and VDDH straps, as the block above would, and carry the supply pins. Each instance keeps its own A and Y, named by its place (A_0 to A_3 for the first column, from the bottom, and so on to A_11 for the third column of stack_lh33). Both arrays are cells of their family's `signoff` configuration, and their netlists are written from this description by `saddle-shift schematic`, never from the layout.
 
 ## Corners
 
@@ -92,7 +95,7 @@ Liberty is written at tt and ss, and every other corner is judged by `signoff`'s
 
 | cells | levels |
 |---|---|
-| ls_wm_lh33, ls_wm_lh12 | `levels = {A = [0, "vddl"]}` |
+| ls_wm_lh33, ls_dcvs_lh33, ls_wm_lh12 | `levels = {A = [0, "vddl"]}` |
 | ls_hl33, iso_lo33 | `levels = {A = [0, "vdd"], Y = ["0.1*vddl", "0.9*vddl"]}` |
 
 With these levels the up shifters are fed a VDDL input at every corner (1.08 V at ss_cold for lh33, not 3.0 V), and the down shifters' Y is judged against VDDL, whose 1.08 V would be only 36% of a 3.0 V VDDH.
@@ -103,10 +106,10 @@ Every cell is characterised by our own ngspice harness (`saddle-shift characteri
 
 | item | value |
 |---|---|
-| input drive | a straight ramp between VSS and the input pin's own supply (VDDL for the up shifters) |
+| input drive | a straight ramp between VSS and the input pin's own supply (VDDL for the up shifters, the corner's VDDH for ls_hl33) |
 | input slew | the ramp's 20% to 80% time: 0.02, 0.06, 0.2, 0.6 and 1.5 ns |
 | output load | a capacitor from Y to VSS: 1, 3, 10, 30 and 60 fF |
-| delay | from A at 50% of its supply to Y at 50% of its own, rise and fall apart |
+| delay | from A at 50% of its supply to Y at 50% of its own, rise and fall apart, negative where Y passes its mid point first |
 | output slew | Y's 20% to 80% time |
 | start of each edge | the DC operating point of the state before the edge |
 | internal energy | charge from each supply over the edge's window times its voltage, less the leakage power of the states before and after the input's midpoint, less C V2 of the load on a rising edge, written per supply (`related_pg_pin`) |
@@ -117,17 +120,21 @@ One ngspice run holds every load and both edges of one slew, and one more solves
 
 Each edge starts from a settled state. The inner nodes of the Wilson mirror settle over microseconds, and an edge that follows the opposite edge by a few nanoseconds is faster, so the settled edge is the slower side state that Liberty must carry.
 
-`saddle-shift build` writes one Liberty file a cell and corner (`CELL_tt.lib`, `CELL_ss.lib`) and the cell's Verilog into its output folder, so that a cell can be built alone. `make cells` builds every cell and then runs `saddle-shift liberty`, which writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for lh33, 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
+`saddle-shift build` writes one Liberty file a cell and corner (`CELL_tt.lib`, `CELL_ss.lib`) and the cell's Verilog into its output folder, so that a cell can be built alone. `make cells` builds every cell and then runs `saddle-shift liberty`, which writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters, HL for ls_hl33), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for the lh33 up shifters, the other way round for ls_hl33, and 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
 
 The VDDL rise_power of ls_wm_lh12 is negative in every entry of both lh12 tables (-0.04 fJ to -0.11 fJ at tt, about -0.008 fJ at ss). On a rising A, the input ramp couples charge through MP3's gate to its source and NWell, which are VDDL, so the VDDL source takes charge back. At VDDL 0.60 V and below, MP3 and MN3 are hardly ever on together, so no crowbar charge outweighs it, while the lh33 cell at VDDL 1.08 V and 1.20 V draws a positive 0.1 fJ on the same edge. The entries grow more negative with slower input slews, from -0.043 fJ at 0.02 ns to -0.107 fJ at 1.5 ns at tt, which this coupling alone does not explain and which we have not looked into further.
 
+The rise delay of ls_hl33 goes negative with slow input edges. Its thick-oxide input stage trips when A passes about VDDL/2, long before A reaches VDDH/2, where the delay is measured from. At tt with 1 fF on Y the rise delay is +47 ps at 0.02 ns input slew, -84 ps at 0.6 ns and -405 ps at 1.5 ns, and at 1.5 ns it stays negative at every load up to 60 fF, where it is -9 ps (`make cells` at commit 13d8739). The thresholds stay at each pin's own supply, because that is what a timer assumes, and the Liberty tables carry the negative values. The harness looks for Y's crossing from the start of the input ramp, not from A's mid point, so it finds the crossing that comes first. The falling edge is slow for the same reason turned round: MP1 turns on only once A has fallen below VDDL less its threshold.
+
+ls_hl33 also has a small negative VDDH energy on its rising edge (-0.18 fJ at tt, and +0.18 fJ on the falling edge). No device of the cell sits on VDDH, and the charge is that of the wiring's coupling to the VDDH net in the extracted netlist. A hand sum over its coupling capacitors to A (20 aF, swinging 3.3 V), AN (11 aF, 1.2 V) and Y (2.8 aF, 1.2 V) gives -0.18 fJ.
+
 `saddle-shift verilog` writes `verilog/CELL.v` with the function and a specify block whose rise and fall delays are the cell_rise and cell_fall of the family's tt Liberty at 0.06 ns and 10 fF. The Verilog has no power ports. The committed files in lib/ and verilog/ are compared with rebuilt ones by the rebuilt group of `signoff run`.
 
-The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_logic.sp`, `benches/stack_lh12_logic.sp`) stands in for their logic. It drives the four inputs through a 4-bit count, in which A_i toggles every 2^i vectors, with 10 fF on each output, and judges every output at the end of every vector against 10% of each rail. A planted fault in each family exchanges the first two outputs in the bench, and the bench's low-level row must then fail.
+The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_logic.sp`, `benches/stack_lh12_logic.sp`) stands in for their logic, with 10 fF on each output, and judges every output at the end of every vector against 10% of each rail of its own domain. The lh12 bench drives its four inputs through a 4-bit count, in which A_i toggles every 2^i vectors. The lh33 bench has twelve inputs, so A_i is the parity of the count's bits that are set in i+1, which makes every input differ from every other in some vector and be high in eight of the sixteen vectors. The up shifters' inputs swing to VDDL and the down shifters' to VDDH. A planted fault in each family exchanges the first two outputs in the bench, and the bench's low-level row must then fail.
 
 ### Static current
 
-Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh33_static.sp` and `benches/ls_wm_lh12_static.sp` solve the operating point in both input states, and `signoff run` judges their spec rows at every corner of the family on the extracted netlist. A path through the mirror carries microamps, so the limit on the VDDH current is 10 nA in each state. The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` at commit f53050e, in nA.
+Neither input state may leave a static path from the output's supply to VSS. The static benches (`benches/CELL_static.sp`) solve the operating point in both input states, and `signoff run` judges their spec rows at every corner of the family on the extracted netlist. A path through the mirror or the cross-coupled pair carries microamps, so the limit on the VDDH current of the up shifters is 10 nA in each state. For ls_hl33 the same 10 nA limit holds for the VDDL current, because every device of it sits on VDDL. Its VDDH net holds only the ntap1 of the VDDH NWell, and the extracted netlist carries no well junction, so the bench reads exactly 0 there and ls_hl33 gets no VDDH row. The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` at commit f53050e for the Wilson cells, and from `signoff sim signoff/lh33.toml CELL_static --corner CORNER` on the extracted netlists of commit 13d8739 for ls_dcvs_lh33 and ls_hl33, in nA. The tt figures of both new cells agree within 1% with the harness's leakage, a separate operating point of its own deck (for ls_hl33 with A low, 37.9 pW from VDDL at 1.2 V, which is 0.0316 nA).
 
 | cell | corner | VDDH, A low | VDDH, A high | VDDL, A low | VDDL, A high |
 |---|---|---|---|---|---|
@@ -138,6 +145,20 @@ Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh3
 | ls_wm_lh33 | sf_hot | 0.30 | 0.090 | 0.12 | 1.82 |
 | ls_wm_lh33 | fs_cold | 0.000024 | 0.000011 | 0.0012 | 0.000047 |
 | ls_wm_lh33 | ff_hot | 1.16 | 0.48 | 2.08 | 5.39 |
+| ls_dcvs_lh33 | tt | 0.00029 | 0.00020 | 0.0079 | 0.013 |
+| ls_dcvs_lh33 | ss | 0.032 | 0.019 | 0.035 | 0.098 |
+| ls_dcvs_lh33 | ss_cold | 0.000012 | 0.000012 | 0.00045 | 0.0000070 |
+| ls_dcvs_lh33 | sf_cold | 0.00013 | 0.000047 | 0.0023 | 0.0017 |
+| ls_dcvs_lh33 | sf_hot | 0.15 | 0.054 | 0.12 | 1.82 |
+| ls_dcvs_lh33 | fs_cold | 0.000013 | 0.000013 | 0.0012 | 0.000047 |
+| ls_dcvs_lh33 | ff_hot | 0.54 | 0.49 | 2.08 | 5.39 |
+| ls_hl33 | tt | 0 | 0 | 0.032 | 0.013 |
+| ls_hl33 | ss | 0 | 0 | 0.18 | 0.057 |
+| ls_hl33 | ss_cold | 0 | 0 | 0.00078 | 0.00086 |
+| ls_hl33 | sf_cold | 0 | 0 | 0.0042 | 0.0046 |
+| ls_hl33 | sf_hot | 0 | 0 | 2.94 | 0.19 |
+| ls_hl33 | fs_cold | 0 | 0 | 0.0057 | 0.0021 |
+| ls_hl33 | ff_hot | 0 | 0 | 8.37 | 2.81 |
 | ls_wm_lh12 | tt | 0.49 | 0.30 | 0.013 | 0.0042 |
 | ls_wm_lh12 | ss | 0.0089 | 0.00087 | 0.00029 | 0.0000047 |
 | ls_wm_lh12 | ss_hot | 2.26 | 4.29 | 0.11 | 0.11 |
@@ -146,7 +167,7 @@ Neither input state may leave a static path from VDDH to VSS. `benches/ls_wm_lh3
 | ls_wm_lh12 | fs_cold | 0.068 | 0.015 | 0.0025 | 0.000017 |
 | ls_wm_lh12 | ff_hot | 88.3 | 85.1 | 4.92 | 1.60 |
 
-ls_wm_lh33 stays below 1.2 nA from VDDH at every corner, with its highest figures at ff_hot. ls_wm_lh12 misses the limit at ff_hot in both states and at sf_hot with A low, and these misses stand in `signoff/pending` with their figures. The split of the current per device is in `reports/ls_wm_lh12_corners.md` (`benches/study_lh12_leak.sp` on the extracted netlist of commit 9e9860e, whose layout is that of f53050e).
+ls_wm_lh33 stays below 1.2 nA from VDDH at every corner and ls_dcvs_lh33 below 0.6 nA, both with their highest figures at ff_hot. ls_hl33 draws up to 8.4 nA from VDDL at ff_hot with A low, close to the 10 nA limit. With A low, Y is low and the lv PMOS MP2 is off across the whole VDDL, and biased alone it leaks 8.2 nA at ff_hot against 0.06 nA for the thick MN1 (`BENCH_LIMITS=signoff/lh33.limits.toml benches/run.sh study_hl33_leak.sp ff_hot NETLIST`, which includes no cell). `tests/test_study_hl33_leak.py` holds the sum of the two within 5% of the harness's VDDL leakage of the schematic netlist at ff_hot. ls_wm_lh12 misses the limit at ff_hot in both states and at sf_hot with A low, and these misses stand in `signoff/pending` with their figures. The split of the current per device is in `reports/ls_wm_lh12_corners.md` (`benches/study_lh12_leak.sp` on the extracted netlist of commit 9e9860e, whose layout is that of f53050e).
 
 - With A high, MN1 is off and its leakage can only come from MP2, which carries about half of MP1's current. N1 therefore settles at 1.02 V at ff_hot, 0.16 V below N3, so MP4 is not cut off, and MP1, MP4 and MN2 carry about twice MN1's leakage (39 nA of the 85 nA). MN5 leaks another 27 nA with Y high.
 - With A low, MN2's off current (25 nA at ff_hot) reaches it through MP1 and MP4, and the diode drop that this needs leaves N2 0.12 V below VDDH. MP5 is then not quite off and feeds 47 nA into MN5, and MP2 mirrors 15 nA into MN1. The sf_hot miss is the same case with N2 61 mV low.
@@ -322,6 +343,92 @@ The lowest VDDL below is from `ls_wm_lh12_settled.sp`, which holds A low for ten
 | ff_hot | 0.10 V | 79 ns | 34 ns | rise |
 
 ss at -40 C is the worst corner of the family, 0.15 V above tt. At tt, ss and fs_cold the falling edge of Y gives out first, because it waits for N2 to rise through the diode MP1. At sf_cold and at the hot corners the rising edge gives out first. At fs_cold and 0.20 V, Y rises 1.15 us after the first rising edge of A and never falls again, and every band measure of the bench fails there. The schematic netlist reaches 0.20 V at tt, so the parasitics of the layout cost one step.
+
+## ls_dcvs_lh33
+
+ls_dcvs_lh33 is the conventional DCVS level shifter, the type I rival of ls_wm_lh33 from the same paper, drawn and extracted under the same rules so that the two compare like with like. It shifts A from VDDL up to VDDH = 3.3 V with Y = A, and it drives Y through the same output inverter as ls_wm_lh33. Its schematic is `schematics/ls_dcvs_lh33.sch`, written apart from the layout. The ports and their domains are those of ls_wm_lh33 (A on VDDL, Y on VDDH).
+
+### Operation
+
+The lv input inverter (MN3, MP3) on VDDL gives AB. The thick-oxide pull-downs MN1 (gate A) and MN2 (gate AB) pull N1 or N2 low against the cross-coupled thick-oxide PMOS MP1 and MP2 on VDDH, and the output inverter (MN5, MP5) on VDDH turns N1 into Y. With A high, MN1 pulls N1 down, MP2 turns on and lifts N2, and MP1 turns off, so Y is high. Once the latch has flipped, neither state leaves a static path. While it flips, an NMOS whose gate sees only VDDL must sink more than a PMOS whose gate sees the whole VDDH, and that fight sets how low VDDL can go. The contention corners (mos_sf, VDDL 1.08 V, VDDH 3.6 V, at -40 C and 125 C) are where it is hardest.
+
+### Devices
+
+| device | model | w (um) | l (um) | fingers | drain | gate | source |
+|---|---|---|---|---|---|---|---|
+| MN3 | sg13_lv_nmos | 0.30 | 0.13 | 1 | AB | A | VSS |
+| MP3 | sg13_lv_pmos | 0.30 | 0.13 | 1 | AB | A | VDDL |
+| MN1 | sg13_hv_nmos | 1.12 | 0.45 | 2 | N1 | A | VSS |
+| MN2 | sg13_hv_nmos | 1.12 | 0.45 | 2 | N2 | AB | VSS |
+| MP1 | sg13_hv_pmos | 0.30 | 1.30 | 1 | N1 | N2 | VDDH |
+| MP2 | sg13_hv_pmos | 0.30 | 1.30 | 1 | N2 | N1 | VDDH |
+| MN5 | sg13_hv_nmos | 0.30 | 0.45 | 1 | Y | N1 | VSS |
+| MP5 | sg13_hv_pmos | 0.75 | 0.40 | 1 | Y | N1 | VDDH |
+
+The pull-downs take two full-height fingers of the thick-oxide NMOS row (2 x 0.56 um) against long, narrow PMOS (0.30/1.30 um), which is the usual way to ratio a DCVS shifter. Eleven candidates were run on schematic netlists with the settled bench of the lowest VDDL (`BENCH_LIMITS=signoff/lh33.limits.toml benches/run.sh study_dcvs_sizing.sp CORNER tests/cases/dcvs_sizing/CANDIDATE.spice vddl=V` at commit e82194a). The least version (one finger against 0.30/0.40 um PMOS) does not switch at sf_cold, ss_cold or fs_cold at the corner's own VDDL. The chosen one switches at every lh33 corner, and down to 0.90 V at sf_cold and 0.85 V at tt. Three fingers or 2 um long PMOS gain at most 0.05 V and cost 0.96 um to 1.44 um of slice width, and at 1.30 um the PMOS string is as long as the two-finger pull-down string, so the slice is only one pitch wider than ls_wm_lh33. MN3, MP3 and the output inverter have the sizes of ls_wm_lh33, so the two cells load A and drive Y alike.
+
+### Layout
+
+MN1 and MN2 stand in one string in the thick-oxide NMOS row with their VSS diffusions joined on Metal2, and MP1 and MP2 share their VDDH diffusion in the PMOS row. N1 and N2 rise on Metal1 and cross under the PMOS row at two heights to reach the opposite gates. The output inverter, the input inverter and the taps sit where ls_wm_lh33 has them, drawn by helpers that both generators share. The slice is 6.24 um wide (13 Metal2 pitches), so its LEF SIZE is 6.24 by 7.56 um, 47.2 um2, and its bounding box with wells and rails is 54.9 um2 (the area figure of `signoff run signoff/lh33.toml`).
+
+## ls_hl33
+
+ls_hl33 shifts a 3.3 V signal of the VDDH domain down to VDDL, with Y = A. A thick-oxide inverter supplied from VDDL (MN1, MP1) takes A to AN, and an lv inverter on VDDL (MN2, MP2) drives Y. Only the thick-oxide gates see A. Its schematic is `schematics/ls_hl33.sch`, written apart from the layout.
+
+| port | direction | domain |
+|---|---|---|
+| A | input | VDDH |
+| Y | output | VDDL |
+| VDDL | supply | |
+| VDDH | supply | |
+| VSS | ground | |
+
+A is driven from 0 V to the corner's own VDDH (3.0 V at ss, 3.6 V at sf and ff). The adverse skew of this cell is fs, fast NMOS with slow PMOS, because its pull-up MP1 is a thick-oxide PMOS whose gate drive is only VDDL, so fs_cold carries its function and lowest-VDDL rows where the up shifters have sf.
+
+### Devices
+
+| device | model | w (um) | l (um) | drain | gate | source |
+|---|---|---|---|---|---|---|
+| MP1 | sg13_hv_pmos | 0.42 | 0.40 | AN | A | VDDL |
+| MN1 | sg13_hv_nmos | 0.56 | 0.45 | AN | A | VSS |
+| MP2 | sg13_lv_pmos | 0.48 | 0.13 | Y | AN | VDDL |
+| MN2 | sg13_lv_nmos | 0.42 | 0.13 | Y | AN | VSS |
+
+MP1 sits in the VDDL NWell, never in the VDDH NWell, so that its body is at its source and its threshold is not raised at a low VDDL. It is one finger of the 0.42 um that the VDDL NWell leaves (see the slice template). MN1 fills the thick-oxide NMOS row, and the lv inverter fills its rows. Four candidates were run on the schematic netlist (`BENCH_LIMITS=signoff/lh33.limits.toml benches/run.sh study_hl33_sizing.sp CORNER build/schematic/ls_hl33.spice`): all switch at every lh33 corner, and all have the same lowest VDDL (0.45 V at tt and 0.60 V at fs_cold on the schematic), which MP1 sets. A second MP1 finger cuts only the fall delay (414 ps to 265 ps at tt with 5 fF) and would widen the slice from 8 to 10 pitches, and a smaller lv inverter gains on the falling edge but loses on the rising one, so the drawn sizes are the narrow candidate.
+
+### Layout
+
+MP1 lies in the VDDL NWell between 1.73 um and 2.15 um under a ThickGateOx tongue from x 0.43 um to 2.05 um, which hangs from the band at 2.80 um down to 1.39 um. One poly line carries A from MP1 up to MN1 in the thick-oxide NMOS row. The VDDL ntap1 row is one piece right of the tongue, TGO.b from it, and the strip left of it is shorter than Act.d allows and is left out. MP1's drain contact sits low in its active, so that its Metal1 keeps M1.b from the VDDL track, and AN leaves downward and crosses the track on Metal2. The lv inverter keeps TGO.b from the tongue. The VDDH NWell holds only its ntap1, tied to the strap, as the template asks. The slice is 3.84 um wide (8 Metal2 pitches), so its LEF SIZE is 3.84 by 7.56 um, 29.0 um2, and its bounding box is 35.7 um2.
+
+### Figures
+
+The rise delay is short and the fall delay long. On a rising A, the input stage trips when A passes about VDDL/2, long before A reaches VDDH/2, so with slow input edges the rise delay goes negative (see the characterisation section). On a falling A, MP1 turns on only once A has fallen below VDDL less its threshold, and its gate drive is only VDDL, so AN rises slowly. The falling edge draws 6.6 fJ from VDDL at tt against 0.66 fJ on the rising edge. We expect most of it to be crowbar current of the lv inverter while AN passes its trip point, which was not measured apart. `benches/ls_hl33_delay_check.sp`, written apart from the harness, gives the delays and output slews at the smallest slew of the grid (0.02 ns) and 10 fF, where the rise delay is still positive, and `tests/test_second_source.py` holds them within 3% of the harness on the schematic netlist.
+
+## The three lh33 shifters side by side
+
+All figures of this section are on the netlists that `signoff extract signoff/lh33.toml` wrote from the layouts of commit 13d8739. The lowest VDDL is from `benches/lowest_vddl.py CELL_settled.sp build/extracted/CELL.spice 0.30:1.20:0.05 tt ss ss_cold sf_cold sf_hot fs_cold`, which steps VDDL by 0.05 V and runs the settled bench at each point (1 MHz, ten-period holds, 5 fF, 50 ps edges, Y in its band in each of eight half periods). The lowest VDDL is the lowest point from which every point up to 1.20 V passed. For ls_hl33 the band is that of VDDL and A swings to VDDH. The delays, energy and leakage are the harness's at 0.06 ns input slew and 10 fF (`saddle-shift figures ls_wm_lh33 ls_dcvs_lh33 ls_hl33 --corner CORNER` after `make cells`), and the static currents are those of the static-current section.
+
+| figure | ls_wm_lh33 | ls_dcvs_lh33 | ls_hl33 |
+|---|---|---|---|
+| slice (LEF SIZE) | 5.76 x 7.56 um, 43.5 um2 | 6.24 x 7.56 um, 47.2 um2 | 3.84 x 7.56 um, 29.0 um2 |
+| lowest VDDL, tt | LOW_WM_TT | LOW_DCVS_TT | LOW_HL_TT |
+| lowest VDDL, ss (125 C) | LOW_WM_SS | LOW_DCVS_SS | LOW_HL_SS |
+| lowest VDDL, ss_cold | LOW_WM_SSC | LOW_DCVS_SSC | LOW_HL_SSC |
+| lowest VDDL, sf_cold | LOW_WM_SFC | LOW_DCVS_SFC | LOW_HL_SFC |
+| lowest VDDL, sf_hot | LOW_WM_SFH | LOW_DCVS_SFH | LOW_HL_SFH |
+| lowest VDDL, fs_cold | LOW_WM_FSC | LOW_DCVS_FSC | LOW_HL_FSC |
+| rise / fall delay, tt | 0.645 / 0.753 ns | 0.446 / 1.079 ns | 0.112 / 0.503 ns |
+| rise / fall delay, ss | 1.390 / 1.311 ns | 1.000 / 2.007 ns | 0.176 / 0.882 ns |
+| energy per transition, tt | 150 fJ | 183 fJ | 10.8 fJ |
+| energy per transition, ss | 127 fJ | 164 fJ | 8.9 fJ |
+| leakage, A low / A high, tt | 11.4 / 22.7 pW | 10.5 / 22.7 pW | 37.9 / 16.0 pW |
+| leakage, A low / A high, ss | 172 / 179 pW | 134 / 165 pW | 199 / 61.5 pW |
+| static VDDH current, A low / A high, ff_hot | 1.16 / 0.48 nA | 0.54 / 0.49 nA | 0 / 0 |
+| static VDDL current, A low / A high, ff_hot | 2.08 / 5.39 nA | 2.08 / 5.39 nA | 8.37 / 2.81 nA |
+
+The energy per transition is the mean of a rising and a falling edge from both supplies with the load's C V2 on the rising edge, so a down shifter, whose load swings only VDDL, is not comparable with the up shifters in it. The two up shifters draw the same VDDL current, because it is that of the same input inverter.
+
+SIDE_BY_SIDE_TEXT
 
 ## Rules added by the second review of the plan
 
