@@ -1,6 +1,6 @@
 # saddle-shift
 
-saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 process. Every cell is a full-custom slice on one template, two CoreSite rows high and a whole number of Metal2 pitches wide, generated with gdstk from a table of the kit's rule values. For each cell it writes GDS, a CDL netlist from its xschem schematic and a LEF abstract, and from its own ngspice characterisation of the extracted netlist a Liberty file per family and corner and a Verilog model. The first cells are ls_wm_lh33 and ls_wm_lh12, nine-transistor level shifters from a low supply VDDL to VDDH = 3.3 V and 1.2 V, built on a modified Wilson current mirror. Each family also has a stack array (stack_lh33, stack_lh12) that puts every slice two high in both vertical orientations, so that the kit's DRC judges the junctions across the shared VSS rail.
+saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 process. Every cell is a full-custom slice on one template, two CoreSite rows high and a whole number of Metal2 pitches wide, generated with gdstk from a table of the kit's rule values. For each cell it writes GDS, a CDL netlist from its xschem schematic and a LEF abstract, and from its own ngspice characterisation of the extracted netlist a Liberty file per family and corner and a Verilog model. The first cells are ls_wm_lh33 and ls_wm_lh12, nine-transistor level shifters from a low supply VDDL to VDDH = 3.3 V and 1.2 V, built on a modified Wilson current mirror. ls_dcvs_lh33 is the conventional DCVS up shifter, drawn as a rival to compare with, and ls_hl33 shifts a 3.3 V signal down to VDDL. Each family also has a stack array (stack_lh33, stack_lh12) that puts every slice two high in both vertical orientations, so that the kit's DRC judges the junctions across the shared VSS rail.
 
 ## Commands
 
@@ -68,7 +68,7 @@ PDK_ROOT must be set to the folder that holds the `ihp-sg13g2` kit, and there is
 
 ### Benches and their limits file
 
-`benches/run.sh` takes the corner from the limits file of the deck's family. A deck whose name begins with `ls_wm_lh12_` or `stack_lh12_` runs at the corners of `signoff/lh12.limits.toml`, and one that begins with `ls_wm_lh33_` or `stack_lh33_` at those of `signoff/lh33.limits.toml`. `BENCH_LIMITS` can name another limits file, whose file name must begin with the family (`lh12.` or `lh12_`, `lh33.` or `lh33_`), and a file of the other family than the deck's is refused. The study decks (benches/study_*.sp) and decks of any other name belong to no family, so they run only with `BENCH_LIMITS` set, for example:
+`benches/run.sh` takes the corner from the limits file of the deck's family. A deck named after a cell or stack array of the package (the longest such name that begins the deck's name, so `ls_hl33_settled.sp` belongs to ls_hl33) runs at the corners of that cell's family, `signoff/lh12.limits.toml` or `signoff/lh33.limits.toml`. `BENCH_LIMITS` can name another limits file, whose file name must begin with the family (`lh12.` or `lh12_`, `lh33.` or `lh33_`), and a file of the other family than the deck's is refused. run.sh reads the cell registry with the clone's `.venv` (`make venv`), and exits 2 when it cannot. The study decks (benches/study_*.sp) and decks of any other name belong to no family, so they run only with `BENCH_LIMITS` set, for example:
 
 ```
 BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh study_lv_length.sp tt build/schematic/ls_wm_lh12.spice
