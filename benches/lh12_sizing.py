@@ -9,6 +9,7 @@ usage: PYTHONPATH=src .venv/bin/python benches/lh12_sizing.py [--out DIR]
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -44,6 +45,10 @@ FINAL = "v6"
 SEARCH_FROM, SEARCH_STEP, SEARCH_STEPS = 0.50, 0.05, 9
 SWEEP = [round(0.15 + 0.05 * index, 2) for index in range(22)]
 HALF_PERIOD = 0.5e-6
+
+# end levels of Y in the settled bench as shares of VDDH, in time order, and their bands
+END_LEVELS = tuple(f"end_{sense}_{index}" for index in range(1, 5) for sense in ("rise", "fall"))
+HIGH_BAND, LOW_BAND = 0.9, 0.1
 FALL_START = 20e-6
 FINE_STEP = "0.02n"
 
@@ -133,11 +138,20 @@ def figures(deck, corner: str, netlist: Path, *settings: str, runner=subprocess.
 
 
 def settled(netlist: Path, vddl: float, runner=subprocess.run) -> dict[str, float] | None:
-    """The settled bench's measures at one VDDL, or None when Y misses a band."""
+    """The settled bench's measures at one VDDL, or None when Y misses a band or ends a half period outside it."""
     code, output, errors = bench("ls_wm_lh12_settled.sp", "tt", netlist, f"vddl={vddl:.2f}", runner=runner)
     if code == 0:
-        return measures(output)
-    missed = re.findall(r"band_(?:rise|fall)_\d", errors)
+        found = measures(output)
+        missing = [name for name in END_LEVELS if name not in found]
+        if missing:
+            raise StudyError(f"settled bench at VDDL {vddl:.2f} V passed without the end levels {', '.join(missing)}")
+        for name in END_LEVELS:
+            if not math.isfinite(found[name]):
+                raise StudyError(f"settled bench at VDDL {vddl:.2f} V: end level {name} is {found[name]}")
+            if (found[name] < HIGH_BAND) if "_rise_" in name else (found[name] > LOW_BAND):
+                return None
+        return found
+    missed = re.findall(r"\b(?:end_)?band_(?:rise|fall)_\d\b", errors)
     if code == 1 and missed and "ngspice failed" not in errors:
         return None
     raise StudyError(f"settled bench at VDDL {vddl:.2f} V failed without a missed band: {errors.strip()}")

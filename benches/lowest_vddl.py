@@ -2,13 +2,15 @@
 """Lowest VDDL of a settled-state deck on one netlist, at each of a list of corners.
 
 We run benches/run.sh at every VDDL of a range and every corner, a few runs at a time, and print
-one Markdown row per corner. The lowest VDDL is the lowest point from which every run up to the
-top of the range passes. A point that passes below a failing one is listed but does not count.
+one Markdown row per corner. A run passes when the deck passes and Y is inside its band at the end
+of every half period. The lowest VDDL is the lowest point from which every run up to the top of the
+range passes. A point that passes below a failing one is listed but does not count.
 
 usage: benches/lowest_vddl.py DECK NETLIST START:STOP:STEP CORNER... [--jobs N]
 """
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -20,6 +22,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
 DELAYS = ("first_rise_delay", "first_fall_delay")
+
+# end levels of Y as shares of its own supply, in time order, and their bands
+END_LEVELS = tuple(f"end_{sense}_{index}" for index in range(1, 5) for sense in ("rise", "fall"))
+HIGH_BAND, LOW_BAND = 0.9, 0.1
 
 # the only lines that run.sh writes to stderr for a run whose measures failed
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
@@ -93,6 +99,20 @@ def failed_measure(errors: str, where: str) -> str:
     return names[0]
 
 
+def outside_band(figures: dict[str, float], where: str) -> str | None:
+    """The first end level outside its band, or None when every one is inside."""
+    missing = [name for name in END_LEVELS if name not in figures]
+    if missing:
+        raise SweepError(f"{where} passed without the end levels {', '.join(missing)}")
+    for name in END_LEVELS:
+        level = figures[name]
+        if not math.isfinite(level):
+            raise SweepError(f"{where}: end level {name} is {level}")
+        if (level < HIGH_BAND) if "_rise_" in name else (level > LOW_BAND):
+            return name
+    return None
+
+
 def run_point(deck: str, netlist: str, corner: str, vddl: Decimal, runner=subprocess.run) -> Point:
     where = f"{Path(deck).name} at {corner}, VDDL {vddl} V"
     result = runner([str(RUN), deck, corner, netlist, f"vddl={vddl}"], capture_output=True, text=True, cwd=ROOT)
@@ -101,7 +121,8 @@ def run_point(deck: str, netlist: str, corner: str, vddl: Decimal, runner=subpro
         missing = [name for name in DELAYS if name not in figures]
         if missing:
             raise SweepError(f"{where} passed without {' and '.join(missing)}")
-        return Point(True, figures, None)
+        outside = outside_band(figures, where)
+        return Point(outside is None, figures, outside)
     if result.returncode == 1:
         return Point(False, {}, failed_measure(result.stderr, where))
     raise SweepError(f"{where}: run.sh exited {result.returncode}: {result.stderr.strip()}")

@@ -81,15 +81,21 @@ def test_garbled_measure_fails(output):
         sizing.measures(output)
 
 
-def fake_settled(lowest_passing: float | None, failure: tuple[int, str] | None = None):
+def end_levels(**changed) -> str:
+    levels = {name: "9.96e-01" if "_rise_" in name else "1.3e-05" for name in sizing.END_LEVELS}
+    levels.update(changed)
+    return "".join(f"{name} = {value}\n" for name, value in levels.items() if value is not None)
+
+
+def fake_settled(lowest_passing: float | None, failure: tuple[int, str] | None = None, **changed):
     """A runner whose settled bench passes from lowest_passing up, or fails as given."""
     def runner(command, **_):
         vddl = float(command[-1].split("=")[1])
         if failure is not None:
             return SimpleNamespace(returncode=failure[0], stdout="", stderr=failure[1])
         if lowest_passing is not None and vddl >= lowest_passing - 1e-9:
-            return SimpleNamespace(returncode=0, stdout=f"first_rise_delay = {vddl}e-7\nfirst_fall_delay = 2e-7\n",
-                                   stderr="")
+            output = f"first_rise_delay = {vddl}e-7\nfirst_fall_delay = 2e-7\n" + end_levels(**changed)
+            return SimpleNamespace(returncode=0, stdout=output, stderr="")
         return SimpleNamespace(returncode=1, stdout="", stderr="band_rise_1 failed\nrun.sh: a simulation or "
                                                                 "measure failed, see x/run.log\n")
     return runner
@@ -115,6 +121,31 @@ def test_lowest_vddl_outside_the_search_fails(lowest, message):
 def test_settled_bench_that_fails_without_a_missed_band_is_an_error(failure):
     with pytest.raises(sizing.StudyError, match="failed without a missed band"):
         sizing.settled(Path("dut.spice"), 0.30, runner=fake_settled(None, failure))
+
+
+@pytest.mark.parametrize("name, level, inside", [
+    ("end_rise_4", "9.001e-01", True), ("end_rise_4", "8.999e-01", False), ("end_fall_2", "9.99e-02", True),
+    ("end_fall_2", "1.001e-01", False), ("end_rise_1", "5.0e-01", False), ("end_fall_4", "5.0e-01", False),
+], ids=["rise_just_inside", "rise_just_outside", "fall_just_inside", "fall_just_outside", "rise_left_the_band",
+        "fall_left_the_band"])
+def test_settled_bench_with_an_end_level_outside_its_band_fails(name, level, inside):
+    result = sizing.settled(Path("dut.spice"), 0.30, runner=fake_settled(0.30, **{name: level}))
+    assert (result is not None) is inside
+
+
+def test_settled_bench_that_fails_at_an_end_level_counts_as_a_miss():
+    errors = ("Error: measure  end_band_rise_4  when(WHEN) : out of interval\n"
+              "run.sh: a simulation or measure failed, see x/run.log\n")
+    assert sizing.settled(Path("dut.spice"), 0.30, runner=fake_settled(None, (1, errors))) is None
+
+
+@pytest.mark.parametrize("changed, message", [({"end_fall_3": None}, "passed without the end levels end_fall_3"),
+                                              ({"end_rise_2": "nan"}, "end level end_rise_2 is nan"),
+                                              ({"end_rise_2": "high"}, "unparsed bench line 'end_rise_2 = high'")],
+                         ids=["missing", "nan", "word"])
+def test_settled_bench_without_a_readable_end_level_is_an_error(changed, message):
+    with pytest.raises(sizing.StudyError, match=message):
+        sizing.settled(Path("dut.spice"), 0.30, runner=fake_settled(0.30, **changed))
 
 
 def test_failing_bench_is_an_error():

@@ -18,10 +18,16 @@ FAILED = ("Error: measure  band_rise_1  when(WHEN) : out of interval\n"
           "run.sh: a simulation or measure failed, see /work/build/bench/ls_wm_lh33_settled-tt-a1b2c3/run.log\n")
 
 
-def passed(vddl: str) -> SimpleNamespace:
+def end_levels(**changed: str) -> str:
+    levels = {name: "9.96e-01" if "_rise_" in name else "1.3e-05" for name in lowest_vddl.END_LEVELS}
+    levels.update(changed)
+    return "".join(f"{name:<20}=  {value}\n" for name, value in levels.items() if value is not None)
+
+
+def passed(vddl: str, **changed: str) -> SimpleNamespace:
     output = (f"first_rise_delay    =  {vddl}e-07 targ=  1.000041e-05 trig=  1.000002e-05\n"
               "first_fall_delay    =  2.276e-07 targ=  2.000023e-05 trig=  2.000002e-05\n"
-              "band_rise_1         =   1.00047e-05\n")
+              "band_rise_1         =   1.00047e-05\n" + end_levels(**changed))
     return SimpleNamespace(returncode=0, stdout=output, stderr="run.sh: run folder /work/build/bench/x\n")
 
 
@@ -135,6 +141,11 @@ BROKEN = {
                       "passed without first_rise_delay"),
     "no_delays": (SimpleNamespace(returncode=0, stdout="", stderr=""),
                   "passed without first_rise_delay and first_fall_delay"),
+    "no_end_level": (passed("0.50", end_fall_3=None), "passed without the end levels end_fall_3"),
+    "no_end_levels": (passed("0.50", **{name: None for name in lowest_vddl.END_LEVELS}),
+                      "passed without the end levels end_rise_1, end_fall_1, end_rise_2"),
+    "end_level_word": (passed("0.50", end_rise_2="high"), "unparsed bench line 'end_rise_2"),
+    "end_level_nan": (passed("0.50", end_fall_4="nan"), "end level end_fall_4 is nan"),
     "setup": (SimpleNamespace(returncode=2, stdout="", stderr="run.sh: unknown corner tt\n"),
               "run.sh exited 2: run.sh: unknown corner tt"),
     "crash": (SimpleNamespace(returncode=1, stdout="", stderr="run.sh: ngspice failed, see x/run.log\n"),
@@ -210,3 +221,31 @@ def test_failure_after_stepping_without_a_converged_op_stops_the_sweep(capsys, t
         log.write_text(log_text)
     runner = stand_in({"tt": set(grid("0.50"))}, {("tt", "0.45"): stepped(log)})
     assert message in error(capsys, runner, RANGE, "tt")
+
+
+# end levels
+@pytest.mark.parametrize("name, level, inside", [
+    ("end_rise_4", "9.001e-01", True), ("end_rise_4", "8.999e-01", False), ("end_rise_1", "9.0e-01", True),
+    ("end_fall_2", "9.99e-02", True), ("end_fall_2", "1.001e-01", False), ("end_fall_1", "1.0e-01", True),
+    ("end_rise_3", "5.0e-01", False), ("end_fall_4", "5.0e-01", False),
+], ids=["rise_just_inside", "rise_just_outside", "rise_at_the_edge", "fall_just_inside", "fall_just_outside",
+        "fall_at_the_edge", "rise_left_the_band", "fall_left_the_band"])
+def test_end_level_outside_its_band_fails_the_point(capsys, name, level, inside):
+    runner = stand_in({"tt": set(grid("0.50"))}, {("tt", "0.50"): passed("0.50", **{name: level})})
+    if inside:
+        assert table(capsys, runner, "tt") == ["| tt | 0.50 V | 50.0 ns | 227.6 ns | 0.45 V (band_rise_1) |  |"]
+    else:
+        assert table(capsys, runner, "tt") == [f"| tt | 0.55 V | 55.0 ns | 227.6 ns | 0.50 V ({name}) |  |"]
+
+
+@pytest.mark.parametrize("levels, name", [({"end_fall_1": "0.2", "end_rise_4": "0.8"}, "end_fall_1"),
+                                          ({"end_rise_2": "0.8", "end_fall_3": "0.2"}, "end_rise_2")],
+                         ids=["fall_first", "rise_first"])
+def test_first_end_level_in_time_is_the_one_named(capsys, levels, name):
+    runner = stand_in({"tt": set(grid("0.50"))}, {("tt", "0.50"): passed("0.50", **levels)})
+    assert table(capsys, runner, "tt") == [f"| tt | 0.55 V | 55.0 ns | 227.6 ns | 0.50 V ({name}) |  |"]
+
+
+def test_end_level_outside_its_band_below_the_lowest_point_is_listed_as_failing(capsys):
+    runner = stand_in({"tt": set(grid("0.50"))}, {("tt", "0.40"): passed("0.40", end_rise_1="0.89")})
+    assert table(capsys, runner, "tt") == ["| tt | 0.50 V | 50.0 ns | 227.6 ns | 0.45 V (band_rise_1) |  |"]
