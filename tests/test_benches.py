@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -395,3 +396,47 @@ def test_down_shifter_bench_drives_a_to_the_corner_supply(tmp_path, corner, vddh
                  BENCH_LIMITS=str(LIMITS))
     assert result.returncode == 0, result.stderr
     assert measures(result.stdout)["a_high"] == pytest.approx(vddh, abs=1e-3)
+
+
+# end levels of the settled benches, on stand-ins whose Y drifts late in one half period to the share of
+# its supply that the other supply gives in volts
+OTHER_SUPPLY = {"ls_wm_lh33": "vddl", "ls_dcvs_lh33": "vddl", "ls_wm_lh12": "vddl", "ls_hl33": "vddh"}
+DRIFTS = {"high": "end_rise_4", "low": "end_fall_2"}
+
+
+@pytest.mark.parametrize("share, inside", [("1.0", True), ("0.901", True), ("0.899", False), ("0.5", False)],
+                         ids=["stays", "just_inside", "just_outside", "far_outside"])
+@pytest.mark.parametrize("band", sorted(DRIFTS))
+@pytest.mark.parametrize("cell", sorted(OTHER_SUPPLY))
+def test_settled_bench_fails_when_y_ends_a_half_period_outside_its_band(tmp_path, cell, band, share, inside):
+    netlist = STAND_INS / f"band_{band}_stand_in.spice"
+    result = run(f"{cell}_settled.sp", "tt", netlist, f"{OTHER_SUPPLY[cell]}={share}", tmp_path=tmp_path)
+    drifted = DRIFTS[band]
+    if not inside:
+        assert result.returncode == 1
+        assert re.findall(r"^Error: measure\s+(\w+)", result.stderr, re.MULTILINE) == [f"end_band_{drifted[4:]}"]
+        return
+    assert result.returncode == 0, result.stderr
+    figures = measures(result.stdout)
+    level = float(share) if band == "high" else 1 - float(share)
+    for name in (f"end_{sense}_{index}" for index in range(1, 5) for sense in ("rise", "fall")):
+        expected = level if name == drifted else 1.0 if "_rise_" in name else 0.0
+        assert figures[name] == pytest.approx(expected, abs=1e-4), name
+
+
+def test_stepper_counts_a_drift_out_of_the_band_as_a_failure(tmp_path, capsys):
+    spec = importlib.util.spec_from_file_location("lowest_vddl", ROOT / "benches" / "lowest_vddl.py")
+    stepper = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stepper)
+
+    def runner(command, **options):
+        result = subprocess.run(command, **options, env={**os.environ, "TMPDIR": str(tmp_path)})
+        match = FOLDER.search(result.stderr)
+        if match:
+            folders.append(match.group(1))
+        return result
+    netlist = STAND_INS / "band_high_stand_in.spice"
+    code = stepper.main(["ls_wm_lh33_settled.sp", str(netlist), "0.85:0.95:0.1", "tt"], runner=runner)
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert captured.out.splitlines()[2] == "| tt | 0.95 V | 0.1 ns | 0.1 ns | 0.85 V (end_band_rise_4) |  |"
