@@ -732,8 +732,14 @@ configuration.
        band once, even if it leaves it again (ls_wm_lh33 at sf_cold and 0.55 V, where the fourth rising
        half period passed with Y mostly stuck high).
      - high
-     - BAND_FIX
-     - BAND_TEST
+     - Each settled deck also takes Y at the end of every half period, 50 ps before the next input edge,
+       and fails the run when Y is outside its band there. The stepper and the lh12 sizing script need
+       those eight levels from every passing run and judge them again. No lowest VDDL moved, and no
+       passing run of the sweeps had an end level outside its band.
+     - ``tests/test_benches.py`` (stand-in cells whose Y leaves its band late in a half period, at 0.899,
+       0.901 and 0.5 of the band edge, for every settled deck), ``tests/test_lowest_vddl.py``,
+       ``tests/test_lh12_sizing.py``; the sweeps of commit 16c9973 in the side-by-side table of the
+       specification
    * - D6
      - ``benches/run.sh`` fails every run whose log holds "failed", and ngspice writes "Dynamic gmin
        stepping failed" when it goes on to converge by another method (ls_wm_lh33 at ss_cold and 0.35 V).

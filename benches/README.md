@@ -22,8 +22,8 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_dcvs_lh33_static.sp | ls_dcvs_lh33 | as ls_wm_lh33_static.sp | written for a bench ls_dcvs_lh33_static in signoff/lh33.toml, every lh33 corner, extracted (not listed there yet) | | |
 | ls_hl33_static.sp | ls_hl33 | VDDH and VDDL current (nA) and Y as a share of VDDL, with A low and with A at VDDH | written for a bench ls_hl33_static in signoff/lh33.toml, every lh33 corner, extracted (not listed there yet) | | |
 | ls_wm_lh12_static.sp | ls_wm_lh12 | as ls_wm_lh33_static.sp | bench ls_wm_lh12_static in signoff/lh12.toml, every lh12 corner, extracted | | |
-| stack_lh33_logic.sp | stack_lh33 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector of a 4-bit count, and the time the strobe is open | bench stack_lh33_logic in signoff/lh33.toml, every lh33 corner, extracted, and the fault stack_lh33_bits_swapped | | |
-| stack_lh12_logic.sp | stack_lh12 | as stack_lh33_logic.sp | bench stack_lh12_logic in signoff/lh12.toml, every lh12 corner, extracted, and the fault stack_lh12_bits_swapped | | |
+| stack_lh33_logic.sp | stack_lh33 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector, each as a share of its own domain's supply, for twelve shifters whose inputs are parities of a 4-bit count, and the time the strobe is open | bench stack_lh33_logic in signoff/lh33.toml, every lh33 corner, extracted, and the fault stack_lh33_bits_swapped | | |
+| stack_lh12_logic.sp | stack_lh12 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector of a 4-bit count, and the time the strobe is open | bench stack_lh12_logic in signoff/lh12.toml, every lh12 corner, extracted, and the fault stack_lh12_bits_swapped | | |
 | ls_wm_lh33_dc.sp | ls_wm_lh33 | operating points with A low and with A high, with the supply currents and the levels of Y, AB, N1, N2 and N3 | | tests/test_benches.py, tt and every lh33 corner, schematic, and the argument and corner cases of run.sh | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.5 V and 1.2 V) |
 | ls_wm_lh33_step.sp | ls_wm_lh33 | delays of single edges after 10 us holds with 10 fF on Y, and the VDDH current in each state | | | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 1.2 V) |
 | ls_wm_lh33_tran.sp | ls_wm_lh33 | delays of the second edges of a pulse train with 10 fF on Y, and the Y levels | | tests/test_benches.py, tt, schematic, also at VDDL 0.45 V and 0.50 V | Specification, ls_wm_lh33 Figures (tt with `period=20u`, extracted) |
@@ -32,16 +32,18 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_hl33_settled.sp | ls_hl33 | as ls_wm_lh33_settled.sp, with A swinging to the corner's VDDH, delays from A at VDDH/2 to Y at VDDL/2, the bands at 0.9 and 0.1 VDDL and the end levels as shares of VDDL, and the highest A | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below, the highest A at sf_cold and ss, and the band stand-ins as for ls_wm_lh33_settled.sp | |
 | ls_wm_lh33_leak.sp | ls_wm_lh33 | off currents of MN2, MP2 and MP5 biased alone at the N2 and N3 levels of the cell with A low, against the whole cell | | tests/test_benches.py, tt and ss_cold, schematic | Specification, Static current and ls_wm_lh33 Figures (tt, extracted) |
 | ls_wm_lh33_delay_check.sp | ls_wm_lh33 | delays and Y transitions at 0.06 ns input slew and 10 fF, written apart from the harness | | tests/test_second_source.py, tt, schematic, against the harness | Specification, Figures at the Verilog point (tt, extracted) |
+| ls_hl33_delay_check.sp | ls_hl33 | delays and Y transitions at 0.02 ns input slew (the smallest of the grid, where the rise delay is still positive) and 10 fF, A swinging to VDDH, written apart from the harness | | tests/test_second_source.py, tt, schematic, against the harness | Specification, ls_hl33 Figures |
 | ls_wm_lh12_dc.sp | ls_wm_lh12 | as ls_wm_lh33_dc.sp | | tests/test_benches_lh12.py, tt, schematic | Specification, ls_wm_lh12 Figures (tt, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt, schematic and its variants) |
 | ls_wm_lh12_step.sp | ls_wm_lh12 | as ls_wm_lh33_step.sp, with the Y level at the end of each hold | | tests/test_benches_lh12.py, ss at -40 C and at 125 C, schematic | Specification, Corners (ss at both temperatures, schematic) and ls_wm_lh12 Figures (tt, ss and ss at 125 C, extracted). ls_wm_lh12 schematic sizing and the ss temperature |
 | ls_wm_lh12_settled.sp | ls_wm_lh12 | as ls_wm_lh33_settled.sp | | tests/test_benches_lh12.py, tt, schematic, VDDL 0.20 V and 0.15 V, and tests/test_benches.py, the band stand-ins as for ls_wm_lh33_settled.sp | Specification, ls_wm_lh12 Figures (tt from 0.15 V to 1.20 V and ss at 0.54 V, extracted). ls_wm_lh12 schematic sizing and the ss temperature (tt) |
 | study_lv_length.sp | none | current of 1 um wide lv diodes against their length, with the gate at VDDL | | tests/test_study_lv_length.py, at every point of the sizing report's table, against that table | ls_wm_lh12 schematic sizing and the ss temperature, Sizes (tt and ss, with the lh12 limits) |
-| study_dcvs_sizing.sp | ls_dcvs_lh33 and its sizing candidates | as ls_wm_lh33_settled.sp, with the cell and its candidates given as dut.spice | | tests/test_study_dcvs.py, the chosen candidate at its lowest VDDL at sf_cold and tt and one step below, the least candidate at sf_cold, and the chosen candidate against the schematic | ls_dcvs_lh33 sizing (every lh33 corner at its own VDDL, and the lowest VDDL at sf_cold and tt, for each candidate in tests/cases/dcvs_sizing) |
+| study_dcvs_sizing.sp | ls_dcvs_lh33 and its sizing candidates | as ls_wm_lh33_settled.sp without the end-of-half-period levels (crossings only), with the cell and its candidates given as dut.spice | | tests/test_study_dcvs.py, the chosen candidate at its lowest VDDL at sf_cold and tt and one step below, the least candidate at sf_cold, and the chosen candidate against the schematic | ls_dcvs_lh33 sizing (every lh33 corner at its own VDDL, and the lowest VDDL at sf_cold and tt, for each candidate in tests/cases/dcvs_sizing) |
 | study_paper_reading.sp | ls_wm_lh33 as the paper's prose reads | a netlist given to run.sh in place of the cell, not a deck of its own | | | The paper's prose reading against ls_wm_lh33, with ls_wm_lh33_dc.sp, ls_wm_lh33_settled.sp and ls_wm_lh33_step.sp at tt |
 | study_lh12_leak.sp | ls_wm_lh12 | VDDH current of each device and of the VDDH well junctions in both input states, with the node levels | | tests/test_benches_lh12.py, tt, schematic, and netlists whose devices do not match the device table | ls_wm_lh12 at the seven lh12 corners (sf_hot, ff_hot and fs at 125 C, extracted) |
 | study_kit_inv_leak.sp | the kit's sg13g2_inv_1 | its leakage in both input states with its supply at VDDH | | tests/test_benches_lh12.py, ff_hot, the kit's standard-cell netlist | ls_wm_lh12 at the seven lh12 corners (tt, sf_hot and ff_hot) |
 | study_lv_off.sp | none | off current of 1 um wide lv devices against their length, and of two in series | | tests/test_benches_lh12.py, ff_hot | ls_wm_lh12 at the seven lh12 corners (sf_hot and ff_hot) |
 | study_hl33_sizing.sp | ls_hl33 and four sizing candidates | first edges after holds of ten periods at 1 MHz with 5 fF on Y, from A at VDDH/2 to Y at VDDL/2, and the lowest high and highest low level of Y as a share of VDDL over every half period | | | |
+| study_hl33_leak.sp | none | off currents of ls_hl33's MN1 and MP2 biased alone as the cell holds them with A low | | tests/test_study_hl33_leak.py, ff_hot, against the harness's VDDL leakage of the schematic netlist | Specification, Static current (ff_hot) |
 
 `make check`, and with it CI, runs the signoff benches and the tests. The runs for the documents are not part of it. `benches/lowest_vddl.py` steps VDDL for one settled deck, one netlist and a list of corners, and prints one table row per corner. A run passes when the deck passes and each of its eight end levels (`end_rise_1` to `end_fall_4`, Y as a share of its own supply) is inside its band, at least 0.9 after a rising edge and at most 0.1 after a falling one. The settled decks judge the same levels themselves, and the script checks them again so that a deck without them stops the script. The lowest VDDL is the lowest point from which every run up to the top of the range passes, with the first rise and fall delays there and the first failing measure of the step below. A point that passes below a failing one is listed but does not count, and a range that cuts the result off gives words, not a number. The failing measure named is the first in the order of the deck, which need not be the first in time. Any run that neither passes nor fails a measure cleanly stops the script, and so does a passing run that lacks an end level. A run whose operating point needed gmin or source stepping counts as failed only when its log shows that a later method converged. For example, the lowest VDDL of ls_wm_lh33 at the six corners that decide function comes from
 

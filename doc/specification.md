@@ -267,7 +267,7 @@ The delays come from `ls_wm_lh33_step.sp`, which holds each input level for 10 u
 | fs_cold | 0.54 ns | 0.82 ns | 0.024 pA / 0.011 pA | 1.2 pA / 0.047 pA |
 | ff_hot | 0.52 ns | 0.63 ns | 1.16 nA / 0.48 nA | 2.08 nA / 5.39 nA |
 
-The lowest VDDL is judged on the first edge after a settled state, because a real input can arrive after a long pause. `ls_wm_lh33_settled.sp` holds A low for ten periods, then high for ten, and then toggles it for three periods at 1 MHz with 5 fF on Y. A point passes when Y enters its band (above 0.9 VDDH or below 0.1 VDDH) in each of those eight half periods. VDDL was stepped by 0.05 V from 0.30 V to 1.20 V, and every step above the lowest passing one passed too. The delays below are those of the first edges at the lowest point.
+The lowest VDDL is judged on the first edge after a settled state, because a real input can arrive after a long pause. `ls_wm_lh33_settled.sp` holds A low for ten periods, then high for ten, and then toggles it for three periods at 1 MHz with 5 fF on Y. A point passes when Y enters its band (above 0.9 VDDH or below 0.1 VDDH) in each of those eight half periods and is still inside it 50 ps before the next input edge. The end-of-period check came with commit 16c9973, and the sweep of that commit gave every lowest point below again. VDDL was stepped by 0.05 V from 0.30 V to 1.20 V, and every step above the lowest passing one passed too. The delays below are those of the first edges at the lowest point.
 
 | corner | lowest VDDL | first rise delay | first fall delay | Y after the first rise |
 |---|---|---|---|---|
@@ -330,7 +330,7 @@ Every figure below was measured with `BENCH_LIMITS=signoff/lh12.limits.toml benc
 | fs_cold | 0.57 ns | 3.95 ns |
 | ff_hot | 0.39 ns | 0.76 ns |
 
-The lowest VDDL below is from `ls_wm_lh12_settled.sp`, which holds A low for ten periods and high for ten, then toggles it for three periods at 1 MHz with 5 fF on Y. A point passes when Y enters its band (above 0.9 VDDH or below 0.1 VDDH) in each of the eight half periods, so a late or missing edge fails even if Y reaches both rails at some time. VDDL was stepped by 0.05 V from 0.15 V to the corner's own VDDL (down to 0.05 V where 0.15 V passed), on the extracted netlist of commit 9e9860e, and every step above the lowest passing one passed. The delays are those of the first edges at the lowest point. The runs, and what Y does one step below each lowest point, are in `reports/ls_wm_lh12_corners.md`.
+The lowest VDDL below is from `ls_wm_lh12_settled.sp`, which holds A low for ten periods and high for ten, then toggles it for three periods at 1 MHz with 5 fF on Y. A point passes when Y enters its band (above 0.9 VDDH or below 0.1 VDDH) in each of the eight half periods and is still inside it 50 ps before the next input edge, so a late or missing edge fails even if Y reaches both rails at some time. The end-of-period check came with commit 16c9973, and `BENCH_LIMITS=signoff/lh12.limits.toml benches/lowest_vddl.py ls_wm_lh12_settled.sp build/extracted/ls_wm_lh12.spice 0.10:0.60:0.05 CORNER ...` at that commit gave every lowest point below again (ff_hot with the range from 0.05 V). VDDL was stepped by 0.05 V from 0.15 V to the corner's own VDDL (down to 0.05 V where 0.15 V passed), on the extracted netlist of commit 9e9860e, and every step above the lowest passing one passed. The delays are those of the first edges at the lowest point. The runs, and what Y does one step below each lowest point, are in `reports/ls_wm_lh12_corners.md`.
 
 | corner | lowest VDDL | first rise delay | first fall delay | edge that fails one step below |
 |---|---|---|---|---|
@@ -346,7 +346,7 @@ ss at -40 C is the worst corner of the family, 0.15 V above tt. At tt, ss and fs
 
 ## ls_dcvs_lh33
 
-ls_dcvs_lh33 is the conventional DCVS level shifter, the type I rival of ls_wm_lh33 from the same paper, drawn and extracted under the same rules so that the two compare like with like. It shifts A from VDDL up to VDDH = 3.3 V with Y = A, and it drives Y through the same output inverter as ls_wm_lh33. Its schematic is `schematics/ls_dcvs_lh33.sch`, written apart from the layout. The ports and their domains are those of ls_wm_lh33 (A on VDDL, Y on VDDH).
+ls_dcvs_lh33 is the conventional DCVS level shifter, the type I rival of ls_wm_lh33 from the same paper, drawn and extracted under the same rules so that the two compare like with like. It shifts A from VDDL up to VDDH = 3.3 V with Y = A, and it drives Y through the same output inverter as ls_wm_lh33. Its schematic is `schematics/ls_dcvs_lh33.sch`, written apart from the layout. The ports and their domains are those of ls_wm_lh33 (A on VDDL, Y on VDDH). VDDL may run from 0.95 V to 1.20 V at every lh33 corner, and from 0.85 V at tt, measured as for the other lh33 shifters (see the side-by-side table).
 
 ### Operation
 
@@ -373,7 +373,7 @@ MN1 and MN2 stand in one string in the thick-oxide NMOS row with their VSS diffu
 
 ## ls_hl33
 
-ls_hl33 shifts a 3.3 V signal of the VDDH domain down to VDDL, with Y = A. A thick-oxide inverter supplied from VDDL (MN1, MP1) takes A to AN, and an lv inverter on VDDL (MN2, MP2) drives Y. Only the thick-oxide gates see A. Its schematic is `schematics/ls_hl33.sch`, written apart from the layout.
+ls_hl33 shifts a 3.3 V signal of the VDDH domain down to VDDL, with Y = A. A thick-oxide inverter supplied from VDDL (MN1, MP1) takes A to AN, and an lv inverter on VDDL (MN2, MP2) drives Y. Only the thick-oxide gates see A. Its schematic is `schematics/ls_hl33.sch`, written apart from the layout. VDDL may run from 0.65 V to 1.20 V at every lh33 corner, and from 0.50 V at tt, measured as for the other lh33 shifters (see the side-by-side table).
 
 | port | direction | domain |
 |---|---|---|
@@ -406,17 +406,18 @@ The rise delay is short and the fall delay long. On a rising A, the input stage 
 
 ## The three lh33 shifters side by side
 
-All figures of this section are on the netlists that `signoff extract signoff/lh33.toml` wrote from the layouts of commit 13d8739. The lowest VDDL is from `benches/lowest_vddl.py CELL_settled.sp build/extracted/CELL.spice 0.30:1.20:0.05 tt ss ss_cold sf_cold sf_hot fs_cold`, which steps VDDL by 0.05 V and runs the settled bench at each point (1 MHz, ten-period holds, 5 fF, 50 ps edges, Y in its band in each of eight half periods). The lowest VDDL is the lowest point from which every point up to 1.20 V passed. For ls_hl33 the band is that of VDDL and A swings to VDDH. The delays, energy and leakage are the harness's at 0.06 ns input slew and 10 fF (`saddle-shift figures ls_wm_lh33 ls_dcvs_lh33 ls_hl33 --corner CORNER` after `make cells`), and the static currents are those of the static-current section.
+All figures of this section are on the netlists that `signoff extract signoff/lh33.toml` wrote from the layouts of commit 13d8739. The lowest VDDL is from `benches/lowest_vddl.py CELL_settled.sp build/extracted/CELL.spice 0.30:1.20:0.05 tt ss ss_cold sf_cold sf_hot fs_cold --jobs 4` at commit 16c9973, which steps VDDL by 0.05 V and runs the settled bench at each point (1 MHz, ten-period holds, 5 fF, 50 ps edges). A point passes when, in each of the eight half periods, Y crosses into its band and is still inside it 50 ps before the next input edge. The band is at least 0.9 of the supply of Y after a rising edge and at most 0.1 after a falling one, so for ls_hl33 it is that of VDDL, and its A swings to VDDH. The lowest VDDL is the lowest point from which every point up to 1.20 V passed, and no point below it passed. ls_hl33 at sf_hot passed at 0.30 V, so it was run again from 0.10 V (`... 0.10:1.20:0.05 sf_hot`). The ff_hot row of both new cells is from `... 0.10:1.20:0.05 ff_hot` at commit 71150f3, and that of ls_wm_lh33 from its own figures. The delays, energy and leakage are the harness's at 0.06 ns input slew and 10 fF (`saddle-shift figures ls_wm_lh33 ls_dcvs_lh33 ls_hl33 --corner CORNER` after `make cells`), and the static currents are those of the static-current section.
 
 | figure | ls_wm_lh33 | ls_dcvs_lh33 | ls_hl33 |
 |---|---|---|---|
 | slice (LEF SIZE) | 5.76 x 7.56 um, 43.5 um2 | 6.24 x 7.56 um, 47.2 um2 | 3.84 x 7.56 um, 29.0 um2 |
-| lowest VDDL, tt | LOW_WM_TT | LOW_DCVS_TT | LOW_HL_TT |
-| lowest VDDL, ss (125 C) | LOW_WM_SS | LOW_DCVS_SS | LOW_HL_SS |
-| lowest VDDL, ss_cold | LOW_WM_SSC | LOW_DCVS_SSC | LOW_HL_SSC |
-| lowest VDDL, sf_cold | LOW_WM_SFC | LOW_DCVS_SFC | LOW_HL_SFC |
-| lowest VDDL, sf_hot | LOW_WM_SFH | LOW_DCVS_SFH | LOW_HL_SFH |
-| lowest VDDL, fs_cold | LOW_WM_FSC | LOW_DCVS_FSC | LOW_HL_FSC |
+| lowest VDDL, tt | 0.50 V | 0.85 V | 0.50 V |
+| lowest VDDL, ss (125 C) | 0.50 V | 0.80 V | 0.35 V |
+| lowest VDDL, ss_cold | 0.65 V | 0.95 V | 0.65 V |
+| lowest VDDL, sf_cold | 0.60 V | 0.90 V | 0.55 V |
+| lowest VDDL, sf_hot | 0.45 V | 0.80 V | 0.25 V |
+| lowest VDDL, fs_cold | 0.55 V | 0.85 V | 0.60 V |
+| lowest VDDL, ff_hot | 0.35 V | 0.65 V | 0.20 V |
 | rise / fall delay, tt | 0.645 / 0.753 ns | 0.446 / 1.079 ns | 0.112 / 0.503 ns |
 | rise / fall delay, ss | 1.390 / 1.311 ns | 1.000 / 2.007 ns | 0.176 / 0.882 ns |
 | energy per transition, tt | 150 fJ | 183 fJ | 10.8 fJ |
@@ -428,7 +429,7 @@ All figures of this section are on the netlists that `signoff extract signoff/lh
 
 The energy per transition is the mean of a rising and a falling edge from both supplies with the load's C V2 on the rising edge, so a down shifter, whose load swings only VDDL, is not comparable with the up shifters in it. The two up shifters draw the same VDDL current, because it is that of the same input inverter.
 
-SIDE_BY_SIDE_TEXT
+ls_hl33 reaches as low as ls_wm_lh33 or lower at every corner but fs_cold (0.60 V against 0.55 V), its adverse skew, where its thick-oxide pull-up with a gate drive of only VDDL sets the limit. The DCVS rival needs 0.30 V to 0.35 V more VDDL than ls_wm_lh33 at every corner, as expected of a latch whose pull-downs must overpower a PMOS that is fully on. At the Liberty corners it rises faster and falls slower than ls_wm_lh33, and it draws 22% (tt) to 29% (ss) more energy per transition. Neither up shifter leaves a static path in either input state. The first-edge delays at each lowest point and the measure that fails one step below it are printed by the commands above.
 
 ## Rules added by the second review of the plan
 
