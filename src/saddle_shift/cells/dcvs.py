@@ -9,11 +9,11 @@ MP1's gate. The output inverter, the lv input inverter and the taps sit where th
 from saddle_shift.cells.wilson import (ACTIVE_SPACE, CONTACT, GATE_CONTACT_CENTRE, IMPLANT_MARGIN,
                                        IMPLANT_OVER_PMOS, IMPLANT_TO_NTAP, LANDING, METAL1_SPACE,
                                        METAL1_WIDTH, METAL2_PITCH, METAL2_WIDTH, TAP_WIDTH, WELL_COVER,
-                                       WELL_ENCLOSURE, check_pitch, output_gate, output_pin, taps)
+                                       WELL_ENCLOSURE, check_pitch, input_inverter, output_gate, output_pin, taps)
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
-from saddle_shift.draw.devices import (Diffusion, Gate, contact, first_gate_offset, fingers, gate_contact,
-                                       join_gates, p_implant, place, strap, string_length, via1, via2)
+from saddle_shift.draw.devices import (Diffusion, Gate, contact, fingers, join_gates, p_implant, place, strap,
+                                       string_length, via1, via2)
 from saddle_shift.draw.slice import OVERHANG, frame, metal1, metal2, side_margin, track_near, width_for
 from saddle_shift.grid import TOLERANCE, snap
 from saddle_shift.rules.sg13g2 import rule
@@ -98,10 +98,6 @@ def draw(name: str, devices: dict, thick: bool = True):
     pull = pull_down_string(devices)
     cross = [Diffusion("N1"), Gate("MP1", devices["MP1"].length), Diffusion("VDDH"),
              Gate("MP2", devices["MP2"].length), Diffusion("N2")]
-    inverter_n = [Diffusion("VSS", extra=METAL1_SPACE), Gate("MN3", devices["MN3"].length),
-                  Diffusion("AB", extra=METAL1_SPACE)]
-    inverter_p = [Diffusion("VDDL", extra=METAL1_SPACE), Gate("MP3", devices["MP3"].length),
-                  Diffusion("AB", extra=METAL1_SPACE)]
 
     # horizontal plan
     out_x0 = snap(max(IMPLANT_MARGIN + IMPLANT_OVER_PMOS, WELL_COVER[thick] - OVERHANG))
@@ -149,26 +145,7 @@ def draw(name: str, devices: dict, thick: bool = True):
     bar_contact(canvas, bars["MN2"], ab_track, y_gate_contact, y_gate_via)
 
     # lv input inverter
-    # The two strings end together, so that the AB drains line up when MN3 and MP3 differ in length.
-    inverter_x0 = snap(a_track - first_gate_offset(inverter_n))
-    inverter_p_x0 = snap(inverter_x0 + string_length(inverter_n) - string_length(inverter_p))
-    inverter_n_at = place(canvas, inverter_x0, devices["MN3"].width, inverter_n, bottom=TEMPLATE.lvn_bottom)
-    inverter_p_at = place(canvas, inverter_p_x0, devices["MP3"].width, inverter_p, top=TEMPLATE.lvp_top)
-    p_implant(canvas, [inverter_p_at.active], thick=False)
-    gate_n, gate_p = inverter_n_at.gates["MN3"], inverter_p_at.gates["MP3"]
-    canvas.rect(layers.GATPOLY, max(gate_n.x0, gate_p.x0), gate_n.y1, min(gate_n.x1, gate_p.x1), gate_p.y0)
-    y_a_low = snap(inverter_n_at.active.y1 + GATE_CONTACT_CENTRE)
-    gate_contact(canvas, gate_n, y_a_low)
-    via1(canvas, a_track, y_a_low)
-
-    # inverter supplies and output AB
-    source_n, drain_n = inverter_n_at.strip(0), inverter_n_at.strip(1)
-    source_p, drain_p = inverter_p_at.strip(0), inverter_p_at.strip(1)
-    metal1(canvas, source_n.xc, source_n.yc, source_n.xc, 0)
-    metal1(canvas, source_p.xc, source_p.yc, source_p.xc, TEMPLATE.vddl_track_bottom + METAL1_WIDTH / 2)
-    metal1(canvas, drain_n.xc, drain_n.yc, drain_p.xc, drain_p.yc)
-    metal1(canvas, drain_n.xc, y_a_low, ab_track, y_a_low)
-    via1(canvas, ab_track, y_a_low)
+    y_a_low = input_inverter(canvas, devices, a_track, ab_track)
 
     # A and AB on Metal2
     metal2(canvas, a_track, y_a_low, y_gate_via)

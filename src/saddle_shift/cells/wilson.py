@@ -105,10 +105,6 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     mirror_b = [Diffusion("VDDH"), Gate("MP2", devices["MP2"].length), Diffusion("N1")]
     pull_a = [Diffusion("N2"), Gate("MN2", devices["MN2"].length), Diffusion("VSS")]
     pull_b = [Diffusion("VSS"), Gate("MN1", devices["MN1"].length), Diffusion("N1")]
-    inverter_n = [Diffusion("VSS", extra=METAL1_SPACE), Gate("MN3", devices["MN3"].length),
-                  Diffusion("AB", extra=METAL1_SPACE)]
-    inverter_p = [Diffusion("VDDL", extra=METAL1_SPACE), Gate("MP3", devices["MP3"].length),
-                  Diffusion("AB", extra=METAL1_SPACE)]
 
     # horizontal plan
     out_x0 = snap(max(IMPLANT_MARGIN + IMPLANT_OVER_PMOS, WELL_COVER[thick] - OVERHANG))
@@ -137,27 +133,8 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
 
     # lv input inverter
     a_track = track_near(pull_a_at.gates["MN2"].xc)
-    # The two strings end together, so that the AB drains line up when MN3 and MP3 differ in length.
-    inverter_x0 = snap(a_track - first_gate_offset(inverter_n))
-    inverter_p_x0 = snap(inverter_x0 + string_length(inverter_n) - string_length(inverter_p))
-    inverter_n_at = place(canvas, inverter_x0, devices["MN3"].width, inverter_n, bottom=TEMPLATE.lvn_bottom)
-    inverter_p_at = place(canvas, inverter_p_x0, devices["MP3"].width, inverter_p, top=TEMPLATE.lvp_top)
-    p_implant(canvas, [inverter_p_at.active], thick=False)
-    gate_n, gate_p = inverter_n_at.gates["MN3"], inverter_p_at.gates["MP3"]
-    canvas.rect(layers.GATPOLY, max(gate_n.x0, gate_p.x0), gate_n.y1, min(gate_n.x1, gate_p.x1), gate_p.y0)
-    y_a_low = snap(inverter_n_at.active.y1 + GATE_CONTACT_CENTRE)
-    gate_contact(canvas, gate_n, y_a_low)
-    via1(canvas, a_track, y_a_low)
-
-    # inverter supplies and output AB
-    source_n, drain_n = inverter_n_at.strip(0), inverter_n_at.strip(1)
-    source_p, drain_p = inverter_p_at.strip(0), inverter_p_at.strip(1)
-    metal1(canvas, source_n.xc, source_n.yc, source_n.xc, 0)
-    metal1(canvas, source_p.xc, source_p.yc, source_p.xc, TEMPLATE.vddl_track_bottom + METAL1_WIDTH / 2)
-    metal1(canvas, drain_n.xc, drain_n.yc, drain_p.xc, drain_p.yc)
     ab_track = track_near(pull_b_at.gates["MN1"].xc)
-    metal1(canvas, drain_n.xc, y_a_low, ab_track, y_a_low)
-    via1(canvas, ab_track, y_a_low)
+    y_a_low = input_inverter(canvas, devices, a_track, ab_track)
 
     # upper VSS to rail
     vss_out = out_n_at.strip(1)
@@ -226,6 +203,36 @@ def draw_with_gap(name: str, devices: dict, thick: bool, widening: float):
     metal1(canvas, n1_low.xc, n1_low.yc, n1_high.xc, y_over)
     metal1(canvas, mp4.xc, y_over, n1_high.xc, y_over)
     return canvas, width
+
+
+def input_inverter(canvas: Canvas, devices: dict, a_track: float, ab_track: float) -> float:
+    """The lv inverter MN3, MP3 under the A track, with AB taken to its own track; return the A contact's y."""
+    inverter_n = [Diffusion("VSS", extra=METAL1_SPACE), Gate("MN3", devices["MN3"].length),
+                  Diffusion("AB", extra=METAL1_SPACE)]
+    inverter_p = [Diffusion("VDDL", extra=METAL1_SPACE), Gate("MP3", devices["MP3"].length),
+                  Diffusion("AB", extra=METAL1_SPACE)]
+
+    # The two strings end together, so that the AB drains line up when MN3 and MP3 differ in length.
+    inverter_x0 = snap(a_track - first_gate_offset(inverter_n))
+    inverter_p_x0 = snap(inverter_x0 + string_length(inverter_n) - string_length(inverter_p))
+    inverter_n_at = place(canvas, inverter_x0, devices["MN3"].width, inverter_n, bottom=TEMPLATE.lvn_bottom)
+    inverter_p_at = place(canvas, inverter_p_x0, devices["MP3"].width, inverter_p, top=TEMPLATE.lvp_top)
+    p_implant(canvas, [inverter_p_at.active], thick=False)
+    gate_n, gate_p = inverter_n_at.gates["MN3"], inverter_p_at.gates["MP3"]
+    canvas.rect(layers.GATPOLY, max(gate_n.x0, gate_p.x0), gate_n.y1, min(gate_n.x1, gate_p.x1), gate_p.y0)
+    y_a_low = snap(inverter_n_at.active.y1 + GATE_CONTACT_CENTRE)
+    gate_contact(canvas, gate_n, y_a_low)
+    via1(canvas, a_track, y_a_low)
+
+    # supplies and output AB
+    source_n, drain_n = inverter_n_at.strip(0), inverter_n_at.strip(1)
+    source_p, drain_p = inverter_p_at.strip(0), inverter_p_at.strip(1)
+    metal1(canvas, source_n.xc, source_n.yc, source_n.xc, 0)
+    metal1(canvas, source_p.xc, source_p.yc, source_p.xc, TEMPLATE.vddl_track_bottom + METAL1_WIDTH / 2)
+    metal1(canvas, drain_n.xc, drain_n.yc, drain_p.xc, drain_p.yc)
+    metal1(canvas, drain_n.xc, y_a_low, ab_track, y_a_low)
+    via1(canvas, ab_track, y_a_low)
+    return y_a_low
 
 
 def taps(canvas: Canvas, ntap_x0: float):
