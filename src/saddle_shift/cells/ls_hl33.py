@@ -7,14 +7,15 @@ MN1 in the thick NMOS row. The VDDH NWell holds only its ntap1 on the strap, as 
 """
 
 from saddle_shift.cells.circuit import PORT_NAMES, Device
+from saddle_shift.cells.wilson import (GATE_CONTACT_CENTRE, IMPLANT_MARGIN, LANDING, METAL1_SPACE, METAL2_PITCH,
+                                       METAL2_WIDTH, TAP_WIDTH, Y_PIN_LENGTH)
 from saddle_shift.draw import layers
 from saddle_shift.draw.canvas import Canvas
-from saddle_shift.draw.devices import (Diffusion, Gate, Rect, gate_contact, landing_half, p_implant, place,
-                                       ptap_implant, string_length, tap, via1, via2)
+from saddle_shift.draw.devices import (Diffusion, Gate, Rect, gate_contact, p_implant, place, ptap_implant,
+                                       string_length, tap, via1, via2)
 from saddle_shift.draw.slice import frame, metal1, metal2, side_margin, tongue_over, width_for
 from saddle_shift.grid import TOLERANCE, snap, snap_up
 from saddle_shift.rules.sg13g2 import rule
-from saddle_shift.rules.site import fact
 from saddle_shift.template import TEMPLATE
 
 NAME = "ls_hl33"
@@ -32,16 +33,6 @@ DEVICES = {
 # thick PMOS in the VDDL NWell, NW.c1 inside both of its edges
 THICK_PMOS_BOTTOM = snap(TEMPLATE.lv_nwell_bottom + rule("NW.c1"))
 THICK_PMOS_TOP = snap(TEMPLATE.lv_nwell_top - rule("NW.c1"))
-
-IMPLANT_MARGIN = side_margin(rule("pSD.b"))
-CONTACT = rule("Cnt.a")
-TAP_WIDTH = CONTACT + 2 * rule("Cnt.c")
-GATE_CONTACT_CENTRE = rule("Cnt.e") + CONTACT / 2
-METAL1_SPACE = rule("M1.b")
-METAL2_WIDTH = rule("Mn.a")
-LANDING = landing_half("V1", "M1.d")
-METAL2_PITCH = 2 * LANDING + rule("Mn.b")
-PIN_LENGTH = max(2 * fact("metal3_pitch") + rule("Vn.a") + 2 * rule("M2.c1"), rule("M2.d") / METAL2_WIDTH)
 
 
 def check_devices(devices: dict) -> None:
@@ -162,7 +153,7 @@ def draw(devices=None):
     a_track = pin_track(mn1.xc, [spine, an_low.xc], width)
     metal1(canvas, mn1.xc, y_a, a_track, y_a)
     via1(canvas, a_track, y_a)
-    pin_half = snap_up(PIN_LENGTH / 2)
+    pin_half = snap_up(Y_PIN_LENGTH / 2)
     canvas.pin("A", layers.METAL2, a_track - METAL2_WIDTH / 2, y_a - pin_half, a_track + METAL2_WIDTH / 2,
                y_a + pin_half)
 
