@@ -9,7 +9,7 @@ usage: PYTHONPATH=src .venv/bin/python benches/lh12_sizing.py [--out DIR]
 """
 
 import argparse
-import math
+import importlib.util
 import os
 import re
 import shutil
@@ -45,16 +45,21 @@ FINAL = "v6"
 SEARCH_FROM, SEARCH_STEP, SEARCH_STEPS = 0.50, 0.05, 9
 SWEEP = [round(0.15 + 0.05 * index, 2) for index in range(22)]
 HALF_PERIOD = 0.5e-6
-
-# end levels of Y in the settled bench as shares of VDDH, in time order, and their bands
-END_LEVELS = tuple(f"end_{sense}_{index}" for index in range(1, 5) for sense in ("rise", "fall"))
-HIGH_BAND, LOW_BAND = 0.9, 0.1
 FALL_START = 20e-6
 FINE_STEP = "0.02n"
 
 
 class StudyError(RuntimeError):
     pass
+
+
+# the bench-line parser and the end-level judgement of the lowest-VDDL stepper
+STEPPER = importlib.util.spec_from_file_location("lowest_vddl", Path(__file__).with_name("lowest_vddl.py"))
+stepper = importlib.util.module_from_spec(STEPPER)
+STEPPER.loader.exec_module(stepper)
+
+# end levels of Y in the settled bench as shares of VDDH, in time order
+END_LEVELS = stepper.END_LEVELS
 
 
 # variant netlists
@@ -108,16 +113,10 @@ def schematic_netlist(out: Path) -> Path:
 
 # bench runs
 def measures(output: str) -> dict[str, float]:
-    found = {}
-    for line in output.splitlines():
-        words = line.split()
-        try:
-            if len(words) < 3 or words[1] != "=":
-                raise ValueError
-            found[words[0]] = float(words[2])
-        except ValueError:
-            raise StudyError(f"unparsed bench line '{line}'") from None
-    return found
+    try:
+        return stepper.measures(output, "bench")
+    except stepper.SweepError as error:
+        raise StudyError(str(error)) from None
 
 
 def bench(deck, corner: str, netlist: Path, *settings: str, runner=subprocess.run) -> tuple[int, str, str]:
@@ -142,15 +141,11 @@ def settled(netlist: Path, vddl: float, runner=subprocess.run) -> dict[str, floa
     code, output, errors = bench("ls_wm_lh12_settled.sp", "tt", netlist, f"vddl={vddl:.2f}", runner=runner)
     if code == 0:
         found = measures(output)
-        missing = [name for name in END_LEVELS if name not in found]
-        if missing:
-            raise StudyError(f"settled bench at VDDL {vddl:.2f} V passed without the end levels {', '.join(missing)}")
-        for name in END_LEVELS:
-            if not math.isfinite(found[name]):
-                raise StudyError(f"settled bench at VDDL {vddl:.2f} V: end level {name} is {found[name]}")
-            if (found[name] < HIGH_BAND) if "_rise_" in name else (found[name] > LOW_BAND):
-                return None
-        return found
+        try:
+            outside = stepper.outside_band(found, f"settled bench at VDDL {vddl:.2f} V")
+        except stepper.SweepError as error:
+            raise StudyError(str(error)) from None
+        return None if outside else found
     missed = re.findall(r"\b(?:end_)?band_(?:rise|fall)_\d\b", errors)
     if code == 1 and missed and "ngspice failed" not in errors:
         return None
