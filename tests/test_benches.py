@@ -12,7 +12,8 @@ from saddle_shift import kit
 from saddle_shift.cells import CELLS
 from saddle_shift.limits import deck_family as family_of
 from saddle_shift.structures.stack import STACKS
-from saddle_shift.views.schematic import netlist
+
+from conftest import schematic_of
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
@@ -25,10 +26,7 @@ folders = []
 
 @pytest.fixture(scope="module")
 def schematic_netlist(tmp_path_factory):
-    # xschem needs a HOME with a .xschem folder, which a bare shell may lack
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist("ls_wm_lh33", tmp_path_factory.mktemp("build"))["spice"]
+    return schematic_of("ls_wm_lh33", tmp_path_factory)
 
 
 @pytest.fixture(autouse=True)

@@ -4,8 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import real_pdk_root
-from saddle_shift.views.schematic import netlist
+from conftest import real_pdk_root, schematic_of
 from test_benches import measures, remove_run_folders, run  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,9 +13,7 @@ LIMITS = str(ROOT / "signoff" / "lh12.limits.toml")
 
 @pytest.fixture(scope="module")
 def schematic_netlist(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist("ls_wm_lh12", tmp_path_factory.mktemp("build"))["spice"]
+    return schematic_of("ls_wm_lh12", tmp_path_factory)
 
 
 def step(netlist_path, corner, tmp_path, *settings):

@@ -8,7 +8,8 @@ import pytest
 
 from saddle_shift.characterise import harness
 from saddle_shift.spice import runner
-from saddle_shift.views.schematic import netlist
+
+from conftest import schematic_of
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
@@ -33,9 +34,7 @@ def cell(request):
 
 @pytest.fixture(scope="module")
 def schematic_netlist(cell, tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist(cell, tmp_path_factory.mktemp("build"))["spice"]
+    return schematic_of(cell, tmp_path_factory)
 
 
 @pytest.fixture(scope="module")

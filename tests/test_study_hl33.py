@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from saddle_shift.views.schematic import netlist
+from conftest import schematic_of
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
@@ -20,9 +20,7 @@ CANDIDATES = ("cell", "narrow", "double", "small", "weak")
 
 @pytest.fixture(scope="module")
 def schematic_netlist(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist("ls_hl33", tmp_path_factory.mktemp("build"))["spice"]
+    return schematic_of("ls_hl33", tmp_path_factory)
 
 
 def study(corner, schematic, tmp_path, *settings):

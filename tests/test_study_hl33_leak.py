@@ -10,7 +10,8 @@ import pytest
 
 from saddle_shift.characterise import harness
 from saddle_shift.spice import runner
-from saddle_shift.views.schematic import netlist
+
+from conftest import schematic_of
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
@@ -24,9 +25,7 @@ AGREE = 0.05
 
 @pytest.fixture(scope="module")
 def schematic_netlist(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist("ls_hl33", tmp_path_factory.mktemp("build"))["spice"]
+    return schematic_of("ls_hl33", tmp_path_factory)
 
 
 def run_deck(netlist_path, tmp_path_factory, limits=LIMITS):

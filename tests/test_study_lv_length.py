@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from saddle_shift.views.schematic import netlist
+from conftest import schematic_of
 from test_benches import measures, remove_run_folders, run  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,9 +101,7 @@ def differences(rows: list[dict], printed: dict[tuple[str, str], dict[str, float
 
 @pytest.fixture(scope="module")
 def schematic_netlist(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
-        return netlist("ls_wm_lh12", tmp_path_factory.mktemp("build"))["spice"]
+    return schematic_of("ls_wm_lh12", tmp_path_factory)
 
 
 # the report against the deck
