@@ -7,7 +7,7 @@ FAMILIES := lh12 lh33
 CONFIGS := $(foreach family,$(FAMILIES),signoff/$(family).toml)
 CELL ?=
 
-.PHONY: setup cells rebuild check rules-check template-check gds schematics extract views lib lef-update lib-update kit-extract test venv
+.PHONY: preflight setup cells rebuild check rules-check template-check gds schematics extract views lib lef-update lib-update kit-extract test venv
 
 venv: $(VENV)/stamp
 
@@ -17,8 +17,13 @@ $(VENV)/stamp: pyproject.toml
 	@$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	@touch $@
 
-# PDK_ROOT comes from the caller only, and setup stops on a missing kit or tool
-setup: venv
+# PDK_ROOT comes from the caller only. The kit, the tools and HOME are checked with the system
+# Python before the venv is built, so a missing part stops the run within a second.
+preflight:
+	@PYTHONPATH=$(CURDIR)/src $(PYTHON) -m saddle_shift.kit
+
+setup: preflight
+	@$(MAKE) --no-print-directory venv
 	@$(SS) setup
 
 rules-check: venv
@@ -74,15 +79,23 @@ rebuild: venv
 cells: setup
 	@$(MAKE) --no-print-directory rebuild
 
-test: venv
-	$(VENV)/bin/python -m pytest -q
+# one pytest worker a core, each with its own run folders and HOME
+PYTEST := $(VENV)/bin/python -m pytest -q -n auto
 
-# pending is printed even when a step after setup failed
+test: venv
+	$(PYTEST)
+
+# pending is printed even when a step after setup failed; a failed rebuild skips the checks
+# of the views, which would otherwise judge those of an earlier build
 check: setup
 	@status=0; \
-	$(VENV)/bin/python -m pytest -q || status=1; \
-	$(MAKE) --no-print-directory rebuild || status=1; \
-	$(SS) check template || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTEST) || status=1; \
+	if $(MAKE) --no-print-directory rebuild; then \
+		$(SS) check template || status=1; \
+		for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	else \
+		status=1; \
+		echo "make check: the rebuild failed, so neither the template check nor signoff ran" >&2; \
+	fi; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -1,7 +1,37 @@
 import os
+import signal
 from pathlib import Path
 
 import pytest
+
+
+@pytest.fixture(scope="session", autouse=True)
+def worker_home(tmp_path_factory):
+    """A HOME with a .xschem folder for each pytest worker, which module fixtures inherit."""
+    home = tmp_path_factory.mktemp("home")
+    (home / ".xschem").mkdir()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(home))
+        yield home
+
+
+@pytest.fixture(autouse=True)
+def own_home(tmp_path_factory, monkeypatch):
+    """A HOME of each test's own beside its tmp_path, so that no two tests share xschem's files."""
+    home = tmp_path_factory.mktemp("home")
+    (home / ".xschem").mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    return home
+
+
+def default_signals() -> None:
+    """Reset SIGINT and SIGTERM in a child before it starts the command under test.
+
+    A shell that starts pytest in the background leaves SIGINT ignored, the child inherits
+    that, and Python then installs no handler, so the test would judge the shell and not the command.
+    """
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
 def real_pdk_root() -> Path:

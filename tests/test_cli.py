@@ -12,7 +12,7 @@ import pytest
 
 from saddle_shift import cells, cli
 
-from conftest import real_pdk_root
+from conftest import default_signals, real_pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ls_wm_lh33"
@@ -444,7 +444,8 @@ def interrupt_once_ngspice_runs(arguments: list, folder: Path, tools: Path) -> t
     (tools / "ngspice").chmod(0o755)
     path = f"{tools}{os.pathsep}{os.environ['PATH']}"
     process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, env=environment(PATH=path), cwd=ROOT)
+                               stderr=subprocess.PIPE, text=True, env=environment(PATH=path), cwd=ROOT,
+                               preexec_fn=default_signals)
     running = {}
     for _ in range(3000):
         running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}

@@ -15,7 +15,7 @@ from saddle_shift import cells, flow
 from saddle_shift.characterise.harness import CharacteriseError
 from saddle_shift.characterise.measure import MeasureError
 from saddle_shift.draw import layers
-from saddle_shift.kit import BASE, KIT, PARTS, TOOLS, SetupError, require, tool, tools, xschem_home
+from saddle_shift.kit import BASE, KIT, PARTS, SetupError, require, setup_line, tool, xschem_home
 from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
 from saddle_shift.spice.runner import SpiceError
@@ -195,11 +195,7 @@ def run_build(args: argparse.Namespace) -> int:
 
 
 def run_setup(args: argparse.Namespace) -> int:
-    kit = require(*PARTS)
-    found = tools(*TOOLS)
-    home = xschem_home()
-    places = ", ".join(f"{name} {path}" for name, path in found.items())
-    print(f"setup: kit {kit}, {places}, xschem home {home}")
+    print(setup_line())
     return 0
 
 

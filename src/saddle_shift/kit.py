@@ -7,6 +7,7 @@ stops it with one line that names the part, so an empty or partial kit never get
 
 import os
 import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -125,3 +126,22 @@ def xschem_home() -> Path:
     if folder.exists() or not home.is_dir() or not os.access(home, os.W_OK | os.X_OK):
         raise SetupError(f"HOME={value} cannot hold the .xschem folder that xschem needs")
     return folder
+
+
+def setup_line() -> str:
+    """Check every part of the kit, every tool and HOME, and say where they are."""
+    kit = require(*PARTS)
+    found = tools(*TOOLS)
+    home = xschem_home()
+    places = ", ".join(f"{name} {path}" for name, path in found.items())
+    return f"setup: kit {kit}, {places}, xschem home {home}"
+
+
+# The Makefile runs this module with the system Python before it builds the venv, because the
+# venv takes about a minute and a missing kit, tool or HOME should stop the run at once.
+if __name__ == "__main__":
+    try:
+        setup_line()
+    except SetupError as error:
+        print(f"saddle-shift: {error}", file=sys.stderr)
+        sys.exit(2)
