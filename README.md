@@ -6,10 +6,10 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 
 | command | what it does |
 |---|---|
-| `make setup` | checks PDK_ROOT and every part of the kit, that xschem, ngspice, signoff, sta, yosys and iverilog are on PATH and that HOME can hold xschem's .xschem folder, and prints one line of what it found (`saddle-shift setup`) |
+| `make setup` | checks PDK_ROOT and every part of the kit, that xschem, ngspice, signoff, sta, yosys and iverilog are on PATH and that HOME can hold xschem's .xschem folder, first with the system's python3 so that a missing part stops it within a second, then builds `.venv` and prints one line of what it found (`saddle-shift setup`) |
 | `make cells` | runs setup, then `saddle-shift build` for every cell and stack array into build/, then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`) from the family's results. The signoff configurations and the committed views use these family files. `make rebuild` does the same without setup |
 | `saddle-shift build [CELL ...] [--out build]` | writes every view of the named cells and stack arrays (default: all of them) into OUT, as the table below shows, and prints a line as each cell is drawn, as each is extracted and as each cell and corner is characterised |
-| `make check` | runs setup, then the tests, rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
+| `make check` | runs setup, then the tests (pytest with one worker a core), rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails. It stops at once when setup fails, and when the rebuild fails it runs neither the template check nor `signoff`, which would judge the views of an earlier build |
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell or stack array |
 | `make lib` | characterises the extracted netlists at the Liberty corners (`saddle-shift characterise`), then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`); `CELL=` narrows the characterisation to one cell. The characterisation prints a line for each cell and corner as it finishes, with the ngspice runs it took and the time from its first run to its last (`ls_wm_lh12 tt: 6 runs, 12.6 s`) |
 | `make lib-update` | copies the rebuilt family Liberty files and Verilog models over the committed ones in lib/ and verilog/ |
@@ -20,12 +20,14 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
 | `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of its family's limits file, in a folder of its own under build/bench/, and prints its measures |
 
-Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, liberty-parser, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
+Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, liberty-parser, numpy, pytest and pytest-xdist from PyPI). A clean clone needs nothing else once PDK_ROOT is set and HOME names a folder where xschem can keep its .xschem folder. The Makefile calls the command line with the clone's own sources. From a shell, run it as `.venv/bin/saddle-shift` (`.venv/bin/saddle-shift --help`), or as `saddle-shift` after `. .venv/bin/activate`. Every command, `make` and `benches/run.sh` run from the project's root, because they read signoff/ and benches/ from there.
+
+`make check` ends with the verdicts of `signoff run`, one for each family, and prints `signoff/pending` last. SIGNOFF PASS means that every check passed, and only that is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason, so `signoff` exits 0 and `make check` passes, but the family is not signed off until the list holds none of its rows. SIGNOFF FAIL is an item that failed and is not listed, and it fails `make check`.
 
 Every `saddle-shift` command checks what it needs before it writes a file, and a command that fails after that removes the files and folders it made, so it leaves no partial output. A missing tool, kit or input, an empty `--out`, or an output folder that cannot be made or written, ends the command with exit 2 and one line on stderr, for example:
 
 ```
-$ PDK_ROOT=/nonexistent saddle-shift setup
+$ PDK_ROOT=/nonexistent .venv/bin/saddle-shift setup
 saddle-shift: PDK_ROOT=/nonexistent is not a folder; it must name the folder that holds ihp-sg13g2
 ```
 
