@@ -80,7 +80,7 @@ cells: setup
 	@$(MAKE) --no-print-directory rebuild
 
 # one pytest worker a core, each with its own run folders and HOME
-PYTEST := $(VENV)/bin/python -m pytest -q -n auto
+PYTEST := $(VENV)/bin/python -m pytest -q -n auto --dist loadgroup
 
 test: venv
 	$(PYTEST)

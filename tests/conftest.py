@@ -5,6 +5,24 @@ from pathlib import Path
 import pytest
 
 
+# Tests that share a costly module or session fixture go to one pytest-xdist worker
+# (--dist loadgroup), because each worker would otherwise compute the fixture again.
+SHARED_FIXTURES = {
+    "iso_lo33_off_run": "iso_lo33_off",
+    "iso_check": "iso_lo33_off",
+    "deck_figures": "second_source",
+    "harness_edges": "second_source",
+    "built": "cli_build",
+}
+
+
+def pytest_collection_modifyitems(items):
+    for item in items:
+        groups = [group for fixture, group in SHARED_FIXTURES.items() if fixture in item.fixturenames]
+        if groups:
+            item.add_marker(pytest.mark.xdist_group(groups[0]))
+
+
 @pytest.fixture(scope="session", autouse=True)
 def worker_home(tmp_path_factory):
     """A HOME with a .xschem folder for each pytest worker, which module fixtures inherit."""

@@ -304,7 +304,7 @@ def test_liberty_stopped_at_the_second_corner_leaves_no_file(tmp_path, monkeypat
 # make setup
 
 STAND_IN_PYTHON = """#!/bin/sh
-[ "$1 $2" = "-m venv" ] || exit 3
+[ "$1 $2" = "-m venv" ] || exec {python} "$@"
 mkdir -p "$3/bin"
 cat > "$3/bin/pip" <<'END'
 #!/bin/sh
@@ -317,7 +317,8 @@ chmod +x "$3/bin/pip" "$3/bin/python"
 
 
 def test_make_setup_prints_one_line_on_the_run_that_makes_the_venv(tmp_path, home):
-    # a stand-in for python3 makes a venv whose pip is as loud as the real one unless quieted
+    # a stand-in for python3 makes a venv whose pip is as loud as the real one unless quieted,
+    # and runs the kit's check before the venv with the real interpreter
     python = tmp_path / "python3"
     python.write_text(STAND_IN_PYTHON.replace("{python}", sys.executable))
     python.chmod(0o755)
