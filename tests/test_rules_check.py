@@ -12,7 +12,7 @@ from saddle_shift import cli
 from saddle_shift.draw import layers
 from saddle_shift.kit import SetupError
 from saddle_shift.rules import sg13g2, site
-from saddle_shift.rules.check import check
+from saddle_shift.check.rules import check
 from saddle_shift.rules.sg13g2 import DECK_FOLDER, DEFAULT_JSON, NWELL, TECH_MOD_JSON, Rule
 
 from conftest import real_pdk_root

@@ -14,9 +14,9 @@ from pathlib import Path
 from saddle_shift import cells, flow
 from saddle_shift.characterise.harness import CharacteriseError
 from saddle_shift.characterise.measure import MeasureError
+from saddle_shift.check import rules as rules_check
 from saddle_shift.draw import layers
 from saddle_shift.kit import BASE, KIT, PARTS, TOOLS, SetupError, require, tool, tools, xschem_home
-from saddle_shift.rules import check as rules_check
 from saddle_shift.rules import sg13g2, site
 from saddle_shift.spice.runner import SpiceError
 from saddle_shift.views.liberty import LibertyError

@@ -1,1 +1,1 @@
-"""Checks of drawn slices."""
+"""Checks of the drawn slices, and of the rule table against the kit."""

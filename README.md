@@ -104,7 +104,7 @@ saddle-shift uses the tools where they lie on the machine and copies none of the
 
 | path | holds |
 |---|---|
-| src/saddle_shift/ | rule table, slice template, device generators, cells, stack arrays (structures/), the template check (check/), the ngspice runner (spice/) and characterisation harness (characterise/), views and the command line |
+| src/saddle_shift/ | rule table, slice template, device generators, cells, stack arrays (structures/), the template check and the rule check against the kit (check/), the ngspice runner (spice/) and characterisation harness (characterise/), views and the command line |
 | schematics/ | xschem schematics and symbols, written apart from the layout |
 | benches/ | ngspice testbenches and study decks |
 | signoff/ | one configuration and limits file for each family (lh12, lh33), and the pending list |
