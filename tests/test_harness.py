@@ -105,6 +105,49 @@ def test_corner_that_is_no_table_is_refused(tmp_path):
         harness.corners(limits, ("tt",))
 
 
+# result files as the views read them back
+def test_a_whole_result_passes():
+    harness.check_result(json.loads(json.dumps(RESULT)))
+
+
+def test_a_figure_that_no_view_reads_may_be_missing():
+    result = json.loads(json.dumps(RESULT))
+    del result["windows_ns"]
+    harness.check_result(result)
+
+
+@pytest.mark.parametrize("slews, passes", [
+    ([1e-9, 0.06, 0.2, 0.6, 1.5], True),
+    ([0.02, 0.02 + 1e-9, 0.2, 0.6, 1.5], True),
+    ([0.02, 0.02, 0.2, 0.6, 1.5], False),
+    ([0.06, 0.02, 0.2, 0.6, 1.5], False),
+    ([0.0, 0.06, 0.2, 0.6, 1.5], False),
+    ([-0.02, 0.06, 0.2, 0.6, 1.5], False),
+    ([0.02, 0.06, 0.2, 0.6, float("inf")], False),
+    ([], False),
+])
+def test_grid_must_rise_from_above_zero(slews, passes):
+    result = json.loads(json.dumps(RESULT))
+    result["slews_ns"] = slews
+    if passes:
+        harness.check_result(result)
+    else:
+        with pytest.raises(harness.ResultError, match="which is no rising list of positive numbers"):
+            harness.check_result(result)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (4, "gives delay_ns.rise as 4 rows, not 5"),
+    (6, "gives delay_ns.rise as 6 rows, not 5"),
+])
+def test_a_table_one_row_off_fails(rows, message):
+    result = json.loads(json.dumps(RESULT))
+    table = result["delay_ns"]["rise"]
+    result["delay_ns"]["rise"] = (table + table)[:rows]
+    with pytest.raises(harness.ResultError, match=message):
+        harness.check_result(result)
+
+
 # ports and deck header
 def test_subckt_ports():
     assert harness.subckt_ports(NETLIST, "ls_wm_lh33") == ["A", "Y", "VDDL", "VDDH", "VSS"]

@@ -14,7 +14,10 @@ from liberty.parser import parse_liberty
 
 from saddle_shift import cells
 from saddle_shift.cells import circuit
-from saddle_shift.views.liberty import LibertyError, lef_area, voltage_ranges, write_liberty
+from saddle_shift.characterise import harness
+from saddle_shift.characterise.library import CornerResults
+from saddle_shift.limits import LimitsError, corners, supply_ranges
+from saddle_shift.views.liberty import LibertyError, lef_area, write_liberty
 from saddle_shift.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,10 +35,15 @@ def result() -> dict:
     return json.loads(RESULT_FILE.read_text())
 
 
+def at_tt(results: list[dict]) -> CornerResults:
+    every = corners(LIMITS, None)
+    return CornerResults(harness.liberty_corners(every, LIMITS)[0], supply_ranges(every, LIMITS), results)
+
+
 def written(tmp_path, results=None) -> Path:
     path = tmp_path / "lib" / "lh33_tt.lib"
-    write_liberty(path, "lh33_tt", [result()] if results is None else results, cells.CELLS, {CELL: AREA},
-                  voltage_ranges(LIMITS), GENERATOR)
+    write_liberty(path, "lh33_tt", at_tt([result()] if results is None else results), cells.CELLS, {CELL: AREA},
+                  GENERATOR)
     return path
 
 
@@ -63,8 +71,8 @@ def written_with_isolation(tmp_path, module=None) -> Path:
     path = tmp_path / "lib" / "lh33_tt.lib"
     names = (CELL, PLAIN_DOWN, ISOLATING)
     modules = {**cells.CELLS, ISOLATING: module or isolating()}
-    write_liberty(path, "lh33_tt", [renamed(name) for name in names], modules, {name: AREA for name in names},
-                  voltage_ranges(LIMITS), GENERATOR)
+    write_liberty(path, "lh33_tt", at_tt([renamed(name) for name in names]), modules, {name: AREA for name in names},
+                  GENERATOR)
     return path
 
 
@@ -171,17 +179,32 @@ def test_wrong_isolation_fails(tmp_path, isolation, message):
 
 
 # supplies and areas
-def test_voltage_ranges_in_both_orders(tmp_path):
+def test_supply_ranges_in_both_orders(tmp_path):
     head, *blocks = LIMITS.read_text().split("[[corner]]")
     reversed_limits = tmp_path / "reversed.limits.toml"
     reversed_limits.write_text(head + "".join(f"[[corner]]{block.rstrip()}\n\n" for block in reversed(blocks)))
     for limits in (LIMITS, reversed_limits):
-        assert voltage_ranges(limits) == {"VDDL": (1.08, 1.2), "VDDH": (3.0, 3.6)}
+        assert supply_ranges(corners(limits, None), limits) == {"VDDL": (1.08, 1.2), "VDDH": (3.0, 3.6)}
 
 
-def test_voltage_ranges_bad_limits():
-    with pytest.raises(LibertyError, match="cannot read the corners' supplies"):
-        voltage_ranges(CASES / "no_vddl.limits.toml")
+def test_supply_ranges_of_no_corner():
+    with pytest.raises(LimitsError, match="lists no corner"):
+        supply_ranges([], LIMITS)
+
+
+def test_supply_ranges_bad_limits():
+    with pytest.raises(LimitsError, match="corner ss of .* has no params.vddl"):
+        corners(CASES / "no_vddl.limits.toml", None)
+
+
+# the library's corner is the limits file's, and a result of another corner is refused
+def test_header_takes_the_corner_of_the_limits_file(tmp_path):
+    library = parse_liberty(written(tmp_path).read_text())
+    assert library["default_operating_conditions"] == "tt"
+    assert library["nom_temperature"] == 25
+    assert library["nom_voltage"] == pytest.approx(3.3)
+    assert [[str(name), value] for name, value in library.get_attributes("voltage_map")] == \
+        [["VDDL", 1.2], ["VDDH", 3.3], ["VSS", 0]]
 
 
 def test_lef_area():
@@ -206,12 +229,18 @@ def other_grid() -> dict:
 
 
 @pytest.mark.parametrize("extra, message", [
-    (other_corner, "the results span corners"),
+    (other_corner, "the results span corners \\['ss', 'tt'\\], and the library is at tt"),
     (other_grid, "more than one grid"),
 ])
 def test_mixed_results(tmp_path, extra, message):
     with pytest.raises(LibertyError, match=message):
         written(tmp_path, [result(), extra()])
+    assert not (tmp_path / "lib").exists()
+
+
+def test_results_of_another_corner_alone(tmp_path):
+    with pytest.raises(LibertyError, match="the results span corners \\['ss'\\], and the library is at tt"):
+        written(tmp_path, [other_corner()])
     assert not (tmp_path / "lib").exists()
 
 

@@ -62,10 +62,25 @@ def corners(limits: Path, names) -> list[Corner]:
         found[corner.name] = corner
     if names is None:
         return list(found.values())
-    missing = [name for name in names if name not in found]
+    return select(list(found.values()), names, limits)
+
+
+def select(found: list[Corner], names, limits: Path) -> list[Corner]:
+    """The named corners among those read from a limits file, in the order asked for."""
+    by_name = {corner.name: corner for corner in found}
+    missing = [name for name in names if name not in by_name]
     if missing:
         raise LimitsError(f"{limits} has no corner {missing[0]}")
-    return [found[name] for name in names]
+    return [by_name[name] for name in names]
+
+
+def supply_ranges(found: list[Corner], limits: Path) -> dict[str, tuple[float, float]]:
+    """The lowest and highest VDDL and VDDH over the corners."""
+    if not found:
+        raise LimitsError(f"{limits} lists no corner")
+    low = [corner.vddl for corner in found]
+    high = [corner.vddh for corner in found]
+    return {"VDDL": (min(low), max(low)), "VDDH": (min(high), max(high))}
 
 
 def deck_family(deck: str, families: dict[str, str]) -> str | None:

@@ -6,6 +6,7 @@ window, a fixed number of times.
 """
 
 import json
+import math
 import re
 import time
 from collections.abc import Callable
@@ -75,6 +76,14 @@ def corners(limits: Path, names=LIBERTY_CORNERS) -> list[Corner]:
     """The named corners of a limits file, in the order asked for, or all of them for names None."""
     try:
         return limits_file.corners(limits, names)
+    except limits_file.LimitsError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def liberty_corners(found: list[Corner], limits: Path) -> list[Corner]:
+    """The Liberty corners among the corners read from a limits file."""
+    try:
+        return limits_file.select(found, LIBERTY_CORNERS, limits)
     except limits_file.LimitsError as error:
         raise CharacteriseError(str(error)) from None
 
@@ -340,3 +349,72 @@ def assemble(target: Target, corner: Corner, found: dict, leak: dict) -> Result:
 def write(result: Result, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(asdict(result), indent=1) + "\n")
+
+
+class ResultError(ValueError):
+    """A result, as read back from its file, that lacks a figure or holds one of the wrong shape."""
+
+
+# what the views read from a result: names, numbers, the grid, and tables of one value per slew and load
+RESULT_NAMES = ("cell", "corner.name", "corner.process")
+RESULT_NUMBERS = ("corner.vddh", "corner.vddl", "corner.temp", "capacitance_pf.rise", "capacitance_pf.fall",
+                  *(f"leakage_pw.{state}.{share}" for state in ("low", "high")
+                    for share in ("low", "high", "input", "total")))
+RESULT_GRID = ("slews_ns", "loads_pf")
+RESULT_TABLES = (*(f"{figure}.{sense}" for figure in ("delay_ns", "transition_ns") for sense in ("rise", "fall")),
+                 *(f"energy_pj.{sense}.{domain}" for sense in ("rise", "fall") for domain in ("low", "high")))
+
+
+def result_value(data: dict, key: str):
+    value = data
+    steps = key.split(".")
+    for index, step in enumerate(steps):
+        if not isinstance(value, dict):
+            raise ResultError(f"gives {'.'.join(steps[:index])} as {value!r}, which holds no {step}")
+        if step not in value:
+            raise ResultError(f"lacks {'.'.join(steps[:index + 1])}")
+        value = value[step]
+    return value
+
+
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def check_number(value, key: str) -> None:
+    if not is_number(value):
+        raise ResultError(f"gives {key} as {value!r}, which is not a number")
+    if not math.isfinite(value):
+        raise ResultError(f"gives {key} as {value!r}, which is not finite")
+
+
+def check_result(data) -> None:
+    """Refuse a result that lacks a figure that the views read, or holds one of the wrong shape."""
+    if not isinstance(data, dict):
+        raise ResultError("holds no result object")
+    for key in RESULT_NAMES:
+        value = result_value(data, key)
+        if not isinstance(value, str) or not value:
+            raise ResultError(f"gives {key} as {value!r}, which is not a name")
+    for key in RESULT_GRID:
+        values = result_value(data, key)
+        if (not isinstance(values, list) or not values or not all(is_number(value) for value in values)
+                or not all(math.isfinite(value) for value in values) or values[0] <= 0
+                or any(later <= earlier for earlier, later in zip(values, values[1:]))):
+            raise ResultError(f"gives {key} as {values!r}, which is no rising list of positive numbers")
+    slews, loads = len(data["slews_ns"]), len(data["loads_pf"])
+    for key in RESULT_TABLES:
+        rows = result_value(data, key)
+        if not isinstance(rows, list):
+            raise ResultError(f"gives {key} as {rows!r}, which is no table")
+        if len(rows) != slews:
+            raise ResultError(f"gives {key} as {len(rows)} rows, not {slews} (one per slew)")
+        for row_index, row in enumerate(rows):
+            if not isinstance(row, list):
+                raise ResultError(f"gives {key}[{row_index}] as {row!r}, which is no row")
+            if len(row) != loads:
+                raise ResultError(f"gives {key}[{row_index}] as {len(row)} values, not {loads} (one per load)")
+            for column, value in enumerate(row):
+                check_number(value, f"{key}[{row_index}][{column}]")
+    for key in RESULT_NUMBERS:
+        check_number(result_value(data, key), key)

@@ -3,11 +3,14 @@
 import json
 import shutil
 from collections.abc import Callable
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from saddle_shift import cells
+from saddle_shift import limits as limits_file
 from saddle_shift.characterise import harness
 from saddle_shift.kit import SetupError
+from saddle_shift.limits import Corner
 
 LIMITS = Path("signoff")
 
@@ -90,46 +93,122 @@ def remove_work(out: Path, folders: list[Path]) -> None:
 
 
 def load_result(out: Path, family_name: str, corner: str, name: str) -> dict:
+    """The cell's result at the corner, refused when it lacks a figure or holds one of the wrong shape."""
     path = result_path(out, family_name, corner, name)
     try:
-        return json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except FileNotFoundError:
         raise SetupError(f"no results of {name} at {corner} ({path}); run saddle-shift characterise {name}") from None
-    except (OSError, json.JSONDecodeError) as error:
+    except (OSError, ValueError) as error:
         raise SetupError(f"cannot read {path} ({error})") from None
+    anew = f"saddle-shift characterise {name} makes it anew"
+    try:
+        harness.check_result(data)
+    except harness.ResultError as error:
+        raise SetupError(f"{path} {error}; {anew}") from None
+    if data["cell"] != name:
+        raise SetupError(f"{path} holds the results of {data['cell']}, not {name}; {anew}")
+    return data
 
 
-def write_corner_libraries(family_name: str, members: list[str], out: Path, prefix: str, command: str,
-                           what: str) -> list[Path]:
+@dataclass(frozen=True)
+class CornerResults:
+    """One Liberty corner of a family, the family's supply ranges over all of its corners, and the members' results."""
+
+    corner: Corner
+    ranges: dict[str, tuple[float, float]]
+    results: list[dict]
+
+
+def shown(value) -> str:
+    return f"{value:g}" if isinstance(value, (int, float)) else str(value)
+
+
+def read_corners(family_name: str, members: list[str], out: Path) -> list[CornerResults]:
+    """Each Liberty corner of the family with the members' results at it, from one reading of the limits file.
+
+    A result made at another corner than the limits file gives now is refused, because the library
+    takes its corner from the limits file.
+    """
+    path = limits(family_name)
+    every = harness.corners(path, names=None)
+    chosen = harness.liberty_corners(every, path)
+    ranges = limits_file.supply_ranges(every, path)
+    found = []
+    for corner in chosen:
+        results = []
+        for name in members:
+            result = load_result(out, family_name, corner.name, name)
+            for key, value in asdict(corner).items():
+                if result["corner"][key] != value:
+                    raise SetupError(f"{result_path(out, family_name, corner.name, name)} gives corner.{key} as "
+                                     f"{shown(result['corner'][key])}, but {path} gives {shown(value)} at "
+                                     f"{corner.name}; saddle-shift characterise {name} makes it anew")
+            results.append(result)
+        found.append(CornerResults(corner, ranges, results))
+    return found
+
+
+def family_build(family_name: str, out: Path) -> str:
+    """The commands that build every cell of the family into out."""
+    names = " ".join(family_members(family_name))
+    if out == Path("build"):
+        return f"make cells or saddle-shift build {names}"
+    return f"saddle-shift build {names} --out {out}"
+
+
+def member_areas(family_name: str, members: list[str], out: Path) -> dict[str, float]:
+    from saddle_shift.views.liberty import lef_area
+
+    areas = {}
+    for name in members:
+        lef = out / "lef" / f"{name}.lef"
+        if not lef.is_file():
+            raise SetupError(f"no LEF of {name} at {lef}; the {family_name} library needs every {family_name} cell "
+                             f"built, so run {family_build(family_name, out)} first")
+        areas[name] = lef_area(lef, name)
+    return areas
+
+
+def write_corner_libraries(found: list[CornerResults], areas: dict[str, float], out: Path, prefix: str,
+                           command: str, what: str) -> list[Path]:
     """Liberty of the members at each Liberty corner of their family, lib/PREFIX_CORNER.lib."""
-    from saddle_shift.views.liberty import lef_area, voltage_ranges, write_liberty
+    from saddle_shift.views.liberty import write_liberty
 
-    ranges = voltage_ranges(limits(family_name))
-    areas = {name: lef_area(out / "lef" / f"{name}.lef", name) for name in members}
     written = []
-    for corner in harness.corners(limits(family_name)):
-        results = [load_result(out, family_name, corner.name, name) for name in members]
-        library = f"{prefix}_{corner.name}"
+    for item in found:
+        library = f"{prefix}_{item.corner.name}"
         path = out / "lib" / f"{library}.lib"
-        generator = (f"Generated by {command} from the ngspice characterisation of {what} at {corner.name}; "
+        generator = (f"Generated by {command} from the ngspice characterisation of {what} at {item.corner.name}; "
                      "do not edit")
-        write_liberty(path, library, results, cells.CELLS, areas, ranges, generator)
+        write_liberty(path, library, item, cells.CELLS, areas, generator)
         written.append(path)
     return written
 
 
+def family_members(family_name: str) -> list[str]:
+    return sorted(name for name, module in cells.CELLS.items() if module.FAMILY == family_name)
+
+
 def write_libraries(families: list[str], out: Path) -> list[Path]:
-    written = []
+    """Liberty of every family at each Liberty corner, lib/FAMILY_CORNER.lib, once every input has been read."""
+    read = []
     for family_name in families:
-        members = sorted(name for name, module in cells.CELLS.items() if module.FAMILY == family_name)
-        written += write_corner_libraries(family_name, members, out, family_name, "saddle-shift liberty",
+        members = family_members(family_name)
+        read.append((family_name, member_areas(family_name, members, out), read_corners(family_name, members, out)))
+    written = []
+    for family_name, areas, found in read:
+        written += write_corner_libraries(found, areas, out, family_name, "saddle-shift liberty",
                                           f"the {family_name} cells")
     return written
 
 
 def write_cell_libraries(name: str, out: Path) -> list[Path]:
     """Liberty of one cell at each Liberty corner, lib/CELL_CORNER.lib."""
-    return write_corner_libraries(family(name), [name], out, name, "saddle-shift build", name)
+    family_name = family(name)
+    areas = member_areas(family_name, [name], out)
+    return write_corner_libraries(read_corners(family_name, [name], out), areas, out, name, "saddle-shift build",
+                                  name)
 
 
 def write_model(name: str, library: Path, out: Path) -> Path:

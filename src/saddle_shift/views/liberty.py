@@ -2,10 +2,11 @@
 
 Each cell gets its three supplies as pg_pins, the supply of every signal pin from the cell's
 domains, the level-shifter attributes, and tables of delay, output slew and internal energy
-over the harness's grid. A cell whose module names ISOLATION is marked as an isolation cell as
-well, and the power_down_function of its Y leaves that supply out. The library is built as
-liberty-parser groups and printed by it, and the printed text is parsed once more before it is
-written, so a file that liberty-parser cannot read is never written.
+over the harness's grid, at the corner and voltage ranges that the family's limits file gives.
+A cell whose module names ISOLATION is marked as an isolation cell as well, and the
+power_down_function of its Y leaves that supply out. The library is built as liberty-parser
+groups and printed by it, and the printed text is parsed once more before it is written, so a
+file that liberty-parser cannot read is never written.
 """
 
 import re
@@ -15,7 +16,9 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from saddle_shift.cells import check_contract
-from saddle_shift.characterise.harness import SLEW_HIGH, SLEW_LOW, THRESHOLD, CharacteriseError, corners
+from saddle_shift.characterise.harness import SLEW_HIGH, SLEW_LOW, THRESHOLD
+from saddle_shift.characterise.library import CornerResults
+from saddle_shift.limits import Corner
 
 GROUND = "VSS"
 SUPPLY = {"low": "VDDL", "high": "VDDH"}
@@ -46,20 +49,7 @@ def lef_area(lef: Path, cell: str) -> float:
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def voltage_ranges(limits: Path) -> dict[str, tuple[float, float]]:
-    """The lowest and highest VDDL and VDDH over every corner of the family."""
-    try:
-        found = corners(limits, names=None)
-    except CharacteriseError as error:
-        raise LibertyError(f"cannot read the corners' supplies from {limits} ({error})") from None
-    if not found:
-        raise LibertyError(f"{limits} lists no corner")
-    low = [corner.vddl for corner in found]
-    high = [corner.vddh for corner in found]
-    return {"VDDL": (min(low), max(low)), "VDDH": (min(high), max(high))}
-
-
-def header(name: str, corner: dict, slews, loads) -> Group:
+def header(name: str, corner: Corner, slews, loads) -> Group:
     percent = {"input_threshold_pct": THRESHOLD, "output_threshold_pct": THRESHOLD,
                "slew_lower_threshold_pct": SLEW_LOW, "slew_upper_threshold_pct": SLEW_HIGH}
     attributes = [Attribute("delay_model", "table_lookup"),
@@ -70,20 +60,20 @@ def header(name: str, corner: dict, slews, loads) -> Group:
                   Attribute("pulling_resistance_unit", EscapedString("1kohm")),
                   Attribute("capacitive_load_unit", [1, "pf"]),
                   Attribute("nom_process", 1),
-                  Attribute("nom_temperature", f"{corner['temp']:g}"),
-                  Attribute("nom_voltage", f"{corner['vddh']:g}")]
+                  Attribute("nom_temperature", f"{corner.temp:g}"),
+                  Attribute("nom_voltage", f"{corner.vddh:g}")]
     for key, share in percent.items():
         attributes += [Attribute(f"{key}_rise", f"{share * 100:g}"), Attribute(f"{key}_fall", f"{share * 100:g}")]
     attributes += [Attribute("slew_derate_from_library", 1),
-                   Attribute("default_operating_conditions", corner["name"]),
-                   Attribute("voltage_map", ["VDDL", f"{corner['vddl']:g}"]),
-                   Attribute("voltage_map", ["VDDH", f"{corner['vddh']:g}"]),
+                   Attribute("default_operating_conditions", corner.name),
+                   Attribute("voltage_map", ["VDDL", f"{corner.vddl:g}"]),
+                   Attribute("voltage_map", ["VDDH", f"{corner.vddh:g}"]),
                    Attribute("voltage_map", [GROUND, 0])]
-    groups = [Group("operating_conditions", [corner["name"]],
-                    [Attribute("process", 1), Attribute("temperature", f"{corner['temp']:g}"),
-                     Attribute("voltage", f"{corner['vddh']:g}")])]
+    groups = [Group("operating_conditions", [corner.name],
+                    [Attribute("process", 1), Attribute("temperature", f"{corner.temp:g}"),
+                     Attribute("voltage", f"{corner.vddh:g}")])]
     for supply in ("VDDL", "VDDH"):
-        volts = corner["vddl"] if supply == "VDDL" else corner["vddh"]
+        volts = corner.vddl if supply == "VDDL" else corner.vddh
         groups.append(Group("input_voltage", [f"{supply}_input"],
                             [Attribute("vil", f"{0.3 * volts:.4g}"), Attribute("vih", f"{0.7 * volts:.4g}"),
                              Attribute("vimin", 0), Attribute("vimax", f"{volts:g}")]))
@@ -177,19 +167,21 @@ def cell_group(result: dict, module, area: float, ranges: dict) -> Group:
     return Group("cell", [result["cell"]], attributes, groups)
 
 
-def write_liberty(path: Path, name: str, results: list[dict], modules: dict, areas: dict, ranges: dict,
-                  generator: str) -> None:
-    """Write one library from harness results of one corner, one result a cell."""
+def write_liberty(path: Path, name: str, found: CornerResults, modules: dict, areas: dict, generator: str) -> None:
+    """Write one library of one corner from the harness results of its cells, one result a cell."""
+    results = found.results
     if not results:
         raise LibertyError(f"no cells for {name}")
     corners = {result["corner"]["name"] for result in results}
-    grids = {(tuple(result["slews_ns"]), tuple(result["loads_pf"])) for result in results}
-    if len(corners) != 1 or len(grids) != 1:
-        raise LibertyError(f"{name}: the results span corners {sorted(corners)} or more than one grid")
+    if corners != {found.corner.name}:
+        raise LibertyError(f"{name}: the results span corners {sorted(corners)}, and the library is at "
+                           f"{found.corner.name}")
+    if len({(tuple(result["slews_ns"]), tuple(result["loads_pf"])) for result in results}) != 1:
+        raise LibertyError(f"{name}: the results span more than one grid")
     first = results[0]
-    library = header(name, first["corner"], first["slews_ns"], first["loads_pf"])
+    library = header(name, found.corner, first["slews_ns"], first["loads_pf"])
     for result in sorted(results, key=lambda item: item["cell"]):
-        library.groups.append(cell_group(result, modules[result["cell"]], areas[result["cell"]], ranges))
+        library.groups.append(cell_group(result, modules[result["cell"]], areas[result["cell"]], found.ranges))
     text = f"/* {generator} */\n{library}\n"
     parse_liberty(text)
     path.parent.mkdir(parents=True, exist_ok=True)
