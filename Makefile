@@ -27,8 +27,10 @@ rules-check: venv
 gds: venv
 	$(SS) gds $(CELL)
 
-# CELL names a slice here; stack arrays are not slices
-template-check: gds
+# CELL names a slice here, and a stack array is refused before gds rewrites build/
+template-check: venv
+	@$(SS) cells --slices $(CELL) > /dev/null
+	@$(MAKE) --no-print-directory gds
 	$(SS) check template $(CELL)
 
 schematics: venv
@@ -48,8 +50,11 @@ extract: gds schematics
 	done
 
 # characterisation of the extracted netlists, then Liberty per family and corner and the Verilog models;
-# with CELL, only that cell is characterised, and its family's Liberty takes the other cells' last results
-lib: extract
+# with CELL, only that slice is characterised, and its family's Liberty takes the other cells' last results.
+# A stack array is refused before extract rewrites build/
+lib: venv
+	@$(SS) cells --slices $(CELL) > /dev/null
+	@$(MAKE) --no-print-directory extract
 	$(SS) characterise $(CELL)
 	$(SS) liberty
 	$(SS) verilog $(CELL)

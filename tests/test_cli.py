@@ -28,9 +28,10 @@ def environment(**changes) -> dict:
     return env
 
 
+# the clone's own sources, not those that the venv installed
 def run_cli(*args, env=None):
     return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True,
-                          text=True, env=env, cwd=ROOT)
+                          text=True, env=env or environment(), cwd=ROOT)
 
 
 def one_error_line(result) -> str:
@@ -536,4 +537,126 @@ def test_characterise_without_a_netlist_names_its_step(tmp_path, cell, step):
     line = one_error_line(run_cli("characterise", cell, "--out", str(tmp_path)))
     assert line == (f"saddle-shift: no extracted netlist of {cell} at {tmp_path}/extracted/{cell}.spice; "
                     f"run {step} first")
+    assert not any(tmp_path.iterdir())
+
+
+# a stack array given to a command of slices is named as one
+
+STACK_LINE = "saddle-shift: {name} is a stack array, not a slice; only gds, schematic, lef and build take it"
+
+
+@pytest.mark.parametrize("command", [["check", "template"], ["characterise"], ["verilog"], ["figures"]],
+                         ids=" ".join)
+@pytest.mark.parametrize("name", ["stack_lh12", "stack_lh33"])
+def test_a_stack_array_is_named_as_one(tmp_path, command, name):
+    line = one_error_line(run_cli(*command, "ls_wm_lh12", name, "--out", str(tmp_path)))
+    assert line == STACK_LINE.format(name=name)
+    assert not any(tmp_path.iterdir())
+
+
+def test_cells_lists_slices_and_stack_arrays(capsys):
+    assert cli.main(["cells"]) == 0
+    listed = capsys.readouterr().out.splitlines()
+    assert listed == sorted(cells.CELLS) + ["stack_lh12 (stack array)", "stack_lh33 (stack array)"]
+    assert cli.main(["cells", "--slices"]) == 0
+    assert capsys.readouterr().out.splitlines() == sorted(cells.CELLS)
+    assert cli.main(["cells", "stack_lh33", "ls_hl33"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["stack_lh33 (stack array)", "ls_hl33"]
+
+
+def test_cells_of_slices_refuses_a_stack_array_and_an_unknown_name(capsys):
+    assert cli.main(["cells", "--slices", "ls_hl33"]) == 0
+    assert capsys.readouterr().out == "ls_hl33\n"
+    assert cli.main(["cells", "--slices", "ls_hl33", "stack_lh33"]) == 2
+    captured = capsys.readouterr()
+    assert (captured.out, captured.err) == ("", STACK_LINE.format(name="stack_lh33") + "\n")
+    assert cli.main(["cells", "--slices", "nosuch_cell"]) == 2
+    assert "unknown cell nosuch_cell" in capsys.readouterr().err
+
+
+def project_copy(folder: Path) -> Path:
+    """A project root of links to ours, with a build/ of its own."""
+    folder.mkdir()
+    for name in ("Makefile", "pyproject.toml", "src", "signoff", "schematics", ".venv"):
+        (folder / name).symlink_to(ROOT / name)
+    return folder
+
+
+# make stops at the name, before gds or extract write build/; a stand-in signoff keeps extract out of the kit's tools
+@pytest.mark.parametrize("target", ["template-check", "lib"])
+def test_make_refuses_a_stack_array_before_it_writes(tmp_path, target):
+    project = project_copy(tmp_path / "project")
+    stand_in = tool_folder(tmp_path / "bin")
+    (stand_in / "signoff").write_text("#!/bin/sh\nexit 0\n")
+    (stand_in / "signoff").chmod(0o755)
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    env = make_environment(PATH=f"{stand_in}:{os.environ['PATH']}", HOME=home)
+    result = subprocess.run(["make", "-s", target, "CELL=stack_lh12"], capture_output=True, text=True, cwd=project,
+                            env=env, timeout=300)
+    assert result.returncode != 0
+    messages = [line for line in result.stderr.splitlines() if line.startswith("saddle-shift: ")]
+    assert messages == [STACK_LINE.format(name="stack_lh12")]
+    assert not (project / "build").exists()
+
+
+# check template reads the GDS that gds wrote, so a folder without it is a missing input
+
+@pytest.mark.parametrize("case", ["empty folder", "a file"])
+def test_check_template_without_gds_fails_in_one_line(tmp_path, case):
+    out = tmp_path / "out"
+    if case == "a file":
+        out.write_text("a file, not a folder\n")
+    else:
+        out.mkdir()
+    result = run_cli("check", "template", "--out", str(out))
+    line = one_error_line(result)
+    assert line == (f"saddle-shift: no GDS of ls_wm_lh12 at {out}/gds/ls_wm_lh12.gds; "
+                    "draw it first with saddle-shift gds")
+    assert result.stdout == ""
+
+
+def test_check_template_names_the_first_missing_gds(tmp_path):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "ls_wm_lh12.gds").write_bytes(b"")
+    line = one_error_line(run_cli("check", "template", "ls_wm_lh12", "ls_hl33", "--out", str(tmp_path)))
+    assert line.startswith(f"saddle-shift: no GDS of ls_hl33 at {tmp_path}/gds/ls_hl33.gds;")
+
+
+# liberty takes every cell of a family, and names the command that builds them all
+
+LH33 = "iso_lo33 ls_dcvs_lh33 ls_hl33 ls_wm_lh33"
+
+
+def test_liberty_in_an_empty_folder_names_the_family_build(tmp_path):
+    line = one_error_line(run_cli("liberty", "--out", str(tmp_path)))
+    assert line == (f"saddle-shift: no LEF of ls_wm_lh12 at {tmp_path}/lef/ls_wm_lh12.lef; the lh12 library needs "
+                    f"every lh12 cell built, so run saddle-shift build ls_wm_lh12 --out {tmp_path} first")
+    assert not any(tmp_path.iterdir())
+
+
+def test_liberty_after_a_one_cell_build_names_the_family_build(tmp_path):
+    # what saddle-shift build ls_wm_lh33 leaves that liberty reads
+    (tmp_path / "lef").mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33.lef", tmp_path / "lef")
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "characterise" / f"lh33_{corner}"
+        folder.mkdir(parents=True)
+        shutil.copy(ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json", folder / f"{CELL}.json")
+    before = files_under(tmp_path)
+    line = one_error_line(run_cli("liberty", "lh33", "--out", str(tmp_path)))
+    assert line == (f"saddle-shift: no LEF of iso_lo33 at {tmp_path}/lef/iso_lo33.lef; the lh33 library needs "
+                    f"every lh33 cell built, so run saddle-shift build {LH33} --out {tmp_path} first")
+    assert files_under(tmp_path) == before
+
+
+def test_liberty_in_the_default_folder_names_make_cells(tmp_path, monkeypatch, capsys):
+    from saddle_shift.characterise import library
+
+    monkeypatch.setattr(library, "LIMITS", ROOT / "signoff")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["liberty", "lh33"]) == 2
+    assert capsys.readouterr().err == ("saddle-shift: no LEF of iso_lo33 at build/lef/iso_lo33.lef; the lh33 library "
+                                       f"needs every lh33 cell built, so run make cells or saddle-shift build {LH33} "
+                                       "first\n")
     assert not any(tmp_path.iterdir())

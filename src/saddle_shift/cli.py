@@ -83,7 +83,9 @@ def build_parser() -> argparse.ArgumentParser:
         command.add_argument("--out", type=output_folder, default=Path("build"), help="output folder (default build)")
 
     commands.add_parser("setup", help="check the kit, the tools and HOME, and print where they are")
-    commands.add_parser("cells", help="list the cells and the stack arrays")
+    listed = commands.add_parser("cells", help="list the cells and the stack arrays")
+    listed.add_argument("names", nargs="*", metavar="CELL", help="cell or stack names (default: all of them)")
+    listed.add_argument("--slices", action="store_true", help="list slices only, and refuse a stack array")
     commands.add_parser("template", help="print the slice template's numbers as a Markdown table")
     return parser
 
@@ -99,6 +101,16 @@ def chosen(names: list[str]) -> list:
         known = ", ".join(sorted(cells.CELLS) + sorted(STACKS))
         raise SetupError(f"unknown cell {unknown[0]}; the cells and stacks are {known}")
     return [cells.CELLS.get(name) or STACKS[name] for name in names]
+
+
+def slice_names(names: list[str]) -> list[str]:
+    """The names, once none of them is a stack array, which only the view commands and build take."""
+    from saddle_shift.structures.stack import STACKS
+
+    stacks = [name for name in names if name in STACKS]
+    if stacks:
+        raise SetupError(f"{stacks[0]} is a stack array, not a slice; only gds, schematic, lef and build take it")
+    return names
 
 
 def make_folders(out: Path, *names: str) -> None:
@@ -206,10 +218,12 @@ def run_setup(args: argparse.Namespace) -> int:
 def run_cells(args: argparse.Namespace) -> int:
     from saddle_shift.structures.stack import STACKS
 
-    for name in sorted(cells.CELLS):
-        print(name)
-    for name in sorted(STACKS):
-        print(f"{name} (stack array)")
+    if args.names:
+        named = [module.NAME for module in chosen(slice_names(args.names) if args.slices else args.names)]
+    else:
+        named = sorted(cells.CELLS) + ([] if args.slices else sorted(STACKS))
+    for name in named:
+        print(f"{name} (stack array)" if name in STACKS else name)
     return 0
 
 
@@ -233,7 +247,8 @@ def run_rules_check(args: argparse.Namespace) -> int:
 def run_check_template(args: argparse.Namespace) -> int:
     from saddle_shift.check.template import check_slice
 
-    modules = cells.selected(args.cells)
+    modules = cells.selected(slice_names(args.cells))
+    need_layouts(modules, args.out)
     failures = []
     for module in modules:
         failures += check_slice(args.out / "gds" / f"{module.NAME}.gds", module.NAME, module.FAMILY)
@@ -249,6 +264,7 @@ def run_check_template(args: argparse.Namespace) -> int:
 def characterised(names: list[str]) -> list[str]:
     from saddle_shift.characterise.library import KIT_CELLS
 
+    names = slice_names(names)
     return [name if name in KIT_CELLS else cells.cell(name).NAME for name in names] or sorted(cells.CELLS)
 
 
@@ -277,7 +293,7 @@ def run_liberty(args: argparse.Namespace) -> int:
 def run_verilog(args: argparse.Namespace) -> int:
     from saddle_shift.characterise import library
 
-    names = [module.NAME for module in cells.selected(args.cells)]
+    names = [module.NAME for module in cells.selected(slice_names(args.cells))]
     for name in names:
         path = args.out / "lib" / f"{library.family(name)}_{library.VERILOG_CORNER}.lib"
         if not path.is_file():

@@ -11,11 +11,11 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | `saddle-shift build [CELL ...] [--out build]` | writes every view of the named cells and stack arrays (default: all of them) into OUT, as the table below shows, and prints a line as each cell is drawn, as each is extracted and as each cell and corner is characterised |
 | `make check` | runs setup, then the tests, rebuilds every cell, runs the template check and `signoff run` on every configuration, and prints `signoff/pending`. It fails when any of these fails, and it stops at once when setup fails |
 | `make gds`, `make schematics`, `make views`, `make extract` | one stage; `CELL=ls_wm_lh33` narrows it to one cell or stack array |
-| `make lib` | characterises the extracted netlists at the Liberty corners (`saddle-shift characterise`), then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`); `CELL=` narrows the characterisation to one cell. The characterisation prints a line for each cell and corner as it finishes, with the ngspice runs it took and the time from its first run to its last (`ls_wm_lh12 tt: 6 runs, 12.6 s`) |
+| `make lib` | characterises the extracted netlists at the Liberty corners (`saddle-shift characterise`), then writes build/lib/FAMILY_CORNER.lib (`saddle-shift liberty`) and build/verilog/CELL.v (`saddle-shift verilog`); `CELL=` narrows the characterisation to one slice, and a stack array is refused before anything is extracted. The characterisation prints a line for each cell and corner as it finishes, with the ngspice runs it took and the time from its first run to its last (`ls_wm_lh12 tt: 6 runs, 12.6 s`) |
 | `make lib-update` | copies the rebuilt family Liberty files and Verilog models over the committed ones in lib/ and verilog/ |
 | `make kit-extract` | extracts the kit's sg13g2_LevelUp with `signoff extract signoff/kit_levelup.toml`, so that `saddle-shift characterise sg13g2_LevelUp` can measure it beside our cells |
 | `saddle-shift figures CELL ... [--corner tt] [--slew 0.06] [--load 0.01]` | prints delay, energy per transition and leakage of characterised cells at one grid point as a Markdown table |
-| `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice |
+| `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice, and a stack array is refused before anything is drawn |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
 | `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of its family's limits file, in a folder of its own under build/bench/, and prints its measures |
