@@ -582,7 +582,8 @@ def project_copy(folder: Path) -> Path:
     return folder
 
 
-# make stops at the name, before gds or extract write build/; a stand-in signoff keeps extract out of the kit's tools
+# make stops at the name, before gds or extract write build/. A stand-in signoff keeps extract out of the
+# kit's tools, and -o keeps make from installing the copy into the shared venv.
 @pytest.mark.parametrize("target", ["template-check", "lib"])
 def test_make_refuses_a_stack_array_before_it_writes(tmp_path, target):
     project = project_copy(tmp_path / "project")
@@ -592,8 +593,8 @@ def test_make_refuses_a_stack_array_before_it_writes(tmp_path, target):
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     env = make_environment(PATH=f"{stand_in}:{os.environ['PATH']}", HOME=home)
-    result = subprocess.run(["make", "-s", target, "CELL=stack_lh12"], capture_output=True, text=True, cwd=project,
-                            env=env, timeout=300)
+    result = subprocess.run(["make", "-s", "-o", ".venv/stamp", target, "CELL=stack_lh12"], capture_output=True,
+                            text=True, cwd=project, env=env, timeout=300)
     assert result.returncode != 0
     messages = [line for line in result.stderr.splitlines() if line.startswith("saddle-shift: ")]
     assert messages == [STACK_LINE.format(name="stack_lh12")]
