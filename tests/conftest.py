@@ -20,12 +20,41 @@ def schematic_of(cell: str, tmp_path_factory) -> Path:
         return netlist(cell, tmp_path_factory.mktemp("build"))["spice"]
 
 
+def run_as_signoff(deck: Path, corner, netlist: Path, folder: Path) -> str:
+    """ngspice's log of a deck run at one corner as signoff sets it up, in folder.
+
+    The deck's title line is followed by a header with the corner's models, temperature, vdd and vddl and the
+    cell's netlist, then by the rest of the deck. A run that exits non-zero or logs an error fails the test.
+    """
+    import subprocess
+
+    pdk = real_pdk_root()
+    models = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = Path(deck).read_text().splitlines()
+    header = [lines[0],
+              f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+              f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+              f".temp {corner.temp:g}",
+              f".param vdd={corner.vddh:g}",
+              f".param vddl={corner.vddl:g}",
+              f".include {netlist}"]
+    (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
+    spiceinit = (pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+    simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk)))
+    log = simulation.stdout + simulation.stderr
+    assert simulation.returncode == 0, log[-2000:]
+    assert not [line for line in log.splitlines() if "error" in line.lower()], log[-2000:]
+    return log
+
+
 @pytest.fixture(scope="session")
 def iso_lo33_off_run(tmp_path_factory):
     """benches/iso_lo33_off.sp and its post script at tt on the schematic netlist, set up as signoff sets them up.
 
-    The deck follows a header with the corner's models, temperature, vdd and vddl and the cell's netlist,
-    ngspice runs it in a folder of its own, and the post script reads that folder as its $SIGNOFF_DIR.
+    ngspice runs the deck in a folder of its own, and the post script reads that folder as its $SIGNOFF_DIR.
     """
     import subprocess
     import sys
@@ -34,28 +63,10 @@ def iso_lo33_off_run(tmp_path_factory):
     from saddle_shift.limits import corners
 
     root = Path(__file__).resolve().parents[1]
-    pdk = real_pdk_root()
     corner = corners(root / "signoff" / "lh33.limits.toml", ("tt",))[0]
     netlist = schematic_of("iso_lo33", tmp_path_factory)
-    models = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     folder = tmp_path_factory.mktemp("iso_lo33_off")
-
-    deck = (root / "benches" / "iso_lo33_off.sp").read_text().splitlines()
-    header = [deck[0],
-              f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-              f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-              f".temp {corner.temp:g}",
-              f".param vdd={corner.vddh:g}",
-              f".param vddl={corner.vddl:g}",
-              f".include {netlist}"]
-    (folder / "run.sp").write_text("\n".join(header + deck[1:]) + "\n")
-    (folder / ".spiceinit").write_text((pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-
-    simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk)))
-    log = simulation.stdout + simulation.stderr
-    assert simulation.returncode == 0, log[-2000:]
-    assert not [line for line in log.splitlines() if "error" in line.lower()], log[-2000:]
+    run_as_signoff(root / "benches" / "iso_lo33_off.sp", corner, netlist, folder)
 
     post = subprocess.run([sys.executable, str(root / "benches" / "iso_lo33_off.py")], cwd=root, capture_output=True,
                           text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{corner.vddh:g}",
