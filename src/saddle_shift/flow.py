@@ -66,6 +66,7 @@ def say(line: str) -> None:
 
 
 def netlist(module, stage: Path) -> list[Path]:
+    from saddle_shift.check.domains import checked
     from saddle_shift.views.schematic import netlist as xschem_netlist
 
     if is_stack(module):
@@ -73,7 +74,7 @@ def netlist(module, stage: Path) -> list[Path]:
         path = stage / "schematic" / f"{module.NAME}.spice"
         path.write_text(module.netlist())
         return [path]
-    return list(xschem_netlist(module.NAME, stage).values())
+    return list(checked(module, xschem_netlist(module.NAME, stage)).values())
 
 
 def abstract(module, out: Path) -> Path:
