@@ -134,7 +134,11 @@ The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_l
 
 ### Static current
 
-Neither input state may leave a static path from the output's supply to VSS. The static benches (`benches/CELL_static.sp`) solve the operating point in both input states, and `signoff run` judges their spec rows at every corner of the family on the extracted netlist. A path through the mirror or the cross-coupled pair carries microamps, so the limit on the VDDH current of the up shifters is 10 nA in each state. For ls_hl33 and iso_lo33 the same 10 nA limit holds for the VDDL current, because every device of them sits on VDDL. Their VDDH net holds the ntap1 of the VDDH NWell and, in iso_lo33, two gates, and the extracted netlist carries no well junction, so the bench reads exactly 0 there and neither cell gets a VDDH row. The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` at commit f53050e for the Wilson cells, from `signoff sim signoff/lh33.toml CELL_static --corner CORNER` on the extracted netlists of commit 13d8739 for ls_dcvs_lh33 and ls_hl33, and from `signoff run signoff/lh33.toml` at commit be75b39 for iso_lo33, in nA. The tt figures of both new cells agree within 1% with the harness's leakage, a separate operating point of its own deck (for ls_hl33 with A low, 37.9 pW from VDDL at 1.2 V, which is 0.0316 nA).
+Neither input state may leave a static path from either supply to VSS. The static benches (`benches/CELL_static.sp`) solve the operating point in both input states and print the current from each supply, positive when the supply delivers it, and `signoff run` judges all four figures at every corner of the family on the extracted netlist, each against 10 nA. A path through the mirror or the cross-coupled pair carries microamps, and the same 10 nA holds for the VDDL current of the up shifters, whose input inverter alone sits on VDDL. The down shifters have no device on VDDH. Their VDDH net holds the ntap1 of the VDDH NWell and, in iso_lo33, the gates of MPH and MNH, and the extracted netlist carries no well junction. ls_hl33 therefore prints -0 there at every corner, and iso_lo33 prints 1.3878e-08 nA at tt, sf_cold, sf_hot and ff_hot (2^-56 A, the solver's rounding) and -0 at the other three. Signoff takes a figure that small for one printed without its unit prefix, so both VDDH rows of iso_lo33 stand in `signoff/pending`.
+
+Signoff fails a negative figure against a lone maximum only when it is larger than the maximum in magnitude. Every static current of the drawn cells is below 10 nA, so a bench that printed one with the wrong sign would still pass. `tests/test_static_decks.py` therefore runs every static bench at tt on two stand-in cells, one with 1 MOhm from VDDH to VSS and one with 1 MOhm from VDDL to VSS, with every other port open (1 TOhm to VSS). Each current of the conducting supply must read +V/1 MOhm within 1% (3300 nA for VDDH and 1200 nA for VDDL in lh33), and each current of the other supply must stay below 0.01 nA.
+
+The figures below are from `signoff run signoff/lh33.toml` and `signoff run signoff/lh12.toml` at commit f53050e for the Wilson cells, from `signoff sim signoff/lh33.toml CELL_static --corner CORNER` on the extracted netlists of commit 13d8739 for ls_dcvs_lh33 and ls_hl33, and from `signoff run signoff/lh33.toml` at commit be75b39 for iso_lo33, in nA. `signoff sim signoff/FAMILY.toml CELL_static --corner CORNER` on the extracted netlists of commit d959921 gave the figures of the table, to the digits shown, for every cell and corner. The tt figures of both new cells agree within 1% with the harness's leakage, a separate operating point of its own deck (for ls_hl33 with A low, 37.9 pW from VDDL at 1.2 V, which is 0.0316 nA).
 
 | cell | corner | VDDH, A low | VDDH, A high | VDDL, A low | VDDL, A high |
 |---|---|---|---|---|---|
