@@ -11,7 +11,7 @@ import pytest
 from saddle_shift.cells import CELLS
 from saddle_shift.limits import corners, deck_family
 
-from conftest import run_as_signoff
+from conftest import run_as_signoff, schematic_of
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = sorted(path.name for path in (ROOT / "benches").glob("*_static.sp"))
@@ -165,3 +165,48 @@ def test_other_supply_with_the_full_current_fails():
 def test_missing_or_garbled_figure_fails(log):
     with pytest.raises(ValueError):
         figures(log)
+
+
+# iso_lo33's VDDH current at every corner, which signoff cannot judge
+
+# VDDH holds only thick gates and the ntap1 of iso_lo33, so ngspice prints its current as the
+# solver's rounding (2^-56 A, 1.4e-8 nA) or -0, which signoff takes for a figure without its prefix.
+# This check judges those figures on the schematic netlist in its place.
+LIMIT_NA = 10
+ROUNDING_NA = 1e-6
+
+
+def vddh_problems(found: dict) -> list[str]:
+    """Each VDDH current above the specification's 10 nA, or below zero by more than rounding."""
+    return [f"{name} = {found[name]:.4g} nA" for name in ("ivddh_a_low", "ivddh_a_high")
+            if not -ROUNDING_NA <= found[name] <= LIMIT_NA]
+
+
+LH33_CORNERS = [corner.name for corner in corners(ROOT / "signoff" / "lh33.limits.toml", None)]
+
+
+@pytest.fixture(scope="module")
+def iso_lo33_schematic(tmp_path_factory):
+    return schematic_of("iso_lo33", tmp_path_factory)
+
+
+@pytest.mark.parametrize("corner", LH33_CORNERS)
+def test_iso_lo33_draws_no_vddh_current(iso_lo33_schematic, corner, tmp_path):
+    found = corners(ROOT / "signoff" / "lh33.limits.toml", (corner,))[0]
+    log = run_as_signoff(ROOT / "benches" / "iso_lo33_static.sp", found, iso_lo33_schematic, tmp_path)
+    assert vddh_problems(figures(log)) == []
+
+
+@pytest.mark.parametrize("low, high, failing", [
+    (1.4e-8, -0.0, []),
+    (9.999, 0.0, []),
+    (-0.9e-6, 0.0, []),
+    (10.001, 0.0, ["ivddh_a_low"]),
+    (0.0, 10.001, ["ivddh_a_high"]),
+    (-1.1e-6, 0.0, ["ivddh_a_low"]),
+    (0.0, -3300.0, ["ivddh_a_high"]),
+    (-3300.0, 3300.0, ["ivddh_a_low", "ivddh_a_high"]),
+])
+def test_vddh_current_limits(low, high, failing):
+    found = {**GOOD, "ivddh_a_low": low, "ivddh_a_high": high}
+    assert [line.split()[0] for line in vddh_problems(found)] == failing
