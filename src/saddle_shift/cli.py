@@ -88,10 +88,16 @@ def build_parser() -> argparse.ArgumentParser:
     return parser
 
 
+def once(names: list[str]) -> list[str]:
+    """The names in the order first given, each once."""
+    return list(dict.fromkeys(names))
+
+
 def chosen(names: list[str]) -> list:
     """The named cells and stack arrays, or every one of them."""
     from saddle_shift.structures.stack import STACKS
 
+    names = once(names)
     if not names:
         return list(cells.CELLS.values()) + list(STACKS.values())
     unknown = [name for name in names if name not in cells.CELLS and name not in STACKS]
@@ -233,7 +239,7 @@ def run_rules_check(args: argparse.Namespace) -> int:
 def run_check_template(args: argparse.Namespace) -> int:
     from saddle_shift.check.template import check_slice
 
-    modules = cells.selected(args.cells)
+    modules = cells.selected(once(args.cells))
     failures = []
     for module in modules:
         failures += check_slice(args.out / "gds" / f"{module.NAME}.gds", module.NAME, module.FAMILY)
@@ -249,7 +255,7 @@ def run_check_template(args: argparse.Namespace) -> int:
 def characterised(names: list[str]) -> list[str]:
     from saddle_shift.characterise.library import KIT_CELLS
 
-    return [name if name in KIT_CELLS else cells.cell(name).NAME for name in names] or sorted(cells.CELLS)
+    return [name if name in KIT_CELLS else cells.cell(name).NAME for name in once(names)] or sorted(cells.CELLS)
 
 
 def run_characterise(args: argparse.Namespace) -> int:
@@ -269,7 +275,7 @@ def run_liberty(args: argparse.Namespace) -> int:
     if unknown:
         raise SetupError(f"unknown family {unknown[0]}; the families are {', '.join(cells.FAMILIES)}")
     with undone_on_failure(args.out / "lib"):
-        for path in library.write_libraries(args.families or list(cells.FAMILIES), args.out):
+        for path in library.write_libraries(once(args.families) or list(cells.FAMILIES), args.out):
             print(path)
     return 0
 
@@ -277,7 +283,7 @@ def run_liberty(args: argparse.Namespace) -> int:
 def run_verilog(args: argparse.Namespace) -> int:
     from saddle_shift.characterise import library
 
-    names = [module.NAME for module in cells.selected(args.cells)]
+    names = [module.NAME for module in cells.selected(once(args.cells))]
     for name in names:
         path = args.out / "lib" / f"{library.family(name)}_{library.VERILOG_CORNER}.lib"
         if not path.is_file():

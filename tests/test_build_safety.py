@@ -1,0 +1,216 @@
+import os
+import re
+import shutil
+import signal
+import socket
+import stat
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from saddle_shift import cells, cli, flow
+from saddle_shift.characterise import harness, library
+
+from conftest import real_pdk_root
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "ls_wm_lh33"
+EXTRACTED = ROOT / "tests" / "fixtures" / "ls_wm_lh33_extracted.spice"
+
+# the files that a build of ls_wm_lh33 places, relative to OUT
+VIEWS = ["gds/ls_wm_lh33.gds", "schematic/ls_wm_lh33.spice", "cdl/ls_wm_lh33.cdl", "lef/ls_wm_lh33.lef",
+         "extracted/ls_wm_lh33.spice", "characterise/lh33_tt/ls_wm_lh33.json",
+         "characterise/lh33_ss/ls_wm_lh33.json", "lib/ls_wm_lh33_tt.lib", "lib/ls_wm_lh33_ss.lib",
+         "verilog/ls_wm_lh33.v"]
+
+
+def environment(**changes) -> dict:
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    env.update({name: str(value) for name, value in changes.items()})
+    return env
+
+
+def default_signals():
+    # pytest may run under a shell that ignores SIGINT, and the child would inherit that
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def run_cli(*args, env=None, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True, text=True,
+                          env=env or environment(), cwd=cwd, preexec_fn=default_signals)
+
+
+def one_error_line(result, code=2) -> str:
+    assert result.returncode == code, result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("saddle-shift: ")
+    return lines[0]
+
+
+def files_under(folder: Path) -> list:
+    return sorted(path for path in folder.rglob("*") if path.is_file())
+
+
+def snapshot(folder: Path) -> dict:
+    """Kind, modification time and contents of everything under folder, hidden entries too."""
+    state = {}
+    for path in [folder, *folder.rglob("*")]:
+        info = path.lstat()
+        contents = path.read_bytes() if stat.S_ISREG(info.st_mode) else None
+        state[str(path.relative_to(folder))] = (stat.S_IFMT(info.st_mode), info.st_mtime_ns, contents)
+    return state
+
+
+def home(tmp_path: Path) -> Path:
+    folder = tmp_path / "home"
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+def failing_signoff(folder: Path) -> Path:
+    folder.mkdir()
+    (folder / "signoff").write_text('#!/bin/sh\necho "FAIL  stand-in: no extraction"\nexit 1\n')
+    (folder / "signoff").chmod(0o755)
+    return folder
+
+
+@pytest.fixture
+def lock():
+    """Make a file or folder unwritable: immutable for root, whom permission bits do not stop."""
+    locked = []
+
+    def lock(path: Path) -> None:
+        if os.geteuid() == 0:
+            subprocess.run(["chattr", "+i", str(path)], check=True, capture_output=True)
+        else:
+            path.chmod(0o555 if path.is_dir() else 0o444)
+        locked.append(path)
+        assert not os.access(path, os.W_OK)
+
+    yield lock
+    for path in locked:
+        if os.geteuid() == 0:
+            subprocess.run(["chattr", "-i", str(path)], check=True, capture_output=True)
+        else:
+            path.chmod(0o755 if path.is_dir() else 0o644)
+
+
+# every command takes a name given twice once
+
+def stand_in_harness(monkeypatch) -> list:
+    """Replace the harness by one that records the cells and corners asked for and measures nothing."""
+    from dataclasses import asdict
+
+    asked = []
+
+    def characterise(items, done=None):
+        asked.extend((target.name, corner.name) for target, corner, _ in items)
+        for target, corner, _ in items:
+            done(harness.Progress(target.name, corner.name, 6, 1.5))
+        return [harness.Result(target.name, asdict(corner), [], []) for target, corner, _ in items]
+
+    monkeypatch.setattr(harness, "characterise", characterise)
+    return asked
+
+
+def prepare_layouts(out: Path, monkeypatch) -> None:
+    (out / "gds").mkdir()
+    for name in (CELL, "ls_hl33"):
+        cells.build(cells.CELLS[name], out / "gds")
+
+
+def prepare_home(out: Path, monkeypatch) -> None:
+    (out / "home").mkdir()
+    monkeypatch.setenv("HOME", str(out / "home"))
+
+
+def write_netlists(out: Path) -> None:
+    (out / "extracted").mkdir()
+    for name in (CELL, "ls_hl33"):
+        (out / "extracted" / f"{name}.spice").write_text(f".subckt {name} A Y VDDL VDDH VSS\n.ends\n")
+
+
+def prepare_netlists(out: Path, monkeypatch) -> None:
+    write_netlists(out)
+    stand_in_harness(monkeypatch)
+
+
+def prepare_liberty(out: Path, monkeypatch) -> None:
+    (out / "lib").mkdir()
+    shutil.copy(ROOT / "lib" / "lh33_tt.lib", out / "lib")
+
+
+def prepare_results(out: Path, monkeypatch) -> None:
+    (out / "characterise" / "lh33_tt").mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json",
+                out / "characterise" / "lh33_tt" / f"{CELL}.json")
+
+
+def prepare_families(out: Path, monkeypatch) -> None:
+    monkeypatch.setattr(library, "write_libraries",
+                        lambda families, folder: [folder / "lib" / f"{family}_tt.lib" for family in families])
+
+
+def prepare_nothing(out: Path, monkeypatch) -> None:
+    pass
+
+
+# each command, the cells it is given and what it needs first
+TWICE = {
+    "gds": (["gds"], [CELL, "ls_hl33"], prepare_nothing),
+    "schematic": (["schematic"], [CELL, "ls_hl33"], prepare_home),
+    "lef": (["lef"], [CELL, "ls_hl33"], prepare_layouts),
+    "check template": (["check", "template"], [CELL, "ls_hl33"], prepare_layouts),
+    "characterise": (["characterise"], [CELL, "ls_hl33"], prepare_netlists),
+    "verilog": (["verilog"], [CELL, "ls_hl33"], prepare_liberty),
+    "figures": (["figures"], [CELL], prepare_results),
+}
+
+
+@pytest.mark.parametrize("case", sorted(TWICE))
+def test_a_cell_named_twice_is_taken_once(tmp_path, monkeypatch, capsys, case):
+    command, names, prepare = TWICE[case]
+    out = tmp_path / "out"
+    out.mkdir()
+    prepare(out, monkeypatch)
+    assert cli.main([*command, *names, "--out", str(out)]) == 0
+    once = capsys.readouterr().out
+    assert once
+    assert cli.main([*command, *names, *names, names[0], "--out", str(out)]) == 0
+    assert capsys.readouterr().out == once
+
+
+def test_a_stack_named_twice_is_drawn_once(tmp_path, capsys):
+    assert cli.main(["gds", "stack_lh33", CELL, "stack_lh33", "--out", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == [str(tmp_path / "gds" / "stack_lh33.gds"),
+                                                    str(tmp_path / "gds" / f"{CELL}.gds")]
+
+
+def test_a_family_named_twice_is_written_once(tmp_path, monkeypatch, capsys):
+    prepare_families(tmp_path, monkeypatch)
+    assert cli.main(["liberty", "lh33", "lh12", "lh33", "--out", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == [str(tmp_path / "lib" / "lh33_tt.lib"),
+                                                    str(tmp_path / "lib" / "lh12_tt.lib")]
+
+
+def test_characterise_asks_the_harness_once_for_a_cell_named_twice(tmp_path, monkeypatch, capsys):
+    write_netlists(tmp_path)
+    asked = stand_in_harness(monkeypatch)
+    assert cli.main(["characterise", CELL, CELL, "--out", str(tmp_path)]) == 0
+    assert asked == [(CELL, "tt"), (CELL, "ss")]
+
+
+def test_characterise_of_a_cell_named_twice_runs_ngspice_once_per_corner(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(EXTRACTED, tmp_path / "extracted" / f"{CELL}.spice")
+    result = run_cli("characterise", CELL, CELL, "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert sorted(re.sub(r": \d+ runs, .*", "", line) for line in lines[:2]) == [f"{CELL} ss", f"{CELL} tt"]
+    assert lines[2:] == [str(tmp_path / "characterise" / f"lh33_{corner}" / f"{CELL}.json") for corner in ("tt", "ss")]
