@@ -101,6 +101,67 @@ def lock():
             path.chmod(0o755 if path.is_dir() else 0o644)
 
 
+# no OUT may reach the project's committed views
+
+@pytest.fixture
+def clone(tmp_path) -> Path:
+    """The committed views and signoff configurations of the clone, copied, with a layout to abstract."""
+    root = tmp_path / "clone"
+    for name in ("signoff", "lef", "lib", "verilog"):
+        shutil.copytree(ROOT / name, root / name)
+    (root / "gds").mkdir()
+    cells.build(cells.CELLS[CELL], root / "gds")
+    return root
+
+
+ROOTS = {
+    "build .": ["build", CELL, "--out", "."],
+    "build to the absolute root": ["build", CELL, "--out", "{clone}"],
+    "lef .": ["lef", CELL, "--out", "."],
+    "lef lef/..": ["lef", CELL, "--out", "lef/.."],
+    "liberty .": ["liberty", "--out", "."],
+    "verilog .": ["verilog", "--out", "."],
+}
+
+
+@pytest.mark.parametrize("case", sorted(ROOTS))
+def test_the_project_root_is_refused_as_out(tmp_path, clone, case):
+    arguments = [argument.format(clone=clone) for argument in ROOTS[case]]
+    before = snapshot(clone)
+    result = run_cli(*arguments, env=environment(HOME=home(tmp_path)), cwd=clone)
+    assert snapshot(clone) == before
+    out = arguments[-1]
+    assert one_error_line(result) == (f"saddle-shift: --out {out} is the project's root, whose lef/, lib/ and "
+                                      "verilog/ hold the committed views; name another folder, such as build")
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("command, view", [(["build", CELL], "lef"), (["liberty"], "lib"), (["verilog"], "verilog")])
+def test_a_view_folder_linked_to_a_committed_one_is_refused(tmp_path, clone, command, view):
+    out = tmp_path / "elsewhere"
+    out.mkdir()
+    (out / view).symlink_to(clone / view, target_is_directory=True)
+    if view != "lib":
+        shutil.copytree(clone / "lib", out / "lib")
+    before = snapshot(clone)
+    result = run_cli(*command, "--out", str(out), env=environment(HOME=home(tmp_path)), cwd=clone)
+    assert snapshot(clone) == before
+    assert one_error_line(result) == (f"saddle-shift: {out}/{view} is the project's committed {view}/ folder; "
+                                      "name another --out folder, such as build")
+
+
+def test_the_clone_of_the_sources_is_refused_from_another_folder(tmp_path, clone, monkeypatch, capsys):
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    monkeypatch.setattr(flow, "SOURCES", clone, raising=False)
+    before = snapshot(clone)
+    code = cli.main(["verilog", "--out", str(clone)])
+    assert snapshot(clone) == before
+    assert code == 2
+    assert capsys.readouterr().err.startswith(f"saddle-shift: --out {clone} is the project's root")
+
+
 # every command takes a name given twice once
 
 def stand_in_harness(monkeypatch) -> list:

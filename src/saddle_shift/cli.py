@@ -185,6 +185,7 @@ VIEWS = {
 def run_view(args: argparse.Namespace) -> int:
     modules = chosen(args.cells)
     checks, folders, writers = VIEWS[args.command]
+    flow.refuse_committed(args.out, folders)
     for check in checks:
         check(modules, args.out)
     with undone_on_failure(*(args.out / name for name in folders)):
@@ -274,6 +275,7 @@ def run_liberty(args: argparse.Namespace) -> int:
     unknown = [name for name in args.families if name not in cells.FAMILIES]
     if unknown:
         raise SetupError(f"unknown family {unknown[0]}; the families are {', '.join(cells.FAMILIES)}")
+    flow.refuse_committed(args.out, ("lib",))
     with undone_on_failure(args.out / "lib"):
         for path in library.write_libraries(once(args.families) or list(cells.FAMILIES), args.out):
             print(path)
@@ -284,6 +286,7 @@ def run_verilog(args: argparse.Namespace) -> int:
     from saddle_shift.characterise import library
 
     names = [module.NAME for module in cells.selected(once(args.cells))]
+    flow.refuse_committed(args.out, ("verilog",))
     for name in names:
         path = args.out / "lib" / f"{library.family(name)}_{library.VERILOG_CORNER}.lib"
         if not path.is_file():

@@ -23,6 +23,12 @@ CONFIGS = Path("signoff")
 # the product of a build, beside which the staging folder keeps signoff's logs and the ngspice runs
 VIEWS = ("gds", "schematic", "cdl", "lef", "extracted", "characterise", "lib", "verilog")
 
+# view folders that the project commits, and that no --out may write into
+COMMITTED = ("lef", "lib", "verilog")
+
+# the clone that the package was loaded from, when it runs from its sources
+SOURCES = Path(__file__).resolve().parents[2]
+
 
 class ExtractError(RuntimeError):
     """A layout that signoff extract could not extract."""
@@ -59,6 +65,27 @@ def check(modules: list) -> None:
                 harness.corners(library.limits(module.FAMILY))
             except harness.CharacteriseError as error:
                 raise SetupError(str(error)) from None
+
+
+def project_roots() -> list[Path]:
+    """The clones whose committed views a command could reach: the one it runs in and the one it was loaded from."""
+    candidates = {(Path.cwd() / CONFIGS).parent.resolve(), SOURCES}
+    return [root for root in candidates if (root / CONFIGS.name).is_dir()]
+
+
+def refuse_committed(out: Path, views) -> None:
+    """Refuse an OUT whose view folders would be the project's committed ones."""
+    for root in project_roots():
+        committed = {(root / name).resolve(): name for name in COMMITTED}
+        clashes = [view for view in views if (out / view).resolve() in committed]
+        if not clashes:
+            continue
+        if out.resolve() == root:
+            raise SetupError(f"--out {out} is the project's root, whose lef/, lib/ and verilog/ hold the committed "
+                             "views; name another folder, such as build")
+        folder = out / clashes[0]
+        raise SetupError(f"{folder} is the project's committed {committed[folder.resolve()]}/ folder; "
+                         "name another --out folder, such as build")
 
 
 def say(line: str) -> None:
@@ -123,6 +150,7 @@ def extract(modules: list, root: Path) -> list[Path]:
 def build(modules: list, out: Path) -> list[Path]:
     """Write every view of the modules into out, and return the paths written."""
     modules = list({module.NAME: module for module in modules}.values())
+    refuse_committed(out, VIEWS)
     check(modules)
     made = [folder for folder in [out, *(out / name for name in VIEWS)] if not folder.exists()]
     for folder in made:

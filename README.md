@@ -47,6 +47,8 @@ A Ctrl-C ends `saddle-shift characterise` and `saddle-shift build` with exit 130
 
 Before it writes anything, build checks the kit, xschem and HOME, ngspice and signoff, and that the family's configuration lists the cell. A cell named twice is built once. Every file is first written into a staging folder inside OUT (OUT/.build-*), and moved into place only when every named cell has passed every step. A build that fails or is stopped therefore leaves the views of an earlier build as they were, and never characterises an older netlist.
 
+OUT must not be the clone's root or any folder whose lef/, lib/ or verilog/ would be the committed ones, because the build would overwrite the committed views. build, lef, liberty and verilog refuse such an OUT (`--out .` in the clone) with exit 2.
+
 The family's configuration reads the layouts and schematics at build/gds and build/schematic under the folder that `signoff extract` runs in. build therefore runs it in the staging folder's parent, which holds a link to our signoff/ and the staged files as its build/, so OUT can be any folder. The ngspice run folders and signoff's logs stay in the staging folder and are removed with it, and `saddle-shift characterise CELL` keeps its run folders where a deck is to be looked at.
 
 The family libraries that `make cells` writes next to these (build/lib/lh12_tt.lib) hold every slice of the family, and only they are committed in lib/.
