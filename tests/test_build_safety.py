@@ -101,6 +101,77 @@ def lock():
             path.chmod(0o755 if path.is_dir() else 0o644)
 
 
+# an unwritable destination is refused before anything is drawn or replaced
+
+def earlier_build(out: Path) -> None:
+    for relative in VIEWS:
+        path = out / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"{relative} of an earlier build\n")
+
+
+def verilog_locked(out: Path, lock) -> tuple:
+    lock(out / "verilog")
+    return out / "verilog", "Permission denied"
+
+
+def verilog_a_file(out: Path, lock) -> tuple:
+    shutil.rmtree(out / "verilog")
+    (out / "verilog").write_text("a file where the verilog folder goes\n")
+    return out / "verilog", "Not a directory"
+
+
+def liberty_locked(out: Path, lock) -> tuple:
+    lock(out / "lib" / f"{CELL}_ss.lib")
+    return out / "lib" / f"{CELL}_ss.lib", "Permission denied"
+
+
+def liberty_a_folder(out: Path, lock) -> tuple:
+    (out / "lib" / f"{CELL}_ss.lib").unlink()
+    (out / "lib" / f"{CELL}_ss.lib" / "held").mkdir(parents=True)
+    return out / "lib" / f"{CELL}_ss.lib", "Is a directory"
+
+
+def out_locked(out: Path, lock) -> tuple:
+    lock(out)
+    return out, "Permission denied"
+
+
+@pytest.mark.parametrize("damage", [verilog_locked, verilog_a_file, liberty_locked, liberty_a_folder, out_locked],
+                         ids=lambda damage: damage.__name__)
+def test_build_into_an_unwritable_destination_changes_nothing(tmp_path, lock, damage):
+    out = tmp_path / "out"
+    earlier_build(out)
+    culprit, reason = damage(out, lock)
+    before = snapshot(out)
+    result = run_cli("build", CELL, "--out", str(out), env=environment(HOME=home(tmp_path)))
+    assert snapshot(out) == before
+    assert one_error_line(result) == f"saddle-shift: cannot make or write {culprit} ({reason})"
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("late", [False, True], ids=["staged file", "model written after the move"])
+def test_placing_checks_every_destination_before_the_first_move(tmp_path, lock, late):
+    stage, out = tmp_path / "stage", tmp_path / "out"
+    written = []
+    for relative in VIEWS:
+        (out / relative).parent.mkdir(parents=True, exist_ok=True)
+        (out / relative).write_text("earlier\n")
+        if late and relative.startswith("verilog/"):
+            continue
+        (stage / relative).parent.mkdir(parents=True, exist_ok=True)
+        (stage / relative).write_text("staged\n")
+        written.append(stage / relative)
+    model = out / "verilog" / f"{CELL}.v"
+    lock(model if late else model.parent)
+    before = snapshot(out)
+    with pytest.raises(PermissionError) as error:
+        flow.place(written, stage, out, [Path("verilog", f"{CELL}.v")] if late else [])
+    assert error.value.filename == str(model if late else model.parent)
+    assert snapshot(out) == before
+    assert all(path.read_text() == "staged\n" for path in written)
+
+
 # no OUT may reach the project's committed views
 
 @pytest.fixture

@@ -3,9 +3,11 @@
 Each cell is netlisted, drawn, abstracted and extracted, and each slice is characterised at
 its family's Liberty corners and gets a Liberty file per corner and a Verilog model. Everything
 is written into a staging folder inside OUT and moved into place only once every cell has passed
-every step, so a build that fails or is stopped leaves OUT's earlier views as they were.
+every step and every destination has been found writable, so a build that fails or is stopped
+leaves OUT's earlier views as they were.
 """
 
+import errno
 import os
 import shutil
 import subprocess
@@ -88,6 +90,50 @@ def refuse_committed(out: Path, views) -> None:
                          "name another --out folder, such as build")
 
 
+def destinations(modules: list) -> list[Path]:
+    """The files that a build of the modules places, relative to OUT."""
+    paths = []
+    for module in modules:
+        name = module.NAME
+        paths += [Path("gds", f"{name}.gds"), Path("schematic", f"{name}.spice"), Path("lef", f"{name}.lef"),
+                  Path("extracted", f"{name}.spice")]
+        if is_stack(module):
+            continue
+        paths += [Path("cdl", f"{name}.cdl"), Path("verilog", f"{name}.v")]
+        for corner in harness.corners(library.limits(module.FAMILY)):
+            paths += [Path("characterise", f"{module.FAMILY}_{corner.name}", f"{name}.json"),
+                      Path("lib", f"{name}_{corner.name}.lib")]
+    return paths
+
+
+def writable_folder(folder: Path) -> None:
+    """Raise the error that making or writing a file in folder would meet, if any."""
+    missing, existing = folder, folder
+    while not os.path.lexists(existing):
+        missing, existing = existing, existing.parent
+    if not existing.is_dir():
+        raise NotADirectoryError(errno.ENOTDIR, os.strerror(errno.ENOTDIR), str(missing))
+
+    # os.access also answers for root, for which an immutable folder or a read-only mount is not writable
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(missing))
+
+
+def writable(out: Path, paths: list[Path]) -> None:
+    """Raise unless every file of paths (relative to out) and every folder that holds one can be written."""
+    folders = {out}
+    for path in paths:
+        folders.update(out / parent for parent in path.parents)
+    for folder in sorted(folders, key=lambda folder: len(folder.parts)):
+        writable_folder(folder)
+    for path in paths:
+        target = out / path
+        if target.is_dir():
+            raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(target))
+        if target.exists() and not os.access(target, os.W_OK):
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(target))
+
+
 def say(line: str) -> None:
     print(line, flush=True)
 
@@ -147,11 +193,28 @@ def extract(modules: list, root: Path) -> list[Path]:
     return written
 
 
+def place(written: list[Path], stage: Path, out: Path, later: list[Path]) -> list[Path]:
+    """Move the staged files into out, once their destinations and those of the later files are found writable."""
+    paths = [path.relative_to(stage) for path in written]
+    writable(out, paths + later)
+    placed = []
+    for path, relative in zip(written, paths):
+        target = out / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(path, target)
+        placed.append(target)
+    return placed
+
+
 def build(modules: list, out: Path) -> list[Path]:
     """Write every view of the modules into out, and return the paths written."""
     modules = list({module.NAME: module for module in modules}.values())
     refuse_committed(out, VIEWS)
     check(modules)
+
+    # a folder or file that cannot be written is refused here, before the long steps, and again
+    # before the first file is placed
+    writable(out, destinations(modules))
     made = [folder for folder in [out, *(out / name for name in VIEWS)] if not folder.exists()]
     for folder in made:
         folder.mkdir(parents=True, exist_ok=True)
@@ -181,12 +244,7 @@ def build(modules: list, out: Path) -> list[Path]:
             # staged Liberty, so the model that is kept is written again once the Liberty is placed
             library.write_cell_model(name, stage)
 
-        placed = []
-        for path in written:
-            target = out / path.relative_to(stage)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            os.replace(path, target)
-            placed.append(target)
+        placed = place(written, stage, out, [Path("verilog", f"{name}.v") for name in slices])
         placed += [library.write_cell_model(name, out) for name in slices]
     finally:
         shutil.rmtree(scratch, ignore_errors=True)

@@ -45,7 +45,12 @@ A Ctrl-C ends `saddle-shift characterise` and `saddle-shift build` with exit 130
 | OUT/lib/CELL_CORNER.lib | the Liberty writer, one library of this cell for each Liberty corner |
 | OUT/verilog/CELL.v | the Verilog writer, from OUT/lib/CELL_tt.lib |
 
-Before it writes anything, build checks the kit, xschem and HOME, ngspice and signoff, and that the family's configuration lists the cell. A cell named twice is built once. Every file is first written into a staging folder inside OUT (OUT/.build-*), and moved into place only when every named cell has passed every step. A build that fails or is stopped therefore leaves the views of an earlier build as they were, and never characterises an older netlist.
+Before it writes anything, build checks the kit, xschem and HOME, ngspice and signoff, that the family's configuration lists the cell, and that OUT, every view folder and every file that the build will replace can be written. A cell named twice is built once. Every file is first written into a staging folder inside OUT, and moved into place only when every named cell has passed every step and the destinations have been checked again. A build that fails or is stopped therefore leaves the views of an earlier build as they were, and never characterises an older netlist. A read-only OUT/verilog, for example, ends the build with exit 2 before any cell is drawn:
+
+```
+$ saddle-shift build ls_wm_lh33 --out X
+saddle-shift: cannot make or write X/verilog (Permission denied)
+```
 
 OUT must not be the clone's root or any folder whose lef/, lib/ or verilog/ would be the committed ones, because the build would overwrite the committed views. build, lef, liberty and verilog refuse such an OUT (`--out .` in the clone) with exit 2.
 
