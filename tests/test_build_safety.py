@@ -172,6 +172,55 @@ def test_placing_checks_every_destination_before_the_first_move(tmp_path, lock, 
     assert all(path.read_text() == "staged\n" for path in written)
 
 
+# a failed extraction names a log that is still there
+
+def kit_without_magic(tmp_path: Path) -> Path:
+    """A PDK_ROOT whose ihp-sg13g2 links to every part of the real kit except Magic's tech files."""
+    kit = real_pdk_root() / "ihp-sg13g2"
+    copy = tmp_path / "pdk" / "ihp-sg13g2"
+    (copy / "libs.tech").mkdir(parents=True)
+    for entry in kit.iterdir():
+        if entry.name != "libs.tech":
+            (copy / entry.name).symlink_to(entry)
+    for entry in (kit / "libs.tech").iterdir():
+        if entry.name != "magic":
+            (copy / "libs.tech" / entry.name).symlink_to(entry)
+    return tmp_path / "pdk"
+
+
+def test_failed_extraction_names_a_log_that_exists(tmp_path):
+    out = tmp_path / "out"
+    result = run_cli("build", "ls_wm_lh12", "--out", str(out),
+                     env=environment(HOME=home(tmp_path), PDK_ROOT=kit_without_magic(tmp_path)))
+    line = one_error_line(result, code=1)
+    assert line.startswith("saddle-shift: signoff extract signoff/lh12.toml exited 1: FAIL  ls_wm_lh12: ")
+    log = out / "extract-ls_wm_lh12.log"
+    assert line.endswith(str(log))
+    assert log.stat().st_size > 0
+    assert files_under(out) == [log]
+
+
+def test_a_kept_log_is_one_under_the_scratch_root(tmp_path):
+    root, out = (tmp_path / "root").resolve(), tmp_path / "out"
+    (root / "build" / "signoff").mkdir(parents=True)
+    (root / "build" / "signoff" / "extract.log").write_text("the extraction's log\n")
+    (tmp_path / "outside.log").write_text("a file outside the scratch root\n")
+    out.mkdir()
+    config, names = Path("signoff/lh12.toml"), ["ls_wm_lh12", "stack_lh12"]
+
+    line = flow.keep_log("FAIL  stack_lh12: stopped; see build/signoff/extract.log.", config, names, root, out)
+    assert line == f"FAIL  stack_lh12: stopped; see {out}/extract-stack_lh12.log."
+    line = flow.keep_log("SIGNOFF ERROR (see 'build/signoff/extract.log')", config, names, root, out)
+    assert line == f"SIGNOFF ERROR (see '{out}/extract-lh12.log')"
+    assert sorted(path.name for path in out.iterdir()) == ["extract-lh12.log", "extract-stack_lh12.log"]
+    assert (out / "extract-lh12.log").read_text() == "the extraction's log\n"
+
+    for named in ("../outside.log", str(tmp_path / "outside.log"), "build/signoff/missing.log", "build/signoff"):
+        line = f"FAIL  ls_wm_lh12: stopped; see {named}"
+        assert flow.keep_log(line, config, names, root, out) == line
+    assert not (out / "extract-ls_wm_lh12.log").exists()
+
+
 # no OUT may reach the project's committed views
 
 @pytest.fixture

@@ -9,6 +9,7 @@ leaves OUT's earlier views as they were.
 
 import errno
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -162,8 +163,29 @@ def draw(module, stage: Path) -> list[Path]:
     return [cells.build(module, stage / "gds"), abstract(module, stage)]
 
 
-def extract(modules: list, root: Path) -> list[Path]:
-    """Extract the layouts with signoff extract, run in the scratch project root."""
+def keep_log(line: str, config: Path, names: list[str], root: Path, out: Path) -> str:
+    """The line, naming a copy at out/extract-CELL.log of the log under root that it names.
+
+    The staging folder goes with a failed build, so the log would be gone by the time the line is read.
+    """
+    cell = re.match(r"FAIL\s+(\S+?):", line)
+    cell = cell.group(1) if cell and cell.group(1) in names else config.stem
+    for word in line.split():
+        word = word.strip("()[]'\"").rstrip(".,;:")
+        log = root / word
+        if not word or not log.is_file() or not log.resolve().is_relative_to(root):
+            continue
+        kept = out / f"extract-{cell}.log"
+        try:
+            shutil.copyfile(log, kept)
+        except OSError:
+            return line
+        return line.replace(word, str(kept))
+    return line
+
+
+def extract(modules: list, root: Path, out: Path) -> list[Path]:
+    """Extract the layouts with signoff extract, run in the scratch project root; logs of failures go to out."""
     written = []
     configurations = {}
     for module in modules:
@@ -182,7 +204,8 @@ def extract(modules: list, root: Path) -> list[Path]:
         lines = output.strip().splitlines()
         failures = [line for line in lines if line.startswith(("FAIL", "SIGNOFF ERROR"))]
         if process.returncode != 0 or failures:
-            reason = failures[0] if failures else (lines[-1] if lines else "no output")
+            reasons = [keep_log(line, config, names, root, out) for line in failures or lines[-1:]]
+            reason = reasons[0] if reasons else "no output"
             raise ExtractError(f"signoff extract {config} exited {process.returncode}: {reason}")
         for name in names:
             path = root / "build" / "extracted" / f"{name}.spice"
@@ -232,7 +255,7 @@ def build(modules: list, out: Path) -> list[Path]:
             written += netlist(module, stage)
             written += draw(module, stage)
             say(f"{module.NAME}: drawn, netlisted and abstracted")
-        written += extract(modules, scratch)
+        written += extract(modules, scratch, out)
 
         slices = [module.NAME for module in modules if not is_stack(module)]
         if slices:
@@ -246,6 +269,8 @@ def build(modules: list, out: Path) -> list[Path]:
 
         placed = place(written, stage, out, [Path("verilog", f"{name}.v") for name in slices])
         placed += [library.write_cell_model(name, out) for name in slices]
+        for module in modules:
+            (out / f"extract-{module.NAME}.log").unlink(missing_ok=True)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
         for folder in reversed(made):
