@@ -221,6 +221,112 @@ def test_a_kept_log_is_one_under_the_scratch_root(tmp_path):
     assert not (out / "extract-ls_wm_lh12.log").exists()
 
 
+# SIGTERM, and the staging folder of a build that was killed
+
+def processes_under(pid: int) -> dict:
+    found = {}
+    for path in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = path.read_text()
+        except OSError:
+            continue
+        name, rest = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 1:].split()
+        if int(rest[1]) == pid:
+            found[int(path.parent.name)] = name
+    return found
+
+
+def alive(pid: int) -> bool:
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+# Each batch run of ngspice waits a minute before it starts, so that the signal always arrives
+# while the runs are held.
+SLOW_NGSPICE = """#!/bin/sh
+case " $* " in *" -b "*) sleep 60 ;; esac
+exec {ngspice} "$@"
+"""
+
+
+def signal_once_ngspice_runs(arguments: list, folder: Path, tmp_path: Path, number: int) -> tuple:
+    """Start saddle-shift, send it the signal once an ngspice run of it has a deck under folder, and wait."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(SLOW_NGSPICE.format(ngspice=shutil.which("ngspice")))
+    (tools / "ngspice").chmod(0o755)
+    env = environment(PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", HOME=home(tmp_path))
+    process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, env=env, cwd=ROOT, preexec_fn=default_signals)
+    running = {}
+    for _ in range(3000):
+        running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}
+        if running and any(folder.rglob("deck.sp")) or process.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert running, "no ngspice run was seen"
+    process.send_signal(number)
+    stdout, stderr = process.communicate(timeout=300)
+    return process.returncode, stdout, stderr, running
+
+
+def test_sigterm_stops_build_and_leaves_no_folder(tmp_path):
+    out = tmp_path / "out"
+    code, stdout, stderr, running = signal_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out,
+                                                             tmp_path, signal.SIGTERM)
+    assert code == 128 + signal.SIGTERM, stderr
+    assert stderr == "saddle-shift: stopped by SIGTERM\n"
+    assert "ls_wm_lh12: extracted" in stdout.splitlines()
+    assert not out.exists()
+    assert not any(alive(pid) for pid in running)
+
+
+def test_sigterm_stops_characterise_and_removes_its_run_folders(tmp_path):
+    out = tmp_path / "out"
+    (out / "extracted").mkdir(parents=True)
+    shutil.copy(EXTRACTED, out / "extracted" / f"{CELL}.spice")
+    code, stdout, stderr, running = signal_once_ngspice_runs(["characterise", CELL, "--out", str(out)],
+                                                             out / "characterise", tmp_path, signal.SIGTERM)
+    assert code == 128 + signal.SIGTERM, stderr
+    assert stderr == "saddle-shift: stopped by SIGTERM\n"
+    assert files_under(out) == [out / "extracted" / f"{CELL}.spice"]
+    assert sorted(path.name for path in out.iterdir()) == ["extracted"]
+    assert not any(alive(pid) for pid in running)
+
+
+def test_next_build_removes_the_staging_folder_of_a_killed_build(tmp_path):
+    out = tmp_path / "out"
+    code, _, _, running = signal_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out, tmp_path,
+                                                   signal.SIGKILL)
+
+    # the held ngspice runs have sessions of their own, so the kill did not reach them
+    for pid in running:
+        try:
+            os.killpg(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    assert code == -signal.SIGKILL
+    killed = [path.name for path in out.glob(".build-*")]
+    assert len(killed) == 1
+    dead = killed[0].rsplit("-", 2)[1]
+
+    # a build still running on this host, one on another host, and folders named in no known way are kept
+    host = socket.gethostname()
+    kept = [f".build-{host}-{os.getpid()}-running", f".build-nohost-{dead}-elsewhere", ".build-unnamed",
+            f".build-{host}-x{dead}-garbled"]
+    for name in kept:
+        (out / name / "build" / "gds").mkdir(parents=True)
+        (out / name / "build" / "gds" / "ls_wm_lh12.gds").write_text("staged\n")
+    result = run_cli("build", "ls_wm_lh12", "--out", str(out),
+                     env=environment(HOME=home(tmp_path),
+                                     PATH=f"{failing_signoff(tmp_path / 'bin')}{os.pathsep}{os.environ['PATH']}"))
+    assert one_error_line(result, code=1).startswith("saddle-shift: signoff extract signoff/lh12.toml exited 1")
+    assert sorted(path.name for path in out.glob(".build-*")) == sorted(kept)
+    assert all((out / name / "build" / "gds" / "ls_wm_lh12.gds").is_file() for name in kept)
+
+
 # no OUT may reach the project's committed views
 
 @pytest.fixture

@@ -7,6 +7,7 @@ behind. A setup error or a file-system error ends the command with one line on s
 """
 
 import argparse
+import signal
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -26,8 +27,19 @@ from saddle_shift.views.verilog import VerilogError
 # a characterisation or view that ran and failed, as against a missing input
 FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError, flow.ExtractError)
 
-# the shell's exit status for a command stopped by SIGINT
+# the shell's exit status for a command stopped by SIGINT, and by SIGTERM
 INTERRUPTED = 130
+TERMINATED = 128 + signal.SIGTERM
+
+
+class Terminated(KeyboardInterrupt):
+    """A SIGTERM, which stops a command the way a Ctrl-C does."""
+
+
+def terminate(number, frame):
+    # a second SIGTERM must not cut short the clean-up that the first one started
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    raise Terminated
 
 
 def output_folder(text: str) -> Path | None:
@@ -335,6 +347,7 @@ NEEDS = {
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
+    previous = signal.signal(signal.SIGTERM, terminate)
     try:
         if "out" in args and args.out is None:
             raise SetupError("--out is empty; it must name the output folder")
@@ -345,6 +358,9 @@ def main(argv: list[str] | None = None) -> int:
     except FAILURES as error:
         print(f"saddle-shift: {error}", file=sys.stderr)
         return 1
+    except Terminated:
+        print("saddle-shift: stopped by SIGTERM", file=sys.stderr)
+        return TERMINATED
     except KeyboardInterrupt:
         print("saddle-shift: stopped by Ctrl-C", file=sys.stderr)
         return INTERRUPTED
@@ -354,6 +370,8 @@ def main(argv: list[str] | None = None) -> int:
             message = f"cannot make or write the output ({error.strerror or error})"
         else:
             message = f"cannot make or write {error.filename} ({error.strerror})"
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     print(f"saddle-shift: {message}", file=sys.stderr)
     return 2
 

@@ -11,6 +11,7 @@ import errno
 import os
 import re
 import shutil
+import socket
 import subprocess
 import tempfile
 import tomllib
@@ -31,6 +32,9 @@ COMMITTED = ("lef", "lib", "verilog")
 
 # the clone that the package was loaded from, when it runs from its sources
 SOURCES = Path(__file__).resolve().parents[2]
+
+# staging folders are named .build-HOST-PID-RANDOM after the build that made them
+STAGING = ".build-"
 
 
 class ExtractError(RuntimeError):
@@ -133,6 +137,26 @@ def writable(out: Path, paths: list[Path]) -> None:
             raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(target))
         if target.exists() and not os.access(target, os.W_OK):
             raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(target))
+
+
+def running(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def remove_stale(out: Path) -> None:
+    """Remove the staging folders in out of builds on this host that are no longer running."""
+    host = socket.gethostname()
+    for folder in out.glob(f"{STAGING}*"):
+        owner = folder.name[len(STAGING):].rsplit("-", 2)
+        if len(owner) != 3 or owner[0] != host or not owner[1].isdigit() or running(int(owner[1])):
+            continue
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 def say(line: str) -> None:
@@ -238,13 +262,16 @@ def build(modules: list, out: Path) -> list[Path]:
     # a folder or file that cannot be written is refused here, before the long steps, and again
     # before the first file is placed
     writable(out, destinations(modules))
+    if out.is_dir():
+        remove_stale(out)
     made = [folder for folder in [out, *(out / name for name in VIEWS)] if not folder.exists()]
     for folder in made:
         folder.mkdir(parents=True, exist_ok=True)
 
     # signoff extract reads the build/ paths of the family's configuration from its working
     # folder, so the staging folder is the build/ of a scratch root that links to our signoff/
-    scratch = Path(tempfile.mkdtemp(prefix=".build-", dir=out)).resolve()
+    owner = f"{STAGING}{socket.gethostname()}-{os.getpid()}-"
+    scratch = Path(tempfile.mkdtemp(prefix=owner, dir=out)).resolve()
     stage = scratch / "build"
     try:
         (scratch / "signoff").symlink_to(CONFIGS.resolve(), target_is_directory=True)

@@ -54,6 +54,8 @@ saddle-shift: cannot make or write X/verilog (Permission denied)
 
 OUT must not be the clone's root or any folder whose lef/, lib/ or verilog/ would be the committed ones, because the build would overwrite the committed views. build, lef, liberty and verilog refuse such an OUT (`--out .` in the clone) with exit 2.
 
+A SIGTERM stops build as a Ctrl-C does, but with exit 143 and the line `saddle-shift: stopped by SIGTERM`. The staging folder's name carries the host and process id of its build (OUT/.build-HOST-PID-*), so the next build into OUT removes a staging folder that a killed build left behind, and never that of a build which is still running.
+
 The family's configuration reads the layouts and schematics at build/gds and build/schematic under the folder that `signoff extract` runs in. build therefore runs it in the staging folder's parent, which holds a link to our signoff/ and the staged files as its build/, so OUT can be any folder. The ngspice run folders and signoff's logs stay in the staging folder and are removed with it, and `saddle-shift characterise CELL` keeps its run folders where a deck is to be looked at. When the extraction of a cell fails, the log that signoff names is copied to OUT/extract-CELL.log first, and the error line names that copy. The copy is kept after the failed build, and the next build that places the cell's views removes it.
 
 The family libraries that `make cells` writes next to these (build/lib/lh12_tt.lib) hold every slice of the family, and only they are committed in lib/.
