@@ -221,6 +221,34 @@ def test_a_kept_log_is_one_under_the_scratch_root(tmp_path):
     assert not (out / "extract-ls_wm_lh12.log").exists()
 
 
+def test_a_build_that_places_the_views_removes_the_kept_log(tmp_path, monkeypatch, capsys):
+    # signoff extract and the harness are stood in for, so the build reaches the move in seconds
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "signoff").write_text(f"#!/bin/sh\nmkdir -p build/extracted\ncp {EXTRACTED} build/extracted/{CELL}.spice\n")
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("HOME", str(home(tmp_path)))
+
+    def characterise(names, out, done=None):
+        written = []
+        for corner in ("tt", "ss"):
+            path = out / "characterise" / f"lh33_{corner}" / f"{CELL}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json", path)
+            written.append(path)
+        return written
+
+    monkeypatch.setattr(library, "characterise", characterise)
+    out = tmp_path / "out"
+    out.mkdir()
+    kept = {out / f"extract-{name}.log": "an earlier failure\n" for name in (CELL, "ls_hl33")}
+    for path, text in kept.items():
+        path.write_text(text)
+    assert cli.main(["build", CELL, "--out", str(out)]) == 0, capsys.readouterr().err
+    assert files_under(out) == sorted([out / relative for relative in VIEWS] + [out / "extract-ls_hl33.log"])
+
+
 # SIGTERM, and the staging folder of a build that was killed
 
 def processes_under(pid: int) -> dict:
