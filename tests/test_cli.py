@@ -93,12 +93,14 @@ def test_lef_without_gds_makes_no_folder(tmp_path):
 
 # output folders
 
-@pytest.mark.parametrize("command", ["gds", "schematic", "build"])
-def test_output_into_a_file_fails_in_one_line(tmp_path, command):
+# build checks every destination before it makes a folder, so it names OUT itself
+@pytest.mark.parametrize("command, named", [("gds", "{target}/"), ("schematic", "{target}/"),
+                                            ("build", "{target} (Not a directory)")])
+def test_output_into_a_file_fails_in_one_line(tmp_path, command, named):
     target = tmp_path / "file"
     target.write_text("a file, not a folder\n")
     line = one_error_line(run_cli(command, CELL, "--out", str(target)))
-    assert f"cannot make or write {target}/" in line
+    assert f"cannot make or write {named.format(target=target)}" in line
     assert target.read_text() == "a file, not a folder\n"
 
 

@@ -7,6 +7,7 @@ behind. A setup error or a file-system error ends the command with one line on s
 """
 
 import argparse
+import signal
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -26,8 +27,19 @@ from saddle_shift.views.verilog import VerilogError
 # a characterisation or view that ran and failed, as against a missing input
 FAILURES = (CharacteriseError, MeasureError, SpiceError, LibertyError, VerilogError, flow.ExtractError)
 
-# the shell's exit status for a command stopped by SIGINT
+# the shell's exit status for a command stopped by SIGINT, and by SIGTERM
 INTERRUPTED = 130
+TERMINATED = 128 + signal.SIGTERM
+
+
+class Terminated(KeyboardInterrupt):
+    """A SIGTERM, which stops a command the way a Ctrl-C does."""
+
+
+def terminate(number, frame):
+    # a second SIGTERM must not cut short the clean-up that the first one started
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    raise Terminated
 
 
 def output_folder(text: str) -> Path | None:
@@ -90,10 +102,16 @@ def build_parser() -> argparse.ArgumentParser:
     return parser
 
 
+def once(names: list[str]) -> list[str]:
+    """The names in the order first given, each once."""
+    return list(dict.fromkeys(names))
+
+
 def chosen(names: list[str]) -> list:
     """The named cells and stack arrays, or every one of them."""
     from saddle_shift.structures.stack import STACKS
 
+    names = once(names)
     if not names:
         return list(cells.CELLS.values()) + list(STACKS.values())
     unknown = [name for name in names if name not in cells.CELLS and name not in STACKS]
@@ -191,6 +209,7 @@ VIEWS = {
 def run_view(args: argparse.Namespace) -> int:
     modules = chosen(args.cells)
     checks, folders, writers = VIEWS[args.command]
+    flow.refuse_committed(args.out, folders)
     for check in checks:
         check(modules, args.out)
     with undone_on_failure(*(args.out / name for name in folders)):
@@ -243,7 +262,7 @@ def run_rules_check(args: argparse.Namespace) -> int:
 def run_check_template(args: argparse.Namespace) -> int:
     from saddle_shift.check.template import check_slice
 
-    modules = cells.selected(slice_names(args.cells))
+    modules = cells.selected(slice_names(once(args.cells)))
     need_layouts(modules, args.out)
     failures = []
     for module in modules:
@@ -260,7 +279,7 @@ def run_check_template(args: argparse.Namespace) -> int:
 def characterised(names: list[str]) -> list[str]:
     from saddle_shift.characterise.library import KIT_CELLS
 
-    names = slice_names(names)
+    names = slice_names(once(names))
     return [name if name in KIT_CELLS else cells.cell(name).NAME for name in names] or sorted(cells.CELLS)
 
 
@@ -280,8 +299,9 @@ def run_liberty(args: argparse.Namespace) -> int:
     unknown = [name for name in args.families if name not in cells.FAMILIES]
     if unknown:
         raise SetupError(f"unknown family {unknown[0]}; the families are {', '.join(cells.FAMILIES)}")
+    flow.refuse_committed(args.out, ("lib",))
     with undone_on_failure(args.out / "lib"):
-        for path in library.write_libraries(args.families or list(cells.FAMILIES), args.out):
+        for path in library.write_libraries(once(args.families) or list(cells.FAMILIES), args.out):
             print(path)
     return 0
 
@@ -289,7 +309,8 @@ def run_liberty(args: argparse.Namespace) -> int:
 def run_verilog(args: argparse.Namespace) -> int:
     from saddle_shift.characterise import library
 
-    names = [module.NAME for module in cells.selected(slice_names(args.cells))]
+    names = [module.NAME for module in cells.selected(slice_names(once(args.cells)))]
+    flow.refuse_committed(args.out, ("verilog",))
     for name in names:
         path = args.out / "lib" / f"{library.family(name)}_{library.VERILOG_CORNER}.lib"
         if not path.is_file():
@@ -338,6 +359,7 @@ NEEDS = {
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
+    previous = signal.signal(signal.SIGTERM, terminate)
     try:
         if "out" in args and args.out is None:
             raise SetupError("--out is empty; it must name the output folder")
@@ -348,6 +370,9 @@ def main(argv: list[str] | None = None) -> int:
     except FAILURES as error:
         print(f"saddle-shift: {error}", file=sys.stderr)
         return 1
+    except Terminated:
+        print("saddle-shift: stopped by SIGTERM", file=sys.stderr)
+        return TERMINATED
     except KeyboardInterrupt:
         print("saddle-shift: stopped by Ctrl-C", file=sys.stderr)
         return INTERRUPTED
@@ -357,6 +382,8 @@ def main(argv: list[str] | None = None) -> int:
             message = f"cannot make or write the output ({error.strerror or error})"
         else:
             message = f"cannot make or write {error.filename} ({error.strerror})"
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     print(f"saddle-shift: {message}", file=sys.stderr)
     return 2
 

@@ -47,9 +47,18 @@ A Ctrl-C ends `saddle-shift characterise` and `saddle-shift build` with exit 130
 | OUT/lib/CELL_CORNER.lib | the Liberty writer, one library of this cell for each Liberty corner |
 | OUT/verilog/CELL.v | the Verilog writer, from OUT/lib/CELL_tt.lib |
 
-Before it writes anything, build checks the kit, xschem and HOME, ngspice and signoff, and that the family's configuration lists the cell. Every file is first written into a staging folder inside OUT (OUT/.build-*), and moved into place only when every named cell has passed every step. A build that fails or is stopped therefore leaves the views of an earlier build as they were, and never characterises an older netlist.
+Before it writes anything, build checks the kit, xschem and HOME, ngspice and signoff, that the family's configuration lists the cell, and that OUT, every view folder and every file that the build will replace can be written. A cell named twice is built once. Every file is first written into a staging folder inside OUT, and moved into place only when every named cell has passed every step and the destinations have been checked again. A build that fails or is stopped therefore leaves the views of an earlier build as they were, and never characterises an older netlist. A read-only OUT/verilog, for example, ends the build with exit 2 before any cell is drawn:
 
-The family's configuration reads the layouts and schematics at build/gds and build/schematic under the folder that `signoff extract` runs in. build therefore runs it in the staging folder's parent, which holds a link to our signoff/ and the staged files as its build/, so OUT can be any folder. The ngspice run folders and signoff's logs stay in the staging folder and are removed with it, and `saddle-shift characterise CELL` keeps its run folders where a deck is to be looked at.
+```
+$ saddle-shift build ls_wm_lh33 --out X
+saddle-shift: cannot make or write X/verilog (Permission denied)
+```
+
+OUT must not be the clone's root or any folder whose lef/, lib/ or verilog/ would be the committed ones, because the build would overwrite the committed views. build, lef, liberty and verilog refuse such an OUT (`--out .` in the clone) with exit 2.
+
+A SIGTERM stops build as a Ctrl-C does, but with exit 143 and the line `saddle-shift: stopped by SIGTERM`. The staging folder's name carries the host and process id of its build (OUT/.build-HOST-PID-*), so the next build into OUT removes a staging folder that a killed build left behind, and never that of a build which is still running.
+
+The family's configuration reads the layouts and schematics at build/gds and build/schematic under the folder that `signoff extract` runs in. build therefore runs it in the staging folder's parent, which holds a link to our signoff/ and the staged files as its build/, so OUT can be any folder. The ngspice run folders and signoff's logs stay in the staging folder and are removed with it, and `saddle-shift characterise CELL` keeps its run folders where a deck is to be looked at. When the extraction of a cell fails, the log that signoff names is copied to OUT/extract-CELL.log first, and the error line names that copy. The copy is kept after the failed build, and the next build that places the cell's views removes it.
 
 The family libraries that `make cells` writes next to these (build/lib/lh12_tt.lib) hold every slice of the family, and only they are committed in lib/.
 
