@@ -1,5 +1,4 @@
 import os
-import signal
 from pathlib import Path
 
 import pytest
@@ -40,16 +39,6 @@ def own_home(tmp_path_factory, monkeypatch):
     (home / ".xschem").mkdir()
     monkeypatch.setenv("HOME", str(home))
     return home
-
-
-def default_signals() -> None:
-    """Reset SIGINT and SIGTERM in a child before it starts the command under test.
-
-    A shell that starts pytest in the background leaves SIGINT ignored, the child inherits
-    that, and Python then installs no handler, so the test would judge the shell and not the command.
-    """
-    signal.signal(signal.SIGINT, signal.SIG_DFL)
-    signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
 def real_pdk_root() -> Path:

@@ -6,8 +6,6 @@ import signal
 import socket
 import stat
 import subprocess
-import sys
-import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -17,9 +15,9 @@ from saddle_shift import cells, cli, flow
 from saddle_shift.characterise import harness, library
 from saddle_shift.limits import corners
 
+from commands import ROOT, alive, environment, files_under, one_error_line, run_cli, signal_once_ngspice_runs
 from conftest import real_pdk_root
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "ls_wm_lh33"
 EXTRACTED = ROOT / "tests" / "fixtures" / "ls_wm_lh33_extracted.spice"
 
@@ -28,36 +26,6 @@ VIEWS = ["gds/ls_wm_lh33.gds", "schematic/ls_wm_lh33.spice", "cdl/ls_wm_lh33.cdl
          "extracted/ls_wm_lh33.spice", "characterise/lh33_tt/ls_wm_lh33.json",
          "characterise/lh33_ss/ls_wm_lh33.json", "lib/ls_wm_lh33_tt.lib", "lib/ls_wm_lh33_ss.lib",
          "verilog/ls_wm_lh33.v"]
-
-
-def environment(**changes) -> dict:
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    env.update({name: str(value) for name, value in changes.items()})
-    return env
-
-
-def default_signals():
-    # pytest may run under a shell that ignores SIGINT, and the child would inherit that
-    signal.signal(signal.SIGINT, signal.SIG_DFL)
-    signal.signal(signal.SIGTERM, signal.SIG_DFL)
-
-
-def run_cli(*args, env=None, cwd=ROOT):
-    return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True, text=True,
-                          env=env or environment(), cwd=cwd, preexec_fn=default_signals)
-
-
-def one_error_line(result, code=2) -> str:
-    assert result.returncode == code, result.stderr
-    assert "Traceback" not in result.stderr
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("saddle-shift: ")
-    return lines[0]
-
-
-def files_under(folder: Path) -> list:
-    return sorted(path for path in folder.rglob("*") if path.is_file())
 
 
 def snapshot(folder: Path) -> dict:
@@ -256,59 +224,11 @@ def test_a_build_that_places_the_views_removes_the_kept_log(tmp_path, monkeypatc
 
 # SIGTERM, and the staging folder of a build that was killed
 
-def processes_under(pid: int) -> dict:
-    found = {}
-    for path in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = path.read_text()
-        except OSError:
-            continue
-        name, rest = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 1:].split()
-        if int(rest[1]) == pid:
-            found[int(path.parent.name)] = name
-    return found
-
-
-def alive(pid: int) -> bool:
-    try:
-        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
-    except FileNotFoundError:
-        return False
-
-
-# Each batch run of ngspice waits a minute before it starts, so that the signal always arrives
-# while the runs are held.
-SLOW_NGSPICE = """#!/bin/sh
-case " $* " in *" -b "*) sleep 60 ;; esac
-exec {ngspice} "$@"
-"""
-
-
-def signal_once_ngspice_runs(arguments: list, folder: Path, tmp_path: Path, number: int) -> tuple:
-    """Start saddle-shift, send it the signal once an ngspice run of it has a deck under folder, and wait."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text(SLOW_NGSPICE.format(ngspice=shutil.which("ngspice")))
-    (tools / "ngspice").chmod(0o755)
-    env = environment(PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", HOME=home(tmp_path))
-    process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, env=env, cwd=ROOT, preexec_fn=default_signals)
-    running = {}
-    for _ in range(3000):
-        running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}
-        if running and any(folder.rglob("deck.sp")) or process.poll() is not None:
-            break
-        time.sleep(0.05)
-    assert running, "no ngspice run was seen"
-    process.send_signal(number)
-    stdout, stderr = process.communicate(timeout=300)
-    return process.returncode, stdout, stderr, running
-
-
 def test_sigterm_stops_build_and_leaves_no_folder(tmp_path):
     out = tmp_path / "out"
     code, stdout, stderr, running = signal_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out,
-                                                             tmp_path, signal.SIGTERM)
+                                                             tmp_path / "tools", signal.SIGTERM,
+                                                             HOME=home(tmp_path))
     assert code == 128 + signal.SIGTERM, stderr
     assert stderr == "saddle-shift: stopped by SIGTERM\n"
     assert "ls_wm_lh12: extracted" in stdout.splitlines()
@@ -321,7 +241,8 @@ def test_sigterm_stops_characterise_and_removes_its_run_folders(tmp_path):
     (out / "extracted").mkdir(parents=True)
     shutil.copy(EXTRACTED, out / "extracted" / f"{CELL}.spice")
     code, stdout, stderr, running = signal_once_ngspice_runs(["characterise", CELL, "--out", str(out)],
-                                                             out / "characterise", tmp_path, signal.SIGTERM)
+                                                             out / "characterise", tmp_path / "tools",
+                                                             signal.SIGTERM, HOME=home(tmp_path))
     assert code == 128 + signal.SIGTERM, stderr
     assert stderr == "saddle-shift: stopped by SIGTERM\n"
     assert files_under(out) == [out / "extracted" / f"{CELL}.spice"]
@@ -331,8 +252,8 @@ def test_sigterm_stops_characterise_and_removes_its_run_folders(tmp_path):
 
 def test_next_build_removes_the_staging_folder_of_a_killed_build(tmp_path):
     out = tmp_path / "out"
-    code, _, _, running = signal_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out, tmp_path,
-                                                   signal.SIGKILL)
+    code, _, _, running = signal_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out,
+                                                   tmp_path / "tools", signal.SIGKILL, HOME=home(tmp_path))
 
     # the held ngspice runs have sessions of their own, so the kill did not reach them
     for pid in running:

@@ -2,49 +2,18 @@ import errno
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
 from saddle_shift import cells, cli
 
-from conftest import default_signals, real_pdk_root
+from commands import ROOT, alive, environment, files_under, make_environment, one_error_line, run_cli, signal_once_ngspice_runs
+from conftest import real_pdk_root
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "ls_wm_lh33"
-
-
-def environment(**changes) -> dict:
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    for name, value in changes.items():
-        if value is None:
-            env.pop(name, None)
-        else:
-            env[name] = str(value)
-    return env
-
-
-# the clone's own sources, not those that the venv installed
-def run_cli(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True,
-                          text=True, env=env or environment(), cwd=ROOT)
-
-
-def one_error_line(result) -> str:
-    assert result.returncode == 2, result.stderr
-    assert "Traceback" not in result.stderr
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("saddle-shift: ")
-    return lines[0]
-
-
-def files_under(folder: Path) -> list:
-    return sorted(path for path in folder.rglob("*") if path.is_file())
 
 
 def tool_folder(folder: Path, *names: str) -> Path:
@@ -336,13 +305,6 @@ def test_setup_refuses_a_home_without_xschem_folder(tmp_path):
 
 # make
 
-def make_environment(**changes) -> dict:
-    env = environment(**changes)
-    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
-        env.pop(name, None)
-    return env
-
-
 def test_make_has_no_default_pdk_root():
     result = subprocess.run(["make", "setup"], capture_output=True, text=True, cwd=ROOT,
                             env=make_environment(PDK_ROOT=None), timeout=60)
@@ -411,58 +373,6 @@ def test_characterise_prints_each_cell_and_corner_as_it_finishes(tmp_path, monke
                          for corner in ("tt", "ss")]
 
 
-def processes_under(pid: int) -> dict:
-    """Processes whose parent is pid, by their id, with their names."""
-    found = {}
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = stat.read_text()
-        except OSError:
-            continue
-        name, rest = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 1:].split()
-        if int(rest[1]) == pid:
-            found[int(stat.parent.name)] = name
-    return found
-
-
-def alive(pid: int) -> bool:
-    try:
-        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
-    except FileNotFoundError:
-        return False
-
-
-# A batch run of ngspice waits a minute before it starts, so that no run can end before the Ctrl-C
-# arrives. On a loaded machine the real runs sometimes all finished first, and the command then exited 0.
-SLOW_NGSPICE = """#!/bin/sh
-case " $* " in *" -b "*) sleep 60 ;; esac
-exec {ngspice} "$@"
-"""
-
-
-def interrupt_once_ngspice_runs(arguments: list, folder: Path, tools: Path) -> tuple:
-    """Start saddle-shift, send SIGINT once an ngspice run of it has a deck under folder, and wait for the end."""
-    tools.mkdir(parents=True)
-    (tools / "ngspice").write_text(SLOW_NGSPICE.format(ngspice=shutil.which("ngspice")))
-    (tools / "ngspice").chmod(0o755)
-    path = f"{tools}{os.pathsep}{os.environ['PATH']}"
-    process = subprocess.Popen([sys.executable, "-m", "saddle_shift.cli", *arguments], stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, env=environment(PATH=path), cwd=ROOT,
-                               preexec_fn=default_signals)
-    running = {}
-    for _ in range(3000):
-        running = {pid: name for pid, name in processes_under(process.pid).items() if name == "ngspice"}
-        if running and any(folder.rglob("deck.sp")):
-            break
-        if process.poll() is not None:
-            break
-        time.sleep(0.05)
-    assert running, "no ngspice run was seen"
-    process.send_signal(signal.SIGINT)
-    stdout, stderr = process.communicate(timeout=300)
-    return process.returncode, stdout, stderr, running
-
-
 def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
     out = tmp_path / "out"
     (out / "extracted").mkdir(parents=True)
@@ -471,8 +381,8 @@ def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
     earlier.parent.mkdir(parents=True)
     earlier.write_text('{"cell": "ls_wm_lh12", "from": "an earlier run"}\n')
 
-    code, stdout, stderr, running = interrupt_once_ngspice_runs(["characterise", "ls_wm_lh12", "--out", str(out)],
-                                                                out / "characterise", tmp_path / "tools")
+    code, stdout, stderr, running = signal_once_ngspice_runs(["characterise", "ls_wm_lh12", "--out", str(out)],
+                                                             out / "characterise", tmp_path / "tools")
     assert code == 130, stderr
     assert stderr == "saddle-shift: stopped by Ctrl-C\n"
     assert "json" not in stdout
@@ -483,8 +393,8 @@ def test_ctrl_c_stops_characterise_and_removes_its_run_folders(built, tmp_path):
 
 def test_ctrl_c_stops_build_and_leaves_no_folder(tmp_path):
     out = tmp_path / "out"
-    code, stdout, stderr, running = interrupt_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out,
-                                                                tmp_path / "tools")
+    code, stdout, stderr, running = signal_once_ngspice_runs(["build", "ls_wm_lh12", "--out", str(out)], out,
+                                                             tmp_path / "tools")
     assert code == 130, stderr
     assert stderr == "saddle-shift: stopped by Ctrl-C\n"
     assert "ls_wm_lh12: extracted" in stdout.splitlines()

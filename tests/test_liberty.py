@@ -1,10 +1,8 @@
 """Tests of the Liberty writer on a real harness result, read back by liberty-parser, OpenSTA and Yosys."""
 
 import json
-import os
 import shutil
 import subprocess
-import sys
 import types
 from pathlib import Path
 
@@ -19,6 +17,8 @@ from saddle_shift.characterise.library import CornerResults
 from saddle_shift.limits import LimitsError, corners, supply_ranges
 from saddle_shift.views.liberty import LibertyError, lef_area, write_liberty
 from saddle_shift.views.verilog import write_verilog
+
+from commands import one_error_line, run_cli
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -333,20 +333,6 @@ def test_yosys_reads(tmp_path):
 
 
 # command line
-def run_cli(*args):
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
-
-
-def one_error_line(run) -> str:
-    assert run.returncode == 2, run.stderr
-    lines = run.stderr.splitlines()
-    assert len(lines) == 1, run.stderr
-    assert lines[0].startswith("saddle-shift: ")
-    return lines[0]
-
-
 @pytest.fixture
 def out(tmp_path) -> Path:
     folder = tmp_path / "out" / "characterise" / "lh33_tt"

@@ -2,10 +2,7 @@
 
 import json
 import math
-import os
 import shutil
-import subprocess
-import sys
 from dataclasses import asdict
 from pathlib import Path
 
@@ -14,26 +11,13 @@ import pytest
 from saddle_shift import cells
 from saddle_shift.characterise import harness
 
+from commands import one_error_line, run_cli
+
 ROOT = Path(__file__).resolve().parents[1]
 RESULT = ROOT / "tests" / "cases" / "characterise" / "ls_wm_lh33_tt.json"
 FAMILY = "lh33"
 MEMBERS = sorted(name for name, module in cells.CELLS.items() if module.FAMILY == FAMILY)
 CELL = "ls_wm_lh33"
-
-
-def run_cli(*args):
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run([sys.executable, "-m", "saddle_shift.cli", *args], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
-
-
-def one_error_line(run) -> str:
-    assert run.returncode == 2, run.stderr
-    assert "Traceback" not in run.stderr
-    lines = run.stderr.splitlines()
-    assert len(lines) == 1, run.stderr
-    assert lines[0].startswith("saddle-shift: ")
-    return lines[0]
 
 
 def result_path(out: Path, corner: str, name: str) -> Path:
