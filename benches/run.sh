@@ -2,7 +2,7 @@
 # Run one bench deck on one netlist at one corner, in a folder of its own under build/bench, and print its measures.
 # usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]
 # A deck named CELL_*.sp takes the corners of signoff/FAMILY.limits.toml of its cell's family, and any deck
-# those of the file that BENCH_LIMITS names.
+# those of the file that BENCH_LIMITS names. BENCH_OUT moves the run folders out of build/bench.
 set -eu
 usage="usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]"
 if [ $# -lt 3 ]; then
@@ -121,8 +121,10 @@ done
 [ -f "$netlist" ] || { echo "run.sh: no netlist $netlist" >&2; exit 2; }
 
 # run folder
-mkdir -p "$root/build/bench"
-folder=$(mktemp -d "$root/build/bench/$(basename "$deck_file" .sp)-$corner-XXXXXX")
+out=${BENCH_OUT:-$root/build/bench}
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+folder=$(mktemp -d "$out/$(basename "$deck_file" .sp)-$corner-XXXXXX")
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
 cp "$netlist" "$folder/dut.spice"
 cp "$deck_file" "$folder/deck.sp"

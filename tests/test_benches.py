@@ -17,11 +17,8 @@ from conftest import schematic_of
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "run.sh"
-BENCH = ROOT / "build" / "bench"
 LIMITS = ROOT / "signoff" / "lh33.limits.toml"
-FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
-
-folders = []
+FOLDER = re.compile(r"^run\.sh: (?:run folder (\S+)|.*, see (\S+)/run\.log)$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -29,22 +26,12 @@ def schematic_netlist(tmp_path_factory):
     return schematic_of("ls_wm_lh33", tmp_path_factory)
 
 
-@pytest.fixture(autouse=True)
-def remove_run_folders():
-    yield
-    while folders:
-        shutil.rmtree(folders.pop(), ignore_errors=True)
-
-
-def run(*args, tmp_path, cwd=ROOT, **environment):
+def run(*args, tmp_path, cwd=ROOT, run_sh=RUN, **environment):
+    """run.sh with its run folders in tmp_path/bench, so that no run writes into build/bench."""
     settings = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                "TMPDIR": str(tmp_path), **environment}
-    result = subprocess.run([str(RUN), *map(str, args)], capture_output=True, text=True, cwd=cwd,
-                            env={name: value for name, value in settings.items() if value is not None})
-    match = FOLDER.search(result.stderr)
-    if match and Path(match.group(1)).parent == BENCH:
-        folders.append(match.group(1))
-    return result
+                "TMPDIR": str(tmp_path), "BENCH_OUT": str(tmp_path / "bench"), **environment}
+    return subprocess.run([str(run_sh), *map(str, args)], capture_output=True, text=True, cwd=cwd,
+                          env={name: value for name, value in settings.items() if value is not None})
 
 
 def measures(output):
@@ -52,7 +39,8 @@ def measures(output):
 
 
 def run_folder(result):
-    return Path(FOLDER.search(result.stderr).group(1))
+    match = FOLDER.search(result.stderr)
+    return Path(match.group(1) or match.group(2))
 
 
 def test_tt_run_prints_both_delays_and_full_swing(schematic_netlist, tmp_path):
@@ -120,13 +108,22 @@ def test_missing_deck_path_fails(schematic_netlist, tmp_path):
 
 # run folder
 
-def test_run_folder_is_under_build_bench(schematic_netlist, tmp_path):
-    result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=tmp_path)
+def test_run_folder_is_under_build_bench_without_bench_out(schematic_netlist, tmp_path):
+    # A copy of the project, so that the run writes into the copy's build/bench and not into ours
+    copy = tmp_path / "project"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(RUN, copy / "benches" / "run.sh")
+    for name in ("src", "signoff", ".venv"):
+        (copy / name).symlink_to(ROOT / name)
+    temporary = tmp_path / "temporary"
+    temporary.mkdir()
+    result = run(ROOT / "benches" / "ls_wm_lh33_dc.sp", "tt", schematic_netlist, tmp_path=temporary,
+                 run_sh=copy / "benches" / "run.sh", BENCH_OUT=None)
     assert result.returncode == 0, result.stderr
     folder = run_folder(result)
-    assert folder.parent == BENCH
+    assert folder.parent == copy / "build" / "bench"
     assert (folder / "run.log").is_file()
-    assert not list(tmp_path.iterdir())
+    assert not list(temporary.iterdir())
 
 
 # PDK_ROOT
@@ -428,11 +425,8 @@ def test_stepper_counts_a_drift_out_of_the_band_as_a_failure(tmp_path, capsys):
     spec.loader.exec_module(stepper)
 
     def runner(command, **options):
-        result = subprocess.run(command, **options, env={**os.environ, "TMPDIR": str(tmp_path)})
-        match = FOLDER.search(result.stderr)
-        if match:
-            folders.append(match.group(1))
-        return result
+        return subprocess.run(command, **options,
+                              env={**os.environ, "TMPDIR": str(tmp_path), "BENCH_OUT": str(tmp_path / "bench")})
     netlist = STAND_INS / "band_high_stand_in.spice"
     code = stepper.main(["ls_wm_lh33_settled.sp", str(netlist), "0.85:0.95:0.1", "tt"], runner=runner)
     captured = capsys.readouterr()

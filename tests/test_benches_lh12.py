@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import real_pdk_root, schematic_of
-from test_benches import measures, remove_run_folders, run  # noqa: F401
+from test_benches import measures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = str(ROOT / "signoff" / "lh12.limits.toml")

@@ -3,7 +3,7 @@
 import pytest
 
 from saddle_shift.views.schematic import netlist, subcircuit
-from test_benches import LIMITS, ROOT, measures, remove_run_folders, run  # noqa: F401, the fixture empties build/bench
+from test_benches import LIMITS, ROOT, measures, run
 
 DECK = "study_dcvs_sizing.sp"
 CANDIDATES = ROOT / "tests" / "cases" / "dcvs_sizing"

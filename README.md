@@ -18,7 +18,7 @@ saddle-shift draws level-shifter cells and test structures for the IHP SG13G2 pr
 | `make template-check` | draws the slices and checks each against the slice template (`saddle-shift check template`); `CELL=` narrows it to one slice |
 | `make rules-check` | compares the rule table with the kit's decks (`saddle-shift rules check`) |
 | `make lef-update` | copies the rebuilt LEF abstracts over the committed ones in lef/ |
-| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of its family's limits file, in a folder of its own under build/bench/, and prints its measures |
+| `benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]` | runs one ngspice bench (a path, or a name in benches/) on a netlist at one corner of its family's limits file, in a folder of its own under build/bench/ (or under `BENCH_OUT` when it is set), and prints its measures |
 
 Both `make cells` and `make check` create the virtual environment `.venv` they need (gdstk, klayout, liberty-parser, numpy and pytest from PyPI), so a clean clone needs nothing else once PDK_ROOT is set. The command line is `saddle-shift` (`saddle-shift --help`), and the Makefile calls it with the clone's own sources.
 

@@ -10,7 +10,7 @@ The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DE
 BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_step.sp ss build/extracted/ls_wm_lh12.spice temp=125
 ```
 
-run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run.
+run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run. When `BENCH_OUT` names a folder, run.sh makes its run folders there instead of in build/bench. tests/test_benches.py sets it to keep every run in a temporary folder of its test.
 
 ## Decks
 
