@@ -4,6 +4,7 @@
 # A deck named CELL_*.sp takes the corners of signoff/FAMILY.limits.toml of its cell's family, and any deck
 # those of the file that BENCH_LIMITS names. BENCH_OUT moves the run folders out of build/bench.
 set -eu
+
 usage="usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]"
 if [ $# -lt 3 ]; then
     echo "$usage" >&2
@@ -37,15 +38,20 @@ case $deck in
 esac
 [ -f "$deck_file" ] || { echo "run.sh: no deck $deck" >&2; exit 2; }
 
-# corner from the limits file of the deck's family: models, VDDH, VDDL, temperature
-values=$(PYTHONPATH=$root/src "$python" - "$root" "$(basename "$deck_file")" "$corner" "$models" <<'END'
+# corner from the limits file of the deck's family (models, VDDH, VDDL, temperature), then the settings
+values=$(PYTHONPATH=$root/src "$python" - "$root" "$(basename "$deck_file")" "$corner" "$models" "$@" <<'END'
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from saddle_shift.limits import LimitsError, corners, deck_family
 
-root, deck, name, models = sys.argv[1:]
+root, deck, name, models, *settings = sys.argv[1:]
+
+# A SPICE scale suffix is refused rather than converted, because 1m is milli and 1meg is mega.
+PLAIN = re.compile(r"-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
 
 
 def fail(message):
@@ -92,31 +98,32 @@ for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
         fail(f"cannot read {library} of the kit ({error.strerror})")
     if section not in sections:
         fail(f"corner {name} names process {corner.process}, but {library} has no section {section}")
-print(section, f"{corner.vddh:g}", f"{corner.vddl:g}", f"{corner.temp:g}")
+
+# settings, written as given once they are plain numbers in range
+texts = {"vddh": f"{corner.vddh:g}", "vddl": f"{corner.vddl:g}", "temp": f"{corner.temp:g}", "period": ""}
+values = {"vddh": corner.vddh, "vddl": corner.vddl, "temp": corner.temp}
+for setting in settings:
+    key, equals, text = setting.partition("=")
+    if not equals or key not in texts:
+        fail(f"unknown setting {setting}")
+    if not PLAIN.fullmatch(text) or not math.isfinite(float(text)):
+        fail(f"setting {setting} needs a plain number such as 1.2 or 5e-9, without a scale suffix")
+    texts[key], values[key] = text, float(text)
+
+if values["vddh"] <= 0:
+    fail(f"VDDH {texts['vddh']} V must be above 0 V")
+if not 0 < values["vddl"] <= values["vddh"]:
+    fail(f"VDDL {texts['vddl']} V must be above 0 V and at most VDDH ({texts['vddh']} V)")
+if not -273.15 < values["temp"] <= 200:
+    fail(f"temperature {texts['temp']} C must be above -273.15 C and at most 200 C")
+if texts["period"] and values["period"] <= 0:
+    fail(f"period {texts['period']} s must be above 0 s")
+print(section, texts["vddh"], texts["vddl"], texts["temp"], texts["period"])
 END
 ) || exit 2
-read -r models_section vddh vddl temp <<END
+read -r models_section vddh vddl temp period <<END
 $values
 END
-
-# settings
-period=
-for setting in "$@"; do
-    case $setting in
-        vddl=*|vddh=*|temp=*|period=*) value=${setting#*=} ;;
-        *) echo "run.sh: unknown setting $setting" >&2; exit 2 ;;
-    esac
-    if ! printf '%s\n' "$value" | grep -qE '^-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?[a-zA-Z]*$'; then
-        echo "run.sh: setting $setting needs a number" >&2
-        exit 2
-    fi
-    case $setting in
-        vddl=*) vddl=$value ;;
-        vddh=*) vddh=$value ;;
-        temp=*) temp=$value ;;
-        period=*) period=$value ;;
-    esac
-done
 
 [ -f "$netlist" ] || { echo "run.sh: no netlist $netlist" >&2; exit 2; }
 
@@ -141,6 +148,11 @@ cp "$deck_file" "$folder/deck.sp"
 # the kit's .spiceinit builds its model paths from PDK
 cd "$folder"
 if ! PDK=ihp-sg13g2 ngspice deck.sp < /dev/null > run.log 2>&1; then
+    if grep -qi error run.log; then
+        grep -i error run.log >&2
+    else
+        tail -n 5 run.log >&2
+    fi
     echo "run.sh: ngspice failed, see $folder/run.log" >&2
     exit 1
 fi

@@ -53,13 +53,13 @@ def test_tt_run_prints_both_delays_and_full_swing(schematic_netlist, tmp_path):
 
 
 def test_supply_just_below_switching_fails(schematic_netlist, tmp_path):
-    result = run("ls_wm_lh33_tran.sp", "tt", schematic_netlist, "vddl=0.45", "period=1u", tmp_path=tmp_path)
+    result = run("ls_wm_lh33_tran.sp", "tt", schematic_netlist, "vddl=0.45", "period=1e-6", tmp_path=tmp_path)
     assert result.returncode == 1
     assert "failed" in result.stderr
 
 
 def test_supply_at_the_lowest_point_switches(schematic_netlist, tmp_path):
-    result = run("ls_wm_lh33_tran.sp", "tt", schematic_netlist, "vddl=0.50", "period=1u", tmp_path=tmp_path)
+    result = run("ls_wm_lh33_tran.sp", "tt", schematic_netlist, "vddl=0.50", "period=1e-6", tmp_path=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = measures(result.stdout)
     assert figures["y_low"] < 0.33 and figures["y_high"] > 2.97
@@ -311,7 +311,7 @@ def test_temperature_setting_reaches_the_simulator(schematic_netlist, tmp_path):
 def test_temperature_that_is_not_a_number_fails(schematic_netlist, tmp_path):
     result = run("ls_wm_lh33_dc.sp", "tt", schematic_netlist, "temp=hot", tmp_path=tmp_path)
     assert result.returncode == 2
-    assert "needs a number" in result.stderr
+    assert "needs a plain number" in result.stderr
 
 
 # settled-state bench
@@ -333,7 +333,7 @@ def test_settled_bench_fails_just_below_the_lowest_supply(schematic_netlist, tmp
 
 
 def test_settled_bench_fails_when_the_period_is_too_short_for_the_first_edge(schematic_netlist, tmp_path):
-    result = run("ls_wm_lh33_settled.sp", "tt", schematic_netlist, "vddl=0.50", "period=0.8u",
+    result = run("ls_wm_lh33_settled.sp", "tt", schematic_netlist, "vddl=0.50", "period=8e-7",
                  tmp_path=tmp_path)
     assert result.returncode == 1
     assert "band_rise_1" in result.stderr
@@ -398,6 +398,10 @@ def test_down_shifter_bench_drives_a_to_the_corner_supply(tmp_path, corner, vddh
 OTHER_SUPPLY = {"ls_wm_lh33": "vddl", "ls_dcvs_lh33": "vddl", "ls_wm_lh12": "vddl", "ls_hl33": "vddh"}
 DRIFTS = {"high": "end_rise_4", "low": "end_fall_2"}
 
+# run.sh refuses a VDDL above VDDH, so ls_hl33, whose VDDH gives the share, runs at a VDDL below every share.
+# The stand-in's shares do not depend on VDDL.
+OWN_SUPPLY = {"ls_hl33": ["vddl=0.5"]}
+
 
 @pytest.mark.parametrize("share, inside", [("1.0", True), ("0.901", True), ("0.899", False), ("0.5", False)],
                          ids=["stays", "just_inside", "just_outside", "far_outside"])
@@ -405,7 +409,8 @@ DRIFTS = {"high": "end_rise_4", "low": "end_fall_2"}
 @pytest.mark.parametrize("cell", sorted(OTHER_SUPPLY))
 def test_settled_bench_fails_when_y_ends_a_half_period_outside_its_band(tmp_path, cell, band, share, inside):
     netlist = STAND_INS / f"band_{band}_stand_in.spice"
-    result = run(f"{cell}_settled.sp", "tt", netlist, f"{OTHER_SUPPLY[cell]}={share}", tmp_path=tmp_path)
+    result = run(f"{cell}_settled.sp", "tt", netlist, f"{OTHER_SUPPLY[cell]}={share}", *OWN_SUPPLY.get(cell, []),
+                 tmp_path=tmp_path)
     drifted = DRIFTS[band]
     if not inside:
         assert result.returncode == 1

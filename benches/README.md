@@ -10,7 +10,9 @@ The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DE
 BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_step.sp ss build/extracted/ls_wm_lh12.spice temp=125
 ```
 
-run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run. When `BENCH_OUT` names a folder, run.sh makes its run folders there instead of in build/bench. tests/test_benches.py sets it to keep every run in a temporary folder of its test.
+Each setting must be a plain number, which is digits with an optional decimal point and an optional exponent (1.2, .5, 5e-9, 2.5E-09), and a minus sign where the range allows one. SPICE scale suffixes are refused, because 1m (milli) and 1meg (mega) are easily confused in a setting, so a period of 20 us is written `period=2e-5`. VDDL must be above 0 V and at most VDDH, VDDH above 0 V, the period above 0 s, and the temperature above -273.15 C and at most 200 C. The bounds are checked once every setting is applied, so `vddh=1.0 vddl=1.1` is refused in either order, and so is `vddh=1.0` alone at a corner whose VDDL is 1.2 V. A bad setting stops run.sh with exit 2 and one line, before the run folder is made and before ngspice runs.
+
+run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run. When ngspice itself exits with an error, for example on a signoff deck that includes no dut.spice, run.sh prints the lines of run.log that say error, or its last five lines when none does, and then the line that names the log. The run folder is kept when a run fails. When `BENCH_OUT` names a folder, run.sh makes its run folders there instead of in build/bench. tests/test_benches.py and tests/test_run_sh.py set it to keep every run in a temporary folder of its test.
 
 ## Decks
 
@@ -18,7 +20,7 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 
 | deck | cell | measures | signoff | tests | run.sh runs for a document |
 |---|---|---|---|---|---|
-| ls_wm_lh33_static.sp | ls_wm_lh33 | VDDH and VDDL current (nA) and Y as a share of VDDH, with A low and with A high | bench ls_wm_lh33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
+| ls_wm_lh33_static.sp | ls_wm_lh33 | VDDH and VDDL current (nA) and Y as a share of VDDH, with A low and with A high | bench ls_wm_lh33_static in signoff/lh33.toml, every lh33 corner, extracted | tests/test_run_sh.py, under run.sh, where ngspice stops on the subcircuit it lacks | |
 | ls_dcvs_lh33_static.sp | ls_dcvs_lh33 | as ls_wm_lh33_static.sp | bench ls_dcvs_lh33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
 | ls_hl33_static.sp | ls_hl33 | VDDH and VDDL current (nA) and Y as a share of VDDL, with A low and with A at VDDH | bench ls_hl33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
 | iso_lo33_static.sp | iso_lo33 | as ls_hl33_static.sp | bench iso_lo33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
@@ -26,9 +28,9 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_wm_lh12_static.sp | ls_wm_lh12 | as ls_wm_lh33_static.sp | bench ls_wm_lh12_static in signoff/lh12.toml, every lh12 corner, extracted | | |
 | stack_lh33_logic.sp | stack_lh33 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector, each as a share of its own domain's supply, for sixteen shifters whose inputs are parities of a 4-bit count (A_15 the complement of A_0), and the time the strobe is open | bench stack_lh33_logic in signoff/lh33.toml, every lh33 corner, extracted, and the fault stack_lh33_bits_swapped | | |
 | stack_lh12_logic.sp | stack_lh12 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector of a 4-bit count, and the time the strobe is open | bench stack_lh12_logic in signoff/lh12.toml, every lh12 corner, extracted, and the fault stack_lh12_bits_swapped | | |
-| ls_wm_lh33_dc.sp | ls_wm_lh33 | operating points with A low and with A high, with the supply currents and the levels of Y, AB, N1, N2 and N3 | | tests/test_benches.py, tt and every lh33 corner, schematic, and the argument and corner cases of run.sh | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.5 V and 1.2 V) |
+| ls_wm_lh33_dc.sp | ls_wm_lh33 | operating points with A low and with A high, with the supply currents and the levels of Y, AB, N1, N2 and N3 | | tests/test_benches.py, tt and every lh33 corner, schematic, and the argument and corner cases of run.sh. tests/test_run_sh.py, the settings, the error lines and Ctrl-C, with stand-ins for ngspice | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.5 V and 1.2 V) |
 | ls_wm_lh33_step.sp | ls_wm_lh33 | delays of single edges after 10 us holds with 10 fF on Y, and the VDDH current in each state | | | Specification, ls_wm_lh33 Figures (tt, ss, ss_cold, sf_cold, sf_hot and fs_cold, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 1.2 V) |
-| ls_wm_lh33_tran.sp | ls_wm_lh33 | delays of the second edges of a pulse train with 10 fF on Y, and the Y levels | | tests/test_benches.py, tt, schematic, also at VDDL 0.45 V and 0.50 V | Specification, ls_wm_lh33 Figures (tt with `period=20u`, extracted) |
+| ls_wm_lh33_tran.sp | ls_wm_lh33 | delays of the second edges of a pulse train with 10 fF on Y, and the Y levels | | tests/test_benches.py, tt, schematic, also at VDDL 0.45 V and 0.50 V | Specification, ls_wm_lh33 Figures (tt with `period=2e-5`, extracted) |
 | ls_wm_lh33_settled.sp | ls_wm_lh33 | first edges after holds of ten periods at 1 MHz with 5 fF on Y, and in each of the eight half periods Y crossing into its band and its level as a share of VDDH 50 ps before the next input edge, where it must be inside the band (lowest VDDL) | | tests/test_benches.py, tt, schematic, VDDL 0.50 V and 0.45 V, and the band stand-ins of tests/cases/benches, ending a half period just inside and just outside 0.9 and 0.1 | ls_wm_lh33 lowest VDDL from a settled state (the six corners above and tt at -40 C, extracted). The paper's prose reading against ls_wm_lh33 (tt, VDDL 0.20 V to 1.20 V) |
 | ls_dcvs_lh33_settled.sp | ls_dcvs_lh33 | as ls_wm_lh33_settled.sp | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below, and the band stand-ins as for ls_wm_lh33_settled.sp | |
 | ls_hl33_settled.sp | ls_hl33 | as ls_wm_lh33_settled.sp, with A swinging to the corner's VDDH, delays from A at VDDH/2 to Y at VDDL/2, the bands at 0.9 and 0.1 VDDL and the end levels as shares of VDDL, and the highest A | | tests/test_benches.py, tt, the stand-in of tests/cases/benches, at its lowest VDDL and one step below, the highest A at sf_cold and ss, and the band stand-ins as for ls_wm_lh33_settled.sp | |
