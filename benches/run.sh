@@ -5,6 +5,28 @@
 # those of the file that BENCH_LIMITS names. BENCH_OUT moves the run folders out of build/bench.
 set -eu
 
+# Ctrl-C and kill
+# Python and ngspice run as background jobs, which ignore SIGINT, so Ctrl-C prints no Python traceback and
+# dash runs the trap at once rather than when the job ends. stop() kills the kit step or ngspice, and the
+# corner step, which runs in a subshell, ends on its own. $! is set as the shell starts a job, so a signal
+# that comes before its wait still finds it.
+folder= reaped=
+stop() {
+    if [ -n "${!:-}" ] && [ "$!" != "$reaped" ]; then
+        kill "$!" 2>/dev/null || true
+        wait "$!" 2>/dev/null || true
+    fi
+    if [ -n "$folder" ]; then
+        rm -rf "$folder"
+        echo "run.sh: stopped, run folder removed" >&2
+    else
+        echo "run.sh: stopped" >&2
+    fi
+    exit "$1"
+}
+trap 'stop 130' INT
+trap 'stop 143' TERM
+
 usage="usage: benches/run.sh DECK CORNER NETLIST [vddl=V] [vddh=V] [temp=C] [period=T]"
 if [ $# -lt 3 ]; then
     echo "$usage" >&2
@@ -19,7 +41,7 @@ python=$root/.venv/bin/python
 [ -x "$python" ] || python=python3
 
 # kit: the ngspice models, their compiled devices and the kit's .spiceinit
-PYTHONPATH=$root/src "$python" - <<'END' || exit 2
+PYTHONPATH=$root/src "$python" - <<'END' &
 import sys
 
 from saddle_shift.kit import SetupError, require
@@ -29,6 +51,8 @@ try:
 except SetupError as error:
     sys.exit(f"run.sh: {error}")
 END
+wait "$!" || exit 2
+reaped=$!
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 
 # A bare name is looked up in benches/ first, anything with a slash is a path.
@@ -39,7 +63,7 @@ esac
 [ -f "$deck_file" ] || { echo "run.sh: no deck $deck" >&2; exit 2; }
 
 # corner from the limits file of the deck's family (models, VDDH, VDDL, temperature), then the settings
-values=$(PYTHONPATH=$root/src "$python" - "$root" "$(basename "$deck_file")" "$corner" "$models" "$@" <<'END'
+values=$(PYTHONPATH=$root/src "$python" - "$root" "$(basename "$deck_file")" "$corner" "$models" "$@" <<'END' &
 import math
 import os
 import re
@@ -120,6 +144,7 @@ if texts["period"] and values["period"] <= 0:
     fail(f"period {texts['period']} s must be above 0 s")
 print(section, texts["vddh"], texts["vddl"], texts["temp"], texts["period"])
 END
+wait "$!"
 ) || exit 2
 read -r models_section vddh vddl temp period <<END
 $values
@@ -147,7 +172,11 @@ cp "$deck_file" "$folder/deck.sp"
 
 # the kit's .spiceinit builds its model paths from PDK
 cd "$folder"
-if ! PDK=ihp-sg13g2 ngspice deck.sp < /dev/null > run.log 2>&1; then
+PDK=ihp-sg13g2 ngspice deck.sp < /dev/null > run.log 2>&1 &
+status=0
+wait "$!" || status=$?
+reaped=$!
+if [ "$status" -ne 0 ]; then
     if grep -qi error run.log; then
         grep -i error run.log >&2
     else

@@ -1,7 +1,9 @@
-"""benches/run.sh with stand-ins for ngspice: its settings and ngspice's own errors."""
+"""benches/run.sh with stand-ins for ngspice: its settings, ngspice's own errors, and Ctrl-C."""
 import os
 import re
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -17,6 +19,7 @@ FOLDER = re.compile(r"^run\.sh: run folder (\S+)$", re.MULTILINE)
 
 # stand-ins for ngspice
 RAN = '#!/bin/sh\ntouch "{marker}"\necho "ran = 1"\n'
+SLOW = '#!/bin/sh\necho "$$ $PWD" > "{marker}"\nexec sleep 600\n'
 LAST_LINES = "#!/bin/sh\nfor line in 1 2 3 4 5 6 7 8; do echo \"line $line\"; done\nexit 3\n"
 ONE_ERROR = "#!/bin/sh\necho 'Circuit: stand-in'\necho 'ERROR: no such model'\necho 'last line'\nexit 1\n"
 
@@ -159,3 +162,58 @@ def test_failed_ngspice_without_an_error_line_prints_its_last_lines(tmp_path):
     lines = result.stderr.splitlines()
     assert lines[:-1] == [f"line {index}" for index in range(4, 9)]
     assert FAILED.match(lines[-1])
+
+
+# Ctrl-C and kill
+
+def alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def default_sigint():
+    # pytest may run under a shell that ignores SIGINT, and a shell cannot trap a signal it was started ignoring.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+@pytest.mark.parametrize("sent, code, group", [(signal.SIGINT, 130, True), (signal.SIGINT, 130, False),
+                                              (signal.SIGTERM, 143, False)],
+                         ids=["ctrl_c", "int_to_run_sh", "term_to_run_sh"])
+def test_stop_ends_ngspice_and_removes_the_run_folder(tmp_path, sent, code, group):
+    marker = tmp_path / "ngspice_ran"
+    process = subprocess.Popen([str(RUN), DECK, "tt", str(NETLIST)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, cwd=ROOT, env=environment(tmp_path, SLOW), start_new_session=True,
+                               preexec_fn=default_sigint)
+    ngspice = None
+    try:
+        for _ in range(3000):
+            if marker.is_file() and marker.read_text().endswith("\n"):
+                pid, folder = marker.read_text().split(maxsplit=1)
+                ngspice, folder = int(pid), Path(folder.strip())
+                break
+            if process.poll() is not None:
+                break
+            time.sleep(0.05)
+        assert ngspice, "the stand-in ngspice never ran"
+        assert (folder / "run.log").is_file()
+
+        # Ctrl-C at a terminal signals the whole process group.
+        if group:
+            os.killpg(process.pid, sent)
+        else:
+            process.send_signal(sent)
+        stdout, stderr = process.communicate(timeout=60)
+        assert process.returncode == code, stderr
+        assert stderr == "run.sh: stopped, run folder removed\n"
+        assert stdout == ""
+        assert not folder.exists()
+        assert not alive(ngspice)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+        if ngspice and alive(ngspice):
+            os.kill(ngspice, signal.SIGKILL)

@@ -12,7 +12,7 @@ BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_step.sp ss build
 
 Each setting must be a plain number, which is digits with an optional decimal point and an optional exponent (1.2, .5, 5e-9, 2.5E-09), and a minus sign where the range allows one. SPICE scale suffixes are refused, because 1m (milli) and 1meg (mega) are easily confused in a setting, so a period of 20 us is written `period=2e-5`. VDDL must be above 0 V and at most VDDH, VDDH above 0 V, the period above 0 s, and the temperature above -273.15 C and at most 200 C. The bounds are checked once every setting is applied, so `vddh=1.0 vddl=1.1` is refused in either order, and so is `vddh=1.0` alone at a corner whose VDDL is 1.2 V. A bad setting stops run.sh with exit 2 and one line, before the run folder is made and before ngspice runs.
 
-run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run. When ngspice itself exits with an error, for example on a signoff deck that includes no dut.spice, run.sh prints the lines of run.log that say error, or its last five lines when none does, and then the line that names the log. The run folder is kept when a run fails. When `BENCH_OUT` names a folder, run.sh makes its run folders there instead of in build/bench. tests/test_benches.py and tests/test_run_sh.py set it to keep every run in a temporary folder of its test.
+run.sh prints the `name = value` lines of the log. It exits 1 when ngspice reports an error or a measure fails, so a band measure that finds no crossing fails the run. When ngspice itself exits with an error, for example on a signoff deck that includes no dut.spice, run.sh prints the lines of run.log that say error, or its last five lines when none does, and then the line that names the log. The run folder is kept when a run fails. Ctrl-C, or a TERM signal, kills ngspice, removes the run folder, prints `run.sh: stopped, run folder removed` and exits 130 (143 for TERM). When `BENCH_OUT` names a folder, run.sh makes its run folders there instead of in build/bench. tests/test_benches.py and tests/test_run_sh.py set it to keep every run in a temporary folder of its test.
 
 ## Decks
 
