@@ -1,7 +1,4 @@
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,10 +7,7 @@ from saddle_shift.characterise import harness
 from saddle_shift.spice import runner
 
 from conftest import schematic_of
-
-ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "benches" / "run.sh"
-FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
+from test_benches import ROOT, measures, run
 
 # Each deck sits on one point of the harness's grid with 10 fF. The down shifter is compared at the
 # smallest slew, because its rise delay goes negative with slow input edges.
@@ -38,16 +32,10 @@ def schematic_netlist(cell, tmp_path_factory):
 
 
 def run_deck(deck, netlist, tmp_path_factory):
-    """Figures of one deck at tt through benches/run.sh, whose run folder is removed again."""
-    environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                   "TMPDIR": str(tmp_path_factory.mktemp("tmp"))}
-    result = subprocess.run([str(RUN), deck, "tt", str(netlist)], capture_output=True, text=True, cwd=ROOT,
-                            env=environment)
-    match = FOLDER.search(result.stderr)
-    if match:
-        shutil.rmtree(match.group(1), ignore_errors=True)
+    """Figures of one deck at tt through benches/run.sh, in a run folder of the test's own."""
+    result = run(deck, "tt", netlist, tmp_path=tmp_path_factory.mktemp("bench"), PATH=os.environ["PATH"])
     assert result.returncode == 0, result.stderr
-    return {line.split()[0]: float(line.split()[2]) for line in result.stdout.splitlines()}
+    return measures(result.stdout)
 
 
 @pytest.fixture(scope="module")

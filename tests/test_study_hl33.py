@@ -1,20 +1,12 @@
 """The ls_hl33 sizing study deck on the cell's schematic netlist, at the lowest VDDL points it gives."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import schematic_of
-
-ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "benches" / "run.sh"
-BENCH = ROOT / "build" / "bench"
-LIMITS = ROOT / "signoff" / "lh33.limits.toml"
-FOLDER = re.compile(r"(/\S+/build/bench/[^/\s,]+)")
+from test_benches import LIMITS, run, run_folder
 CANDIDATES = ("cell", "narrow", "double", "small", "weak")
 
 
@@ -25,16 +17,10 @@ def schematic_netlist(tmp_path_factory):
 
 def study(corner, schematic, tmp_path, *settings):
     """Exit code and every measure of the run's log, which holds the levels also when a delay failed."""
-    environment = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                   "TMPDIR": str(tmp_path), "BENCH_LIMITS": str(LIMITS)}
-    result = subprocess.run([str(RUN), "study_hl33_sizing.sp", corner, str(schematic), *settings],
-                            capture_output=True, text=True, cwd=ROOT, env=environment)
-    folder = Path(FOLDER.search(result.stderr).group(1))
-    assert folder.parent == BENCH
-    try:
-        log = (folder / "run.log").read_text()
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    result = run("study_hl33_sizing.sp", corner, schematic, *settings, tmp_path=tmp_path, BENCH_LIMITS=LIMITS)
+    folder = run_folder(result)
+    assert folder.parent == tmp_path / "bench"
+    log = (folder / "run.log").read_text()
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE)}
     return result.returncode, figures
 

@@ -1,9 +1,6 @@
 """The off currents of MN1 and MP2 biased alone add up to ls_hl33's VDDL current with A low at ff_hot."""
 
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,11 +9,7 @@ from saddle_shift.characterise import harness
 from saddle_shift.spice import runner
 
 from conftest import schematic_of
-
-ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "benches" / "run.sh"
-LIMITS = ROOT / "signoff" / "lh33.limits.toml"
-FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
+from test_benches import LIMITS, ROOT, run
 CORNER = "ff_hot"
 
 # the two devices carry all but a few percent of the cell's leakage; a factor of 2 is far outside
@@ -29,14 +22,8 @@ def schematic_netlist(tmp_path_factory):
 
 
 def run_deck(netlist_path, tmp_path_factory, limits=LIMITS):
-    environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                   "TMPDIR": str(tmp_path_factory.mktemp("tmp")), "BENCH_LIMITS": str(limits)}
-    result = subprocess.run([str(RUN), "study_hl33_leak.sp", CORNER, str(netlist_path)], capture_output=True,
-                            text=True, cwd=ROOT, env=environment)
-    match = FOLDER.search(result.stderr)
-    if match:
-        shutil.rmtree(match.group(1), ignore_errors=True)
-    return result
+    return run("study_hl33_leak.sp", CORNER, netlist_path, tmp_path=tmp_path_factory.mktemp("bench"),
+               PATH=os.environ["PATH"], BENCH_LIMITS=limits)
 
 
 @pytest.fixture(scope="module")

@@ -2,18 +2,11 @@
 
 import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from conftest import schematic_of
-
-ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "benches" / "run.sh"
-LIMITS = ROOT / "signoff" / "lh33.limits.toml"
-FOLDER = re.compile(r"(/\S+/build/bench/[^/\s]+)")
+from test_benches import LIMITS, run, run_folder
 STEP = 0.005
 
 # Y of the stand-in is VDDL once VDDH passes the level, with a step far narrower than the sweep's. It draws
@@ -26,16 +19,10 @@ BY Y VSS v = {scale} * v(VDDL) * 0.5 * (1 + tanh((v(VDDH) - {level}) / 1e-4))
 
 
 def run_study(netlist, tmp_path_factory):
-    environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-                   "TMPDIR": str(tmp_path_factory.mktemp("tmp")), "BENCH_LIMITS": str(LIMITS)}
-    result = subprocess.run([str(RUN), "study_iso_release.sp", "tt", str(netlist)], capture_output=True,
-                            text=True, cwd=ROOT, env=environment)
-    match = FOLDER.search(result.stderr)
-    log = ""
-    if match:
-        log = (Path(match.group(1)) / "run.log").read_text()
-        shutil.rmtree(match.group(1), ignore_errors=True)
+    result = run("study_iso_release.sp", "tt", netlist, tmp_path=tmp_path_factory.mktemp("bench"),
+                 PATH=os.environ["PATH"], BENCH_LIMITS=LIMITS)
     assert result.returncode == 0, result.stderr
+    log = (run_folder(result) / "run.log").read_text()
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return {name: float(value) for name, value in figures.items()}, log
 

@@ -40,7 +40,7 @@ A Ctrl-C ends `saddle-shift characterise` and `saddle-shift build` with exit 130
 | file | made by |
 |---|---|
 | OUT/gds/CELL.gds | the cell's generator |
-| OUT/schematic/CELL.spice, OUT/cdl/CELL.cdl | xschem, from schematics/CELL.sch |
+| OUT/schematic/CELL.spice, OUT/cdl/CELL.cdl | xschem, from schematics/CELL.sch, checked against the cell's recorded domains |
 | OUT/lef/CELL.lef | the LEF writer, from the GDS |
 | OUT/extracted/CELL.spice | `signoff extract` with the family's configuration in signoff/ |
 | OUT/characterise/FAMILY_CORNER/CELL.json | the ngspice harness, at each Liberty corner of the family (tt and ss) |
@@ -53,6 +53,8 @@ Before it writes anything, build checks the kit, xschem and HOME, ngspice and si
 $ saddle-shift build ls_wm_lh33 --out X
 saddle-shift: cannot make or write X/verilog (Permission denied)
 ```
+
+The domain check reads each schematic netlist as it is written and compares it with the domains that the cell module records for A and Y, which the Liberty writer turns into related power pins. An input on VDDL must gate a thin-oxide PMOS whose source is VDDL, an input on VDDH in the lh33 family may gate only thick-oxide devices, because it swings to 3.3 V, and every PMOS that drives Y must have its source on Y's supply. A mismatch stops `saddle-shift build` and `saddle-shift schematic` with exit 2 and one line that names the devices.
 
 OUT must not be the clone's root or any folder whose lef/, lib/ or verilog/ would be the committed ones, because the build would overwrite the committed views. build, lef, liberty and verilog refuse such an OUT (`--out .` in the clone) with exit 2.
 

@@ -293,7 +293,7 @@ The lowest VDDL is judged on the first edge after a settled state, because a rea
 
 ss at -40 C is the worst corner for the lowest VDDL, 0.15 V above tt, and the contention corner sf_cold costs 0.10 V. One step below each lowest point, Y misses its band on the first rising edge. At 0.30 V, Y never leaves VSS at tt, ss and sf_cold. At sf_hot it stays at VSS for the first half period but rises 4.7 us into the high hold, which shows that 0.30 V at sf_hot is too slow rather than dead. The first edges are the slow ones. At tt and 0.50 V, Y enters its high band 474 ns after the first rising edge but 304 ns to 331 ns after the later ones, and the 283 ns rise delay that a second-edge bench once gave at this point belongs to such a later edge. At tt and -40 C with 0.55 V, only the first rising edge misses its band. The sweeps from 0.30 V ran on the layout of commit f4d934f (`reports/ls_wm_lh33_settled.md`), and the lowest point and the step below it were run again at every corner on the layout of commit 77e0e2a, whose Y pin is 10 nm longer, with the same verdicts and first-edge delays. The ff_hot rows of both tables came with the leakage corner and were run on the extracted netlist of commit 45ca300, whose GDS is byte for byte that of 77e0e2a. At ff_hot the settled bench passed at every 0.05 V step from 0.35 V to 0.65 V and at 1.20 V, and 0.30 V misses the band on the first rising edge.
 
-Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with `period=20u`, a pulse train whose second edges start from settled states, gives 0.59 ns rising and 0.74 ns falling against 0.62 ns and 0.73 ns from the step bench. `ls_wm_lh33_leak.sp` solves the cell with A low, copies its N2 and N3 levels onto MN2, MP2 and MP5 biased alone, and sums their off currents to 0.067 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge. In `ls_wm_lh33_step.sp` at tt on the extracted netlist of commit f53050e, the mean VDDH current over the last microsecond of the 10 us hold after a rising edge of A is still 20 pA, and after a falling one 109 pA.
+Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with `period=2e-5`, a pulse train whose second edges start from settled states, gives 0.59 ns rising and 0.74 ns falling against 0.62 ns and 0.73 ns from the step bench. `ls_wm_lh33_leak.sp` solves the cell with A low, copies its N2 and N3 levels onto MN2, MP2 and MP5 biased alone, and sums their off currents to 0.067 pA plus 0.60 pA, against 0.56 pA for the whole cell. Note that the internal nodes settle slowly after an edge. In `ls_wm_lh33_step.sp` at tt on the extracted netlist of commit f53050e, the mean VDDH current over the last microsecond of the 10 us hold after a rising edge of A is still 20 pA, and after a falling one 109 pA.
 
 ## ls_wm_lh12
 
