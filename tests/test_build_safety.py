@@ -455,3 +455,14 @@ def test_characterise_of_a_cell_named_twice_runs_ngspice_once_per_corner(tmp_pat
     lines = result.stdout.splitlines()
     assert sorted(re.sub(r": \d+ runs, .*", "", line) for line in lines[:2]) == [f"{CELL} ss", f"{CELL} tt"]
     assert lines[2:] == [str(tmp_path / "characterise" / f"lh33_{corner}" / f"{CELL}.json") for corner in ("tt", "ss")]
+
+
+# a stack array built alone
+
+def test_a_stack_array_alone_gets_its_five_views(tmp_path):
+    out = tmp_path / "out"
+    result = run_cli("build", "stack_lh12", "--out", str(out), env=environment(HOME=home(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    assert files_under(out) == sorted(out / view / f"stack_lh12.{suffix}" for view, suffix in
+                                      (("gds", "gds"), ("schematic", "spice"), ("lef", "lef"),
+                                       ("extracted", "spice")))

@@ -283,6 +283,14 @@ def build(modules: list, out: Path) -> list[Path]:
             written += netlist(module, stage)
             written += draw(module, stage)
             say(f"{module.NAME}: drawn, netlisted and abstracted")
+
+        # signoff extracts a stack array only beside the schematics of its slices, which are staged but not placed
+        named = {module.NAME for module in modules}
+        for stack in filter(is_stack, modules):
+            for member in stack.slices:
+                if member.NAME not in named:
+                    netlist(member, stage)
+                    named.add(member.NAME)
         written += extract(modules, scratch, out)
 
         slices = [module.NAME for module in modules if not is_stack(module)]

@@ -35,7 +35,7 @@ A Ctrl-C ends `saddle-shift characterise` and `saddle-shift build` with exit 130
 
 ### saddle-shift build
 
-`saddle-shift build ls_wm_lh12 --out build/` writes these files for a slice. A stack array gets the first five, because it is not characterised.
+`saddle-shift build ls_wm_lh12 --out build/` writes these files for a slice. A stack array gets its GDS, its netlist (written from its description, so without a CDL), its LEF and its extracted netlist, because it is not characterised. Its slices' schematics are netlisted into the staging folder beside it, because signoff extracts the array against them.
 
 | file | made by |
 |---|---|
