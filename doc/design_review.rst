@@ -10,8 +10,9 @@ The ids R1 to R24 are those of the design review of the plan, P1 to P3 the cases
 F1 to F19 the findings on the first cell and its commands, T1 to T9 the findings on the second cell,
 the template check and the layout faults, C1 to C9 the findings on the characterisation, the Liberty
 and Verilog views and the function fault, V1 to V23 the findings of the review of the landed work,
-D1 to D8 the cases found with the down shifter and the DCVS rival, and I1 to I7 those found with the
-isolation cell.
+D1 to D8 the cases found with the down shifter and the DCVS rival, I1 to I7 those found with the
+isolation cell, and W1 to W26 the findings of the fourth review of the landed work and the cases found
+while they were repaired.
 
 Plan
 ----
@@ -842,3 +843,195 @@ the lh33 configuration and stack array.
        node lets the operating points converge. The drawn NAND has no second state.
      - ``benches/study_iso_release.sp`` with ``tests/test_study_iso.py``
 
+
+Fourth review of the landed work
+--------------------------------
+
+A review of commit ce8a892 tried the first run as a new user would, fed the commands bad input, drew ten
+mutants at random and read the module layers. Each row is one of its findings, or a case found while they
+were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - W1
+     - pytest ran its tests one at a time, 7 of the 12 minutes of CI on 8 cores.
+     - medium
+     - ``make check`` runs pytest with pytest-xdist, one worker a core (``-n auto --dist loadgroup``).
+       Every test has a HOME of its own, run.sh's run folders go under the test's own folder
+       (``BENCH_OUT``), and the tests that share a costly fixture run on one worker.
+     - ``.ci/run`` on 8 cores and under ``taskset -c 0,1``, in ``doc/budget.md``
+   * - W2
+     - The Ctrl-C tests inherited an ignored SIGINT from a shell that started pytest in the background, so
+       Python installed no handler and the tests timed out after 300 s while the build ran on.
+     - medium
+     - The tests start the command with SIGINT and SIGTERM at their defaults.
+     - ``tests/test_cli.py::test_ctrl_c_stops_build_and_leaves_no_folder`` and
+       ``test_ctrl_c_stops_characterise_and_removes_its_run_folders``, run under ``sh -c '... & wait'``
+   * - W3
+     - ``make cells`` with an empty HOME printed nothing for about 70 s while the venv installed, then
+       stopped on HOME.
+     - medium
+     - The kit, the tools and HOME are checked with the system's python3 before the venv is built.
+     - ``tests/test_make.py::test_a_missing_part_stops_make_before_the_venv`` (HOME, PDK_ROOT unset and
+       wrong, for setup, cells and check) and ``test_a_missing_tool_stops_make_before_the_venv``
+   * - W4
+     - The README said that a clean clone needs only PDK_ROOT, and showed ``saddle-shift setup``, which is
+       not on PATH after ``make cells``.
+     - low
+     - The README names HOME, shows ``.venv/bin/saddle-shift`` and the activated venv, and says that
+       commands run from the project's root.
+     - README
+   * - W5
+     - After a failed rebuild, ``make check`` still ran ``signoff run`` on the views of the previous build
+       and printed its verdict last.
+     - high
+     - A failed rebuild skips the template check and ``signoff``, and says so.
+     - ``tests/test_make.py::test_check_skips_the_view_checks_when_the_rebuild_fails``
+   * - W6
+     - The README did not say what SIGNOFF OPEN means.
+     - low
+     - The README says that SIGNOFF OPEN exits 0 because every failing item stands in ``signoff/pending``,
+       and that only SIGNOFF PASS is signed off.
+     - README
+   * - W7
+     - ``build`` into an OUT whose verilog/ could not be written replaced gds, schematic, cdl, lef,
+       extracted, characterise and lib first, then exited 2.
+     - high
+     - Every destination is checked before the first cell is drawn and again before the first file is
+       placed.
+     - ``tests/test_build_safety.py::test_build_into_an_unwritable_destination_changes_nothing`` (five
+       damages) and ``test_placing_checks_every_destination_before_the_first_move``
+   * - W8
+     - A failed extraction named an extract.log inside the staging folder, which was removed with it.
+     - medium
+     - The log is copied to OUT/extract-CELL.log, which the line names, and the next build that places the
+       cell removes it.
+     - ``test_failed_extraction_names_a_log_that_exists`` (a kit without Magic's files),
+       ``test_a_kept_log_is_one_under_the_scratch_root`` and
+       ``test_a_build_that_places_the_views_removes_the_kept_log``
+   * - W9
+     - A SIGTERM ended ``build`` silently and left OUT/.build-* behind.
+     - medium
+     - SIGTERM takes the Ctrl-C path with exit 143 and one line. The staging folder carries host and
+       process id, and the next build removes those of dead builds only.
+     - ``test_sigterm_stops_build_and_leaves_no_folder``,
+       ``test_sigterm_stops_characterise_and_removes_its_run_folders`` and
+       ``test_next_build_removes_the_staging_folder_of_a_killed_build``
+   * - W10
+     - ``build --out .`` in the clone rewrote the committed lef/ and verilog/.
+     - high
+     - build, lef, liberty and verilog refuse an OUT whose lef/, lib/ or verilog/ would be the committed
+       ones.
+     - ``test_the_project_root_is_refused_as_out``,
+       ``test_a_view_folder_linked_to_a_committed_one_is_refused`` and
+       ``test_the_clone_of_the_sources_is_refused_from_another_folder``
+   * - W11
+     - ``characterise ls_wm_lh33 ls_wm_lh33`` failed because both jobs shared a work folder.
+     - medium
+     - Every command that takes several cells takes a name once, in first-given order.
+     - ``test_a_cell_named_twice_is_taken_once`` and
+       ``test_characterise_of_a_cell_named_twice_runs_ngspice_once_per_corner``
+   * - W12
+     - ``figures`` and ``liberty`` on a result file that lacks a key ended in a traceback, and a table of
+       the wrong size wrote a Liberty file.
+     - high
+     - Every figure that a view reads is checked for presence and shape, and the result's corner against
+       the limits file, before any library is written. Exit 2 names the file and the key.
+     - ``tests/test_result_files.py`` (nineteen damages for each command, and a result of another corner)
+   * - W13
+     - ``benches/run.sh`` ran ``vddl=1e`` at 1.0 V and ``vddl=-3`` with exit 0.
+     - high
+     - A setting must be a plain number in range, checked after every setting is applied, before ngspice
+       runs.
+     - ``tests/test_run_sh.py::test_bad_setting_stops_before_ngspice``
+   * - W14
+     - A Ctrl-C during ``benches/run.sh`` left a half-written run folder and printed nothing.
+     - medium
+     - INT and TERM kill ngspice, remove the run folder, print one line and exit 130 or 143.
+     - ``tests/test_run_sh.py::test_stop_ends_ngspice_and_removes_the_run_folder``
+   * - W15
+     - ``run.sh`` said only "ngspice failed" for a deck or a setting that ngspice refused.
+     - low
+     - ngspice's own error lines, or its last lines, are printed.
+     - ``test_failed_ngspice_prints_its_error_lines`` and the two cases after it
+   * - W16
+     - Commands of slices called a stack array an unknown cell, and ``make template-check`` and ``make
+       lib`` said so only after rewriting build/.
+     - low
+     - The commands name it as a stack array and the commands that take it, and make asks before it draws.
+     - ``tests/test_cli.py::test_a_stack_array_is_named_as_one`` and
+       ``test_make_refuses_a_stack_array_before_it_writes``
+   * - W17
+     - ``check template`` with an empty OUT or a file as ``--out`` printed on stdout and exited 1.
+     - low
+     - Exit 2 and one line on stderr.
+     - ``test_check_template_without_gds_fails_in_one_line``
+   * - W18
+     - ``liberty`` after a one-cell build named a missing LEF, and ``verilog`` sent the user back to
+       ``liberty``.
+     - low
+     - The line names the family build that writes the missing files.
+     - ``test_liberty_in_an_empty_folder_names_the_family_build`` and the two cases after it
+   * - W19
+     - No row judged the VDDL current of the up shifters or the VDDH current of the down shifters, so a
+       dropped sign in ``iso_lo33_static.sp`` survived a mutant draw.
+     - high
+     - Spec rows judge both supplies of every cell in both input states against 10 nA. Every static deck is
+       run on stand-ins with 1 MOhm from one supply, which must read +V/1 MOhm.
+     - the ``*_ivddl_*`` and ``*_ivddh_*`` spec rows of ``signoff run``; ``tests/test_static_decks.py``;
+       the fault ``iso_static_sign_dropped``
+   * - W20
+     - ``signoff`` fails a negative figure against a lone max only when its size passes the max, so a
+       dropped sign on a cell that leaks less than 10 nA still passes its row.
+     - medium
+     - None in ``signoff``. The stand-in test and the fault of W19 catch the sign in every deck.
+     - ``tests/test_static_decks.py::test_deck_with_a_dropped_sign_fails``
+   * - W21
+     - iso_lo33 draws no VDDH current, and ngspice prints its rounding (1.3878e-08 nA, or -0), which
+       ``signoff`` fails as a figure without its prefix.
+     - low
+     - None in ``signoff``. The two rows stand in ``signoff/pending`` as tool rows, and a test judges the
+       figure at all seven corners on the schematic netlist against 10 nA and -1e-6 nA.
+     - ``tests/test_static_decks.py::test_iso_lo33_draws_no_vddh_current`` and ``test_vddh_current_limits``
+   * - W22
+     - A Liberty that put ls_dcvs_lh33's A on VDDH passed every test and the liberty group, and only arcs
+       caught it.
+     - high
+     - A domain check compares each schematic netlist with the cell's recorded domains as it is written,
+       and stops build and schematic on a mismatch.
+     - ``tests/test_domains.py`` (the mutant, A and Y on the other supply, garbled and missing netlists)
+   * - W23
+     - The domain check has no rule for an lh12 input on VDDH, because every device of that family is thin-
+       oxide, and it reads neither the layout nor the stack arrays.
+     - low
+     - None in this release. LVS ties the layout to the schematic that the check reads.
+     - ``tests/test_domains.py::test_lh12_input_on_vddh_has_no_rule`` records the gap
+   * - W24
+     - The rule check lived in rules/ beside the table, and a corner's figures reached the Liberty writer
+       three times.
+     - low
+     - The check is check/rules.py. Each corner is read once into a ``CornerResults``. The committed views
+       and every GDS rebuild byte-identical.
+     - the rebuilt group of ``signoff run``; ``tests/cases/gds_sha256.txt``
+   * - W25
+     - ``saddle-shift build stack_lh12`` on its own failed, because ``signoff extract`` reads the
+       schematics of the array's slices.
+     - medium
+     - The slices' schematics are netlisted into the staging folder and not placed.
+     - ``tests/test_build_safety.py::test_a_stack_array_alone_gets_its_views``
+   * - W26
+     - Cases left open: a signal to ``run.sh`` in its first milliseconds, before the trap is set, ends it
+       with no message; a repeated setting takes its last value; a build whose move fails after the last
+       check (an I/O error) leaves OUT partly replaced; ``gds``, ``schematic`` and ``characterise`` with
+       ``--out .`` write beside the committed views; ``figures`` does not check a result's corner against
+       the limits file.
+     - low
+     - None in this issue. Each is named here so that it is not taken as covered.
+     - none yet

@@ -459,7 +459,7 @@ def test_characterise_of_a_cell_named_twice_runs_ngspice_once_per_corner(tmp_pat
 
 # a stack array built alone
 
-def test_a_stack_array_alone_gets_its_five_views(tmp_path):
+def test_a_stack_array_alone_gets_its_views(tmp_path):
     out = tmp_path / "out"
     result = run_cli("build", "stack_lh12", "--out", str(out), env=environment(HOME=home(tmp_path)))
     assert result.returncode == 0, result.stderr
