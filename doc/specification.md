@@ -134,7 +134,7 @@ The stack arrays get no Liberty or Verilog model. A bench (`benches/stack_lh33_l
 
 ### Static current
 
-Neither input state may leave a static path from either supply to VSS. The static benches (`benches/CELL_static.sp`) solve the operating point in both input states and print the current from each supply, positive when the supply delivers it, and `signoff run` judges all four figures at every corner of the family on the extracted netlist, each against 10 nA. A path through the mirror or the cross-coupled pair carries microamps, and the same 10 nA holds for the VDDL current of the up shifters, whose input inverter alone sits on VDDL. The down shifters have no device on VDDH. Their VDDH net holds the ntap1 of the VDDH NWell and, in iso_lo33, the gates of MPH and MNH, and the extracted netlist carries no well junction. ls_hl33 therefore prints -0 there at every corner, and iso_lo33 prints 1.3878e-08 nA at tt, sf_cold, sf_hot and ff_hot (2^-56 A, the solver's rounding) and -0 at the other three. Signoff takes a figure that small for one printed without its unit prefix, so both VDDH rows of iso_lo33 stand in `signoff/pending`.
+Neither input state may leave a static path from either supply to VSS. The static benches (`benches/CELL_static.sp`) solve the operating point in both input states and print the current from each supply, positive when the supply delivers it, and `signoff run` judges all four figures at every corner of the family on the extracted netlist, each against 10 nA. A path through the mirror or the cross-coupled pair carries microamps, and the same 10 nA holds for the VDDL current of the up shifters, whose input inverter alone sits on VDDL. The down shifters have no device on VDDH. Their VDDH net holds the ntap1 of the VDDH NWell and, in iso_lo33, the gates of MPH and MNH, and the extracted netlist carries no well junction. ls_hl33 therefore prints -0 there at every corner, and iso_lo33 prints 1.3878e-08 nA at tt, sf_cold, sf_hot and ff_hot (2^-56 A, the solver's rounding) and -0 at the other three. Signoff takes a figure that small for one printed without its unit prefix, so both VDDH rows of iso_lo33 stand in `signoff/pending` as tool rows. In their place, `tests/test_static_decks.py` runs the same bench on the schematic netlist of iso_lo33 at all seven lh33 corners and holds both VDDH currents between -1e-6 nA and 10 nA.
 
 Signoff fails a negative figure against a lone maximum only when it is larger than the maximum in magnitude. Every static current of the drawn cells is below 10 nA, so a bench that printed one with the wrong sign would still pass. `tests/test_static_decks.py` therefore runs every static bench at tt on two stand-in cells, one with 1 MOhm from VDDH to VSS and one with 1 MOhm from VDDL to VSS, with every other port open (1 TOhm to VSS). Each current of the conducting supply must read +V/1 MOhm within 1% (3300 nA for VDDH and 1200 nA for VDDL in lh33), and each current of the other supply must stay below 0.01 nA.
 
