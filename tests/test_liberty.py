@@ -13,9 +13,8 @@ from liberty.parser import parse_liberty
 from saddle_shift import cells
 from saddle_shift.cells import circuit
 from saddle_shift.characterise import harness
-from saddle_shift.characterise.library import CornerResults
 from saddle_shift.limits import LimitsError, corners, supply_ranges
-from saddle_shift.views.liberty import LibertyError, lef_area, write_liberty
+from saddle_shift.views.liberty import CornerResults, LibertyError, lef_area, write_liberty
 from saddle_shift.views.verilog import write_verilog
 
 from commands import one_error_line, run_cli

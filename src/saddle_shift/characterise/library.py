@@ -3,14 +3,14 @@
 import json
 import shutil
 from collections.abc import Callable
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 from saddle_shift import cells
 from saddle_shift import limits as limits_file
 from saddle_shift.characterise import harness
 from saddle_shift.kit import SetupError
-from saddle_shift.limits import Corner
+from saddle_shift.views.liberty import CornerResults
 
 LIMITS = Path("signoff")
 
@@ -109,15 +109,6 @@ def load_result(out: Path, family_name: str, corner: str, name: str) -> dict:
     if data["cell"] != name:
         raise SetupError(f"{path} holds the results of {data['cell']}, not {name}; {anew}")
     return data
-
-
-@dataclass(frozen=True)
-class CornerResults:
-    """One Liberty corner of a family, the family's supply ranges over all of its corners, and the members' results."""
-
-    corner: Corner
-    ranges: dict[str, tuple[float, float]]
-    results: list[dict]
 
 
 def shown(value) -> str:

@@ -10,6 +10,7 @@ file that liberty-parser cannot read is never written.
 """
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -17,11 +18,19 @@ from liberty.types import Attribute, EscapedString, Group
 
 from saddle_shift.cells import check_contract
 from saddle_shift.characterise.harness import SLEW_HIGH, SLEW_LOW, THRESHOLD
-from saddle_shift.characterise.library import CornerResults
 from saddle_shift.limits import Corner
 
 GROUND = "VSS"
 SUPPLY = {"low": "VDDL", "high": "VDDH"}
+
+
+@dataclass(frozen=True)
+class CornerResults:
+    """One Liberty corner of a family, the family's supply ranges over all of its corners, and the members' results."""
+
+    corner: Corner
+    ranges: dict[str, tuple[float, float]]
+    results: list[dict]
 
 
 class LibertyError(ValueError):
