@@ -2,7 +2,7 @@
 
 Every deck here is a plain ngspice deck that instantiates a cell by name. The decks come in two kinds, which differ in what they include.
 
-The signoff benches (the `_static` and `_logic` decks) feed the cell from `{vdd}` and `{vddl}` and print their figures as `name = value`. `signoff run` supplies the models, the temperature and the extracted netlist, and judges the figures against the spec rows of its configuration at every corner of the family. iso_lo33_off.sp is one of them too, but it prints nothing itself. It writes its sweeps with `wrdata` into its run folder, and `benches/iso_lo33_off.py`, which its bench names as `post`, reads them from `$SIGNOFF_DIR` and prints the figures. Its rows are judged at tt and ss only.
+The signoff benches (the `_static` and `_logic` decks) feed the cell from `{vdd}` and `{vddl}` and print their figures as `name = value`. `signoff run` supplies the models, the temperature and the extracted netlist, and judges the figures against the spec rows of its configuration at every corner of the family. iso_lo33_off.sp is one of them too, but it prints nothing itself. It writes its sweeps with `wrdata` into its run folder, and `benches/iso_lo33_off.py`, which its bench names as `post`, reads them from `$SIGNOFF_DIR` and prints the figures. Its rows are judged at tt and ss only. ls_hl33_levels.sp and iso_lo33_levels.sp work the same way: each writes a DC sweep of A up and down, and `benches/input_levels.py CELL LIBERTY` judges it against the input levels of A and the output levels of Y that the family's Liberty of the corner declares, so their rows too are judged at tt and ss.
 
 The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DECK CORNER NETLIST` writes into a run folder of its own under build/bench. A deck named after a cell or stack of the package (CELL_*.sp) takes its corners from the limits file of that cell's family in the cell registry. The longest such name wins, and the name need not contain the family, so ls_hl33_settled.sp reads signoff/lh33.limits.toml. Any other deck needs BENCH_LIMITS to name a limits file, and BENCH_LIMITS may also name another file of the deck's own family. The settings `vddl`, `vddh`, `temp` and `period` override the corner. For example, the ss delays of ls_wm_lh12 at 125 C come from
 
@@ -25,6 +25,8 @@ In the last three columns, "schematic" is the xschem netlist of the cell and "ex
 | ls_hl33_static.sp | ls_hl33 | VDDH and VDDL current (nA) and Y as a share of VDDL, with A low and with A at VDDH | bench ls_hl33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
 | iso_lo33_static.sp | iso_lo33 | as ls_hl33_static.sp | bench iso_lo33_static in signoff/lh33.toml, every lh33 corner, extracted | | |
 | iso_lo33_off.sp | iso_lo33 | with VDDH switched off or low: the release threshold of Y and the VDDL current over a DC sweep of VDDH down and up with A tied to it, the highest Y and VDDL current over DC sweeps of A at three fixed levels of VDDH, and Y during a ramp of VDDH down and back while A toggles | bench iso_lo33_off in signoff/lh33.toml with its post script, tt and ss, extracted, and the fault iso_clamp_on_vddl | tests/test_iso_off.py, tt, schematic, and the post script on data files that the tests write | |
+| ls_hl33_levels.sp | ls_hl33 | DC transfer from A to Y, unloaded, with A swept up and down from 0 V to VDDH in 1 mV steps; benches/input_levels.py gives vol less the highest Y with A from vimin to vil, the lowest Y with A from vih to vimax less voh, and the A at which Y leaves vol and reaches voh, with the levels read from lib/lh33_CORNER.lib | bench ls_hl33_levels in signoff/lh33.toml with its post script, tt and ss, extracted | tests/test_input_levels.py, the post script on stand-in sweeps and Liberty files | |
+| iso_lo33_levels.sp | iso_lo33 | as ls_hl33_levels.sp | bench iso_lo33_levels in signoff/lh33.toml with its post script, tt and ss, extracted | tests/test_input_levels.py, as for ls_hl33_levels.sp | |
 | ls_wm_lh12_static.sp | ls_wm_lh12 | as ls_wm_lh33_static.sp | bench ls_wm_lh12_static in signoff/lh12.toml, every lh12 corner, extracted | | |
 | stack_lh33_logic.sp | stack_lh33 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector, each as a share of its own domain's supply, for sixteen shifters whose inputs are parities of a 4-bit count (A_15 the complement of A_0), and the time the strobe is open | bench stack_lh33_logic in signoff/lh33.toml, every lh33 corner, extracted, and the fault stack_lh33_bits_swapped | | |
 | stack_lh12_logic.sp | stack_lh12 | highest Y_i with A_i low and lowest Y_i with A_i high at the end of every vector of a 4-bit count, and the time the strobe is open | bench stack_lh12_logic in signoff/lh12.toml, every lh12 corner, extracted, and the fault stack_lh12_bits_swapped | | |
