@@ -99,7 +99,7 @@ def liberty_levels(path, cell, corner, vddl, vddh):
 
 
 def read_sweep(path, start, end):
-    """A and Y of one sweep file, as lists in the order of the sweep, which must run from start to end in steps of STEP."""
+    """A and Y of one sweep file in the order of the sweep, which must run from start to end in steps of STEP."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:

@@ -1035,3 +1035,8 @@ were repaired.
      - low
      - None in this issue. Each is named here so that it is not taken as covered.
      - none yet
+   * - W27
+     - Liberty gave A of ls_hl33 and iso_lo33 vil 0.3 VDDH (0.99 V at tt); their VDDL stage trips at 0.59 V.
+     - low
+     - vil and vih are 0.3 and 0.7 of INPUT_STAGE, VDDL.
+     - level rows of ``signoff/lh33.toml``; fault ``hl33_vil_of_vddh``

@@ -12,6 +12,7 @@ SHARED_FIXTURES = {
     "deck_figures": "second_source",
     "harness_edges": "second_source",
     "built": "cli_build",
+    "level_figures": "input_levels",
 }
 
 

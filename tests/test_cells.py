@@ -57,6 +57,7 @@ def test_down_shifter_devices_fit():
 def test_down_shifter_gates_on_a_are_thick():
     assert {ls_hl33.DEVICES[name].kind for name in ("MP1", "MN1")} == {"hv_pmos", "hv_nmos"}
     assert ls_hl33.DOMAINS == {"A": "VDDH", "Y": "VDDL"}
+    assert ls_hl33.INPUT_STAGE == "VDDL"
 
 
 @pytest.mark.parametrize("width, fails", [(0.42, False), (0.425, True)])
@@ -97,6 +98,7 @@ def test_isolating_shifter_gates_on_a_and_vddh_are_thick():
     assert {iso_lo33.DEVICES[name].kind for name in ("MPA", "MPH")} == {"hv_pmos"}
     assert {iso_lo33.DEVICES[name].kind for name in ("MNA", "MNH")} == {"hv_nmos"}
     assert iso_lo33.DOMAINS == {"A": "VDDH", "Y": "VDDL"}
+    assert iso_lo33.INPUT_STAGE == "VDDL"
 
 
 def iso_devices(**widths):

@@ -10,7 +10,7 @@ from saddle_shift.draw.canvas import TIMESTAMP
 
 def module(**changes):
     values = dict(NAME="nokit_cell", FAMILY="lh33", PORTS=circuit.PORT_NAMES,
-                  DOMAINS={"A": "VDDL", "Y": "VDDH"},
+                  DOMAINS={"A": "VDDL", "Y": "VDDH"}, INPUT_STAGE="VDDL",
                   DEVICES={"MN1": circuit.Device("hv_nmos", 0.56, 0.45)}, draw=lambda: None)
     values.update(changes)
     return types.SimpleNamespace(**{name: value for name, value in values.items() if value is not None})
@@ -36,6 +36,8 @@ def test_each_missing_item_fails(item):
     (dict(PORTS=("A", "Y", "VDDH", "VDDL", "VSS")), "ports A Y VDDH VDDL VSS"),
     (dict(DOMAINS={"A": "VDDL"}), "DOMAINS must name"),
     (dict(DOMAINS={"A": "VDDL", "Y": "VSS"}), "Y is in domain VSS"),
+    (dict(INPUT_STAGE="VSS"), "INPUT_STAGE VSS is none of VDDL, VDDH"),
+    (dict(INPUT_STAGE="vddl"), "INPUT_STAGE vddl is none of VDDL, VDDH"),
     (dict(DEVICES={}), "DEVICES must map"),
     (dict(DEVICES={"MN1": ("hv_nmos", 0.56, 0.45)}), "DEVICES must map"),
     (dict(draw="draw"), "draw is not callable"),
@@ -43,6 +45,11 @@ def test_each_missing_item_fails(item):
 def test_a_broken_item_fails(changes, message):
     with pytest.raises(ValueError, match=message):
         cells.check_contract(module(**changes))
+
+
+@pytest.mark.parametrize("stage", ("VDDL", "VDDH"))
+def test_either_supply_may_be_the_input_stage(stage):
+    cells.check_contract(module(INPUT_STAGE=stage))
 
 
 def test_an_isolating_module_passes():

@@ -23,6 +23,14 @@ def with_domains(module, **domains):
     return mutant
 
 
+def with_stage(module, stage):
+    """A copy of a cell module whose INPUT_STAGE is stage."""
+    mutant = types.ModuleType(module.__name__)
+    mutant.__dict__.update(vars(module))
+    mutant.INPUT_STAGE = stage
+    return mutant
+
+
 def problems(module, path):
     from saddle_shift.check.domains import problems as found
 
@@ -70,6 +78,14 @@ def test_output_on_the_other_supply_fails(netlists, name):
     assert len(found) == 1 and found[0].startswith(f"{name}: Y is on {OTHER[module.DOMAINS['Y']]}"), found
 
 
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_input_stage_on_the_other_supply_fails(netlists, name):
+    module = cells.CELLS[name]
+    stage = OTHER[module.INPUT_STAGE]
+    found = problems(with_stage(module, stage), netlists[name])
+    assert found and all(line.startswith(f"{name}: A's stage is on {stage}, but A gates ") for line in found), found
+
+
 def test_lh12_input_on_vddh_has_no_rule(netlists):
     found = problems(with_domains(cells.CELLS["ls_wm_lh12"], A="VDDH"), netlists["ls_wm_lh12"])
     assert found == ["ls_wm_lh12: the domain check has no rule for an input on VDDH in lh12"]
@@ -79,17 +95,23 @@ def test_lh12_input_on_vddh_has_no_rule(netlists):
 
 @pytest.mark.parametrize("cell, case, says", [
     ("ls_hl33", "ls_hl33_a_unused", "ls_hl33: A gates no device in the schematic"),
-    ("ls_wm_lh33", "ls_wm_lh33_a_on_vddh_pmos", "ls_wm_lh33: A is on VDDL, but it gates MP2, a PMOS on VDDH"),
     ("ls_wm_lh33", "ls_wm_lh33_no_pull_up", "ls_wm_lh33: no PMOS has its drain on Y in the schematic"),
 ])
 def test_netlist_that_breaks_a_rule_fails(cell, case, says):
     assert problems(cells.CELLS[cell], CASES / f"{case}.spice") == [says]
 
 
+def test_input_on_a_pmos_on_vddh_fails():
+    assert problems(cells.CELLS["ls_wm_lh33"], CASES / "ls_wm_lh33_a_on_vddh_pmos.spice") == [
+        "ls_wm_lh33: A is on VDDL, but it gates MP2, a PMOS on VDDH",
+        "ls_wm_lh33: A's stage is on VDDL, but A gates MP2, a PMOS with its source on VDDH"]
+
+
 def test_input_inverter_on_vddh_fails():
     assert problems(cells.CELLS["ls_wm_lh33"], CASES / "ls_wm_lh33_inverter_on_vddh.spice") == [
         "ls_wm_lh33: A is on VDDL, but no thin-oxide PMOS with its source on VDDL has A on its gate",
-        "ls_wm_lh33: A is on VDDL, but it gates MP3, a PMOS on VDDH"]
+        "ls_wm_lh33: A is on VDDL, but it gates MP3, a PMOS on VDDH",
+        "ls_wm_lh33: A's stage is on VDDL, but A gates MP3, a PMOS with its source on VDDH"]
 
 
 # inputs that cannot be judged

@@ -1,4 +1,4 @@
-"""benches/input_levels.py, the post script of the down shifters' level benches, on stand-in sweeps and Liberty files."""
+"""benches/input_levels.py, the post script of the down shifters' level benches, on stand-ins and on the decks."""
 
 import importlib.util
 import math
@@ -353,3 +353,31 @@ def test_deck_sweeps_both_ways_in_the_scripts_step_and_names_its_files(cell):
     written = re.findall(r"^wrdata (\S+) (.*)$", deck, re.MULTILINE)
     assert written == [(post.FILES["up"], "a y"), (post.FILES["down"], "a y")]
     assert re.search(rf"^X0 a y vddl vddh 0 {cell}$", deck, re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def level_figures(tmp_path_factory):
+    """Both level decks and the post script at tt on the schematic netlists, against the shipped lib/lh33_tt.lib."""
+    from conftest import run_as_signoff, schematic_of
+
+    from saddle_shift.limits import corners
+
+    corner = corners(ROOT / "signoff" / "lh33.limits.toml", ("tt",))[0]
+    found = {}
+    for cell in CELLS:
+        folder = tmp_path_factory.mktemp(f"{cell}_levels")
+        run_as_signoff(ROOT / "benches" / f"{cell}_levels.sp", corner, schematic_of(cell, tmp_path_factory), folder)
+        done = subprocess.run([sys.executable, str(SCRIPT), cell, "lib/lh33_tt.lib"], capture_output=True, text=True,
+                              cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
+                                                 SIGNOFF_VDD=f"{corner.vddh:g}", SIGNOFF_VDDL=f"{corner.vddl:g}"))
+        assert done.returncode == 0, done.stderr
+        found[cell] = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+    return found
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_shipped_levels_hold_on_the_schematic_at_tt(level_figures, cell):
+    found = level_figures[cell]
+    assert found["low_margin"] >= 0 and found["high_margin"] >= 0, found
+    # the stage on VDDL trips near half of its 1.2 V, between the declared vil and vih
+    assert 0.36 < found["a_leaves_vol"] <= found["a_reaches_voh"] < 0.84, found

@@ -13,8 +13,8 @@ from liberty.parser import parse_liberty
 from saddle_shift import cells
 from saddle_shift.cells import circuit
 from saddle_shift.characterise import harness
-from saddle_shift.limits import LimitsError, corners, supply_ranges
-from saddle_shift.views.liberty import CornerResults, LibertyError, lef_area, write_liberty
+from saddle_shift.limits import Corner, LimitsError, corners, supply_ranges
+from saddle_shift.views.liberty import CornerResults, LibertyError, input_voltage, lef_area, write_liberty
 from saddle_shift.views.verilog import write_verilog
 
 from commands import one_error_line, run_cli
@@ -49,6 +49,7 @@ def written(tmp_path, results=None) -> Path:
 # stand-in for the iso_lo33 module, with the harness result of ls_wm_lh33 under each cell's name
 def isolating(**changes):
     values = dict(NAME=ISOLATING, FAMILY="lh33", PORTS=circuit.PORT_NAMES, DOMAINS={"A": "VDDH", "Y": "VDDL"},
+                  INPUT_STAGE="VDDL",
                   DEVICES={"XMPA": circuit.Device("hv_pmos", 0.42, 0.40),
                            "XMPH": circuit.Device("hv_pmos", 0.42, 0.40),
                            "XMNA": circuit.Device("hv_nmos", 0.56, 0.45),
@@ -175,6 +176,67 @@ def test_wrong_isolation_fails(tmp_path, isolation, message):
     with pytest.raises(LibertyError, match=message):
         written_with_isolation(tmp_path, isolating(ISOLATION=isolation))
     assert not (tmp_path / "lib").exists()
+
+
+# input levels: shares of the supply of the stage that A drives, with vimax at A's own supply
+@pytest.mark.parametrize("name, group, vimax", [
+    (CELL, "VDDL_input", 1.2),
+    (PLAIN_DOWN, "VDDH_input_VDDL_stage", 3.3),
+    (ISOLATING, "VDDH_input_VDDL_stage", 3.3),
+])
+def test_input_levels_are_shares_of_the_input_stage(tmp_path, name, group, vimax):
+    library = parse_liberty(written_with_isolation(tmp_path).read_text())
+    pin = library.get_group("cell", name).get_group("pin", "A")
+    assert pin["input_voltage"] == group
+    levels = library.get_groups("input_voltage", group)
+    assert len(levels) == 1
+    assert [levels[0][key] for key in ("vil", "vih", "vimin", "vimax")] == pytest.approx([0.36, 0.84, 0, vimax])
+
+
+def test_output_levels_stay_at_the_supply_of_y(tmp_path):
+    library = parse_liberty(written_with_isolation(tmp_path).read_text())
+    for name, group, vol, voh in ((CELL, "VDDH_output", 0.33, 2.97), (PLAIN_DOWN, "VDDL_output", 0.12, 1.08)):
+        assert library.get_group("cell", name).get_group("pin", "Y")["output_voltage"] == group
+        levels = library.get_group("output_voltage", group)
+        assert (levels["vol"], levels["voh"]) == pytest.approx((vol, voh))
+
+
+def test_stage_group_only_where_a_cell_uses_it(tmp_path):
+    text = written(tmp_path).read_text()
+    assert "VDDH_input_VDDL_stage" not in text
+    assert [group.args for group in parse_liberty(text).get_groups("input_voltage")] == [["VDDL_input"], ["VDDH_input"]]
+
+
+def test_input_stage_on_the_supply_of_a_gives_the_plain_group(tmp_path):
+    library = parse_liberty(written_with_isolation(tmp_path, isolating(INPUT_STAGE="VDDH")).read_text())
+    assert library.get_group("cell", ISOLATING).get_group("pin", "A")["input_voltage"] == "VDDH_input"
+    assert library.get_group("input_voltage", "VDDH_input")["vil"] == pytest.approx(0.99)
+
+
+@pytest.mark.parametrize("stage, message", [
+    (None, "lacks INPUT_STAGE"),
+    ("VDDX", "INPUT_STAGE VDDX is none of VDDL, VDDH"),
+])
+def test_missing_or_garbled_input_stage_fails(tmp_path, stage, message):
+    module = isolating()
+    if stage is None:
+        del module.INPUT_STAGE
+    else:
+        module.INPUT_STAGE = stage
+    with pytest.raises(LibertyError, match=message):
+        written_with_isolation(tmp_path, module)
+    assert not (tmp_path / "lib").exists()
+
+
+# vih at 0.7 of VDDL must not pass vimax, which is VDDH: 0.7 x 1.43 V is just above 1.0 V, 0.7 x 1.42 V just below
+@pytest.mark.parametrize("vddl, fails", [(1.42, False), (1.43, True)])
+def test_stage_levels_above_the_supply_of_a_fail(vddl, fails):
+    corner = Corner("nokit_corner", "tt", 1.0, vddl, 25)
+    if fails:
+        with pytest.raises(LibertyError, match="vih 1.001 V do not lie in order between 0 V and VDDH at 1 V"):
+            input_voltage("VDDH", "VDDL", corner)
+    else:
+        assert input_voltage("VDDH", "VDDL", corner)["vih"] == "0.994"
 
 
 # supplies and areas

@@ -1,13 +1,18 @@
 """The cells that saddle-shift draws, and the contract that every cell module keeps.
 
 A cell module gives its cell's NAME, its FAMILY, its PORTS in the order of every view,
-the supply DOMAINS of its signal ports and its DEVICES, and a draw() that returns the
-slice as a Canvas with its width. Everything else, such as writing the GDS, is shared
-here, so a new cell module holds only its circuit and its placement.
+the supply DOMAINS of its signal ports, the INPUT_STAGE supply of the stage that A drives,
+its DEVICES, and a draw() that returns the slice as a Canvas with its width. Everything
+else, such as writing the GDS, is shared here, so a new cell module holds only its circuit
+and its placement.
 
 An isolating shifter also gives ISOLATION, the supply whose loss clamps Y to 0 (VDDH for
 iso_lo33). It must be the supply of A's domain and not that of Y. A module without
 ISOLATION is a plain level shifter.
+
+INPUT_STAGE is the supply of A's own domain in the up shifters, and VDDL in ls_hl33 and
+iso_lo33, whose A swings to VDDH and drives a thick-oxide stage on VDDL. A's Liberty input
+levels are shares of INPUT_STAGE.
 """
 
 from pathlib import Path
@@ -15,7 +20,7 @@ from pathlib import Path
 from saddle_shift.cells import circuit, iso_lo33, ls_dcvs_lh33, ls_hl33, ls_wm_lh12, ls_wm_lh33
 from saddle_shift.kit import SetupError
 
-CONTRACT = ("NAME", "FAMILY", "PORTS", "DOMAINS", "DEVICES", "draw")
+CONTRACT = ("NAME", "FAMILY", "PORTS", "DOMAINS", "INPUT_STAGE", "DEVICES", "draw")
 FAMILIES = ("lh12", "lh33")
 
 
@@ -33,6 +38,8 @@ def check_contract(module) -> None:
     for port, domain in module.DOMAINS.items():
         if domain not in circuit.SUPPLIES:
             raise ValueError(f"{name}: {port} is in domain {domain}, none of {', '.join(circuit.SUPPLIES)}")
+    if module.INPUT_STAGE not in circuit.SUPPLIES:
+        raise ValueError(f"{name}: INPUT_STAGE {module.INPUT_STAGE} is none of {', '.join(circuit.SUPPLIES)}")
     if not module.DEVICES or not all(isinstance(device, circuit.Device) for device in module.DEVICES.values()):
         raise ValueError(f"{name}: DEVICES must map every device name to a Device")
     if not callable(module.draw):

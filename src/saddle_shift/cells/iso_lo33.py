@@ -23,6 +23,8 @@ NAME = "iso_lo33"
 FAMILY = "lh33"
 PORTS = PORT_NAMES
 DOMAINS = {"A": "VDDH", "Y": "VDDL"}
+# A swings to VDDH and drives the thick-oxide NAND on VDDL
+INPUT_STAGE = "VDDL"
 ISOLATION = "VDDH"
 
 DEVICES = {

@@ -7,6 +7,7 @@ NAME = "ls_dcvs_lh33"
 FAMILY = "lh33"
 PORTS = PORT_NAMES
 DOMAINS = {"A": "VDDL", "Y": "VDDH"}
+INPUT_STAGE = "VDDL"
 
 # The pull-downs are driven from VDDL and must beat the cross-coupled PMOS driven from VDDH at the
 # contention corners, so they take two full-height fingers each against long, narrow PMOS.

@@ -23,6 +23,8 @@ NAME = "ls_hl33"
 FAMILY = "lh33"
 PORTS = PORT_NAMES
 DOMAINS = {"A": "VDDH", "Y": "VDDL"}
+# A swings to VDDH and drives the thick-oxide inverter MP1 and MN1 on VDDL
+INPUT_STAGE = "VDDL"
 
 DEVICES = {
     "MP1": Device("hv_pmos", 0.42, 0.40),

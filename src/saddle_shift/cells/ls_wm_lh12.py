@@ -7,6 +7,7 @@ NAME = "ls_wm_lh12"
 FAMILY = "lh12"
 PORTS = PORT_NAMES
 DOMAINS = {"A": "VDDL", "Y": "VDDH"}
+INPUT_STAGE = "VDDL"
 
 DEVICES = {
     "MN3": Device("lv_nmos", 0.30, 0.20),

@@ -4,7 +4,8 @@ DOMAINS states which supply A swings to and which supply drives Y, and the Liber
 all follow it, so we read the xschem SPICE netlist and ask whether the circuit agrees. An input on VDDL
 must gate a thin-oxide PMOS whose source is VDDL (the input inverter) and no PMOS on VDDH, which it
 could never turn off. An lh33 input on VDDH swings to 3.3 V, so it may gate only thick-oxide devices.
-Y must be the drain of a PMOS whose source is the supply of Y's domain.
+Every PMOS that A gates must have its source on INPUT_STAGE, the supply whose shares the Liberty
+gives as A's input levels. Y must be the drain of a PMOS whose source is the supply of Y's domain.
 """
 
 from pathlib import Path
@@ -59,6 +60,10 @@ def _input_problems(module, devices: dict, kinds: dict) -> list[str]:
                             f"but it gates the thin-oxide {' and '.join(thin)}")
     else:
         problems.append(f"{name}: the domain check has no rule for an input on VDDH in {module.FAMILY}")
+    for device, view in gated.items():
+        if kinds[device][1] == "pmos" and view["nets"][2] != module.INPUT_STAGE:
+            problems.append(f"{name}: A's stage is on {module.INPUT_STAGE}, but A gates {device}, "
+                            f"a PMOS with its source on {view['nets'][2]}")
     return problems
 
 

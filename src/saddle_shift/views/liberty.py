@@ -4,8 +4,10 @@ Each cell gets its three supplies as pg_pins, the supply of every signal pin fro
 domains, the level-shifter attributes, and tables of delay, output slew and internal energy
 over the harness's grid, at the corner and voltage ranges that the family's limits file gives.
 A cell whose module names ISOLATION is marked as an isolation cell as well, and the
-power_down_function of its Y leaves that supply out. The library is built as liberty-parser
-groups and printed by it, and the printed text is parsed once more before it is written, so a
+power_down_function of its Y leaves that supply out. Input levels are 0.3 and 0.7 and output
+levels 0.1 and 0.9 of a supply. A's levels are shares of the module's INPUT_STAGE, the supply of
+the stage that A drives, and A may swing up to its own supply where that is another. The library
+is built as liberty-parser groups and printed by it, and the printed text is parsed once more before it is written, so a
 file that liberty-parser cannot read is never written.
 """
 
@@ -22,6 +24,8 @@ from saddle_shift.limits import Corner
 
 GROUND = "VSS"
 SUPPLY = {"low": "VDDL", "high": "VDDH"}
+INPUT_SHARES = (0.3, 0.7)
+OUTPUT_SHARES = (0.1, 0.9)
 
 
 @dataclass(frozen=True)
@@ -58,7 +62,29 @@ def lef_area(lef: Path, cell: str) -> float:
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def header(name: str, corner: Corner, slews, loads) -> Group:
+def input_levels(module) -> tuple[str, str]:
+    """The supply that A swings to and the supply of the stage that receives it."""
+    source = module.DOMAINS["A"]
+    return source, module.INPUT_STAGE
+
+
+def input_group(source: str, stage: str) -> str:
+    return f"{source}_input" if stage == source else f"{source}_input_{stage}_stage"
+
+
+def input_voltage(source: str, stage: str, corner: Corner) -> Group:
+    volts = {"VDDL": corner.vddl, "VDDH": corner.vddh}
+    low, high = (share * volts[stage] for share in INPUT_SHARES)
+    if not 0 <= low < high <= volts[source]:
+        raise LibertyError(f"{input_group(source, stage)} at {corner.name}: vil {low:.4g} V and vih {high:.4g} V "
+                           f"do not lie in order between 0 V and {source} at {volts[source]:g} V")
+    return Group("input_voltage", [input_group(source, stage)],
+                 [Attribute("vil", f"{low:.4g}"), Attribute("vih", f"{high:.4g}"),
+                  Attribute("vimin", 0), Attribute("vimax", f"{volts[source]:g}")])
+
+
+def header(name: str, corner: Corner, slews, loads, stages=()) -> Group:
+    """The library group up to its templates, with an input group for each (source, stage) pair that differ."""
     percent = {"input_threshold_pct": THRESHOLD, "output_threshold_pct": THRESHOLD,
                "slew_lower_threshold_pct": SLEW_LOW, "slew_upper_threshold_pct": SLEW_HIGH}
     attributes = [Attribute("delay_model", "table_lookup"),
@@ -83,12 +109,14 @@ def header(name: str, corner: Corner, slews, loads) -> Group:
                      Attribute("voltage", f"{corner.vddh:g}")])]
     for supply in ("VDDL", "VDDH"):
         volts = corner.vddl if supply == "VDDL" else corner.vddh
-        groups.append(Group("input_voltage", [f"{supply}_input"],
-                            [Attribute("vil", f"{0.3 * volts:.4g}"), Attribute("vih", f"{0.7 * volts:.4g}"),
-                             Attribute("vimin", 0), Attribute("vimax", f"{volts:g}")]))
+        low, high = (share * volts for share in OUTPUT_SHARES)
+        groups.append(input_voltage(supply, supply, corner))
         groups.append(Group("output_voltage", [f"{supply}_output"],
-                            [Attribute("vol", f"{0.1 * volts:.4g}"), Attribute("voh", f"{0.9 * volts:.4g}"),
+                            [Attribute("vol", f"{low:.4g}"), Attribute("voh", f"{high:.4g}"),
                              Attribute("vomin", 0), Attribute("vomax", f"{volts:g}")]))
+    for source, stage in sorted(set(stages)):
+        if stage != source:
+            groups.append(input_voltage(source, stage, corner))
     grid = [Attribute("index_1", [numbers(slews)]), Attribute("index_2", [numbers(loads)])]
     groups.append(Group("lu_table_template", ["delay_template"],
                         [Attribute("variable_1", "input_net_transition"),
@@ -99,11 +127,16 @@ def header(name: str, corner: Corner, slews, loads) -> Group:
     return Group("library", [name], attributes, groups)
 
 
-def cell_group(result: dict, module, area: float, ranges: dict) -> Group:
+def checked(module):
     try:
         check_contract(module)
     except ValueError as error:
         raise LibertyError(str(error)) from None
+    return module
+
+
+def cell_group(result: dict, module, area: float, ranges: dict) -> Group:
+    checked(module)
     domains = module.DOMAINS
     source, target = domains["A"], domains["Y"]
     isolation = getattr(module, "ISOLATION", None)
@@ -141,7 +174,7 @@ def cell_group(result: dict, module, area: float, ranges: dict) -> Group:
         Attribute("related_power_pin", source),
         Attribute("related_ground_pin", GROUND),
         Attribute("input_signal_level", source),
-        Attribute("input_voltage", f"{source}_input"),
+        Attribute("input_voltage", input_group(*input_levels(module))),
         Attribute("level_shifter_data_pin", "true")])
     if isolation:
         pin_a.attributes.append(Attribute("isolation_cell_data_pin", "true"))
@@ -188,7 +221,8 @@ def write_liberty(path: Path, name: str, found: CornerResults, modules: dict, ar
     if len({(tuple(result["slews_ns"]), tuple(result["loads_pf"])) for result in results}) != 1:
         raise LibertyError(f"{name}: the results span more than one grid")
     first = results[0]
-    library = header(name, found.corner, first["slews_ns"], first["loads_pf"])
+    stages = [input_levels(checked(modules[result["cell"]])) for result in results]
+    library = header(name, found.corner, first["slews_ns"], first["loads_pf"], stages)
     for result in sorted(results, key=lambda item: item["cell"]):
         library.groups.append(cell_group(result, modules[result["cell"]], areas[result["cell"]], found.ranges))
     text = f"/* {generator} */\n{library}\n"

@@ -120,7 +120,9 @@ One ngspice run holds every load and both edges of one slew, and one more solves
 
 Each edge starts from a settled state. The inner nodes of the Wilson mirror settle over microseconds, and an edge that follows the opposite edge by a few nanoseconds is faster, so the settled edge is the slower side state that Liberty must carry.
 
-`saddle-shift build` writes one Liberty file a cell and corner (`CELL_tt.lib`, `CELL_ss.lib`) and the cell's Verilog into its output folder, so that a cell can be built alone. `make cells` builds every cell and then runs `saddle-shift liberty`, which writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group for each supply, `is_level_shifter`, `level_shifter_type` (LH for the up shifters, HL for ls_hl33 and iso_lo33), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y that names both supplies. iso_lo33 is marked as an isolation cell as well (`is_isolation_cell` on the cell, `isolation_cell_data_pin` on A), and its Y's `power_down_function` names only VDDL and VSS, because Y stays driven while VDDH is down. It has no enable pin, so nothing that OpenSTA, OpenROAD or Yosys reads can say that Y is 0 while VDDH is down, and OpenROAD's isolation insertion, which needs an enable pin, passes it over. OpenSTA reads both flags, and OpenROAD's resizer and logic resynthesis leave cells with either flag alone. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for the lh33 up shifters, the other way round for ls_hl33 and iso_lo33, and 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
+`saddle-shift build` writes one Liberty file a cell and corner (`CELL_tt.lib`, `CELL_ss.lib`) and the cell's Verilog into its output folder, so that a cell can be built alone. `make cells` builds every cell and then runs `saddle-shift liberty`, which writes one file a family and corner (`lib/lh33_tt.lib`, `lib/lh33_ss.lib`, `lib/lh12_tt.lib`, `lib/lh12_ss.lib`) with liberty-parser. Each cell carries pg_pins VDDL and VDDH (primary_power) and VSS (primary_ground), a related power and ground pin on A and Y, an input and an output voltage group, `is_level_shifter`, `level_shifter_type` (LH for the up shifters, HL for ls_hl33 and iso_lo33), `input_signal_level` and `level_shifter_data_pin` on A, and a `power_down_function` on Y that names both supplies. iso_lo33 is marked as an isolation cell as well (`is_isolation_cell` on the cell, `isolation_cell_data_pin` on A), and its Y's `power_down_function` names only VDDL and VSS, because Y stays driven while VDDH is down. It has no enable pin, so nothing that OpenSTA, OpenROAD or Yosys reads can say that Y is 0 while VDDH is down, and OpenROAD's isolation insertion, which needs an enable pin, passes it over. OpenSTA reads both flags, and OpenROAD's resizer and logic resynthesis leave cells with either flag alone. The input and output voltage ranges span the VDDL and VDDH of every corner of the family's limits file (1.08 V to 1.32 V in and 3.0 V to 3.6 V out for the lh33 up shifters, the other way round for ls_hl33 and iso_lo33, and 0.54 V to 0.66 V in and 1.08 V to 1.32 V out for lh12). The area is that of the LEF abstract.
+
+Input levels are 0.3 and 0.7 of the supply of the stage that A drives, with vimin at 0 V and vimax at A's own supply, and output levels are 0.1 and 0.9 of Y's supply. In the up shifters A drives an inverter on VDDL, its own supply, and names the group VDDL_input. In ls_hl33 and iso_lo33 A swings to VDDH but drives a thick-oxide inverter or NAND on VDDL, so it names VDDH_input_VDDL_stage: vil 0.36 V and vih 0.84 V at tt, 0.324 V and 0.756 V at ss, and vimax at VDDH. The library also holds VDDH_input, 0.3 and 0.7 of VDDH, which no pin of ours names. The DC transfer of the extracted cells bears the shares out. Y leaves 0.1 VDDL once A passes 0.592 V at tt and 0.550 V (ls_hl33) or 0.551 V (iso_lo33) at ss, and it reaches 0.9 VDDL by 0.594 V and 0.552 V, about half of VDDL. At the five lh33 corners without a Liberty file, both points lie between 0.46 and 0.54 of VDDL. All of these come from the level benches on the extracted netlists, `signoff sim signoff/lh33.toml CELL_levels --corner C` at commit f38faaf; at the five other corners they were read from the sweep files, because the post script refuses a corner without a Liberty file. The rows `ls_hl33_input_low_margin`, `ls_hl33_input_high_margin` and their iso_lo33 pair hold Y within the declared vol with A at or below vil, and at or above voh with A from vih, at tt and ss. The domain check holds every PMOS that A gates to a source on the stage's supply.
 
 The VDDL rise_power of ls_wm_lh12 is negative in every entry of both lh12 tables (-0.04 fJ to -0.11 fJ at tt, about -0.008 fJ at ss). On a rising A, the input ramp couples charge through MP3's gate to its source and NWell, which are VDDL, so the VDDL source takes charge back. At VDDL 0.60 V and below, MP3 and MN3 are hardly ever on together, so no crowbar charge outweighs it, while the lh33 cell at VDDL 1.08 V and 1.20 V draws a positive 0.1 fJ on the same edge. The entries grow more negative with slower input slews, from -0.043 fJ at 0.02 ns to -0.107 fJ at 1.5 ns at tt, which this coupling alone does not explain and which we have not looked into further.
 
