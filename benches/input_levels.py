@@ -19,19 +19,22 @@ VDDH. Anything missing, short, garbled or of another corner stops the script wit
 single figure is printed, so signoff never sees a partial set.
 """
 
+import importlib.util
 import math
 import os
 import sys
 from pathlib import Path
 
+# the reader of the wrdata files, which the other post scripts share
+_SWEEP_FILES = importlib.util.spec_from_file_location("sweep_files", Path(__file__).with_name("sweep_files.py"))
+sweep_files = importlib.util.module_from_spec(_SWEEP_FILES)
+_SWEEP_FILES.loader.exec_module(sweep_files)
+DataError = sweep_files.DataError
+
 STEP = 1e-3
 FILES = {"up": "levels_up.txt", "down": "levels_down.txt"}
 COLUMNS = ("a", "y")
 VOLT_TOLERANCE = 1e-6
-
-
-class DataError(Exception):
-    pass
 
 
 def number(value, what):
@@ -100,33 +103,9 @@ def liberty_levels(path, cell, corner, vddl, vddh):
 
 def read_sweep(path, start, end):
     """A and Y of one sweep file in the order of the sweep, which must run from start to end in steps of STEP."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"cannot read {path.name} ({error.strerror})") from None
-    if not lines:
-        raise DataError(f"{path.name} is empty")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise DataError(f"{path.name} has no column {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for count, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise DataError(f"{path.name} line {count} holds {len(fields)} values, expected {len(names)}")
-        for name, field in zip(names, fields):
-            columns[name].append(number(field, f"{path.name} line {count}"))
-    a, y = columns["a"], columns["y"]
-    if len(a) < 2:
-        raise DataError(f"{path.name} holds fewer than two points")
-    if abs(a[0] - start) > STEP / 2 or abs(a[-1] - end) > STEP / 2:
-        raise DataError(f"{path.name} runs from {a[0]:g} V to {a[-1]:g} V, expected {start:g} V to {end:g} V")
-    sense = 1 if end > start else -1
-    for before, after in zip(a, a[1:]):
-        if not 0.5 * STEP < sense * (after - before) < 1.5 * STEP:
-            raise DataError(f"{path.name} steps from {before:g} V to {after:g} V, expected steps of {STEP:g} V")
-    return a, y
+    columns = sweep_files.read_columns(path, COLUMNS)
+    sweep_files.check_sweep(path.name, columns["a"], start, end, STEP)
+    return columns["a"], columns["y"]
 
 
 def at(a, y, level):

@@ -7,11 +7,17 @@ its whole range, and print the figures as "name = value". Anything missing, shor
 the script with exit 1 before a single figure is printed, so signoff never sees a partial set.
 """
 
-import math
+import importlib.util
 import os
 import sys
 from bisect import bisect_left
 from pathlib import Path
+
+# the reader of the wrdata files, which the other post scripts share
+_SWEEP_FILES = importlib.util.spec_from_file_location("sweep_files", Path(__file__).with_name("sweep_files.py"))
+sweep_files = importlib.util.module_from_spec(_SWEEP_FILES)
+_SWEEP_FILES.loader.exec_module(sweep_files)
+DataError, read_columns, check_sweep = sweep_files.DataError, sweep_files.read_columns, sweep_files.check_sweep
 
 # stated release threshold, levels and schedule, as benches/iso_lo33_off.sp sets them
 RELEASE = 1.65
@@ -32,50 +38,6 @@ SWEEP_COLUMNS = ("vddh", "y", "vddl", "ivddl")
 A_COLUMNS = ("a", "vddh", "y", "vddl", "ivddl")
 RAMP_COLUMNS = ("time", "vddh", "square", "y", "vddl")
 A_SWEEPS = {"vddh_0": 0.0, "vddh_0v3": LOW, "vddh_below": BELOW}
-
-
-class DataError(Exception):
-    pass
-
-
-def read_columns(path, needed):
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"cannot read {path.name} ({error.strerror})") from None
-    if not lines:
-        raise DataError(f"{path.name} is empty")
-
-    names = lines[0].split()
-    missing = [name for name in needed if name not in names]
-    if missing:
-        raise DataError(f"{path.name} has no column {', '.join(missing)}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise DataError(f"{path.name} line {number} holds {len(fields)} values, expected {len(names)}")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise DataError(f"{path.name} line {number} holds {field!r}, not a number") from None
-            if not math.isfinite(value):
-                raise DataError(f"{path.name} line {number} holds {field}")
-            columns[name].append(value)
-    if len(columns[names[0]]) < 2:
-        raise DataError(f"{path.name} holds fewer than two points")
-    return columns
-
-
-def check_sweep(name, values, start, end, step):
-    if abs(values[0] - start) > step / 2 or abs(values[-1] - end) > step / 2:
-        raise DataError(f"{name} runs from {values[0]:g} to {values[-1]:g}, expected {start:g} to {end:g}")
-    sense = 1 if end > start else -1
-    for before, after in zip(values, values[1:]):
-        if not 0.5 * step < sense * (after - before) < 1.5 * step:
-            raise DataError(f"{name} steps from {before:g} to {after:g}, expected steps of {step:g}")
 
 
 def shares(columns):

@@ -238,7 +238,7 @@ def test_missing_sweep_fails(tmp_path, name):
     (lambda lines: lines[:1] + lines[2:], "runs from"),
     (lambda lines: lines[:500] + lines[502:], "steps from"),
     (lambda lines: lines[:500] + [lines[500].rsplit(" ", 1)[0] + " 0.1x"] + lines[501:], "not a number"),
-    (lambda lines: lines[:500] + [lines[500].rsplit(" ", 1)[0] + " nan"] + lines[501:], "is nan"),
+    (lambda lines: lines[:500] + [lines[500].rsplit(" ", 1)[0] + " nan"] + lines[501:], "holds nan"),
     (lambda lines: lines[:500] + [lines[500].rsplit(" ", 1)[0]] + lines[501:], "holds 2 values, expected 3"),
     (lambda lines: lines[:2], "fewer than two points"),
 ))
@@ -258,13 +258,13 @@ def test_sweep_in_the_wrong_direction_fails(tmp_path):
             lines = super().lines(name)
             return [lines[0], *reversed(lines[1:])] if name == "down" else lines
 
-    assert_fails(tmp_path, "runs from 0 V to 3.3 V, expected 3.3 V to 0 V", Reversed())
+    assert_fails(tmp_path, "runs from 0 to 3.3, expected 3.3 to 0", Reversed())
 
 
 def test_sweep_that_stops_short_of_vddh_fails(tmp_path):
     transfer = Transfer()
     transfer.top = 3.0
-    assert_fails(tmp_path, "expected 0 V to 3.3 V", transfer)
+    assert_fails(tmp_path, "expected 0 to 3.3", transfer)
 
 
 def test_vimax_above_the_sweep_fails(tmp_path):

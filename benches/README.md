@@ -2,7 +2,7 @@
 
 Every deck here is a plain ngspice deck that instantiates a cell by name. The decks come in two kinds, which differ in what they include.
 
-The signoff benches (the `_static` and `_logic` decks) feed the cell from `{vdd}` and `{vddl}` and print their figures as `name = value`. `signoff run` supplies the models, the temperature and the extracted netlist, and judges the figures against the spec rows of its configuration at every corner of the family. iso_lo33_off.sp is one of them too, but it prints nothing itself. It writes its sweeps with `wrdata` into its run folder, and `benches/iso_lo33_off.py`, which its bench names as `post`, reads them from `$SIGNOFF_DIR` and prints the figures. Its rows are judged at tt and ss only. ls_hl33_levels.sp and iso_lo33_levels.sp work the same way: each writes a DC sweep of A up and down, and `benches/input_levels.py CELL LIBERTY` judges it against the input levels of A and the output levels of Y that the family's Liberty of the corner declares, so their rows too are judged at tt and ss.
+The signoff benches (the `_static` and `_logic` decks) feed the cell from `{vdd}` and `{vddl}` and print their figures as `name = value`. `signoff run` supplies the models, the temperature and the extracted netlist, and judges the figures against the spec rows of its configuration at every corner of the family. iso_lo33_off.sp is one of them too, but it prints nothing itself. It writes its sweeps with `wrdata` into its run folder, and `benches/iso_lo33_off.py`, which its bench names as `post`, reads them from `$SIGNOFF_DIR` and prints the figures. Its rows are judged at tt and ss only. ls_hl33_levels.sp and iso_lo33_levels.sp work the same way: each writes a DC sweep of A up and down, and `benches/input_levels.py CELL LIBERTY` judges it against the input levels of A and the output levels of Y that the family's Liberty of the corner declares, so their rows too are judged at tt and ss. Both post scripts read the wrdata files with `benches/sweep_files.py`, which refuses a missing, empty, short or garbled file and a sweep off its range or step.
 
 The other decks include `corner.spice` and `dut.spice`, which `benches/run.sh DECK CORNER NETLIST` writes into a run folder of its own under build/bench. A deck named after a cell or stack of the package (CELL_*.sp) takes its corners from the limits file of that cell's family in the cell registry. The longest such name wins, and the name need not contain the family, so ls_hl33_settled.sp reads signoff/lh33.limits.toml. Any other deck needs BENCH_LIMITS to name a limits file, and BENCH_LIMITS may also name another file of the deck's own family. The settings `vddl`, `vddh`, `temp` and `period` override the corner. For example, the ss delays of ls_wm_lh12 at 125 C come from
 
