@@ -1,12 +1,14 @@
 """benches/input_levels.py, the post script of the down shifters' level benches, on stand-ins and on the decks."""
 
 import importlib.util
+import io
 import math
 import os
 import re
 import subprocess
 import sys
 import tomllib
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 
 import pytest
@@ -93,9 +95,6 @@ def run(tmp_path, transfer=None, library=None, cell="ls_hl33", **changes):
             patch.delenv(key, raising=False)
         for key, value in environment(folder, **changes).items():
             patch.setenv(key, value)
-        import io
-        from contextlib import redirect_stderr, redirect_stdout
-
         out, err = io.StringIO(), io.StringIO()
         with redirect_stdout(out), redirect_stderr(err):
             status = post.main([cell, str(liberty)])

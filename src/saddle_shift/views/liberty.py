@@ -136,7 +136,7 @@ def checked(module):
 
 
 def cell_group(result: dict, module, area: float, ranges: dict) -> Group:
-    checked(module)
+    """The cell group of one result, whose module write_liberty has checked against the contract."""
     domains = module.DOMAINS
     source, target = domains["A"], domains["Y"]
     isolation = getattr(module, "ISOLATION", None)
@@ -221,10 +221,11 @@ def write_liberty(path: Path, name: str, found: CornerResults, modules: dict, ar
     if len({(tuple(result["slews_ns"]), tuple(result["loads_pf"])) for result in results}) != 1:
         raise LibertyError(f"{name}: the results span more than one grid")
     first = results[0]
-    stages = [input_levels(checked(modules[result["cell"]])) for result in results]
+    members = {result["cell"]: checked(modules[result["cell"]]) for result in results}
+    stages = [input_levels(module) for module in members.values()]
     library = header(name, found.corner, first["slews_ns"], first["loads_pf"], stages)
     for result in sorted(results, key=lambda item: item["cell"]):
-        library.groups.append(cell_group(result, modules[result["cell"]], areas[result["cell"]], found.ranges))
+        library.groups.append(cell_group(result, members[result["cell"]], areas[result["cell"]], found.ranges))
     text = f"/* {generator} */\n{library}\n"
     parse_liberty(text)
     path.parent.mkdir(parents=True, exist_ok=True)
