@@ -11,7 +11,7 @@ F1 to F19 the findings on the first cell and its commands, T1 to T9 the findings
 the template check and the layout faults, C1 to C9 the findings on the characterisation, the Liberty
 and Verilog views and the function fault, V1 to V23 the findings of the review of the landed work,
 D1 to D8 the cases found with the down shifter and the DCVS rival, I1 to I7 those found with the
-isolation cell, and W1 to W26 the findings of the fourth review of the landed work and the cases found
+isolation cell, and W1 to W28 the findings of the fourth review of the landed work and the cases found
 while they were repaired.
 
 Plan
@@ -1040,3 +1040,9 @@ were repaired.
      - low
      - vil and vih are 0.3 and 0.7 of INPUT_STAGE, VDDL.
      - level rows of ``signoff/lh33.toml``; fault ``hl33_vil_of_vddh``
+   * - W28
+     - Energy per transition of the Wilson cells omitted their settling current; VDDL ranges ignored
+       mismatch; pending target rows hid known misses.
+     - low
+     - The text names the window and the nominal cell; missed rows give the figure.
+     - ``signoff/pending``, printed by ``.ci/run``

@@ -29,7 +29,7 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 THRESHOLD = 0.5
 LIBERTY_CORNERS = ("tt", "ss")
 
-# window of an edge, grown by doubling until every edge of a deck has settled
+# window of an edge, grown by doubling until every edge of a deck passes the settled test of edge()
 WINDOW_NS = 10.0
 WINDOW_DOUBLINGS = 5
 EDGE_START_NS = 0.1
@@ -228,7 +228,8 @@ def edge(target: Target, corner: Corner, waves: dict, load_pf: float, rising: bo
     if rising:
         energy[target.output_domain] -= load_energy
 
-    # settled: Y at its rail, and the last tenth of the window adds little to the supplies' energy
+    # settled: Y at its rail, and the last tenth of the window adds at most SETTLED_SHARE of the edge's
+    # energy. A current that falls off as 1/t can pass this, and what flows after the window is left out.
     tail = sum(-volts * measure.integral(time, waves[name], start=stop - 0.1 * (stop - start))
                - leak[after][name] * 1e-12 * 0.1 * (stop - start)
                for name, volts in (("low", corner.vddl), ("high", corner.vddh)))

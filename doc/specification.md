@@ -116,7 +116,7 @@ Every cell is characterised by our own ngspice harness (`saddle-shift characteri
 | leakage | power of every source, the input's too, at the operating point of each input state |
 | pin capacitance | charge from the input's source over the whole edge divided by its swing, the mean over the grid for each edge |
 
-One ngspice run holds every load and both edges of one slew, and one more solves the two input states. Each run has its own folder and one thread, and the runs of every cell and corner are spread over all cores. An edge's window is 10 ns after the input ramp, and the maximum time step is a two-thousandth of the run, so a long window costs no more points than a short one. A slew's run is repeated with twice the window until every edge has Y within 2% of its rail and the last tenth of the window adds at most 2% of the edge's energy, five times at most. In the characterisation of `make lib` at commit f53050e, every slew of ls_wm_lh12 at ss took one doubling (20 ns), and every other cell and corner settled in the first window. A run that fails, a crossing that is never reached, a window that never settles and an operating point whose Y is more than 10% from its rail each stop the characterisation with an error, so a table never holds a zero in place of a figure.
+One ngspice run holds every load and both edges of one slew, and one more solves the two input states. Each run has its own folder and one thread, and the runs of every cell and corner are spread over all cores. An edge's window is 10 ns after the input ramp, and the maximum time step is a two-thousandth of the run, so a long window costs no more points than a short one. A slew's run is repeated with twice the window until every edge has Y within 2% of its rail and the last tenth of the window adds at most 2% of the edge's energy, five times at most. The test bounds only what the last tenth adds: a current that falls off as 1/t adds the same energy in every decade of time and can pass it, and what flows after the window is left out (see Figures at the Verilog point). In the characterisation of `make lib` at commit f53050e, every slew of ls_wm_lh12 at ss passed the test after one doubling (20 ns), and every other cell and corner passed it in the first window. A run that fails, a crossing that is never reached, a window that fails the test after five doublings and an operating point whose Y is more than 10% from its rail each stop the characterisation with an error, so a table never holds a zero in place of a figure.
 
 Each edge starts from a settled state. The inner nodes of the Wilson mirror settle over microseconds, and an edge that follows the opposite edge by a few nanoseconds is faster, so the settled edge is the slower side state that Liberty must carry.
 
@@ -191,7 +191,7 @@ The tt figures agree with the harness's leakage, a separate operating point of i
 
 ### Figures at the Verilog point
 
-The figures below are from `saddle-shift figures ls_wm_lh33 sg13g2_LevelUp ls_wm_lh12 --corner CORNER`, on the results that `make lib` and `saddle-shift characterise sg13g2_LevelUp` wrote at commit f53050e, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. The leakage is the power of every source, so with A high it holds the power that A's own source delivers into the input inverter, which the last column gives apart. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point (`saddle-shift characterise sg13g2_LevelUp`), with its core supply as VDDL and its IO supply as VDDH.
+The figures below are from `saddle-shift figures ls_wm_lh33 sg13g2_LevelUp ls_wm_lh12 --corner CORNER`, on the results that `make lib` and `saddle-shift characterise sg13g2_LevelUp` wrote at commit f53050e, at 0.06 ns input slew and 10 fF. The energy per transition is the mean of a rising and a falling edge's energy from both supplies, with the load's C V2 on the rising edge, and the internal energy leaves that out. Both are the energy of the harness's window. After each edge, the Wilson cells ls_wm_lh33 and ls_wm_lh12 go on drawing a settling current that falls off over tens of microseconds, while N2 and N3 creep up through the diode MP1; the window leaves it out, so with edges far apart their energy per transition is higher than the table's (at tt, ls_wm_lh33 still draws 20 pA and 109 pA from VDDH in the last microsecond of the step bench's 10 us holds, see its figures). The leakage is the power of every source, so with A high it holds the power that A's own source delivers into the input inverter, which the last column gives apart. The kit's sg13g2_LevelUp was extracted with `make kit-extract` and measured by the same harness at the same point (`saddle-shift characterise sg13g2_LevelUp`), with its core supply as VDDL and its IO supply as VDDH.
 
 | cell | corner | rise delay | fall delay | energy per transition | internal energy per transition | leakage, A low / A high | of which A's own source, A high |
 |---|---|---|---|---|---|---|---|
@@ -210,7 +210,7 @@ At tt, ls_wm_lh33 is 19% slower than the kit's cell rising and 21% slower fallin
 
 ls_wm_lh33 shifts a logic signal from a low supply VDDL up to VDDH = 3.3 V, with Y = A. It is the nine-transistor level shifter built on a modified Wilson current mirror from "An Area Efficient Sub-threshold Voltage Level Shifter using a Modified Wilson Current Mirror for Low Power Applications" (sections 3 and 3.1), re-sized for SG13G2. The schematic is `schematics/ls_wm_lh33.sch`, written apart from the layout with the kit's device symbols.
 
-VDDL may run from 0.65 V to 1.20 V at every lh33 corner, and from 0.50 V at tt. These are the measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). VDDL above 1.20 V was not run.
+VDDL may run from 0.65 V to 1.20 V at every lh33 corner, and from 0.50 V at tt. These are the nominal cell's measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). With mismatch the range is narrower: on the same bench, some samples miss full swing at 0.50 V at tt and at 0.65 V at ss_cold. VDDL above 1.20 V was not run.
 
 | port | direction | domain |
 |---|---|---|
@@ -301,7 +301,7 @@ Two figures were compared with a second source at tt. `ls_wm_lh33_tran.sp` with 
 
 ls_wm_lh12 shifts a logic signal from VDDL up to VDDH = 1.2 V, with Y = A. It is the circuit of ls_wm_lh33 with sg13_lv devices throughout, on the same nets and with the same ports, and it works as the Operation section of ls_wm_lh33 describes. Its schematic is `schematics/ls_wm_lh12.sch`, written apart from the layout. VDDH = 1.2 V is the supply of the pads' core side, so this is the cell that lifts a low-VDDL signal to the IO ring.
 
-VDDL may run from 0.40 V up to the corner's VDDH at every lh12 corner, and from 0.25 V at tt. These are the measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). Above the steps of the figures, the same bench passed at every corner at 0.80 V and with VDDL equal to the corner's VDDH (`BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_settled.sp CORNER build/extracted/ls_wm_lh12.spice vddl=V` on the extracted netlist of commit 9e9860e, run at da118d8), and the steps between were not run.
+VDDL may run from 0.40 V up to the corner's VDDH at every lh12 corner, and from 0.25 V at tt. These are the nominal cell's measured limits at 1 MHz with 5 fF on Y, judged on the first edge after a long hold (see the figures below). Above the steps of the figures, the same bench passed at every corner at 0.80 V and with VDDL equal to the corner's VDDH (`BENCH_LIMITS=signoff/lh12.limits.toml benches/run.sh ls_wm_lh12_settled.sp CORNER build/extracted/ls_wm_lh12.spice vddl=V` on the extracted netlist of commit 9e9860e, run at da118d8), and the steps between were not run.
 
 ### Devices
 
@@ -359,7 +359,7 @@ ss at -40 C is the worst corner of the family, 0.15 V above tt. At tt, ss and fs
 
 ## ls_dcvs_lh33
 
-ls_dcvs_lh33 is the conventional DCVS level shifter, the type I rival of ls_wm_lh33 from the same paper, drawn and extracted under the same rules so that the two compare like with like. It shifts A from VDDL up to VDDH = 3.3 V with Y = A, and it drives Y through the same output inverter as ls_wm_lh33. Its schematic is `schematics/ls_dcvs_lh33.sch`, written apart from the layout. The ports and their domains are those of ls_wm_lh33 (A on VDDL, Y on VDDH). VDDL may run from 0.95 V to 1.20 V at every lh33 corner, and from 0.85 V at tt, measured as for the other lh33 shifters (see the side-by-side table).
+ls_dcvs_lh33 is the conventional DCVS level shifter, the type I rival of ls_wm_lh33 from the same paper, drawn and extracted under the same rules so that the two compare like with like. It shifts A from VDDL up to VDDH = 3.3 V with Y = A, and it drives Y through the same output inverter as ls_wm_lh33. Its schematic is `schematics/ls_dcvs_lh33.sch`, written apart from the layout. The ports and their domains are those of ls_wm_lh33 (A on VDDL, Y on VDDH). For the nominal cell, VDDL may run from 0.95 V to 1.20 V at every lh33 corner, and from 0.85 V at tt, measured as for the other lh33 shifters (see the side-by-side table). Its target rows are stretch rows, which `signoff` prints and which gate nothing, so none stands in `signoff/pending`. The built cell misses three of them: ls_dcvs_lh33_reach_tt and ls_dcvs_lh33_reach ask for full swing from 0.40 V at tt and from 0.50 V at the other corners, and ls_dcvs_lh33_rate_tt asks for 500 MHz, whose 1 ns half period is shorter than the cell's fall delay at tt (1.079 ns at 0.06 ns and 10 fF). Their bench, `benches/ls_dcvs_lh33_reach.sp`, is not written yet.
 
 ### Operation
 
@@ -386,7 +386,7 @@ MN1 and MN2 stand in one string in the thick-oxide NMOS row with their VSS diffu
 
 ## ls_hl33
 
-ls_hl33 shifts a 3.3 V signal of the VDDH domain down to VDDL, with Y = A. A thick-oxide inverter supplied from VDDL (MN1, MP1) takes A to AN, and an lv inverter on VDDL (MN2, MP2) drives Y. Only the thick-oxide gates see A. Its schematic is `schematics/ls_hl33.sch`, written apart from the layout. VDDL may run from 0.65 V to 1.20 V at every lh33 corner, and from 0.50 V at tt, measured as for the other lh33 shifters (see the side-by-side table).
+ls_hl33 shifts a 3.3 V signal of the VDDH domain down to VDDL, with Y = A. A thick-oxide inverter supplied from VDDL (MN1, MP1) takes A to AN, and an lv inverter on VDDL (MN2, MP2) drives Y. Only the thick-oxide gates see A. Its schematic is `schematics/ls_hl33.sch`, written apart from the layout. VDDL may run from 0.65 V to 1.20 V at every lh33 corner, and from 0.50 V at tt, measured as for the other lh33 shifters (see the side-by-side table). These are the nominal cell's limits; with mismatch, some samples miss full swing at 0.65 V at ss_cold.
 
 | port | direction | domain |
 |---|---|---|
@@ -440,13 +440,13 @@ All figures of this section are on the netlists that `signoff extract signoff/lh
 | static VDDH current, A low / A high, ff_hot | 1.16 / 0.48 nA | 0.54 / 0.49 nA | 0 / 0 |
 | static VDDL current, A low / A high, ff_hot | 2.08 / 5.39 nA | 2.08 / 5.39 nA | 8.37 / 2.81 nA |
 
-The energy per transition is the mean of a rising and a falling edge from both supplies with the load's C V2 on the rising edge, so a down shifter, whose load swings only VDDL, is not comparable with the up shifters in it. The two up shifters draw the same VDDL current, because it is that of the same input inverter.
+The energy per transition is the mean of a rising and a falling edge from both supplies with the load's C V2 on the rising edge, so a down shifter, whose load swings only VDDL, is not comparable with the up shifters in it. It is the energy of the harness's window, which leaves out the settling current of ls_wm_lh33 after it (see Figures at the Verilog point). The two up shifters draw the same VDDL current, because it is that of the same input inverter.
 
-ls_hl33 reaches as low as ls_wm_lh33 or lower at every corner but fs_cold (0.60 V against 0.55 V), its adverse skew, where its thick-oxide pull-up with a gate drive of only VDDL sets the limit. The DCVS rival needs 0.30 V to 0.35 V more VDDL than ls_wm_lh33 at every corner, as expected of a latch whose pull-downs must overpower a PMOS that is fully on. At the Liberty corners it rises faster and falls slower than ls_wm_lh33, and it draws 22% (tt) to 29% (ss) more energy per transition. Neither up shifter leaves a static path in either input state. The first-edge delays at each lowest point and the measure that fails one step below it are printed by the commands above.
+ls_hl33 reaches as low as ls_wm_lh33 or lower at every corner but fs_cold (0.60 V against 0.55 V), its adverse skew, where its thick-oxide pull-up with a gate drive of only VDDL sets the limit. The DCVS rival needs 0.30 V to 0.35 V more VDDL than ls_wm_lh33 at every corner, as expected of a latch whose pull-downs must overpower a PMOS that is fully on. At the Liberty corners it rises faster and falls slower than ls_wm_lh33, and it draws 22% (tt) to 29% (ss) more energy per transition within the window. Neither up shifter leaves a static path in either input state. The first-edge delays at each lowest point and the measure that fails one step below it are printed by the commands above.
 
 ## iso_lo33
 
-iso_lo33 isolates the VDDL domain from a 3.3 V domain that may be switched off. A is a signal of the VDDH domain and Y is on VDDL. Y = A while VDDH is up, and Y = 0 while VDDH is down, whatever A does. The cell has no enable pin, because isolation cells with one come in the next release. Its schematic is `schematics/iso_lo33.sch`, written apart from the layout.
+iso_lo33 isolates the VDDL domain from a 3.3 V domain that may be switched off. A is a signal of the VDDH domain and Y is on VDDL. Y = A while VDDH is up, and Y = 0 while VDDH is down, whatever A does. The cell has no enable pin, because isolation cells with one come in the next release. Its schematic is `schematics/iso_lo33.sch`, written apart from the layout. Its lowest VDDL has no sweep of its own. Judged as for the other lh33 shifters, at 1 MHz with 5 fF on Y, the nominal cell misses full swing at 0.40 V at tt and at 0.50 V at ss_cold, sf_cold and fs_cold, and with mismatch some samples miss it at 0.65 V at ss_cold.
 
 | port | direction | domain |
 |---|---|---|
