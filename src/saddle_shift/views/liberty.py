@@ -6,9 +6,9 @@ over the harness's grid, at the corner and voltage ranges that the family's limi
 A cell whose module names ISOLATION is marked as an isolation cell as well, and the
 power_down_function of its Y leaves that supply out. Input levels are 0.3 and 0.7 and output
 levels 0.1 and 0.9 of a supply. A's levels are shares of the module's INPUT_STAGE, the supply of
-the stage that A drives, and A may swing up to its own supply where that is another. The library
-is built as liberty-parser groups and printed by it, and the printed text is parsed once more before it is written, so a
-file that liberty-parser cannot read is never written.
+the stage that A drives, and A may swing up to its own supply where that is another. The
+library is built as liberty-parser groups and printed by it, and the printed text is parsed
+once more before it is written, so a file that liberty-parser cannot read is never written.
 """
 
 import re
